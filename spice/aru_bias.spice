@@ -1,0 +1,31 @@
+.subckt aru_bias vdd vss vbp vcp vbn vcn
+
+* BETA MULTIPLIER
+* MP1 and the input pair share L and current density, so gm1 follows 1/R1.
+XMP1 pg pg vdd vdd sg13_hv_pmos w=19.2u l=1u ng=2     ; 2 uA at gm/ID 16, as the input pair
+XMP2 vbn pg rs rs sg13_hv_pmos w=76.8u l=1u ng=8      ; K = 4
+XR1 vdd rs vss rppd w=0.5u l=78u
+XMN1 pg vbn vss vss sg13_hv_nmos w=16u l=4u ng=2
+XMN2 vbn vbn vss vss sg13_hv_nmos w=16u l=4u ng=2     ; sink density, 0.125 uA/um
+
+* START-UP
+* The pull-up is always on at the full supply, so its 80 um gate holds it near 0.5 uA.
+XMS3 su vss vdd vdd sg13_hv_pmos w=0.5u l=80u
+XMS2 su vbn vss vss sg13_hv_nmos w=16u l=1u           ; holds su near VSS once vbn is up
+XMS1 pg su vss vss sg13_hv_nmos w=1u l=1u
+
+* SOURCE GATE
+XMN5 vbp vbn vss vss sg13_hv_nmos w=16u l=4u ng=2     ; 2 uA
+XMP5 vbp vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=2     ; source density, 0.125 uA/um
+
+* CASCODE GATES
+XMN3 vcp vbn vss vss sg13_hv_nmos w=8u l=4u           ; 1 uA
+XMP3 vcp vcp vdd vdd sg13_hv_pmos w=2.5u l=4u          ; cascode Vsg plus about 0.25 V
+XMP4 vcn vbp vdd vdd sg13_hv_pmos w=8u l=2u           ; 1 uA
+XMN4 vcn vcn vss vss sg13_hv_nmos w=0.6u l=4u          ; cascode Vgs plus about 0.25 V
+
+* WIRE LOAD ESTIMATE
+Cw1 pg vss 20f
+Cw2 vbn vss 30f
+Cw3 vbp vss 30f
+.ends

@@ -1,0 +1,31 @@
+.subckt aru_classab vdd vss gp gn cp cn out vbp vbn
+
+* OUTPUT DEVICES
+* Rated lengths, because both can see the full supply across the gate.
+XMPO out gp vdd vdd sg13_hv_pmos w=36u l=0.5u ng=4        ; 25 uA at gm/ID 11
+XMNO out gn vss vss sg13_hv_nmos w=11u l=0.6u ng=2        ; 25 uA at gm/ID 11
+
+* FLOATING CLASS-AB PAIR
+XMFP gn vfp gp gp sg13_hv_pmos w=3.6u l=0.5u              ; 2.5 uA, as MPD2
+XMFN gp vfn gn vss sg13_hv_nmos w=1.1u l=0.6u             ; 2.5 uA, as MND2
+
+* PMOS TRANSLINEAR STACK
+XMPD1 pa pa vdd vdd sg13_hv_pmos w=3.6u l=0.5u            ; MPO / 10
+XMPD2 vfp vfp pa pa sg13_hv_pmos w=3.6u l=0.5u
+XMPS vfp vbn vss vss sg13_hv_nmos w=20u l=4u ng=2         ; 2.5 uA
+
+* NMOS TRANSLINEAR STACK
+XMND1 na na vss vss sg13_hv_nmos w=1.1u l=0.6u            ; MNO / 10
+XMND2 vfn vfn na vss sg13_hv_nmos w=1.1u l=0.6u
+XMNS vfn vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2         ; 2.5 uA
+
+* MILLER COMPENSATION
+* Both caps return into the cascode sources, so no feedforward zero; 2.5 pF in total.
+XCCP out cp cap_cmim w=29u l=29u
+XCCN out cn cap_cmim w=29u l=29u
+
+* WIRE LOAD ESTIMATE
+Cw1 gp vss 10f
+Cw2 gn vss 10f
+Cw3 out vss 30f
+.ends

@@ -1,0 +1,26 @@
+.subckt aru_cmfb vdd vss voutp voutm vref cmc vbp vbn vcn
+
+* SENSE
+XRSP voutp sense vss rhigh w=1u l=141u                    ; 200 kOhm
+XRSM voutm sense vss rhigh w=1u l=141u
+XCBP voutp sense cap_cmim w=14u l=14u                     ; 0.3 pF, well above the pair's gate
+XCBM voutm sense cap_cmim w=14u l=14u
+
+* ERROR PAIR
+XMET etail vbp vdd vdd sg13_hv_pmos w=112u l=2u ng=8      ; 14 uA
+XRDS etail es vss rppd w=1u l=27u                         ; 7 kOhm degeneration
+XRDR etail er vss rppd w=1u l=27u
+XMES cmc sense es es sg13_hv_pmos w=24u l=0.5u ng=2
+XMER dr vref er er sg13_hv_pmos w=24u l=0.5u ng=2
+
+* CMC MIRROR
+* The diodes sit under copies of the fold cascodes, so their drains stand where the sinks' do.
+XMCDC cmc vcn cd vss sg13_hv_nmos w=14u l=0.5u ng=2       ; fold cascode density at 7 uA
+XMCD cd cmc vss vss sg13_hv_nmos w=24u l=4u ng=2          ; 1:1 with the injection devices
+XMCRC dr vcn crd vss sg13_hv_nmos w=14u l=0.5u ng=2
+XMCR crd dr vss vss sg13_hv_nmos w=24u l=4u ng=2          ; balances the pair's drains
+
+* WIRE LOAD ESTIMATE
+Cw1 sense vss 15f
+Cw2 cmc vss 30f
+.ends

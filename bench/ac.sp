@@ -34,8 +34,7 @@ let phase = 180 / pi * cph(loop)
 meas ac gain_db find mag at=10
 meas ac ugb find frequency when mag=0 fall=1
 meas ac phase_ugb find phase when mag=0 fall=1
-let phase_dc = phase[0]
-let pm = 180 + phase_ugb - phase_dc
+let pm = 180 + phase_ugb
 let ugb_mhz_value = ugb / 1e6
 echo "ugb_mhz = $&ugb_mhz_value"
 echo "pm_deg = $&pm"

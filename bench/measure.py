@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Reduces the transient decks' wrdata files to sign-off figures."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MIN_ROWS = 16
+FINAL_FRACTION = 0.05
+STEP_TOLERANCE = 0.2
+MIN_POINTS_PER_PERIOD = 64
+MIN_SOURCE_V = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, count, minimum=MIN_ROWS):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+
+    columns = 2 * count
+    for number, row in enumerate(rows, 1):
+        if len(row) != columns:
+            raise MeasureError(f"{path}: row {number} has {len(row)} columns, expected {columns}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: not numeric ({error})") from None
+
+    if len(data) < minimum:
+        raise MeasureError(f"{path}: {len(data)} rows, at least {minimum} needed")
+    if not np.isfinite(data).all():
+        raise MeasureError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if not (data[:, 0::2] == time[:, None]).all():
+        raise MeasureError(f"{path}: time columns differ")
+    if not (np.diff(time) > 0).all():
+        raise MeasureError(f"{path}: time not strictly increasing")
+    return time, [data[:, k] for k in range(1, columns, 2)]
+
+
+def last_exit(time, signal, center, half_width):
+    """Returns the instant the signal comes back into center +/- half_width for good, or None if it never leaves."""
+    deviation = signal - center
+    outside = np.flatnonzero(np.abs(deviation) > half_width)
+    if len(outside) == 0:
+        return None
+    last = outside[-1]
+    if last == len(signal) - 1:
+        raise MeasureError(f"still outside the +/-{half_width:.3g} band at {time[-1] * 1e6:.4g} us")
+
+    # crossing of the band edge on the side the signal left from
+    edge = math.copysign(half_width, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def final_value(time, signal, begin, end):
+    keep = (time >= end - FINAL_FRACTION * (end - begin)) & (time <= end)
+    if not keep.any():
+        raise MeasureError(f"no samples in the last {FINAL_FRACTION:.0%} before {end * 1e6:.4g} us")
+    return float(signal[keep].mean())
+
+
+def uniform_window(time, signals, begin, periods):
+    count = np.count_nonzero(time >= begin)
+    points = periods * max(MIN_POINTS_PER_PERIOD, math.ceil(count / periods))
+    grid = begin + (time[-1] - begin) * np.arange(points) / points
+    return [np.interp(grid, time, signal) for signal in signals]
+
+
+def last_periods(time, freq, periods):
+    # A record of exactly the asked periods may start a rounding error after the window does, so allow a millionth of a period.
+    begin = time[-1] - periods / freq
+    if begin < time[0] - 1e-6 / freq:
+        raise MeasureError(f"record of {(time[-1] - time[0]) * freq:.3g} periods, {periods} needed")
+    return begin
+
+
+def fundamental(time, signal, freq, periods):
+    """Complex amplitude at freq over the last whole periods of the record."""
+    (uniform,) = uniform_window(time, [signal], last_periods(time, freq, periods), periods)
+    phase = np.exp(-2j * np.pi * periods * np.arange(len(uniform)) / len(uniform))
+    return complex(2 * np.mean(uniform * phase))
+
+
+# SETTLING
+
+def settle_edges(time, vdiff, edges, window, step, band, directions):
+    if len(directions) != len(edges):
+        raise MeasureError(f"{len(edges)} edges but {len(directions)} directions")
+    # Allow a millionth of the window for rounding, since decks place the next edge or the stop time exactly one window on.
+    slack = 1e-6 * window
+    if any(later - earlier < window - slack for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("edges must be in order and at least one window apart")
+
+    results = []
+    for start, sign in zip(edges, directions):
+        end = start + window
+        if start < time[0] or end > time[-1] + slack:
+            raise MeasureError(f"edge window {start * 1e6:.4g}-{end * 1e6:.4g} us outside the record")
+        keep = (time >= start) & (time <= end)
+        settled = final_value(time, vdiff, start, end)
+        before = float(np.interp(start, time, vdiff))
+        exit_time = last_exit(time[keep], vdiff[keep], settled, band * step)
+        if exit_time is None:
+            raise MeasureError(f"edge at {start * 1e6:.4g} us: no step seen")
+        change = settled - before
+        if abs(change - sign * step) > STEP_TOLERANCE * step:
+            raise MeasureError(f"edge at {start * 1e6:.4g} us: output moved {change:+.4g} V, expected {sign * step:+.4g} V")
+        results.append({"start": start, "sign": sign, "change": change, "time": exit_time - start})
+    return results
+
+
+# STARTUP
+
+def startup_time(time, ocm, vdiff, current, start, vref, ocm_tol, ocm_band,
+                 expected_current, current_tol, current_band, vdiff_max):
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start at {start * 1e6:.4g} us is outside the record")
+
+    # Judge the end state first: a latched or dead amplifier sits flat and would otherwise pass the band test at once.
+    final_ocm = final_value(time, ocm, time[0], time[-1])
+    final_current = final_value(time, current, time[0], time[-1])
+    final_vdiff = final_value(time, vdiff, time[0], time[-1])
+    if abs(final_ocm - vref) > ocm_tol:
+        raise MeasureError(f"output common mode ends at {final_ocm:.4g} V, {vref:.4g} +/- {ocm_tol:.3g} V expected")
+    if abs(final_current - expected_current) > current_tol * expected_current:
+        raise MeasureError(f"supply current ends at {final_current * 1e6:.4g} uA, "
+                           f"{expected_current * 1e6:.4g} uA +/- {current_tol:.0%} expected")
+    if abs(final_vdiff) > vdiff_max:
+        raise MeasureError(f"differential output ends at {final_vdiff:.4g} V, below {vdiff_max:.3g} V expected")
+
+    # settling instants
+    exits = [last_exit(time, ocm, final_ocm, ocm_band),
+             last_exit(time, current, final_current, current_band * final_current)]
+    settled = max((t for t in exits if t is not None), default=start)
+    return max(settled - start, 0.0), final_ocm, final_current
+
+
+# FUNCTION
+
+def function_errors(time, source, vdiff, ocm, freq, periods, vref):
+    source_amplitude = abs(fundamental(time, source, freq, periods))
+    if source_amplitude < MIN_SOURCE_V:
+        raise MeasureError(f"source fundamental {source_amplitude * 1e3:.3g} mV, at least {MIN_SOURCE_V * 1e3:.3g} mV needed")
+    output_amplitude = abs(fundamental(time, vdiff, freq, periods))
+    (uniform_ocm,) = uniform_window(time, [ocm], last_periods(time, freq, periods), periods)
+    gain_error = abs(output_amplitude / source_amplitude - 1) * 100
+    ocm_error = abs(float(uniform_ocm.mean()) - vref) * 1000
+    return gain_error, ocm_error
+
+
+# COMMAND LINE
+
+def data_file(args, name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if args.file:
+        path = Path(args.file)
+        return path if path.is_absolute() or not folder else Path(folder) / path
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set and no --file given")
+    return Path(folder) / name
+
+
+def run_settle(args):
+    edges = args.edges
+    directions = args.directions or [1 if k % 2 == 0 else -1 for k in range(len(edges))]
+    time, (vdiff,) = read_wrdata(data_file(args, "settle.txt"), 1)
+    results = settle_edges(time, vdiff, edges, args.window, args.step, args.band, directions)
+    for result in results:
+        print(f"edge at {result['start'] * 1e6:.4g} us, {'+' if result['sign'] > 0 else '-'}: "
+              f"moved {result['change']:+.4g} V, settled in {result['time'] * 1e6:.4g} us", file=sys.stderr)
+    return {"time_us": max(result["time"] for result in results) * 1e6}
+
+
+def run_startup(args):
+    time, (ocm, vdiff, current, supply) = read_wrdata(data_file(args, "startup.txt"), 4)
+    elapsed, final_ocm, final_current = startup_time(
+        time, ocm, vdiff, current, args.start, args.vref, args.ocm_tol, args.ocm_band,
+        args.current, args.current_tol, args.current_band, args.vdiff_max)
+    print(f"final output CM {final_ocm:.4g} V, supply current {final_current * 1e6:.4g} uA "
+          f"at {supply[-1]:.4g} V", file=sys.stderr)
+    return {"time_us": elapsed * 1e6}
+
+
+def run_function(args):
+    time, (source, vdiff, ocm) = read_wrdata(data_file(args, "function.txt"), 3)
+    gain_error, ocm_error = function_errors(time, source, vdiff, ocm, args.freq, args.periods, args.vref)
+    return {"gain_error_pct": gain_error, "ocm_error_mv": ocm_error}
+
+
+def positive(kind):
+    def convert(text):
+        try:
+            value = kind(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise argparse.ArgumentTypeError(f"not a positive number: {text!r}")
+        return value
+    return convert
+
+
+def float_list(text):
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        values = []
+    if not values or not all(math.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"not a comma list of numbers: {text!r}")
+    return values
+
+
+def sign_list(text):
+    signs = {"+": 1, "-": -1}
+    items = text.split(",")
+    if not all(item in signs for item in items):
+        raise argparse.ArgumentTypeError(f"not a comma list of + and -: {text!r}")
+    return [signs[item] for item in items]
+
+
+def parser():
+    main_parser = argparse.ArgumentParser(description=__doc__)
+    commands = main_parser.add_subparsers(dest="command", required=True)
+
+    settle = commands.add_parser("settle", help="worst settling time of the steps in settle.txt")
+    settle.add_argument("--edges", type=float_list, required=True, help="edge start times, s")
+    settle.add_argument("--window", type=positive(float), required=True, help="time after each edge that belongs to it, s")
+    settle.add_argument("--step", type=positive(float), default=1.0, help="step size, V")
+    settle.add_argument("--band", type=positive(float), default=0.0005, help="settling band, fraction of the step")
+    settle.add_argument("--directions", type=sign_list, help="sign of each edge, default +,-,+,...; write --directions=-,+ when it starts with -")
+    settle.set_defaults(run=run_settle)
+
+    startup = commands.add_parser("startup", help="bias and output CM settling time in startup.txt")
+    startup.add_argument("--start", type=float, required=True, help="instant the time counts from, s")
+    startup.add_argument("--vref", type=positive(float), default=1.5)
+    startup.add_argument("--ocm-tol", type=positive(float), default=0.010, help="final output CM against vref, V")
+    startup.add_argument("--ocm-band", type=positive(float), default=0.001, help="output CM settling band, V")
+    startup.add_argument("--current", type=positive(float), required=True, help="operating supply current, A")
+    startup.add_argument("--current-tol", type=positive(float), default=0.3, help="final current against --current, fraction")
+    startup.add_argument("--current-band", type=positive(float), default=0.01, help="current settling band, fraction")
+    startup.add_argument("--vdiff-max", type=positive(float), default=0.05, help="final differential output, V")
+    startup.set_defaults(run=run_startup)
+
+    function = commands.add_parser("function", help="closed-loop gain and output CM errors in function.txt")
+    function.add_argument("--freq", type=positive(float), default=10e3)
+    function.add_argument("--periods", type=positive(int), default=4, help="whole periods at the end of the record")
+    function.add_argument("--vref", type=positive(float), default=1.5)
+    function.set_defaults(run=run_function)
+
+    for command in (settle, startup, function):
+        command.add_argument("--file", help="data file instead of the default one; a relative path is taken in $SIGNOFF_DIR")
+    return main_parser
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.run(args)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is undefined")
+    except MeasureError as error:
+        print(f"measure {args.command}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+arudriver unity-feedback settling
+
+.include spice/arudriver.spice
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+VREF vref 0 1.5
+
+* UNITY FEEDBACK THROUGH FLOATING STEP SOURCES
+* vinp = voutm + VSTP and vinm = voutp + VSTM, so the loop drives voutp - voutm to VSTP - VSTM.
+VSTP vstp voutm pwl(0 -0.25 2u -0.25 2.005u 0.25 7u 0.25 7.005u -0.25)
+VSTM vstm voutp pwl(0 0.25 2u 0.25 2.005u -0.25 7u -0.25 7.005u 0.25)
+RSP vstp vinp 50
+RSM vstm vinm 50
+
+* LOAD
+CLP voutp 0 5p
+CLM voutm 0 5p
+
+XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+
+.control
+set num_threads=1
+save voutp voutm
+tran 2n 12u 0 2n
+wrdata settle.txt v(voutp)-v(voutm)
+.endc
+.end

@@ -1,0 +1,77 @@
+arudriver start-up from rest, from a slow ramp, from both outputs at VDD and from a stopped bias
+
+.include spice/arudriver.spice
+
+.param ramp = 10u
+.param vstart = 0
+.param pull_outputs = 0
+.param stop_bias = 0
+.param release = 5u
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 pwl(0 {vstart} {ramp} {vdd})
+VREF vref 0 1.5
+
+* UNITY FEEDBACK, NO INPUT
+RSP voutm vinp 50
+RSM voutp vinm 50
+
+* LOAD
+CLP voutp 0 5p
+CLM voutm 0 5p
+
+XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+
+* FORCED STATES, RELEASED AT release
+* Both outputs held at VDD, the latch that the CM loop must break.
+* The beta multiplier held at zero current, with its NMOS gate low and its PMOS gate high.
+VOUT hold_out 0 pwl(0 {pull_outputs} {release} {pull_outputs} {release + 10n} 0)
+VBIAS hold_bias 0 pwl(0 {stop_bias} {release} {stop_bias} {release + 10n} 0)
+SOP voutp vdd hold_out 0 hold
+SOM voutm vdd hold_out 0 hold
+SBN xdut.xcore.xbias.vbn 0 hold_bias 0 hold
+SBP xdut.xcore.xbias.pg vdd hold_bias 0 hold
+.model hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+.control
+set num_threads=1
+save voutp voutm vdd i(vdd)
+
+* FROM REST, 10 US RAMP
+tran 5n 40u 0 5n
+let ocm = (v(voutp) + v(voutm)) / 2
+let vd = v(voutp) - v(voutm)
+let idd = -i(vdd)
+wrdata startup_ramp.txt ocm vd idd v(vdd)
+
+* FROM REST, 10 MS RAMP
+alterparam ramp = 10m
+reset
+tran 1u 10.04m 0 1u
+let ocm = (v(voutp) + v(voutm)) / 2
+let vd = v(voutp) - v(voutm)
+let idd = -i(vdd)
+wrdata startup_slow.txt ocm vd idd v(vdd)
+
+* BOTH OUTPUTS AT VDD
+alterparam ramp = 1n
+alterparam vstart = $&vdd
+alterparam pull_outputs = 1
+reset
+tran 5n 35u 0 5n
+let ocm = (v(voutp) + v(voutm)) / 2
+let vd = v(voutp) - v(voutm)
+let idd = -i(vdd)
+wrdata startup_latch.txt ocm vd idd v(vdd)
+
+* BIAS AT ZERO CURRENT
+alterparam pull_outputs = 0
+alterparam stop_bias = 1
+reset
+tran 5n 35u 0 5n
+let ocm = (v(voutp) + v(voutm)) / 2
+let vd = v(voutp) - v(voutm)
+let idd = -i(vdd)
+wrdata startup_bias.txt ocm vd idd v(vdd)
+.endc
+.end

@@ -1,0 +1,65 @@
+arudriver loop gain at the swing ends
+
+.include spice/arudriver.spice
+
+.param side = 0
+.param reach = {(vdd - 0.7) / 2}
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd / 2}
+
+* DC FEEDBACK WITH AN OFFSET, OPEN ABOVE A MILLIHERTZ
+* voutp - voutm settles at VOFP - VOFM, which puts one output at 0.35 V and the other at VDD - 0.35 V.
+LFP voutp ofp 1e9
+LFM voutm ofm 1e9
+VOFP ofp fbm dc {side * reach}
+VOFM ofm fbp dc {-side * reach}
+RSP fbp vinp 50
+RSM fbm vinm 50
+CIP fbp drvp 1
+CIM fbm drvm 1
+VDP drvp 0 dc 0 ac 0.5
+VDM drvm 0 dc 0 ac -0.5
+
+* LOAD
+CLP voutp 0 5p
+CLM voutm 0 5p
+
+XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+
+.control
+set num_threads=1
+save voutp voutm vinp vinm
+ac dec 5 1 100
+let loop = (v(voutp) - v(voutm)) / (v(vinp) - v(vinm))
+meas ac gain_mid find vdb(loop) at=10
+set mid = "$&gain_mid"
+
+alterparam side = 1
+reset
+op
+echo "voutp_high_v = $&v(voutp)"
+echo "voutm_low_v = $&v(voutm)"
+ac dec 5 1 100
+let loop = (v(voutp) - v(voutm)) / (v(vinp) - v(vinm))
+meas ac gain_high find vdb(loop) at=10
+set high = "$&gain_high"
+
+alterparam side = -1
+reset
+op
+echo "voutp_low_v = $&v(voutp)"
+echo "voutm_high_v = $&v(voutm)"
+ac dec 5 1 100
+let loop = (v(voutp) - v(voutm)) / (v(vinp) - v(vinm))
+meas ac gain_low find vdb(loop) at=10
+set low = "$&gain_low"
+
+let drop = $mid - $high
+if $mid - $low > drop
+  let drop = $mid - $low
+end
+echo "gain_drop_db = $&drop"
+.endc
+.end

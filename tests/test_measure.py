@@ -1,0 +1,281 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import (MeasureError, fundamental, function_errors, last_exit, read_wrdata,
+                     settle_edges, startup_time)
+
+ROOT = Path(__file__).resolve().parent.parent
+MEASURE = ROOT / "bench" / "measure.py"
+
+BAND = 0.0005
+VREF = 1.5
+CURRENT = 150e-6
+FREQ = 10e3
+PERIOD = 1 / FREQ
+
+
+def write_wrdata(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+    return path
+
+
+def run_cli(*args, folder=None):
+    env = dict(os.environ)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(MEASURE), *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+# SHARED PIECES
+
+def test_last_exit_interpolates_the_crossing():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert last_exit(time, np.array([0.0, 0.5, 1.0, 1.0]), 1.0, 0.25) == pytest.approx(1.5)
+    assert last_exit(time, np.array([2.0, 1.5, 1.0, 1.0]), 1.0, 0.25) == pytest.approx(1.5)
+    assert last_exit(time, np.full(4, 1.1), 1.0, 0.25) is None
+    with pytest.raises(MeasureError, match="still outside"):
+        last_exit(time, np.array([1.0, 1.0, 1.0, 2.0]), 1.0, 0.25)
+
+
+def test_fundamental_amplitude_and_phase():
+    time = np.linspace(0, 5 * PERIOD, 5001)
+    value = fundamental(time, 0.7 * np.sin(2 * np.pi * FREQ * time + 0.4) + 0.2, FREQ, 4)
+    assert abs(value) == pytest.approx(0.7, rel=1e-4)
+    assert np.angle(value) == pytest.approx(0.4 - np.pi / 2, abs=1e-3)
+
+
+def test_reader_returns_vectors(tmp_path):
+    time = np.linspace(0, 1e-6, 20)
+    path = write_wrdata(tmp_path / "data.txt", time, time * 2, time * 3)
+    read_time, (first, second) = read_wrdata(path, 2)
+    assert np.allclose(read_time, time)
+    assert np.allclose(first, time * 2)
+    assert np.allclose(second, time * 3)
+
+
+def corrupted(kind):
+    """Returns a broken file's text and the vector count it is read with."""
+    rows = [f"{k}e-9 {2 * k}e-3" for k in range(20)]
+    if kind == "empty":
+        rows = []
+    if kind == "garbled":
+        rows[5] = "5e-9 abc"
+    if kind == "wrong columns":
+        rows = [f"{row} {row}" for row in rows]
+    if kind == "time not increasing":
+        rows[5], rows[6] = rows[6], rows[5]
+    if kind == "too few rows":
+        rows = rows[:3]
+    if kind == "not finite":
+        rows[5] = "5e-9 nan"
+    if kind == "time columns differ":
+        return "".join(f"{k}e-9 0 {k + 1}e-9 0\n" for k in range(20)), 2
+    return "".join(f"{row}\n" for row in rows), 1
+
+
+@pytest.mark.parametrize("kind", ["empty", "garbled", "wrong columns", "time not increasing",
+                                  "too few rows", "not finite", "time columns differ"])
+def test_reader_rejects_bad_files(tmp_path, kind):
+    text, count = corrupted(kind)
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, count)
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_wrdata(tmp_path / "absent.txt", 1)
+
+
+@pytest.mark.parametrize("kind", ["missing", "garbled"])
+def test_cli_fails_without_figures(tmp_path, kind):
+    if kind == "garbled":
+        (tmp_path / "settle.txt").write_text(corrupted("garbled")[0])
+    run = run_cli("settle", "--edges", "2e-6", "--window", "5e-6", folder=tmp_path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert len(run.stderr.strip().splitlines()) == 1
+
+
+# SETTLING
+
+def step_record(edges, initial, end=12e-6, dt=1e-9):
+    """Exponential steps: each edge is (start, delay, tau, target)."""
+    time = np.arange(0, end + dt / 2, dt)
+    wave = np.full_like(time, initial)
+    level = initial
+    for start, delay, tau, target in edges:
+        moving = time >= start + delay
+        wave[moving] = target + (level - target) * np.exp(-(time[moving] - start - delay) / tau)
+        level = target
+    return time, wave
+
+
+def expected_settling(delay, tau):
+    return delay + tau * math.log(1 / BAND)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_single_edge(sign):
+    time, wave = step_record([(2e-6, 0.2e-6, 0.1e-6, 0.5 * sign)], -0.5 * sign)
+    (result,) = settle_edges(time, wave, [2e-6], 5e-6, 1.0, BAND, [sign])
+    assert result["time"] == pytest.approx(expected_settling(0.2e-6, 0.1e-6), rel=0.01)
+
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.15e-6), (0.15e-6, 0.1e-6)])
+def test_settle_reports_worst_edge(tmp_path, taus):
+    edges = [(2e-6, 0.2e-6, taus[0], 0.5), (7e-6, 0.2e-6, taus[1], -0.5)]
+    path = write_wrdata(tmp_path / "settle.txt", *step_record(edges, -0.5))
+    run = run_cli("settle", "--file", str(path), "--edges", "2e-6,7e-6", "--window", "5e-6")
+    assert run.returncode == 0, run.stderr
+    expected = expected_settling(0.2e-6, max(taus)) * 1e6
+    assert figures(run.stdout) == {"time_us": pytest.approx(expected, rel=0.01)}
+
+
+def test_settle_rejects_swapped_direction():
+    time, wave = step_record([(2e-6, 0.2e-6, 0.1e-6, -0.5)], 0.5)
+    with pytest.raises(MeasureError, match="expected"):
+        settle_edges(time, wave, [2e-6], 5e-6, 1.0, BAND, [1])
+
+
+def test_settle_rejects_flat_output():
+    time, wave = step_record([], 0.5)
+    with pytest.raises(MeasureError, match="no step"):
+        settle_edges(time, wave, [2e-6], 5e-6, 1.0, BAND, [1])
+
+
+# STARTUP
+
+START = 1e-6
+
+
+def startup_record(tau_ocm=1e-6, tau_current=0.5e-6, ocm_final=VREF, current_final=CURRENT, vdiff_final=0.0):
+    time = np.arange(0, 60e-6, 10e-9)
+    rising = 1 - np.exp(-np.clip(time - START, 0, None) / tau_ocm)
+    ocm = ocm_final * rising
+    current = current_final * (1 - np.exp(-np.clip(time - START, 0, None) / tau_current))
+    vdiff = vdiff_final * rising
+    supply = 3.3 * np.clip(time / START, 0, 1)
+    return time, ocm, vdiff, current, supply
+
+
+def measure_startup(time, ocm, vdiff, current, supply):
+    elapsed, _, _ = startup_time(time, ocm, vdiff, current, START, VREF, 0.010, 0.001, CURRENT, 0.3, 0.01, 0.05)
+    return elapsed
+
+
+def test_startup_healthy(tmp_path):
+    path = write_wrdata(tmp_path / "startup.txt", *startup_record())
+    run = run_cli("startup", "--file", str(path), "--start", str(START), "--current", str(CURRENT))
+    assert run.returncode == 0, run.stderr
+    expected = 1e-6 * math.log(VREF / 0.001) * 1e6
+    assert figures(run.stdout) == {"time_us": pytest.approx(expected, rel=0.01)}
+
+
+@pytest.mark.parametrize("tau_ocm, tau_current", [(1e-6, 0.5e-6), (0.2e-6, 2e-6)])
+def test_startup_takes_later_instant(tau_ocm, tau_current):
+    expected = max(tau_ocm * math.log(VREF / 0.001), tau_current * math.log(100))
+    record = startup_record(tau_ocm=tau_ocm, tau_current=tau_current)
+    assert measure_startup(*record) == pytest.approx(expected, rel=0.01)
+
+
+def test_startup_already_settled_is_zero():
+    time, ocm, vdiff, current, supply = startup_record()
+    assert measure_startup(time, np.full_like(time, VREF), vdiff, np.full_like(time, CURRENT), supply) == 0.0
+
+
+def flat(value):
+    return np.full(6000, value)
+
+
+@pytest.mark.parametrize("case, match", [("latched", "common mode"), ("never started", "common mode"),
+                                         ("wrong common mode", "common mode"), ("low current", "current"),
+                                         ("outputs apart", "differential")])
+def test_startup_rejects_bad_end_state(case, match):
+    time, ocm, vdiff, current, supply = startup_record()
+    if case == "latched":
+        ocm = flat(3.3)
+    if case == "never started":
+        ocm, vdiff, current = flat(0.0), flat(0.0), flat(0.0)
+    if case == "wrong common mode":
+        time, ocm, vdiff, current, supply = startup_record(ocm_final=1.6)
+    if case == "low current":
+        time, ocm, vdiff, current, supply = startup_record(current_final=0.5 * CURRENT)
+    if case == "outputs apart":
+        time, ocm, vdiff, current, supply = startup_record(vdiff_final=3.0)
+    with pytest.raises(MeasureError, match=match):
+        measure_startup(time, ocm, vdiff, current, supply)
+
+
+# FUNCTION
+
+def function_record(gain=0.999, lag_deg=30.0, ocm_offset=0.0, periods=6, uneven=False):
+    step = PERIOD / 2000
+    if uneven:
+        steps = step * np.random.default_rng(7).uniform(0.3, 1.7, periods * 2000)
+        time = np.concatenate([[0.0], np.cumsum(steps)])
+    else:
+        time = np.arange(0, periods * PERIOD + step / 2, step)
+    phase = 2 * np.pi * FREQ * time
+    source = np.sin(phase)
+    vdiff = gain * np.sin(phase - math.radians(lag_deg))
+    vdiff[time < PERIOD] *= 3
+    ocm = VREF + ocm_offset + 1e-3 * np.sin(2 * phase)
+    return time, source, vdiff, ocm
+
+
+@pytest.mark.parametrize("uneven", [False, True])
+def test_function_gain_error_ignores_phase(uneven):
+    gain_error, ocm_error = function_errors(*function_record(uneven=uneven), FREQ, 4, VREF)
+    assert gain_error == pytest.approx(0.1, abs=0.001)
+    assert ocm_error == pytest.approx(0.0, abs=0.01)
+
+
+def test_function_gain_of_two():
+    gain_error, _ = function_errors(*function_record(gain=2.0), FREQ, 4, VREF)
+    assert gain_error == pytest.approx(100.0, abs=0.01)
+
+
+def test_function_cli_reads_signoff_dir(tmp_path):
+    write_wrdata(tmp_path / "function.txt", *function_record(ocm_offset=3e-3, uneven=True))
+    run = run_cli("function", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout) == {"gain_error_pct": pytest.approx(0.1, abs=0.001),
+                                   "ocm_error_mv": pytest.approx(3.0, abs=0.01)}
+
+
+def test_function_rejects_short_record():
+    with pytest.raises(MeasureError, match="periods"):
+        function_errors(*function_record(periods=3), FREQ, 4, VREF)
+
+
+def test_function_rejects_missing_source():
+    time, source, vdiff, ocm = function_record()
+    with pytest.raises(MeasureError, match="source"):
+        function_errors(time, 1e-4 * source, vdiff, ocm, FREQ, 4, VREF)
+
+
+def test_function_cli_fails_on_missing_file(tmp_path):
+    run = run_cli("function", folder=tmp_path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "function.txt" in run.stderr

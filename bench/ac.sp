@@ -6,22 +6,22 @@ arudriver open-loop AC
 VDD vdd 0 {vdd}
 VREF vref 0 1.5
 
-* DC FEEDBACK, OPEN ABOVE A MILLIHERTZ
-* Each output returns to the opposite input through 1 GH, and the AC drive comes in through 1 F.
-LFP voutp fbm 1e9
-LFM voutm fbp 1e9
+* UNITY FEEDBACK, BROKEN FOR AC BY SERIES SOURCES
+* The loop is closed at DC, so the operating point is the settle bench's. The gain is
+* the ratio of the differential output to the differential input that the sources leave.
+* An inductor in their place would leave the inputs near 0 V whenever ngspice falls
+* back to its transient operating point.
+VIP fbm voutp dc 0 ac 0.5
+VIM fbp voutm dc 0 ac -0.5
 RSP fbp vinp 50
 RSM fbm vinm 50
-CIP fbp drvp 1
-CIM fbm drvm 1
-VDP drvp 0 dc 0 ac 0.5
-VDM drvm 0 dc 0 ac -0.5
 
 * LOAD
 CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+.include bench/operating_point.inc
 
 .option method=gear reltol=1e-4
 .control

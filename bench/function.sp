@@ -24,6 +24,7 @@ CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+.include bench/operating_point.inc
 
 .control
 set num_threads=1

@@ -130,9 +130,10 @@ def startup_time(time, ocm, vdiff, current, start, vref, ocm_tol, ocm_band,
         raise MeasureError(f"start at {start * 1e6:.4g} us is outside the record")
 
     # Judge the end state first: a latched or dead amplifier sits flat and would otherwise pass the band test at once.
-    final_ocm = final_value(time, ocm, time[0], time[-1])
-    final_current = final_value(time, current, time[0], time[-1])
-    final_vdiff = final_value(time, vdiff, time[0], time[-1])
+    # The final values come from the end of the part after start, because a slow ramp before it still moves the current.
+    final_ocm = final_value(time, ocm, start, time[-1])
+    final_current = final_value(time, current, start, time[-1])
+    final_vdiff = final_value(time, vdiff, start, time[-1])
     if abs(final_ocm - vref) > ocm_tol:
         raise MeasureError(f"output common mode ends at {final_ocm:.4g} V, {vref:.4g} +/- {ocm_tol:.3g} V expected")
     if abs(final_current - expected_current) > current_tol * expected_current:

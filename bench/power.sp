@@ -21,6 +21,7 @@ CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+.include bench/operating_point.inc
 
 * The supply current is taken from a transient because a failed operating point
 * would pass silently into a transient one.

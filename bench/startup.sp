@@ -3,13 +3,13 @@ arudriver start-up from rest, from a slow ramp, from both outputs at VDD and fro
 .include spice/arudriver.spice
 
 .param ramp = 10u
-.param vstart = 0
+.param steady = 0
 .param pull_outputs = 0
 .param stop_bias = 0
 .param release = 5u
 
 * SUPPLY AND REFERENCE
-VDD vdd 0 pwl(0 {vstart} {ramp} {vdd})
+VDD vdd 0 pwl(0 {steady * vdd} {ramp} {vdd})
 VREF vref 0 1.5
 
 * UNITY FEEDBACK, NO INPUT
@@ -31,7 +31,7 @@ SOP voutp vdd hold_out 0 hold
 SOM voutm vdd hold_out 0 hold
 SBN xdut.xcore.xbias.vbn 0 hold_bias 0 hold
 SBP xdut.xcore.xbias.pg vdd hold_bias 0 hold
-.model hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
 set num_threads=1
@@ -55,7 +55,7 @@ wrdata startup_slow.txt ocm vd idd v(vdd)
 
 * BOTH OUTPUTS AT VDD
 alterparam ramp = 1n
-alterparam vstart = $&vdd
+alterparam steady = 1
 alterparam pull_outputs = 1
 reset
 tran 5n 35u 0 5n

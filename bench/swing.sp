@@ -9,24 +9,19 @@ arudriver loop gain at the swing ends
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd / 2}
 
-* DC FEEDBACK WITH AN OFFSET, OPEN ABOVE A MILLIHERTZ
-* voutp - voutm settles at VOFP - VOFM, which puts one output at 0.35 V and the other at VDD - 0.35 V.
-LFP voutp ofp 1e9
-LFM voutm ofm 1e9
-VOFP ofp fbm dc {side * reach}
-VOFM ofm fbp dc {-side * reach}
+* UNITY FEEDBACK WITH AN OFFSET, BROKEN FOR AC BY THE SAME SOURCES
+* voutp - voutm settles at twice side * reach, which puts one output at 0.35 V and the other at VDD - 0.35 V.
+VIP fbm voutp dc {-side * reach} ac 0.5
+VIM fbp voutm dc {side * reach} ac -0.5
 RSP fbp vinp 50
 RSM fbm vinm 50
-CIP fbp drvp 1
-CIM fbm drvm 1
-VDP drvp 0 dc 0 ac 0.5
-VDM drvm 0 dc 0 ac -0.5
 
 * LOAD
 CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+.include bench/operating_point.inc
 
 .control
 set num_threads=1

@@ -203,6 +203,18 @@ def test_startup_already_settled_is_zero():
     assert measure_startup(time, np.full_like(time, VREF), vdiff, np.full_like(time, CURRENT), supply) == 0.0
 
 
+def test_startup_after_slow_ramp():
+    # A long ramp before start, during which the current still drifts, must not set the final values.
+    time = np.arange(0, 101e-6, 10e-9)
+    start = 100e-6
+    current = CURRENT * np.clip(time / start, None, 1.0)
+    ocm = np.full_like(time, VREF)
+    vdiff = np.zeros_like(time)
+    elapsed, _, final_current = startup_time(time, ocm, vdiff, current, start, VREF, 0.010, 0.001, CURRENT, 0.3, 0.01, 0.05)
+    assert elapsed == 0.0
+    assert final_current == pytest.approx(CURRENT, rel=1e-6)
+
+
 def flat(value):
     return np.full(6000, value)
 

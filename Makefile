@@ -1,0 +1,61 @@
+BENCH ?= function
+CORNER ?= tt
+CONFIG := signoff/arudriver.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# The Python that the benches' measurements and the tests run on. It lives outside the
+# repository because signoff copies the repository for every planted fault.
+VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
+.PHONY: all setup tables sim function blocks stress test signoff clean
+
+all: test
+
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	touch $@
+
+# GM/ID TABLES
+tables: setup
+	$(PYTHON) sizing/gmid.py
+
+# ONE BENCH AT ONE CORNER
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+function:
+	$(MAKE) sim BENCH=function CORNER=tt
+
+# EACH BLOCK ON ITS OWN
+blocks: setup
+	for bench in block_bias block_fold_cmfb block_classab; do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# PEAK DEVICE VOLTAGES
+stress: setup
+	$(PYTHON) bench/stress.py --out doc/stress.txt
+
+# TESTS AND THE WHOLE SIGN-OFF
+# Every configuration must end SIGNOFF PASS or SIGNOFF OPEN; the pending list is printed either way.
+test: setup
+	$(PYTHON) -m pytest -q tests
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config 2>&1 | tee build/last-signoff.log; \
+		verdict=$$(tail -n 1 build/last-signoff.log); \
+		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1 ;; esac; \
+	done; \
+	echo; echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

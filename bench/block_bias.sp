@@ -1,0 +1,38 @@
+arudriver bias alone, from a supply ramp
+
+.include spice/aru_bias.spice
+
+* SUPPLY
+VDD vdd 0 pwl(0 0 10u {vdd})
+
+* LOADS
+* Each bias line drives the gates it meets in the amplifier; 1 pF stands in for them.
+CBP vbp 0 1p
+CCP vcp 0 1p
+CBN vbn 0 1p
+CCN vcn 0 1p
+
+XBIAS vdd 0 vbp vcp vbn vcn aru_bias
+
+.control
+set num_threads=1
+save vdd vbp vcp vbn vcn i(vdd) xbias.su
+tran 10n 40u 0 10n
+meas tran idd avg i(vdd) from=35u to=40u
+meas tran vbn_end avg v(vbn) from=35u to=40u
+meas tran vbp_end avg v(vbp) from=35u to=40u
+meas tran vcn_end avg v(vcn) from=35u to=40u
+meas tran vcp_end avg v(vcp) from=35u to=40u
+meas tran su_end avg v(xbias.su) from=35u to=40u
+meas tran vdd_end avg v(vdd) from=35u to=40u
+let idd_value = -idd * 1e6
+let vsg_value = vdd_end - vbp_end
+let vsgc_value = vdd_end - vcp_end
+echo "supply_ua = $&idd_value"
+echo "vbn_v = $&vbn_end"
+echo "vcn_v = $&vcn_end"
+echo "vsg_source_v = $&vsg_value"
+echo "vsg_cascode_v = $&vsgc_value"
+echo "startup_node_v = $&su_end"
+.endc
+.end

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/arudriver.sim.ac/spec/ac/ff_hot_temp_-40 && stdbuf -oL ngspice -b /work/main/build/signoff/arudriver.sim.ac/spec/ac/ff_hot_temp_-40/run.sp

@@ -48,4 +48,4 @@ Operating point by transient fallback
    One offset sample at fs_cold stopped with 'timestep too small', and at most corners below 27 C the benches reached their operating point only after gmin and source stepping had failed.
    In the ac, noise and swing benches the DC feedback ran through 1 GH inductors. ngspice's transient fallback carries no current in them, so it left the inputs near 0 V while the outputs sat at 1.5 V, and the figures at those corners were taken at the wrong input common mode.
    We replaced the inductors with series sources that break the loop for AC only, so every bench now has resistive feedback at DC and the fallback ends on a true DC solution. The benches also include node guesses (bench/operating_point.inc), given relative to VDD for the nodes that hang from it. The startup bench includes none, because it starts from rest on purpose.
-   At ss_cold, Newton's method still fails from these guesses, and the fallback is used. Its end point matched, to 0.1 mV on the bias and tail nodes that we compared, the end of a 40 us supply-ramp transient of the same settle deck (hand run at ss_cold). The startup bench reaches the same state from a ramp at every corner.
+   At ss_cold, and in a few cmloop and offset runs at sf_hot and fs_cold, Newton's method still fails from these guesses, and the fallback is used. Its end point matched, to 0.1 mV on the bias and tail nodes that we compared, the end of a 40 us supply-ramp transient of the same settle deck (hand run at ss_cold). The startup bench reaches the same state from a ramp at every corner.

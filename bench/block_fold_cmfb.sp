@@ -5,12 +5,13 @@ arudriver fold and CMFB with the output stages replaced by sources
 .include spice/aru_cmfb.spice
 
 .param ocm = 1.5
+.param vd = 0
 
 * SUPPLY, REFERENCE AND INPUTS
 VDD vdd 0 {vdd}
 VREF vref 0 1.5
-VINP vinp 0 1.5
-VINM vinm 0 1.5
+VINP vinp 0 {1.5 + vd / 2}
+VINM vinm 0 {1.5 - vd / 2}
 
 * CLASS-AB GATES
 * Each source holds a class-AB gate node at its operating point and takes the fold's current there.
@@ -51,5 +52,19 @@ op
 let down = i(vgnp)
 let gm_value = (op2.up - down) / 0.1 * 1e6
 echo "cm_gm_us = $&gm_value"
+
+* FOLD TRANSCONDUCTANCE
+* A higher vinp starves cn_p, so the fold draws more current out of gn_p and less out of gn_m.
+alterparam ocm = 1.5
+alterparam vd = 0.01
+reset
+op
+let up = i(vgnm) - i(vgnp)
+alterparam vd = -0.01
+reset
+op
+let down = i(vgnm) - i(vgnp)
+let fold_value = (op4.up - down) / 0.02 * 1e6
+echo "fold_gm_us = $&fold_value"
 .endc
 .end

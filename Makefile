@@ -9,7 +9,7 @@ VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables sim function blocks stress test signoff clean
+.PHONY: all setup tables gds plots sim function blocks stress test signoff clean
 
 all: test
 
@@ -17,12 +17,23 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --clear $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout==0.30.12
 	touch $@
 
 # GM/ID TABLES
 tables: setup
 	$(PYTHON) sizing/gmid.py
+
+# LAYOUT
+# Every script in layout/ but the shared cell.py draws one cell into build/gds/.
+gds: setup
+	@mkdir -p build/gds
+	for script in $(filter-out layout/cell.py,$(wildcard layout/*.py)); do \
+		$(PYTHON) $$script || exit 1; \
+	done
+
+plots: gds
+	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png
 
 # ONE BENCH AT ONE CORNER
 sim: setup
@@ -43,7 +54,7 @@ stress: setup
 
 # TESTS AND THE WHOLE SIGN-OFF
 # Every configuration must end SIGNOFF PASS or SIGNOFF OPEN; the pending list is printed either way.
-test: setup
+test: setup gds
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \

@@ -1,0 +1,284 @@
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+ACTIV, POLY, METAL1, METAL2, NWELL, THICK_OXIDE = (1, 0), (5, 0), (8, 0), (10, 0), (31, 0), (44, 0)
+METAL1_TEXT = (8, 25)
+
+PITCH = 0.7          # Metal2 track pitch
+TRACK = 0.3          # Metal2 track width
+UNIT_GAP = 0.7       # Activ to Activ between PCells of one row, for pSD.b
+RING_GAP = 1.2       # device Activ to tie ring Activ
+RING = 1.0           # ring bar width, 1 um for NBL.a
+RISER_PITCH = 1.0
+WELL_MARGIN = 0.62   # NW.e1 and NW.c1 inside ThickGateOx
+MODELS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}
+SCALE = {"u": 1.0, "n": 1e-3, "": 1e6}
+
+
+# SIZES FROM THE SCHEMATIC
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float     # per finger, um
+    length: float
+    fingers: int
+
+
+def micrometres(text):
+    number, suffix = re.fullmatch(r"([0-9.e+-]+?)([un]?)", text).groups()
+    return float(number) * SCALE[suffix]
+
+
+def read_subcircuit(path):
+    """Ports and transistors of the one subcircuit in path."""
+    ports, devices = [], {}
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx" and len(words) > 6 and words[5] in MODELS:
+            values = dict(word.lower().split("=") for word in words[6:])
+            fingers = int(values.get("ng", "1"))
+            devices[words[0]] = Device(words[0], *words[1:6], micrometres(values["w"]) / fingers, micrometres(values["l"]), fingers)
+    return ports, devices
+
+
+# ROWS OF UNITS
+
+@dataclass
+class Unit:
+    device: Device
+    fingers: int
+    strips: list          # net of each source/drain strip, left to right
+    gate: str             # None ties the gate to the ring
+    x: float = 0
+    width: float = 0
+    edge: float = 0       # Activ edge on the gate side
+    strip_xs: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+
+def unit(device, fingers=1, flipped=False, dummy=False):
+    """fingers of device in one PCell; flipped puts the drain on the left. A dummy gets the ring's net on every terminal."""
+    ends = [device.drain, device.source] if flipped else [device.source, device.drain]
+    strips = [None if dummy else ends[index % 2] for index in range(fingers + 1)]
+    return Unit(device, fingers, strips, None if dummy else device.gate)
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    xs: list = field(default_factory=list)
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Cell:
+    def __init__(self, name, spice):
+        self.ports, self.devices = read_subcircuit(spice)
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.tracks = []
+        self.rings = []
+
+    # SHAPES
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+    def pcell(self, name, params, x, y):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+        return cell
+
+    def via(self, x, y, bottom="Metal1"):
+        self.pcell("via_stack", {"b_layer": bottom, "t_layer": "Metal2" if bottom == "Metal1" else "Metal1",
+                                 "vn_columns": 1, "vn_rows": 1}, x, y)
+
+    def label(self, net, x, y):
+        self.top.shapes(self.layout.layer(*METAL1_TEXT)).insert(pya.Text(net, um(x), um(y)))
+
+    # ROWS
+
+    def place(self, units, y, up):
+        """Places a row centred on x = 0 with its channel edge at y. up puts the gates above the row."""
+        cells = []
+        for one in units:
+            width = f"{one.device.width * one.fingers:.3f}u"
+            cell = self.layout.create_cell(MODELS[one.device.model], "SG13_dev",
+                                           {"w": width, "l": f"{one.device.length:.3f}u", "ng": one.fingers})
+            one.width = cell.bbox_per_layer(self.layout.layer(*ACTIV)).width() / 1000
+            cells.append(cell)
+        x = -(sum(one.width for one in units) + UNIT_GAP * (len(units) - 1)) / 2
+        for one, cell in zip(units, cells):
+            one.x = x
+            height = one.device.width
+            self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.R0 if up else pya.Trans.M0, um(x), um(y))))
+            one.edge = y + height if up else y - height
+            one.strip_xs = sorted(x + (shape.bbox().center().x / 1000) for shape in cell.each_shape(self.layout.layer(*METAL1)))
+            one.gates = sorted((x + shape.bbox().left / 1000, x + shape.bbox().right / 1000)
+                               for shape in cell.each_shape(self.layout.layer(*POLY)))
+            x += one.width + UNIT_GAP
+        return units
+
+    def channel(self, units, y, up, nets):
+        """Source and drain strips of a row down (up = True) or up to Metal2 tracks, one per net, first net nearest."""
+        step = -PITCH if up else PITCH
+        tracks = {net: Track(net, y + step * (index + 1)) for index, net in enumerate(nets)}
+        for one in units:
+            for x, net in zip(one.strip_xs, one.strips):
+                track = tracks[net]
+                self.box(METAL1, x - 0.08, y, x + 0.08, track.y)
+                self.via(x, track.y)
+                track.xs.append(x)
+        self.tracks += tracks.values()
+        return y + step * (len(nets) + 0.5)
+
+    def gate_tracks(self, units, up, nets):
+        """Poly strap and contact on every unit, and a Metal1 stub to its gate track; dummies' stubs run on to the ring."""
+        step = 1 if up else -1
+        edge = max(one.edge for one in units) if up else min(one.edge for one in units)
+        tracks = {net: Track(net, edge + step * (1.0 + PITCH * index)) for index, net in enumerate(nets)}
+        ring_edge = edge + step * (1.0 + PITCH * len(nets) + 0.4)
+        for one in units:
+            near, far = one.edge + step * 0.12, one.edge + step * 0.47
+            self.box(POLY, one.gates[0][0], near, one.gates[-1][1], far)
+            left, right = one.gates[(len(one.gates) - 1) // 2]
+            x, contact = (left + right) / 2, one.edge + step * 0.295
+            self.via(x, contact, "GatPoly")
+            if one.gate is None:
+                self.box(METAL1, x - 0.08, contact, x + 0.08, ring_edge + step * RING / 2)
+            else:
+                track = tracks[one.gate]
+                self.box(METAL1, x - 0.08, contact, x + 0.08, track.y)
+                self.via(x, track.y)
+                track.xs.append(x)
+        self.tracks += tracks.values()
+        return ring_edge
+
+    # TIE RINGS
+
+    def ring(self, x0, y0, x1, y1, tie, net):
+        """A tie ring whose inner edge is the given box, or a little taller; an ntap ring also gets its n-well.
+        Tracks of net that cross the ring are tied to it."""
+        # The side bars' length is n * 0.34 + 0.12 um, so their end contacts keep Cnt.b to those of the top and bottom bars.
+        y0 = y1 - (math.ceil((y1 - y0 - 0.12) / 0.34) * 0.34 + 0.12)
+        kind = {"ntap": "ntap1", "ptap": "ptap1"}[tie]
+        size = lambda value: f"{value:.3f}u"
+        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        self.pcell(kind, {"w": size(x1 - x0 + 2 * RING), "l": size(RING)}, outer[0], y1)
+        self.pcell(kind, {"w": size(x1 - x0 + 2 * RING), "l": size(RING)}, outer[0], outer[1])
+        self.pcell(kind, {"w": size(RING), "l": size(y1 - y0)}, outer[0], y0)
+        self.pcell(kind, {"w": size(RING), "l": size(y1 - y0)}, x1, y0)
+        inset = 0.08
+        self.box(METAL1, outer[0] + inset, y1 + inset, outer[2] - inset, outer[3] - inset)
+        self.box(METAL1, outer[0] + inset, outer[1] + inset, outer[2] - inset, y0 - inset)
+        self.box(METAL1, outer[0] + inset, outer[1] + inset, x0 - inset, outer[3] - inset)
+        self.box(METAL1, x1 + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset)
+        if tie == "ntap":
+            self.box(NWELL, outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
+        self.rings.append((outer, net))
+        for track in self.tracks:
+            if track.net == net and y0 < track.y < y1:
+                for x in (x0 - RING / 2, x1 + RING / 2):
+                    track.xs.append(x)
+                    self.via(x, track.y)
+        return outer
+
+    def group(self, top, upper, lower, tie, net, upper_gates=(), lower_gates=()):
+        """Two rows facing each other across a shared channel, inside one tie ring whose top edge is at top.
+        The upper row's strips use the channel's upper tracks and the lower row's strips its lower tracks."""
+        for one in upper + lower:
+            one.strips = [strip or net for strip in one.strips]
+        nets = lambda units: list(dict.fromkeys(strip for one in units for strip in one.strips))
+        height = max(one.device.width for one in upper)
+        gate_room = 1.0 + PITCH * len(upper_gates) + 0.4
+        self.place(upper, top - RING - gate_room - height, up=True)
+        self.gate_tracks(upper, True, upper_gates)
+        middle = self.channel(upper, top - RING - gate_room - height, True, nets(upper))
+        lower_top = middle - PITCH * (len(nets(lower)) + 0.5)
+        self.place(lower, lower_top, up=False)
+        self.channel(lower, lower_top, False, nets(lower))
+        bottom = self.gate_tracks(lower, False, lower_gates)
+        half = max(abs(x) for one in upper + lower for x in (one.x, one.x + one.width)) + RING_GAP
+        return self.ring(-half, bottom, half, top - RING, tie, net)
+
+    # RISERS, PINS AND OXIDE
+
+    def finish(self, path, right=lambda net: False):
+        """Joins the tracks of each net by a Metal1 riser outside the rings, labels the ports and writes the GDS.
+        right(net) puts a net's riser or pin on the right-hand side."""
+        left_edge = min(outer[0] for outer, _ in self.rings) - 1.2
+        right_edge = max(outer[2] for outer, _ in self.rings) + 1.2
+        nets = list(dict.fromkeys(track.net for track in self.tracks))
+        columns = {False: left_edge, True: right_edge}
+        risers = {}
+        for net in nets:
+            tracks = [track for track in self.tracks if track.net == net]
+            side = right(net)
+            if len(tracks) > 1:
+                x = columns[side]
+                columns[side] += RISER_PITCH if side else -RISER_PITCH
+                low, high = min(track.y for track in tracks), max(track.y for track in tracks)
+                self.box(METAL1, x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+                for track in tracks:
+                    track.xs.append(x)
+                    self.via(x, track.y)
+                risers[net] = (x, (low + high) / 2)
+        for net in self.ports:
+            if net in risers:
+                self.label(net, *risers[net])
+                continue
+            track = next((track for track in self.tracks if track.net == net), None)
+            if track is None:
+                raise ValueError(f"port {net} is on no track")
+            x = columns[right(net)] + (0.5 if right(net) else -0.5)
+            track.xs.append(x)
+            self.via(x, track.y)
+            self.box(METAL1, x - 0.3, track.y - 0.18, x + 0.3, track.y + 0.18)
+            self.label(net, x, track.y)
+        for track in self.tracks:
+            self.box(METAL2, min(track.xs) - 0.15, track.y - TRACK / 2, max(track.xs) + 0.15, track.y + TRACK / 2)
+
+        activ = pya.Region(self.top.begin_shapes_rec(self.layout.layer(*ACTIV)))
+        oxide = activ.bbox().enlarged(um(1.0), um(1.0))
+        self.top.shapes(self.layout.layer(*THICK_OXIDE)).insert(oxide)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+def snapshot(gds, png, width=800):
+    """A PNG of a drawn cell with the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
+    view.save_image(png, width, int(width * box.height() / box.width()))
+
+
+if __name__ == "__main__":
+    snapshot(*sys.argv[1:3])

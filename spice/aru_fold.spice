@@ -29,11 +29,4 @@ XMSM cn_m vbn vss vss sg13_hv_nmos w=24u l=4u ng=2
 XMIJP cn_p cmc vss vss sg13_hv_nmos w=24u l=4u ng=2        ; 7 uA, 96 um2
 XMIJM cn_m cmc vss vss sg13_hv_nmos w=24u l=4u ng=2
 
-* WIRE LOAD ESTIMATE
-Cw1 cn_p vss 10f
-Cw2 cn_m vss 10f
-Cw3 cp_p vss 10f
-Cw4 cp_m vss 10f
-Cw5 tail vss 10f
-Cw6 cmc vss 20f
 .ends

@@ -9,7 +9,7 @@ VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables sim function blocks stress test signoff clean
+.PHONY: all setup tables sim function blocks stress rules test signoff clean
 
 all: test
 
@@ -17,7 +17,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --clear $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout==0.30.12
 	touch $@
 
 # GM/ID TABLES
@@ -40,6 +40,12 @@ blocks: setup
 # PEAK DEVICE VOLTAGES
 stress: setup
 	$(PYTHON) bench/stress.py --out doc/stress.txt
+
+# LATCH-UP TIES AND WIDE-METAL SPACING ON EVERY DRAWN CELL
+rules: setup
+	@cells="$(wildcard build/gds/*.gds)"; \
+	if [ -z "$$cells" ]; then echo "rules: no GDS in build/gds" >&2; exit 1; fi; \
+	$(PYTHON) layout/rules.py $$cells
 
 # TESTS AND THE WHOLE SIGN-OFF
 # Every configuration must end SIGNOFF PASS or SIGNOFF OPEN; the pending list is printed either way.

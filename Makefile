@@ -9,7 +9,7 @@ VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds plots sim function blocks stress test signoff clean
+.PHONY: all setup tables gds plots sim function blocks stress rules test signoff clean
 
 all: test
 
@@ -17,7 +17,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --clear $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest klayout==0.30.12
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest psutil klayout==0.30.12
 	touch $@
 
 # GM/ID TABLES
@@ -25,10 +25,10 @@ tables: setup
 	$(PYTHON) sizing/gmid.py
 
 # LAYOUT
-# Every script in layout/ but the shared cell.py draws one cell into build/gds/.
+# Each layout/aru*.py script draws one cell into build/gds/.
 gds: setup
 	@mkdir -p build/gds
-	for script in $(filter-out layout/cell.py,$(wildcard layout/*.py)); do \
+	for script in $(wildcard layout/aru*.py); do \
 		$(PYTHON) $$script || exit 1; \
 	done
 
@@ -52,10 +52,17 @@ blocks: setup
 stress: setup
 	$(PYTHON) bench/stress.py --out doc/stress.txt
 
+# LATCH-UP TIES AND WIDE-METAL SPACING ON EVERY DRAWN CELL
+rules: gds
+	@cells=$$(ls build/gds/*.gds 2>/dev/null); \
+	if [ -z "$$cells" ]; then echo "rules: no GDS in build/gds" >&2; exit 1; fi; \
+	$(PYTHON) layout/rules.py $$cells
+
 # TESTS AND THE WHOLE SIGN-OFF
 # Every configuration must end SIGNOFF PASS or SIGNOFF OPEN; the pending list is printed either way.
 test: setup gds
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rules
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config 2>&1 | tee build/last-signoff.log; \

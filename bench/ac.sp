@@ -35,8 +35,16 @@ meas ac gain_db find mag at=10
 meas ac ugb find frequency when mag=0 fall=1
 meas ac phase_ugb find phase when mag=0 fall=1
 let pm = 180 + phase_ugb
+
+* GAIN MARGIN
+* Read at the first -180 degree crossing above the unity-gain frequency, where the
+* pole pair of the cascode sources shows.
+meas ac f180 find frequency when phase=-180 cross=1
+meas ac mag180 find mag at=f180
+let gm = -mag180
 let ugb_mhz_value = ugb / 1e6
 echo "ugb_mhz = $&ugb_mhz_value"
 echo "pm_deg = $&pm"
+echo "gm_db = $&gm"
 .endc
 .end

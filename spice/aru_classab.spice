@@ -24,6 +24,13 @@ XMNS vfn vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2         ; 2.5 uA
 XCCP out cp cap_cmim w=29u l=29u
 XCCN out cn cap_cmim w=29u l=29u
 
+* GATE SNUBBERS
+* Each damps the pole pair that the Miller caps make with the cascode sources near 65 MHz.
+XRGP gp sgp vss rhigh w=1u l=29u                          ; 40 kOhm
+XCGP sgp vdd cap_cmim w=10u l=10u                         ; 150 fF
+XRGN gn sgn vss rhigh w=1u l=29u
+XCGN sgn vss cap_cmim w=10u l=10u
+
 * WIRE LOAD ESTIMATE
 Cw1 gp vss 10f
 Cw2 gn vss 10f

@@ -8,15 +8,16 @@ arudriver one class-AB side, driven by the fold's currents
 VDD vdd 0 {vdd}
 VDDAB vddab 0 {vdd}
 
-* FOLD CURRENTS
-* The PMOS cascode brings 5 uA into gp and the NMOS cascode takes 5 uA out of gn.
-IGP vdd gp 5u
-IGN gn 0 5u
-
-* CASCODE SOURCES
-* The Miller caps return here; at DC they carry no current.
-VCP cp 0 {vdd - 0.23}
-VCN cn 0 0.26
+* FOLD OUTPUT BRANCHES
+* Copies of the fold's top source, sink and cascodes, so that the currents into gp and gn
+* follow the bias over the corners as they do in the amplifier. The Miller caps return
+* into the cascode sources. VTP and VSN read the two branch currents.
+XTP tp vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4          ; 5 uA, as MTP
+VTP tp cp 0
+XCP gp vcp cp vdd sg13_hv_pmos w=20u l=0.5u ng=2
+XSN sn vbn 0 0 sg13_hv_nmos w=40u l=4u ng=4              ; 5 uA, as the sink less the input device
+VSN cn sn 0
+XCN gn vcn cn 0 sg13_hv_nmos w=10u l=0.5u ng=2
 
 * OUTPUT HELD NEAR 1.5 V
 * The fold's differential loop sets gp and gn together in the amplifier. Here GFB does it,
@@ -31,13 +32,17 @@ XSIDE vddab 0 gp gn cp cn out vbp vbn aru_classab
 .control
 set num_threads=1
 op
+* The stacks' sources are half the branch devices' width at the same lengths, so
+* together they carry half of the two branch currents.
 let side_value = -i(vddab) * 1e6
-let quiescent_value = side_value - 5
+let branch_value = (i(vtp) + i(vsn)) * 1e6
+let quiescent_value = side_value - branch_value / 2
 let feedback_value = (v(out) - 1.5) * 1e3
 let gp_value = v(vddab) - v(gp)
 let gn_value = v(gn)
 echo "side_supply_ua = $&side_value"
 echo "output_quiescent_ua = $&quiescent_value"
+echo "branch_ua = $&branch_value"
 echo "feedback_ua = $&feedback_value"
 echo "vsg_output_v = $&gp_value"
 echo "vgs_output_v = $&gn_value"

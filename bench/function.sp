@@ -2,8 +2,8 @@ arudriver gain -1 at 10 kHz
 
 .include spice/arudriver.spice
 
-* SUPPLY AND REFERENCE
-VDD vdd 0 {vdd}
+* SUPPLY FROM REST AND REFERENCE
+VDD vdd 0 pwl(0 0 5u {vdd})
 VREF vref 0 1.5
 
 * SOURCE, 2 VPP DIFFERENTIAL ABOUT 1.5 V
@@ -24,12 +24,11 @@ CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
-.include bench/operating_point.inc
 
 .control
 set num_threads=1
 save srcp srcm voutp voutm
-tran 50n 600u 0 50n
+tran 50n 600u 0 50n uic
 wrdata function.txt v(srcp)-v(srcm) v(voutp)-v(voutm) (v(voutp)+v(voutm))/2
 .endc
 .end

@@ -2,8 +2,10 @@ arudriver input offset in unity feedback
 
 .include spice/arudriver.spice
 
-* SUPPLY AND REFERENCE
-VDD vdd 0 {vdd}
+* SUPPLY FROM REST AND REFERENCE
+* The run starts from rest with uic, so no operating point is solved and every mismatch
+* sample comes up through its own start-up.
+VDD vdd 0 pwl(0 0 5u {vdd})
 VREF vref 0 1.5
 
 * OUTPUTS TIED BACK TO THE INPUTS
@@ -15,19 +17,20 @@ CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
-.include bench/operating_point.inc
 
 .control
 set num_threads=1
 save voutp voutm
-tran 10n 20u 0 10n
+tran 10n 25u 0 10n uic
 let diff = v(voutp) - v(voutm)
 let ocm = (v(voutp) + v(voutm)) / 2
-meas tran vdiff avg diff from=15u to=20u
-meas tran vocm avg ocm from=15u to=20u
+meas tran vdiff avg diff from=20u to=25u
+meas tran vocm avg ocm from=20u to=25u
 let vos_value = vdiff * 1e3
 let ocm_value = vocm * 1e3
+let ocm_error_value = abs(vocm - 1.5) * 1e3
 echo "vos_mv = $&vos_value"
 echo "ocm_mv = $&ocm_value"
+echo "ocm_error_mv = $&ocm_error_value"
 .endc
 .end

@@ -2,8 +2,8 @@ arudriver supply power at rest
 
 .include spice/arudriver.spice
 
-* SUPPLY AND REFERENCE
-VDD vdd 0 {vdd}
+* SUPPLY FROM REST AND REFERENCE
+VDD vdd 0 pwl(0 0 5u {vdd})
 VREF vref 0 1.5
 
 * GAIN -1 NETWORK AT REST
@@ -21,16 +21,15 @@ CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
-.include bench/operating_point.inc
 
-* The supply current is taken from a transient because a failed operating point
-* would pass silently into a transient one.
+* The supply current is taken from a transient started from rest, because a failed
+* operating point would pass silently into a transient one.
 .control
 set num_threads=1
 save vdd i(vdd)
-tran 10n 20u 0 10n
+tran 10n 25u 0 10n uic
 let supply = -v(vdd) * i(vdd)
-meas tran pavg avg supply from=15u to=20u
+meas tran pavg avg supply from=20u to=25u
 let mw_value = pavg * 1e3
 echo "mw = $&mw_value"
 .endc

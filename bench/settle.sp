@@ -2,14 +2,14 @@ arudriver unity-feedback settling
 
 .include spice/arudriver.spice
 
-* SUPPLY AND REFERENCE
-VDD vdd 0 {vdd}
+* SUPPLY FROM REST AND REFERENCE
+VDD vdd 0 pwl(0 0 5u {vdd})
 VREF vref 0 1.5
 
 * UNITY FEEDBACK THROUGH FLOATING STEP SOURCES
 * vinp = voutm + VSTP and vinm = voutp + VSTM, so the loop drives voutp - voutm to VSTP - VSTM.
-VSTP vstp voutm pwl(0 -0.25 2u -0.25 2.005u 0.25 7u 0.25 7.005u -0.25)
-VSTM vstm voutp pwl(0 0.25 2u 0.25 2.005u -0.25 7u -0.25 7.005u 0.25)
+VSTP vstp voutm pwl(0 -0.25 12u -0.25 12.005u 0.25 17u 0.25 17.005u -0.25)
+VSTM vstm voutp pwl(0 0.25 12u 0.25 12.005u -0.25 17u -0.25 17.005u 0.25)
 RSP vstp vinp 50
 RSM vstm vinm 50
 
@@ -18,12 +18,11 @@ CLP voutp 0 5p
 CLM voutm 0 5p
 
 XDUT vinp vinm voutp voutm vref vdd 0 arudriver
-.include bench/operating_point.inc
 
 .control
 set num_threads=1
 save voutp voutm
-tran 2n 12u 0 2n
+tran 2n 22u 0 2n uic
 wrdata settle.txt v(voutp)-v(voutm)
 .endc
 .end

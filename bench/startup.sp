@@ -38,7 +38,7 @@ set num_threads=1
 save voutp voutm vdd i(vdd)
 
 * FROM REST, 10 US RAMP
-tran 5n 40u 0 5n
+tran 5n 40u 0 5n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)
@@ -47,7 +47,7 @@ wrdata startup_ramp.txt ocm vd idd v(vdd)
 * FROM REST, 10 MS RAMP
 alterparam ramp = 10m
 reset
-tran 1u 10.04m 0 1u
+tran 1u 10.04m 0 1u uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)
@@ -58,7 +58,7 @@ alterparam ramp = 1n
 alterparam steady = 1
 alterparam pull_outputs = 1
 reset
-tran 5n 35u 0 5n
+tran 5n 35u 0 5n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)
@@ -68,7 +68,7 @@ wrdata startup_latch.txt ocm vd idd v(vdd)
 alterparam pull_outputs = 0
 alterparam stop_bias = 1
 reset
-tran 5n 35u 0 5n
+tran 5n 35u 0 5n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)

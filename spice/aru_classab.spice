@@ -2,21 +2,21 @@
 
 * OUTPUT DEVICES
 * Rated lengths, because both can see the full supply across the gate.
-XMPO out gp vdd vdd sg13_hv_pmos w=36u l=0.5u ng=4        ; 25 uA at gm/ID 11
-XMNO out gn vss vss sg13_hv_nmos w=11u l=0.6u ng=2        ; 25 uA at gm/ID 11
+XMPO out gp vdd vdd sg13_hv_pmos w=36u l=0.5u ng=8        ; 25 uA at gm/ID 11, eight MPD units
+XMNO out gn vss vss sg13_hv_nmos w=11.2u l=0.6u ng=8      ; 25 uA at gm/ID 11, eight MND units
 
 * FLOATING CLASS-AB PAIR
-XMFP gn vfp gp gp sg13_hv_pmos w=3.6u l=0.5u              ; 2.5 uA, as MPD2
-XMFN gp vfn gn vss sg13_hv_nmos w=1.1u l=0.6u             ; 2.5 uA, as MND2
+XMFP gn vfp gp gp sg13_hv_pmos w=4.5u l=0.5u              ; 2.5 uA, as MPD2
+XMFN gp vfn gn vss sg13_hv_nmos w=1.4u l=0.6u             ; 2.5 uA, as MND2
 
 * PMOS TRANSLINEAR STACK
-XMPD1 pa pa vdd vdd sg13_hv_pmos w=3.6u l=0.5u            ; MPO / 10
-XMPD2 vfp vfp pa pa sg13_hv_pmos w=3.6u l=0.5u
+XMPD1 pa pa vdd vdd sg13_hv_pmos w=4.5u l=0.5u            ; one MPO finger
+XMPD2 vfp vfp pa pa sg13_hv_pmos w=4.5u l=0.5u
 XMPS vfp vbn vss vss sg13_hv_nmos w=20u l=4u ng=2         ; 2.5 uA
 
 * NMOS TRANSLINEAR STACK
-XMND1 na na vss vss sg13_hv_nmos w=1.1u l=0.6u            ; MNO / 10
-XMND2 vfn vfn na vss sg13_hv_nmos w=1.1u l=0.6u
+XMND1 na na vss vss sg13_hv_nmos w=1.4u l=0.6u            ; one MNO finger
+XMND2 vfn vfn na vss sg13_hv_nmos w=1.4u l=0.6u
 XMNS vfn vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=2         ; 2.5 uA
 
 * MILLER COMPENSATION

@@ -7,7 +7,10 @@ XCBP voutp sense cap_cmim w=14u l=14u                     ; 0.3 pF, well above t
 XCBM voutm sense cap_cmim w=14u l=14u
 
 * ERROR PAIR
-XMET etail vbp vdd vdd sg13_hv_pmos w=112u l=2u ng=8      ; 14 uA
+* The tail is 2 % over its 7:1 ratio to the bias source. The fold's top sources run at
+* about 0.25 V of Vds and give 3 % less than their ratio, and the injection devices must
+* make up the difference with the outputs at vref.
+XMET etail vbp vdd vdd sg13_hv_pmos w=114.4u l=2u ng=8    ; 14.3 uA
 XRDS etail es vss rppd w=1u l=27u                         ; 7 kOhm degeneration
 XRDR etail er vss rppd w=1u l=27u
 XMES cmc sense es es sg13_hv_pmos w=24u l=0.5u ng=2

@@ -12,7 +12,11 @@ CCP vcp 0 1p
 CBN vbn 0 1p
 CCN vcn 0 1p
 
-XBIAS vdd 0 vbp vcp vbn vcn aru_bias
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
 
 .control
 set num_threads=1

@@ -26,8 +26,12 @@ VMID mid 0 1.5
 GFB 0 gn out mid 1m
 CL out 0 5p
 
-XBIAS vdd 0 vbp vcp vbn vcn aru_bias
-XSIDE vddab 0 gp gn cp cn out vbp vbn aru_classab
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
+XSIDE vddab 0 gp gn cp cn out vbp vbn pd aru_classab
 
 .control
 set num_threads=1

@@ -24,9 +24,13 @@ VGNM gn_m 0 0.77
 VOP voutp 0 {ocm}
 VOM voutm 0 {ocm}
 
-XBIAS vdd 0 vbp vcp vbn vcn aru_bias
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
 XFOLD vdd 0 vinp vinm gp_p gn_p gp_m gn_m cp_p cn_p cp_m cn_m cmc vbp vcp vbn vcn aru_fold
-XCMFB vdd 0 voutp voutm vref cmc vbp vbn vcn aru_cmfb
+XCMFB vdd 0 voutp voutm vref cmc vbp vbn vcn pd aru_cmfb
 
 .control
 set num_threads=1

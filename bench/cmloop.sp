@@ -14,16 +14,20 @@ RSM voutp vinm 50
 CLP voutp 0 5p
 CLM voutm 0 5p
 
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
 * LOOP-GAIN PROBE
 * Tian's probe on the CM control net: VPR in series from the CMFB output, IPR into it.
 * The wrapper keeps the instance names of arudriver, so bench/operating_point.inc applies.
-.subckt probed_arudriver vinp vinm voutp voutm vref vdd vss
-XCORE vinp vinm voutp voutm vref vdd vss cmc cmc_in arudriver_cmsplit
+.subckt probed_arudriver vinp vinm voutp voutm vref vdd vss pd
+XCORE vinp vinm voutp voutm vref vdd vss cmc cmc_in pd arudriver_cmsplit
 VPR cmc cmc_in dc 0 ac 1
 IPR 0 cmc dc 0 ac 0
 .ends
 
-XDUT vinp vinm voutp voutm vref vdd 0 probed_arudriver
+XDUT vinp vinm voutp voutm vref vdd 0 pd probed_arudriver
 .include bench/operating_point.inc
 
 .option method=gear reltol=1e-4

@@ -23,7 +23,11 @@ RFM voutm vinp 50k
 CLP voutp 0 5p
 CLM voutm 0 5p
 
-XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
 
 .control
 set num_threads=1

@@ -149,6 +149,36 @@ def startup_time(time, ocm, vdiff, current, start, vref, ocm_tol, ocm_band,
     return max(settled - start, 0.0), final_ocm, final_current
 
 
+# WAKE-UP
+
+def wakeup_time(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff, vdiff_tol,
+                expected_current, current_tol, band, step, powered_down, current_max):
+    if not time[0] + powered_down <= start < time[-1]:
+        raise MeasureError(f"start at {start * 1e6:.4g} us leaves no {powered_down * 1e6:.4g} us of power-down before it")
+
+    # The power-down current is taken over the last stretch before pd falls, when only leakage flows.
+    before = (time >= start - powered_down) & (time < start)
+    down_current = float(current[before].mean())
+    if down_current > current_max:
+        raise MeasureError(f"supply current in power-down {down_current * 1e6:.4g} uA, at most {current_max * 1e6:.4g} uA")
+
+    # As in start-up, the end state is judged first, so that a dead or latched amplifier fails.
+    final_ocm = final_value(time, ocm, start, time[-1])
+    final_current = final_value(time, current, start, time[-1])
+    final_vdiff = final_value(time, vdiff, start, time[-1])
+    if abs(final_ocm - vref) > ocm_tol:
+        raise MeasureError(f"output common mode ends at {final_ocm:.4g} V, {vref:.4g} +/- {ocm_tol:.3g} V expected")
+    if abs(final_current - expected_current) > current_tol * expected_current:
+        raise MeasureError(f"supply current ends at {final_current * 1e6:.4g} uA, "
+                           f"{expected_current * 1e6:.4g} uA +/- {current_tol:.0%} expected")
+    if abs(final_vdiff - expected_vdiff) > vdiff_tol:
+        raise MeasureError(f"differential output ends at {final_vdiff:.4g} V, {expected_vdiff:.4g} +/- {vdiff_tol:.3g} V expected")
+
+    after = time >= start
+    exit_time = last_exit(time[after], vdiff[after], final_vdiff, band * step)
+    return (exit_time - start if exit_time is not None else 0.0), down_current
+
+
 # FUNCTION
 
 def function_errors(time, source, vdiff, ocm, freq, periods, vref):
@@ -193,6 +223,16 @@ def run_startup(args):
     print(f"final output CM {final_ocm:.4g} V, supply current {final_current * 1e6:.4g} uA "
           f"at {supply[-1]:.4g} V", file=sys.stderr)
     return {"time_us": elapsed * 1e6}
+
+
+def run_wakeup(args):
+    time, (ocm, vdiff, current, supply) = read_wrdata(data_file(args, "wakeup.txt"), 4)
+    elapsed, down_current = wakeup_time(
+        time, ocm, vdiff, current, args.start, args.vref, args.ocm_tol, args.vdiff, args.vdiff_tol,
+        args.current, args.current_tol, args.band, args.step, args.powered_down, args.down_current)
+    print(f"power-down current {down_current * 1e9:.4g} nA, settled {elapsed * 1e6:.4g} us after pd fell",
+          file=sys.stderr)
+    return {"time_us": elapsed * 1e6, "pd_supply_na": down_current * 1e9}
 
 
 def run_function(args):
@@ -254,13 +294,27 @@ def parser():
     startup.add_argument("--vdiff-max", type=positive(float), default=0.05, help="final differential output, V")
     startup.set_defaults(run=run_startup)
 
+    wakeup = commands.add_parser("wakeup", help="power-down current and settling after pd falls in wakeup.txt")
+    wakeup.add_argument("--start", type=float, required=True, help="instant pd falls, s")
+    wakeup.add_argument("--vref", type=positive(float), default=1.5)
+    wakeup.add_argument("--ocm-tol", type=positive(float), default=0.010, help="final output CM against vref, V")
+    wakeup.add_argument("--vdiff", type=float, required=True, help="expected final differential output, V")
+    wakeup.add_argument("--vdiff-tol", type=positive(float), default=0.02, help="final differential output against --vdiff, V")
+    wakeup.add_argument("--current", type=positive(float), required=True, help="operating supply current, A")
+    wakeup.add_argument("--current-tol", type=positive(float), default=0.3, help="final current against --current, fraction")
+    wakeup.add_argument("--band", type=positive(float), default=0.0005, help="settling band, fraction of --step")
+    wakeup.add_argument("--step", type=positive(float), default=1.0, help="differential output step the band refers to, V")
+    wakeup.add_argument("--powered-down", type=positive(float), default=2e-6, help="stretch before --start that the power-down current is taken over, s")
+    wakeup.add_argument("--down-current", type=positive(float), default=1e-6, help="largest supply current in power-down, A")
+    wakeup.set_defaults(run=run_wakeup)
+
     function = commands.add_parser("function", help="closed-loop gain and output CM errors in function.txt")
     function.add_argument("--freq", type=positive(float), default=10e3)
     function.add_argument("--periods", type=positive(int), default=4, help="whole periods at the end of the record")
     function.add_argument("--vref", type=positive(float), default=1.5)
     function.set_defaults(run=run_function)
 
-    for command in (settle, startup, function):
+    for command in (settle, startup, wakeup, function):
         command.add_argument("--file", help="data file instead of the default one; a relative path is taken in $SIGNOFF_DIR")
     return main_parser
 

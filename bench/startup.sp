@@ -20,7 +20,11 @@ RSM voutp vinm 50
 CLP voutp 0 5p
 CLM voutm 0 5p
 
-XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
 
 * FORCED STATES, RELEASED AT release
 * Both outputs held at VDD, the latch that the CM loop must break.

@@ -347,7 +347,7 @@ def report(devices, results, benches, corners):
 
 def parser():
     main_parser = argparse.ArgumentParser(description=__doc__)
-    main_parser.add_argument("--bench", action="append", help="bench deck name in bench/, repeatable; default startup and settle")
+    main_parser.add_argument("--bench", action="append", help="bench deck name in bench/, repeatable; default startup, settle and wakeup")
     main_parser.add_argument("--corner", action="append", help="corner of signoff/arudriver.limits.toml, repeatable; default ff_hot and fs_cold")
     main_parser.add_argument("--out", default="doc/stress.txt", help="report file, relative to the repository")
     main_parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
@@ -357,7 +357,7 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    benches = args.bench or ["startup", "settle"]
+    benches = args.bench or ["startup", "settle", "wakeup"]
     corner_names = args.corner or ["ff_hot", "fs_cold"]
     started = time.monotonic()
     try:

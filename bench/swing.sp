@@ -20,7 +20,11 @@ RSM fbm vinm 50
 CLP voutp 0 5p
 CLM voutm 0 5p
 
-XDUT vinp vinm voutp voutm vref vdd 0 arudriver
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
 .include bench/operating_point.inc
 
 .control

@@ -1,4 +1,4 @@
-.subckt aru_classab vdd vss gp gn cp cn out vbp vbn
+.subckt aru_classab vdd vss gp gn cp cn out vbp vbn pd
 
 * OUTPUT DEVICES
 * Rated lengths, because both can see the full supply across the gate.
@@ -30,6 +30,16 @@ XRGP gp sgp vss rhigh w=1u l=29u                          ; 40 kOhm
 XCGP sgp vdd cap_cmim w=10u l=10u                         ; 150 fF
 XRGN gn sgn vss rhigh w=1u l=29u
 XCGN sgn vss cap_cmim w=10u l=10u
+
+* POWER-DOWN
+* The floating pair's gates are switched off with the output gates, since gp at VDD and
+* gn at VSS would otherwise leave it conducting between them.
+XMDP pdb pd vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMDN pdb pd vss vss sg13_hv_nmos w=1u l=0.6u
+XMQP gp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMQN gn pd vss vss sg13_hv_nmos w=1u l=0.6u
+XMQFP vfp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMQFN vfn pd vss vss sg13_hv_nmos w=1u l=0.6u
 
 * WIRE LOAD ESTIMATE
 Cw1 gp vss 10f

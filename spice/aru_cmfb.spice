@@ -1,4 +1,4 @@
-.subckt aru_cmfb vdd vss voutp voutm vref cmc vbp vbn vcn
+.subckt aru_cmfb vdd vss voutp voutm vref cmc vbp vbn vcn pd
 
 * SENSE
 XRSP voutp sense vss rhigh w=1u l=141u                    ; 200 kOhm
@@ -22,6 +22,9 @@ XMCDC cmc vcn cd vss sg13_hv_nmos w=14u l=0.5u ng=2       ; fold cascode density
 XMCD cd cmc vss vss sg13_hv_nmos w=24u l=4u ng=2          ; 1:1 with the injection devices
 XMCRC dr vcn crd vss sg13_hv_nmos w=14u l=0.5u ng=2
 XMCR crd dr vss vss sg13_hv_nmos w=24u l=4u ng=2          ; balances the pair's drains
+
+* POWER-DOWN
+XMQ cmc pd vss vss sg13_hv_nmos w=1u l=0.6u
 
 * WIRE LOAD ESTIMATE
 Cw1 sense vss 15f

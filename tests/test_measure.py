@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, fundamental, function_errors, last_exit, read_wrdata,
-                     settle_edges, startup_time)
+                     settle_edges, startup_time, wakeup_time)
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "bench" / "measure.py"
@@ -236,6 +236,72 @@ def test_startup_rejects_bad_end_state(case, match):
         time, ocm, vdiff, current, supply = startup_record(vdiff_final=3.0)
     with pytest.raises(MeasureError, match=match):
         measure_startup(time, ocm, vdiff, current, supply)
+
+
+# WAKE-UP
+
+WAKE = 10e-6
+LEAK = 2e-9
+
+
+def wakeup_record(tau=0.4e-6, vdiff_final=-1.0, ocm_final=VREF, current_final=CURRENT, leak=LEAK, vdiff_start=0.0):
+    time = np.arange(0, 30e-6, 5e-9)
+    awake = np.clip(time - WAKE, 0, None)
+    rising = 1 - np.exp(-awake / tau)
+    vdiff = np.where(time < WAKE, vdiff_start, vdiff_start + (vdiff_final - vdiff_start) * rising)
+    ocm = np.where(time < WAKE, 0.0, ocm_final * rising)
+    current = np.where(time < WAKE, leak, leak + (current_final - leak) * rising)
+    supply = np.full_like(time, 3.3)
+    return time, ocm, vdiff, current, supply
+
+
+def measure_wakeup(time, ocm, vdiff, current, supply):
+    return wakeup_time(time, ocm, vdiff, current, WAKE, VREF, 0.010, -1.0, 0.02, CURRENT, 0.3, BAND, 1.0, 2e-6, 1e-6)
+
+
+@pytest.mark.parametrize("vdiff_start", [0.0, 3.3])
+def test_wakeup_settling_and_leakage(vdiff_start):
+    # From 0 V the output moves 1 V and from 3.3 V it moves 4.3 V, so the band is crossed later.
+    elapsed, down = measure_wakeup(*wakeup_record(vdiff_start=vdiff_start))
+    assert elapsed == pytest.approx(0.4e-6 * math.log(abs(-1.0 - vdiff_start) / BAND), rel=0.01)
+    assert down == pytest.approx(LEAK, rel=1e-6)
+
+
+def test_wakeup_time_scales_with_tau():
+    fast, _ = measure_wakeup(*wakeup_record(tau=0.2e-6))
+    slow, _ = measure_wakeup(*wakeup_record(tau=0.4e-6))
+    assert slow == pytest.approx(2 * fast, rel=0.02)
+
+
+def test_wakeup_cli(tmp_path):
+    path = write_wrdata(tmp_path / "wakeup.txt", *wakeup_record())
+    run = run_cli("wakeup", "--file", str(path), "--start", str(WAKE), "--vdiff", "-1.0", "--current", str(CURRENT))
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout) == {"time_us": pytest.approx(0.4 * math.log(1 / BAND), rel=0.01),
+                                   "pd_supply_na": pytest.approx(LEAK * 1e9, rel=1e-4)}
+
+
+@pytest.mark.parametrize("case, match", [("leaky", "power-down"), ("never woke", "common mode"),
+                                         ("wrong sign", "differential"), ("low current", "current"),
+                                         ("half swing", "differential")])
+def test_wakeup_rejects_bad_records(case, match):
+    record = {"leaky": wakeup_record(leak=2e-6), "never woke": wakeup_record(ocm_final=0.0, current_final=LEAK),
+              "wrong sign": wakeup_record(vdiff_final=1.0), "low current": wakeup_record(current_final=0.5 * CURRENT),
+              "half swing": wakeup_record(vdiff_final=-0.5)}[case]
+    with pytest.raises(MeasureError, match=match):
+        measure_wakeup(*record)
+
+
+def test_wakeup_needs_power_down_before_start():
+    time, ocm, vdiff, current, supply = wakeup_record()
+    with pytest.raises(MeasureError, match="power-down before"):
+        wakeup_time(time, ocm, vdiff, current, 1e-6, VREF, 0.010, -1.0, 0.02, CURRENT, 0.3, BAND, 1.0, 2e-6, 1e-6)
+
+
+def test_wakeup_cli_fails_on_missing_file(tmp_path):
+    run = run_cli("wakeup", "--file", str(tmp_path / "none.txt"), "--start", str(WAKE), "--vdiff", "-1", "--current", str(CURRENT))
+    assert run.returncode == 1
+    assert "no such file" in run.stderr
 
 
 # FUNCTION

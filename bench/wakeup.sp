@@ -11,8 +11,8 @@ VDD vdd 0 {vdd}
 VREF vref 0 1.5
 
 * SOURCE, 1 V DIFFERENTIAL ABOUT 1.5 V
-VSP srcp 0 1.75
-VSM srcm 0 1.25
+VSP srcp 0 2.0
+VSM srcm 0 1.0
 
 * GAIN -1 NETWORK
 RSP srcp inp 50

@@ -9,7 +9,7 @@ VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds plots sim function blocks stress rules test signoff clean
+.PHONY: all setup tables gds plots sim function blocks stress crossings offset300 margins rules test signoff clean
 
 all: test
 
@@ -51,6 +51,17 @@ blocks: setup
 # PEAK DEVICE VOLTAGES
 stress: setup
 	$(PYTHON) bench/stress.py --out doc/stress.txt
+
+# LONG SWEEPS, OUTSIDE CI
+# Each writes its record under doc/, failures too, and exits non-zero when a case fails.
+crossings: setup
+	$(PYTHON) bench/sweeps.py crossings --out doc/crossings.txt
+
+offset300: setup
+	$(PYTHON) bench/sweeps.py offset --out doc/offset300.csv
+
+margins: setup
+	$(PYTHON) bench/sweeps.py margins --out doc/margins.csv
 
 # LATCH-UP TIES AND WIDE-METAL SPACING ON EVERY DRAWN CELL
 rules: gds

@@ -3,13 +3,12 @@ arudriver start-up from rest, from a slow ramp, from both outputs at VDD and fro
 .include spice/arudriver.spice
 
 .param ramp = 10u
-.param steady = 0
 .param pull_outputs = 0
 .param stop_bias = 0
-.param release = 5u
+.param release = 20u
 
 * SUPPLY AND REFERENCE
-VDD vdd 0 pwl(0 {steady * vdd} {ramp} {vdd})
+VDD vdd 0 pwl(0 0 {ramp} {vdd})
 VREF vref 0 1.5
 
 * UNITY FEEDBACK, NO INPUT
@@ -27,6 +26,7 @@ RPD pdsrc pd 1k
 XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
 
 * FORCED STATES, RELEASED AT release
+* The states are held through the supply ramp and released 10 us after it, at steady VDD.
 * Both outputs held at VDD, the latch that the CM loop must break.
 * The beta multiplier held at zero current, with its NMOS gate low and its PMOS gate high.
 VOUT hold_out 0 pwl(0 {pull_outputs} {release} {pull_outputs} {release + 10n} 0)
@@ -58,11 +58,10 @@ let idd = -i(vdd)
 wrdata startup_slow.txt ocm vd idd v(vdd)
 
 * BOTH OUTPUTS AT VDD
-alterparam ramp = 1n
-alterparam steady = 1
+alterparam ramp = 10u
 alterparam pull_outputs = 1
 reset
-tran 5n 35u 0 5n uic
+tran 5n 50u 0 5n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)
@@ -72,7 +71,7 @@ wrdata startup_latch.txt ocm vd idd v(vdd)
 alterparam pull_outputs = 0
 alterparam stop_bias = 1
 reset
-tran 5n 35u 0 5n uic
+tran 5n 50u 0 5n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)

@@ -6,8 +6,8 @@ arudriver wake-up from power-down with a 1 V differential input in the gain -1 n
 .param release = 10u
 
 * SUPPLY AND REFERENCE
-* The run starts from rest with uic, VDD on and pd high.
-VDD vdd 0 {vdd}
+* The run starts from rest with uic, and VDD ramps up in 2 us with pd high.
+VDD vdd 0 pwl(0 0 2u {vdd})
 VREF vref 0 1.5
 
 * SOURCE, 1 V DIFFERENTIAL ABOUT 1.5 V
@@ -27,13 +27,13 @@ CLP voutp 0 5p
 CLM voutm 0 5p
 
 * POWER-DOWN, FALLING AT release WITH A 5 NS EDGE
-VPD pdsrc 0 pwl(0 {vdd} {release} {vdd} {release + 5n} 0)
+VPD pdsrc 0 pwl(0 0 2u {vdd} {release} {vdd} {release + 5n} 0)
 RPD pdsrc pd 1k
 
 * OUTPUTS HELD UNTIL release
 * At 0 V, or at VDD from a source of their own, so that the held current is not counted
 * in the amplifier's supply.
-VHOLD hold 0 {hold_high * vdd}
+VHOLD hold 0 pwl(0 0 2u {hold_high * vdd})
 VCTL ctl 0 pwl(0 1 {release} 1 {release + 10n} 0)
 SOP voutp hold ctl 0 hold
 SOM voutm hold ctl 0 hold

@@ -2,8 +2,8 @@
 
 * BETA MULTIPLIER
 * MP1 and the input pair share L and current density, so gm1 follows 1/R1.
-XMP1 pg pg vdd vdd sg13_hv_pmos w=19.2u l=1u ng=2     ; 2 uA at gm/ID 16, as the input pair
-XMP2 vbn pg rs rs sg13_hv_pmos w=76.8u l=1u ng=8      ; K = 4
+XMP1 pg pg vdd vdd sg13_hv_pmos w=28.8u l=1u ng=2     ; width per uA of the input pair
+XMP2 vbn pg rs rs sg13_hv_pmos w=115.2u l=1u ng=8     ; K = 4
 XR1 vdd rs vss rppd w=0.5u l=78u
 XMN1 pg vbn vss vss sg13_hv_nmos w=16u l=4u ng=2
 XMN2 vbn vbn vss vss sg13_hv_nmos w=16u l=4u ng=2     ; sink density, 0.125 uA/um

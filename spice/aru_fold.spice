@@ -5,8 +5,8 @@ XMT tail vbp vdd vdd sg13_hv_pmos w=80u l=2u ng=8         ; 10 uA
 
 * INPUT PAIR
 * Bulk on the common source, which lowers Vth and keeps the ss_cold input range.
-XMIP cn_p vinp tail tail sg13_hv_pmos w=48u l=1u ng=4     ; 48 um2 for offset, gm/ID 16 as MP1
-XMIM cn_m vinm tail tail sg13_hv_pmos w=48u l=1u ng=4
+XMIP cn_p vinp tail tail sg13_hv_pmos w=72u l=1u ng=4     ; 72 um2, width per uA as MP1, for noise and offset
+XMIM cn_m vinm tail tail sg13_hv_pmos w=72u l=1u ng=4
 
 * TOP SOURCES
 XMTP cp_p vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4        ; 5 uA, 80 um2

@@ -17,7 +17,7 @@ VTP tp cp 0
 XCP gp vcp cp vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XSN sn vbn 0 0 sg13_hv_nmos w=40u l=4u ng=4              ; 5 uA, as the sink less the input device
 VSN cn sn 0
-XCN gn vcn cn 0 sg13_hv_nmos w=10u l=0.5u ng=2
+XCN gn vcn cn 0 sg13_hv_nmos w=12u l=0.6u ng=2
 
 * OUTPUT HELD NEAR 1.5 V
 * The fold's differential loop sets gp and gn together in the amplifier. Here GFB does it,

@@ -18,9 +18,9 @@ XMER dr vref er er sg13_hv_pmos w=48u l=1u ng=4
 
 * CMC MIRROR
 * The diodes sit under copies of the fold cascodes, so their drains stand where the sinks' do.
-XMCDC cmc vcn cd vss sg13_hv_nmos w=14u l=0.5u ng=2       ; fold cascode density at 7 uA
+XMCDC cmc vcn cd vss sg13_hv_nmos w=16.8u l=0.6u ng=2     ; fold cascode density at 7 uA
 XMCD cd cmc vss vss sg13_hv_nmos w=24u l=4u ng=2          ; 1:1 with the injection devices
-XMCRC dr vcn crd vss sg13_hv_nmos w=14u l=0.5u ng=2
+XMCRC dr vcn crd vss sg13_hv_nmos w=16.8u l=0.6u ng=2
 XMCR crd dr vss vss sg13_hv_nmos w=24u l=4u ng=2          ; balances the pair's drains
 
 * POWER-DOWN

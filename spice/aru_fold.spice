@@ -17,8 +17,10 @@ XMCP gp_p vcp cp_p vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XMCM gp_m vcp cp_m vdd sg13_hv_pmos w=20u l=0.5u ng=2
 
 * NMOS CASCODES
-XMNCP gn_p vcn cn_p vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMNCM gn_m vcn cn_m vss sg13_hv_nmos w=10u l=0.5u ng=2
+* Rated length, because in power-down cn follows a held output through the Miller cap
+* while vcn sits at VSS.
+XMNCP gn_p vcn cn_p vss sg13_hv_nmos w=12u l=0.6u ng=2
+XMNCM gn_m vcn cn_m vss sg13_hv_nmos w=12u l=0.6u ng=2
 
 * FIXED SINKS
 XMSP cn_p vbn vss vss sg13_hv_nmos w=24u l=4u ng=2         ; 3 uA, 96 um2

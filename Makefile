@@ -34,6 +34,7 @@ gds: setup
 
 plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png
+	$(PYTHON) layout/cell.py build/gds/aru_classab.gds doc/aru_classab.png
 
 # ONE BENCH AT ONE CORNER
 sim: setup

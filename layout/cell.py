@@ -280,5 +280,93 @@ def snapshot(gds, png, width=800):
     view.save_image(png, width, int(width * box.height() / box.width()))
 
 
+# PASSIVES
+
+METAL5, TOP_METAL1 = (67, 0), (126, 0)
+PASSIVE_MODELS = {"cap_cmim": 2, "rhigh": 3, "rppd": 3}   # model and its number of terminals
+
+
+@dataclass
+class Passive:
+    name: str
+    nets: list
+    model: str
+    width: float
+    length: float
+
+
+def read_passives(path):
+    """cap_cmim, rhigh and rppd instances of the one subcircuit in path."""
+    devices = {}
+    for line in open(path):
+        words = line.split(";")[0].split()
+        for model, count in PASSIVE_MODELS.items():
+            if len(words) > count + 1 and words[0][0] in "Xx" and words[count + 1] == model:
+                values = dict(word.lower().split("=") for word in words[count + 2:])
+                devices[words[0]] = Passive(words[0], words[1:count + 1], model, micrometres(values["w"]), micrometres(values["l"]))
+    return devices
+
+
+def capacitor(cell, device, x, y):
+    """A cap_cmim whose MIM has its lower left corner at x, y. Returns the MIM box."""
+    cell.pcell("cmim", {"w": f"{device.width:.3f}u", "l": f"{device.length:.3f}u"}, x, y)
+    return (x, y, x + device.width, y + device.length)
+
+
+def resistor(cell, device, x, y):
+    """A straight, upright rhigh or rppd whose body starts at x, y. Returns the centres of its lower and upper contacts."""
+    drawn = cell.pcell(device.model, {"w": f"{device.width:.3f}u", "l": f"{device.length:.3f}u", "b": 0}, x, y)
+    contacts = sorted((shape.bbox().center() for shape in drawn.each_shape(cell.layout.layer(*METAL1))), key=lambda point: point.y)
+    return [(x + point.x / 1000, y + point.y / 1000) for point in (contacts[0], contacts[-1])]
+
+
+def stack(cell, x, y, bottom, top):
+    """A two by two via stack, large enough that its Metal3 and Metal4 pads keep their minimum area."""
+    cell.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2}, x, y)
+
+
+# WELLS SIDE BY SIDE
+
+def well(cell, top, row, tie, net, gates=()):
+    """One row inside a tie ring whose top edge is at top, gate tracks above it and source/drain tracks below."""
+    for one in row:
+        one.strips = [strip or net for strip in one.strips]
+    nets = list(dict.fromkeys(strip for one in row for strip in one.strips))
+    height = max(one.device.width for one in row)
+    edge = top - RING - (1.0 + PITCH * len(gates) + 0.4) - height
+    cell.place(row, edge, up=True)
+    cell.gate_tracks(row, True, gates)
+    bottom = cell.channel(row, edge, True, nets)
+    half = max(abs(x) for one in row for x in (one.x, one.x + one.width)) + RING_GAP
+    return cell.ring(-half, bottom, half, top - RING, tie, net)
+
+
+def part(cell, name):
+    """An empty cell that shares cell's layout, to be drawn like cell and placed into it by beside()."""
+    piece = Cell.__new__(Cell)
+    piece.ports, piece.devices, piece.layout = cell.ports, cell.devices, cell.layout
+    piece.top = cell.layout.create_cell(name)
+    piece.tracks, piece.rings = [], []
+    return piece
+
+
+def beside(cell, pieces, top, gap):
+    """Places drawn parts left to right with gap between their rings, centred on x = 0 and moved down to top,
+    and hands their tracks and rings over to cell. Returns the box around their rings."""
+    spans = [(min(outer[0] for outer, _ in piece.rings), max(outer[2] for outer, _ in piece.rings)) for piece in pieces]
+    x = -(sum(right - left for left, right in spans) + gap * (len(pieces) - 1)) / 2
+    boxes = []
+    for piece, (left, right) in zip(pieces, spans):
+        dx = x - left
+        cell.top.insert(pya.CellInstArray(piece.top.cell_index(), pya.Trans(um(dx), um(top))))
+        cell.tracks += [Track(track.net, track.y + top, [each + dx for each in track.xs]) for track in piece.tracks]
+        for outer, net in piece.rings:
+            moved = (outer[0] + dx, outer[1] + top, outer[2] + dx, outer[3] + top)
+            cell.rings.append((moved, net))
+            boxes.append(moved)
+        x += right - left + gap
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
 if __name__ == "__main__":
     snapshot(*sys.argv[1:3])

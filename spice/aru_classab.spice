@@ -41,8 +41,4 @@ XMQN gn pd vss vss sg13_hv_nmos w=1u l=0.6u
 XMQFP vfp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMQFN vfn pd vss vss sg13_hv_nmos w=1u l=0.6u
 
-* WIRE LOAD ESTIMATE
-Cw1 gp vss 10f
-Cw2 gn vss 10f
-Cw3 out vss 30f
 .ends

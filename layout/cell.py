@@ -282,3 +282,106 @@ def snapshot(gds, png, width=800):
 
 if __name__ == "__main__":
     snapshot(*sys.argv[1:3])
+
+
+
+# WELLS SIDE BY SIDE
+
+WELL_GAP = 3.0       # NWell to NWell of different nets, for NW.b1 and for NBL.c on the ntap1's nBuLay
+
+
+def transistor(cell, one):
+    """The PCell of a unit, with the unit's Activ width filled in."""
+    pcell = cell.layout.create_cell(MODELS[one.device.model], "SG13_dev", {
+        "w": f"{one.device.width * one.fingers:.3f}u", "l": f"{one.device.length:.3f}u", "ng": one.fingers})
+    one.width = pcell.bbox_per_layer(cell.layout.layer(*ACTIV)).width() / 1000
+    return pcell
+
+
+def place_from(cell, units, x, y):
+    """Places units left to right from x with their channel edge at y and their gates above, as Cell.place does.
+    Returns the right end of the last Activ."""
+    for one in units:
+        pcell = transistor(cell, one)
+        cell.top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(um(x), um(y))))
+        one.x, one.edge = x, y + one.device.width
+        one.strip_xs = sorted(x + shape.bbox().center().x / 1000 for shape in pcell.each_shape(cell.layout.layer(*METAL1)))
+        one.gates = sorted((x + shape.bbox().left / 1000, x + shape.bbox().right / 1000)
+                           for shape in pcell.each_shape(cell.layout.layer(*POLY)))
+        x += one.width + UNIT_GAP
+    return x - UNIT_GAP
+
+
+def wells(cell, top, parts, gates):
+    """One row of units shared out among wells side by side, centred on x = 0 with the rings' top edge at top.
+    parts lists (units, tie, net) from left to right, and each part gets a tie ring of its own. The gate tracks
+    run above the row, and one channel below it serves every part, its Metal2 tracks crossing the rings."""
+    for units, _, net in parts:
+        for one in units:
+            one.strips = [strip or net for strip in one.strips]
+            transistor(cell, one)
+    everything = [one for units, _, _ in parts for one in units]
+    spans = [sum(one.width for one in units) + UNIT_GAP * (len(units) - 1) for units, _, _ in parts]
+    ring_gap = WELL_GAP + 2 * WELL_MARGIN
+    x = -(sum(spans) + len(parts) * 2 * (RING + RING_GAP) + ring_gap * (len(parts) - 1)) / 2
+
+    height = max(one.device.width for one in everything)
+    edge = top - RING - (1.0 + PITCH * len(gates) + 0.4) - height
+    inner = []
+    for units, _, _ in parts:
+        left = x + RING
+        right = place_from(cell, units, left + RING_GAP, edge) + RING_GAP
+        inner.append((left, right))
+        x = right + RING + ring_gap
+    cell.gate_tracks(everything, True, gates)
+    nets = list(dict.fromkeys(strip for one in everything for strip in one.strips))
+    bottom = min(cell.channel(everything, edge, True, nets), edge - RING_GAP)
+    return [cell.ring(left, bottom, right, top - RING, tie, net) for (left, right), (_, tie, net) in zip(inner, parts)]
+
+
+# RESISTORS IN SEGMENTS
+
+METAL1_PIN = (8, 2)
+
+
+@dataclass
+class Resistor:
+    name: str
+    plus: str
+    minus: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+
+
+def read_resistors(path):
+    """The rppd and rhigh resistors of the one subcircuit in path."""
+    found = {}
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if len(words) > 5 and words[0][0] in "Xx" and words[4] in ("rppd", "rhigh"):
+            values = dict(word.lower().split("=") for word in words[5:])
+            found[words[0]] = Resistor(*words[:5], micrometres(values["w"]), micrometres(values["l"]))
+    return found
+
+
+def resistor(cell, device, segments, x, top, left, right):
+    """device as an even number of equal segments in series, the PCell's own chain, with its left edge at x and its
+    top at top. Both ends are at the bottom, and the left and right ones run down on Metal1 to the Metal2 tracks given."""
+    if segments % 2:
+        raise ValueError(f"{device.name}: an odd number of segments puts one end at the top")
+    pcell = cell.layout.create_cell(device.model, "SG13_dev", {
+        "w": f"{device.width:.3f}u", "l": f"{device.length / segments:.3f}u",
+        "NumberOfSegments": segments, "SegmentConnection": "Serial"})
+    box = pcell.dbbox()
+    x, y = x - box.left, top - box.top
+    cell.top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(um(x), um(y))))
+    pins = sorted((shape.dbbox() for shape in pcell.each_shape(cell.layout.layer(*METAL1_PIN)) if shape.bbox().bottom < 0),
+                  key=lambda pin: pin.left)
+    for pin, track in ((pins[0], left), (pins[-1], right)):
+        middle = x + pin.center().x
+        cell.box(METAL1, middle - 0.15, y + pin.top, middle + 0.15, track.y)
+        cell.via(middle, track.y)
+        track.xs.append(middle)
+    return box.moved(x, y)

@@ -1,0 +1,56 @@
+import os
+import sys
+from dataclasses import replace
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+from cell import WELL_GAP, WELL_MARGIN, Cell, read_resistors, resistor, unit, wells  # noqa: E402
+
+SPICE = os.path.join(ROOT, "spice/aru_bias.spice")
+R1_SEGMENTS = 6
+
+bias = Cell("aru_bias", SPICE)
+device = bias.devices
+
+
+def row(names, order):
+    """Units in the letter order given, each device's fingers shared equally among its letters.
+    The right half of the row is mirrored, and D is a one-finger dummy."""
+    found = []
+    for index, letter in enumerate(order):
+        one = device[names[letter]]
+        count = order.count(letter)
+        if letter != "D" and one.fingers % count:
+            raise ValueError(f"{one.name} has {one.fingers} fingers for {count} places")
+        fingers = 1 if letter == "D" else one.fingers // count
+        found.append(unit(one, fingers, flipped=index >= len(order) / 2, dummy=letter == "D"))
+    return found
+
+
+def track(net):
+    return next(one for one in bias.tracks if one.net == net)
+
+
+# MP1 AND MP2
+# MP2 has its body on rs, so its two halves sit in wells of their own either side of MP1's.
+matched = row({"A": "XMP2", "B": "XMP1", "D": "XMP2"}, "DAAAADDBBDDAAAAD")
+rings = wells(bias, 0, [(matched[:6], "ntap", "rs"), (matched[6:10], "ntap", "vdd"), (matched[10:], "ntap", "rs")],
+              gates=["pg"])
+
+# R1
+r1 = read_resistors(SPICE)["XR1"]
+resistor(bias, r1, R1_SEGMENTS, rings[-1][2] + WELL_MARGIN + 1.5, 0, track(r1.minus), track(r1.plus))
+
+# SOURCE, CASCODE AND START-UP PMOS
+sources = [unit(device[name], device[name].fingers) for name in ("XMP5", "XMP4", "XMP3", "XMSE", "XMQG", "XMQP", "XMQC", "XMDP")]
+outer = bias.group(rings[0][1] - 2 * WELL_MARGIN - WELL_GAP, sources, [unit(device["XMS3"])], "ntap", "vdd",
+                   upper_gates=["vbp", "vcp", "pdb", "pd"], lower_gates=["vss"])
+
+# NMOS MIRROR, START-UP AND POWER-DOWN NMOS
+mirror = row({"A": "XMN1", "B": "XMN2", "C": "XMN5", "E": "XMN3", "D": "XMN1"}, "DABCECBAD")
+pull_down = replace(device["XMS2"], width=device["XMS2"].width / 2, fingers=2)
+others = [unit(pull_down, 2)] + [unit(device[name]) for name in ("XMS1", "XMN4", "XMDN", "XMQN", "XMQS", "XMQD")]
+bias.group(outer[1] - WELL_MARGIN - WELL_GAP, mirror, others, "ptap", "vss",
+           upper_gates=["vbn"], lower_gates=["vbn", "su", "vcn", "pd"])
+
+bias.finish(os.path.join(ROOT, "build/gds/aru_bias.gds"))

@@ -34,6 +34,7 @@ gds: setup
 
 plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png
+	$(PYTHON) layout/cell.py build/gds/aru_bias.gds doc/aru_bias.png
 
 # ONE BENCH AT ONE CORNER
 sim: setup

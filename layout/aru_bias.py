@@ -38,19 +38,23 @@ rings = wells(bias, 0, [(matched[:6], "ntap", "rs"), (matched[6:10], "ntap", "vd
               gates=["pg"])
 
 # R1
+# Every segment adds two contact heads of 70 Ohm, so the drawn R1 is 1.7 % above the schematic's single body
+# and the bias current about 2 % below the schematic's.
 r1 = read_resistors(SPICE)["XR1"]
 resistor(bias, r1, R1_SEGMENTS, rings[-1][2] + WELL_MARGIN + 1.5, 0, track(r1.minus), track(r1.plus))
 
-# SOURCE, CASCODE AND START-UP PMOS
-sources = [unit(device[name], device[name].fingers) for name in ("XMP5", "XMP4", "XMP3", "XMSE", "XMQG", "XMQP", "XMQC", "XMDP")]
-outer = bias.group(rings[0][1] - 2 * WELL_MARGIN - WELL_GAP, sources, [unit(device["XMS3"])], "ntap", "vdd",
+# BIAS LEGS, START-UP AND POWER-DOWN PMOS
+# MS3 is one 80 um device because LVS does not merge MOS segments in series.
+legs = [unit(device[name], device[name].fingers)
+        for name in ("XMP5", "XMP4", "XMP3", "XMSE", "XMQG", "XMQP", "XMQC", "XMDP")]
+outer = bias.group(rings[0][1] - 2 * WELL_MARGIN - WELL_GAP, legs, [unit(device["XMS3"])], "ntap", "vdd",
                    upper_gates=["vbp", "vcp", "pdb", "pd"], lower_gates=["vss"])
 
 # NMOS MIRROR, START-UP AND POWER-DOWN NMOS
 mirror = row({"A": "XMN1", "B": "XMN2", "C": "XMN5", "E": "XMN3", "D": "XMN1"}, "DABCECBAD")
-pull_down = replace(device["XMS2"], width=device["XMS2"].width / 2, fingers=2)
+pull_down = replace(device["XMS2"], width=device["XMS2"].width / 2, fingers=2)   # two fingers, the mirror's height
 others = [unit(pull_down, 2)] + [unit(device[name]) for name in ("XMS1", "XMN4", "XMDN", "XMQN", "XMQS", "XMQD")]
 bias.group(outer[1] - WELL_MARGIN - WELL_GAP, mirror, others, "ptap", "vss",
            upper_gates=["vbn"], lower_gates=["vbn", "su", "vcn", "pd"])
 
-bias.finish(os.path.join(ROOT, "build/gds/aru_bias.gds"))
+bias.finish(os.path.join(ROOT, "build/gds/aru_bias.gds"), right=lambda net: net not in bias.ports)

@@ -36,8 +36,4 @@ XMQP vbp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMQC vcp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMQD vcn pd vss vss sg13_hv_nmos w=1u l=0.6u
 
-* WIRE LOAD ESTIMATE
-Cw1 pg vss 20f
-Cw2 vbn vss 30f
-Cw3 vbp vss 30f
 .ends

@@ -282,3 +282,155 @@ def snapshot(gds, png, width=800):
 
 if __name__ == "__main__":
     snapshot(*sys.argv[1:3])
+
+
+# RESISTORS AND CAPACITORS
+
+METAL5, TOP_METAL1 = (67, 0), (126, 0)
+PASSIVES = ("rhigh", "rppd", "cap_cmim")
+BAR_PITCH = 2.0      # resistor segment centre to centre
+TIE_CLEARANCE = 1.0  # resistor implants to the tie ring
+PLATE = 0.6          # Metal5 beyond the MIM of a cmim
+PLATE_GAP = 1.0      # Metal5 plate to plate, for M5.f
+PLATE_TRACKS = 1.5   # Metal5 plate to the first track under it
+CAP_PITCH = 1.0      # tracks under the caps, wider for the via stacks' pads
+
+
+@dataclass
+class Passive:
+    name: str
+    plus: str        # a cmim's top plate
+    minus: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+
+
+def read_passives(path):
+    """Resistors and capacitors of the one subcircuit in path."""
+    passives = {}
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        model = next((word for word in words[1:] if word in PASSIVES), None)
+        if model is None:
+            continue
+        index = words.index(model)
+        nets = words[1:index] + [None]
+        values = dict(word.lower().split("=") for word in words[index + 1:])
+        passives[words[0]] = Passive(words[0], nets[0], nets[1], nets[2], model,
+                                     micrometres(values["w"]), micrometres(values["l"]))
+    return passives
+
+
+def single(cell, top, units, tie, net, gates=()):
+    """One row inside a tie ring whose top edge is at top, with its gate tracks above and its strips' tracks below."""
+    for one in units:
+        one.strips = [strip or net for strip in one.strips]
+    nets = list(dict.fromkeys(strip for one in units for strip in one.strips))
+    height = max(one.device.width for one in units)
+    y = top - RING - (1.0 + PITCH * len(gates) + 0.4) - height
+    cell.place(units, y, up=True)
+    cell.gate_tracks(units, True, gates)
+    bottom = cell.channel(units, y, True, nets)
+    half = max(abs(x) for one in units for x in (one.x, one.x + one.width)) + RING_GAP
+    return cell.ring(-half, bottom, half, top - RING, tie, net)
+
+
+def resistor_row(cell, top, resistors, order, tie, net):
+    """Equal series segments of the resistors given by letter, side by side in the letter order, inside a tie ring
+    whose top edge is at top. Each resistor's segments are joined at their top and bottom ends in turn, on tracks
+    above and below the row, and its ends go to tracks of their nets (both below for an even count)."""
+    counts = {letter: order.count(letter) for letter in resistors}
+    shapes = {(one.model, one.width, one.length / counts[letter]) for letter, one in resistors.items()}
+    if len(shapes) != 1:
+        raise ValueError(f"segments of {order} differ: {sorted(shapes)}")
+    model, width, length = shapes.pop()
+    if abs(length * 200 - round(length * 200)) > 1e-6:
+        raise ValueError(f"segment length {length} um is off the 5 nm grid")
+    if any(one.bulk != net for one in resistors.values()):
+        raise ValueError(f"resistors of {order} have a bulk other than {net}")
+    segment = cell.layout.create_cell(model, "SG13_dev", {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "b": 0})
+    heads = sorted(shape.bbox().center().y / 1000 for shape in segment.each_shape(cell.layout.layer(*METAL1)))
+    extent = segment.dbbox()
+
+    # Track levels, nearest the row first
+    levels = {"top": [], "bottom": []}
+    joins = []
+    for letter in dict.fromkeys(order):
+        for index in range(counts[letter] - 1):
+            side = "top" if index % 2 == 0 else "bottom"
+            joins.append((letter, index, side))
+            if (side, letter) not in levels[side]:
+                levels[side].append((side, letter))
+    last = {letter: "top" if counts[letter] % 2 else "bottom" for letter in resistors}
+    for letter in dict.fromkeys(order):
+        one = resistors[letter]
+        for end, side in ((one.plus, "bottom"), (one.minus, last[letter])):
+            if end not in levels[side]:
+                levels[side].append(end)
+    levels["bottom"].append(net)
+
+    inner_top = top - RING
+    y = inner_top - max(heads[1] + PITCH * (len(levels["top"]) + 0.5), extent.top + TIE_CLEARANCE)
+    ends = {"top": y + heads[1], "bottom": y + heads[0]}
+    level_ys = {side: {key: ends[side] + (PITCH if side == "top" else -PITCH) * (index + 1)
+                       for index, key in enumerate(keys)} for side, keys in levels.items()}
+    inner_bottom = min(ends["bottom"] - PITCH * (len(levels["bottom"]) + 0.5), y + extent.bottom - TIE_CLEARANCE)
+
+    # Segments
+    centres = {}
+    for position, letter in enumerate(order):
+        x = (position - (len(order) - 1) / 2) * BAR_PITCH
+        cell.top.insert(pya.CellInstArray(segment.cell_index(), pya.Trans(um(x - width / 2), um(y))))
+        centres.setdefault(letter, []).append(x)
+
+    def reach(x, side, key):
+        target = level_ys[side][key]
+        cell.box(METAL1, x - 0.08, ends[side], x + 0.08, target)
+        cell.via(x, target)
+        return x
+
+    tracks = {}
+    for letter, index, side in joins:
+        name = f"{resistors[letter].name}_{index + 1}"
+        xs = [reach(x, side, (side, letter)) for x in centres[letter][index:index + 2]]
+        cell.tracks.append(Track(name, level_ys[side][(side, letter)], xs))
+    for letter, one in resistors.items():
+        for end, x, side in ((one.plus, centres[letter][0], "bottom"), (one.minus, centres[letter][-1], last[letter])):
+            track = tracks.setdefault((side, end), Track(end, level_ys[side][end]))
+            track.xs.append(reach(x, side, end))
+    tracks[net] = Track(net, level_ys["bottom"][net])
+    cell.tracks += tracks.values()
+
+    half = (len(order) - 1) / 2 * BAR_PITCH + extent.right - width / 2 + TIE_CLEARANCE
+    return cell.ring(-half, inner_bottom, half, inner_top, tie, net)
+
+
+def capacitor_row(cell, top, capacitors):
+    """cmim squares side by side, the top edge of their Metal5 plates at top. Each plate is tabbed down to a track of
+    its net under the row, bottom plates' nets nearest."""
+    nets = list(dict.fromkeys([one.minus for one in capacitors] + [one.plus for one in capacitors]))
+    height = max(one.length for one in capacitors) + 2 * PLATE
+    tracks = {net: Track(net, top - height - PLATE_TRACKS - CAP_PITCH * index) for index, net in enumerate(nets)}
+    total = sum(one.width + 2 * PLATE for one in capacitors) + PLATE_GAP * (len(capacitors) - 1)
+    x = -total / 2
+    for one in capacitors:
+        left, bottom = x + PLATE, top - PLATE - one.length
+        cell.pcell("cmim", {"w": f"{one.width:.3f}u", "l": f"{one.length:.3f}u"}, left, bottom)
+        for end, tab, layer, stack in ((one.plus, left + one.width / 4, TOP_METAL1, "TopMetal1"),
+                                       (one.minus, left + 3 * one.width / 4, METAL5, "Metal5")):
+            track = tracks[end]
+            half = 1.0 if layer == TOP_METAL1 else 0.5
+            cell.box(layer, tab - half, track.y, tab + half, bottom + 1.0)
+            cell.pcell("via_stack", {"b_layer": "Metal1", "t_layer": stack, "vn_columns": 2, "vn_rows": 2}, tab, track.y)
+            track.xs.append(tab)
+        x += one.width + 2 * PLATE + PLATE_GAP
+    cell.tracks += tracks.values()
+
+    # The row's extent counts as a ring, so that finish() keeps the risers outside it.
+    outer = (-total / 2, min(track.y for track in tracks.values()) - CAP_PITCH, total / 2, top)
+    cell.rings.append((outer, None))
+    return outer

@@ -25,8 +25,4 @@ XMCR crd dr vss vss sg13_hv_nmos w=24u l=4u ng=2          ; balances the pair's 
 
 * POWER-DOWN
 XMQ cmc pd vss vss sg13_hv_nmos w=1u l=0.6u
-
-* WIRE LOAD ESTIMATE
-Cw1 sense vss 15f
-Cw2 cmc vss 30f
 .ends

@@ -34,6 +34,7 @@ gds: setup
 
 plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png
+	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
 
 # ONE BENCH AT ONE CORNER
 sim: setup

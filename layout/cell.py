@@ -284,20 +284,60 @@ if __name__ == "__main__":
     snapshot(*sys.argv[1:3])
 
 
+# WELLS IN A ROW
+
+def islands(cell, top, parts, gates, gap):
+    """Rows of units side by side, each part in a tie ring of its own, centred on x = 0 with the rings' top edge at top.
+    parts lists (units, tie, net) from left to right, and gap is the space between rings. The gate tracks run above
+    the row, and one channel below it serves every part, its Metal2 tracks crossing the rings."""
+    cells = []
+    for units, _, net in parts:
+        for one in units:
+            one.strips = [strip or net for strip in one.strips]
+            drawn = cell.layout.create_cell(MODELS[one.device.model], "SG13_dev", {
+                "w": f"{one.device.width * one.fingers:.3f}u", "l": f"{one.device.length:.3f}u", "ng": one.fingers})
+            one.width = drawn.bbox_per_layer(cell.layout.layer(*ACTIV)).width() / 1000
+            cells.append(drawn)
+    everything = [one for units, _, _ in parts for one in units]
+    spans = [sum(one.width for one in units) + UNIT_GAP * (len(units) - 1) + 2 * (RING_GAP + RING) for units, _, _ in parts]
+    height = max(one.device.width for one in everything)
+    edge = top - RING - (1.0 + PITCH * len(gates) + 0.4) - height
+
+    x = -(sum(spans) + gap * (len(parts) - 1)) / 2
+    inner = []
+    for (units, _, _), span in zip(parts, spans):
+        inner.append((x + RING, x + span - RING))
+        unit_x = x + RING + RING_GAP
+        for one in units:
+            drawn = cells[everything.index(one)]
+            cell.top.insert(pya.CellInstArray(drawn.cell_index(), pya.Trans(um(unit_x), um(edge))))
+            one.x, one.edge = unit_x, edge + one.device.width
+            one.strip_xs = sorted(unit_x + shape.bbox().center().x / 1000 for shape in drawn.each_shape(cell.layout.layer(*METAL1)))
+            one.gates = sorted((unit_x + shape.bbox().left / 1000, unit_x + shape.bbox().right / 1000)
+                               for shape in drawn.each_shape(cell.layout.layer(*POLY)))
+            unit_x += one.width + UNIT_GAP
+        x += span + gap
+
+    cell.gate_tracks(everything, True, gates)
+    nets = list(dict.fromkeys(strip for one in everything for strip in one.strips))
+    bottom = cell.channel(everything, edge, True, nets)
+    return [cell.ring(left, bottom, right, top - RING, tie, net) for (left, right), (_, tie, net) in zip(inner, parts)]
+
+
 # RESISTORS AND CAPACITORS
 
 METAL5, TOP_METAL1 = (67, 0), (126, 0)
-PASSIVES = ("rhigh", "rppd", "cap_cmim")
+ELEMENT_MODELS = ("rhigh", "rppd", "cap_cmim")
 BAR_PITCH = 2.0      # resistor segment centre to centre
 TIE_CLEARANCE = 1.0  # resistor implants to the tie ring
 PLATE = 0.6          # Metal5 beyond the MIM of a cmim
 PLATE_GAP = 1.0      # Metal5 plate to plate, for M5.f
 PLATE_TRACKS = 1.5   # Metal5 plate to the first track under it
-CAP_PITCH = 1.0      # tracks under the caps, wider for the via stacks' pads
+CAP_PITCH = 1.0      # new tracks under the caps, wider for the via stacks' pads
 
 
 @dataclass
-class Passive:
+class Element:
     name: str
     plus: str        # a cmim's top plate
     minus: str
@@ -307,42 +347,29 @@ class Passive:
     length: float
 
 
-def read_passives(path):
+def read_elements(path):
     """Resistors and capacitors of the one subcircuit in path."""
-    passives = {}
+    elements = {}
     for line in open(path):
         words = line.split(";")[0].split()
         if not words or words[0][0] not in "Xx":
             continue
-        model = next((word for word in words[1:] if word in PASSIVES), None)
+        model = next((word for word in words[1:] if word in ELEMENT_MODELS), None)
         if model is None:
             continue
         index = words.index(model)
         nets = words[1:index] + [None]
         values = dict(word.lower().split("=") for word in words[index + 1:])
-        passives[words[0]] = Passive(words[0], nets[0], nets[1], nets[2], model,
+        elements[words[0]] = Element(words[0], nets[0], nets[1], nets[2], model,
                                      micrometres(values["w"]), micrometres(values["l"]))
-    return passives
+    return elements
 
 
-def single(cell, top, units, tie, net, gates=()):
-    """One row inside a tie ring whose top edge is at top, with its gate tracks above and its strips' tracks below."""
-    for one in units:
-        one.strips = [strip or net for strip in one.strips]
-    nets = list(dict.fromkeys(strip for one in units for strip in one.strips))
-    height = max(one.device.width for one in units)
-    y = top - RING - (1.0 + PITCH * len(gates) + 0.4) - height
-    cell.place(units, y, up=True)
-    cell.gate_tracks(units, True, gates)
-    bottom = cell.channel(units, y, True, nets)
-    half = max(abs(x) for one in units for x in (one.x, one.x + one.width)) + RING_GAP
-    return cell.ring(-half, bottom, half, top - RING, tie, net)
-
-
-def resistor_row(cell, top, resistors, order, tie, net):
+def resistor_row(cell, top, resistors, order, tie, net, left=None):
     """Equal series segments of the resistors given by letter, side by side in the letter order, inside a tie ring
-    whose top edge is at top. Each resistor's segments are joined at their top and bottom ends in turn, on tracks
-    above and below the row, and its ends go to tracks of their nets (both below for an even count)."""
+    whose top edge is at top and left edge at left (centred on x = 0 without one). Each resistor's segments are
+    joined at their top and bottom ends in turn, on tracks above and below the row, and its ends go to tracks of
+    their nets, both below for an even count. Returns the ring's outer box and the tracks of the ends by net."""
     counts = {letter: order.count(letter) for letter in resistors}
     shapes = {(one.model, one.width, one.length / counts[letter]) for letter, one in resistors.items()}
     if len(shapes) != 1:
@@ -380,12 +407,16 @@ def resistor_row(cell, top, resistors, order, tie, net):
                        for index, key in enumerate(keys)} for side, keys in levels.items()}
     inner_bottom = min(ends["bottom"] - PITCH * (len(levels["bottom"]) + 0.5), y + extent.bottom - TIE_CLEARANCE)
 
-    # Segments
+    # Segments and their tracks
+    inner = (len(order) - 1) * BAR_PITCH + extent.width() + 2 * TIE_CLEARANCE
+    if left is None:
+        left = -inner / 2 - RING
+    first = left + RING + TIE_CLEARANCE - extent.left
     centres = {}
     for position, letter in enumerate(order):
-        x = (position - (len(order) - 1) / 2) * BAR_PITCH
-        cell.top.insert(pya.CellInstArray(segment.cell_index(), pya.Trans(um(x - width / 2), um(y))))
-        centres.setdefault(letter, []).append(x)
+        x = first + position * BAR_PITCH
+        cell.top.insert(pya.CellInstArray(segment.cell_index(), pya.Trans(um(x), um(y))))
+        centres.setdefault(letter, []).append(x + width / 2)
 
     def reach(x, side, key):
         target = level_ys[side][key]
@@ -393,44 +424,47 @@ def resistor_row(cell, top, resistors, order, tie, net):
         cell.via(x, target)
         return x
 
-    tracks = {}
     for letter, index, side in joins:
-        name = f"{resistors[letter].name}_{index + 1}"
         xs = [reach(x, side, (side, letter)) for x in centres[letter][index:index + 2]]
-        cell.tracks.append(Track(name, level_ys[side][(side, letter)], xs))
+        cell.tracks.append(Track(f"{resistors[letter].name}_{index + 1}", level_ys[side][(side, letter)], xs))
+    tracks = {}
     for letter, one in resistors.items():
         for end, x, side in ((one.plus, centres[letter][0], "bottom"), (one.minus, centres[letter][-1], last[letter])):
-            track = tracks.setdefault((side, end), Track(end, level_ys[side][end]))
+            track = tracks.setdefault(end, Track(end, level_ys[side][end]))
             track.xs.append(reach(x, side, end))
     tracks[net] = Track(net, level_ys["bottom"][net])
     cell.tracks += tracks.values()
 
-    half = (len(order) - 1) / 2 * BAR_PITCH + extent.right - width / 2 + TIE_CLEARANCE
-    return cell.ring(-half, inner_bottom, half, inner_top, tie, net)
+    return cell.ring(left + RING, inner_bottom, left + RING + inner, inner_top, tie, net), tracks
 
 
-def capacitor_row(cell, top, capacitors):
-    """cmim squares side by side, the top edge of their Metal5 plates at top. Each plate is tabbed down to a track of
-    its net under the row, bottom plates' nets nearest."""
-    nets = list(dict.fromkeys([one.minus for one in capacitors] + [one.plus for one in capacitors]))
-    height = max(one.length for one in capacitors) + 2 * PLATE
-    tracks = {net: Track(net, top - height - PLATE_TRACKS - CAP_PITCH * index) for index, net in enumerate(nets)}
-    total = sum(one.width + 2 * PLATE for one in capacitors) + PLATE_GAP * (len(capacitors) - 1)
-    x = -total / 2
+def capacitor_row(cell, left, bottom, capacitors, tracks=None):
+    """cmim squares side by side from left, the bottom edge of their Metal5 plates at bottom. Each plate is tabbed
+    down to a track of its net: one of tracks where given, else a new one under the row."""
+    tracks = dict(tracks or {})
+    nets = [net for net in dict.fromkeys([one.minus for one in capacitors] + [one.plus for one in capacitors])
+            if net not in tracks]
+    for index, net in enumerate(nets):
+        tracks[net] = Track(net, bottom - PLATE_TRACKS - CAP_PITCH * index)
+        cell.tracks.append(tracks[net])
+    if max(tracks[net].y for one in capacitors for net in (one.plus, one.minus)) > bottom - PLATE_TRACKS:
+        raise ValueError("a track lies too near the caps' plates")
+
+    x = left
     for one in capacitors:
-        left, bottom = x + PLATE, top - PLATE - one.length
-        cell.pcell("cmim", {"w": f"{one.width:.3f}u", "l": f"{one.length:.3f}u"}, left, bottom)
-        for end, tab, layer, stack in ((one.plus, left + one.width / 4, TOP_METAL1, "TopMetal1"),
-                                       (one.minus, left + 3 * one.width / 4, METAL5, "Metal5")):
+        mim_left, mim_bottom = x + PLATE, bottom + PLATE
+        cell.pcell("cmim", {"w": f"{one.width:.3f}u", "l": f"{one.length:.3f}u"}, mim_left, mim_bottom)
+        for end, tab, layer, stack in ((one.plus, mim_left + one.width / 4, TOP_METAL1, "TopMetal1"),
+                                       (one.minus, mim_left + 3 * one.width / 4, METAL5, "Metal5")):
             track = tracks[end]
             half = 1.0 if layer == TOP_METAL1 else 0.5
-            cell.box(layer, tab - half, track.y, tab + half, bottom + 1.0)
+            cell.box(layer, tab - half, track.y, tab + half, mim_bottom + 1.0)
             cell.pcell("via_stack", {"b_layer": "Metal1", "t_layer": stack, "vn_columns": 2, "vn_rows": 2}, tab, track.y)
             track.xs.append(tab)
         x += one.width + 2 * PLATE + PLATE_GAP
-    cell.tracks += tracks.values()
 
     # The row's extent counts as a ring, so that finish() keeps the risers outside it.
-    outer = (-total / 2, min(track.y for track in tracks.values()) - CAP_PITCH, total / 2, top)
+    height = max(one.length for one in capacitors) + 2 * PLATE
+    outer = (left, min(track.y for track in tracks.values()) - CAP_PITCH, x - PLATE_GAP, bottom + height)
     cell.rings.append((outer, None))
     return outer

@@ -36,6 +36,7 @@ plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png
 	$(PYTHON) layout/cell.py build/gds/aru_classab.gds doc/aru_classab.png
 	$(PYTHON) layout/cell.py build/gds/aru_bias.gds doc/aru_bias.png
+	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
 
 # ONE BENCH AT ONE CORNER
 sim: setup

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification followed. This table keeps every serious finding, its fix and the run that covers it, together with the findings that came up while the first cut was built. Figures are from ``signoff run signoff/arudriver.toml`` on the schematic (junction areas and estimated wire loads), unless a row names another run.
+The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification followed. The first cut and the layout plan were then reviewed, and the change of the compensation network that came out of that review was reviewed again by a reviewer who had only the specification and the changed plan. These tables keep every serious finding, its fix and the run that covers it, together with the findings that came up while building. In the first three tables the figures are from ``signoff run signoff/arudriver.toml`` on the schematic of the first cut (junction areas and estimated wire loads). In the last three they are from ``signoff run signoff/arudriver.toml`` on the extracted leaf cells, unless a row names another run.
 
 Findings of the plan review
 ---------------------------
@@ -116,3 +116,115 @@ Findings while building
      - watch
      - None yet, since no row sets a gain margin. The worst gain margin is 9.6 dB at ff_hot, -40 C, and 10.3 dB at tt (hand runs of the ac deck at 7 corner and temperature points, read at the -180 degree crossing).
      - The settling row, worst 0.56 us, shows that any ringing has decayed inside the band by then. To be looked at again after extraction.
+
+Findings of the review of the first cut and of the layout plan
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The loop gain at ff_hot, -40 C peaked near 65 MHz at the -180 degree crossing, 9.6 dB below 0 dB. The Miller caps into the cascode sources make a lightly damped pole pair there.
+     - serious
+     - A series RC snubber from gp to VDD and from gn to VSS on each class-AB side, rhigh of 40 kOhm with a 150 fF cap_cmim. It draws no current. A resistor in series with each Miller cap was tried first and lowered the margin (9.4 dB at 1 kOhm, 3.4 dB at 10 kOhm, ac bench at ff_hot, -40 C).
+     - Own row gain_margin (10 dB or more at every corner and at -40, 27 and 85 C), worst 14.8 dB at ff_hot, 85 C on the extracted cells. On the schematic the worst was 16.0 dB.
+   * - G2
+     - At ss_cold, and in some cmloop and offset runs, the operating point came from ngspice's transient fallback.
+     - serious (verification)
+     - The transient benches (settle, function, power, offset, startup, wakeup) now start from rest with uic and a supply ramp, and solve no operating point. In the AC benches the cause is the kit's rhigh model: with every rhigh replaced by an ideal resistor of its value, all 45 AC runs converged by gmin stepping, against 6 of 45 falling back with the kit's model.
+     - signoff's note on the fallback is gone from every transient bench. Five AC runs still fall back, and the pending row operating_point gives the evidence.
+   * - G3
+     - The class-AB quiescent current spread 5:1 over the corners (10.2, 27 and 51.5 uA at ss_cold, tt and ff_hot).
+     - serious
+     - Most of the spread was the block bench's, whose ideal 5 uA fold currents did not follow the bias (with copies of the fold in their place it read 0.6 to 1.5 times tt). The bench now has copies of the fold's top source, sink and cascodes. The rest came from output devices whose fingers were not the stack's unit. MPO and MNO are now eight fingers of exactly the stack devices' width (4.5 um and 1.4 um), at the same total width and current.
+     - Own row classab_quiescent_spread (0.6 to 1.6 times the tt value), 16.6, 24.2 and 33.3 uA at ss_cold, tt and ff_hot.
+   * - G4
+     - The output CM carried 4 to 6 mV of systematic error.
+     - serious
+     - The fold's top sources run at about 0.25 V of Vds and give 3 % less than their ratio, so the injection devices had to make up the difference. The CMFB tail is now 2 % over its ratio, which balances the fold with the outputs at vref.
+     - output_common_mode row, worst 1.55 mV at fs_cold. Own row output_common_mode_samples on each of the offset bench's 30 samples at every corner, worst 8.0 mV at fs_cold.
+   * - G5
+     - The noise stretch row missed at sf_hot, 41.1 against 40 nV/rtHz.
+     - stretch
+     - The input pair widened from 48 to 72 um, and MP1 and MP2 with it, at the same current (doc/attempts/noise-1.rst).
+     - noise row, 38.9 nV/rtHz at sf_hot.
+   * - L1
+     - Once a cell is drawn, a circuit fault in its SPICE file no longer reaches the extraction that the models configuration simulates.
+     - serious
+     - Every layout script reads its sizes from the cell's SPICE file, and every circuit fault has ``build = "make gds"``.
+     - faults check of signoff/arudriver.toml: small_miller_cap caught by phase_margin at 26.9 deg on the redrawn extraction.
+   * - L2
+     - The top configuration cannot pass LVS with the estimated wire capacitors of arudriver.spice in its schematic.
+     - serious
+     - Its LVS reads a copy of arudriver.spice without them, written at build time, with the four leaf files.
+     - Not built yet: the top cell is on the pending list (layout_arudriver).
+   * - L3
+     - The block rows are DC figures that an LVS-clean layout cannot move.
+     - moderate
+     - The block configurations show DRC, LVS and a working block at every corner. Parasitics are judged in the models configuration, which simulates all four leaf extractions.
+     - phase_margin, gain_margin, common_mode_phase_margin and settling rows on the extracted cells.
+   * - L4
+     - Drawing the cells before the power-down pin would have meant drawing three of them twice.
+     - moderate
+     - pd went into aru_bias, aru_classab and aru_cmfb before they were drawn.
+     - drc and lvs of signoff/aru_bias.toml, aru_classab.toml and aru_cmfb.toml.
+
+Review of the compensation change
+---------------------------------
+
+The gate snubbers were given, with the specification and the changed plan, to a reviewer who worked by hand calculation and a small model of one half of the amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - rhigh spreads 2.2:1 over corner and temperature and does not track 1/gm. The reviewer's model put the gain margin at 9.5 dB at ff_hot, where the resistor falls to 26 kOhm, and proposed rppd of about 60 kOhm.
+     - serious, not confirmed
+     - Not changed. The damping optimum is flat in simulation: at ff_hot and fs_cold the gain margin was 15.6 to 16.7 dB with rhigh of 40 or 60 kOhm and with rppd of 60 kOhm alike (ac bench by hand on the schematic), and snubbers of 10 to 40 kOhm with 150 or 300 fF all gave 14.5 dB or more at ff_hot, -40 C. rhigh takes the least area.
+     - Own row gain_margin at every corner and temperature, worst 14.8 dB at ff_hot, 85 C.
+   * - C2
+     - At f_u each snubber acts as a 150 fF cap on the output gates, so the pair moves down and the differential phase margin falls by 3.5 to 5 degrees.
+     - moderate
+     - Accepted. The phase margin fell from 89 to 85 degrees on the schematic, and the CM margin by 1 degree.
+     - phase_margin, worst 83.9 deg, and common_mode_phase_margin, worst 73.7 deg, at every corner and temperature.
+
+Findings while building the corners, the power-down pin and the cells
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B4
+     - In power-down with an output held at VDD, the fold's cn node follows it through the Miller cap while vcn sits at VSS, so the NMOS cascode at L = 0.5 um saw 3.46 V across its gate (``make stress``, wakeup bench at fs_cold).
+     - serious
+     - NMOS cascodes and their copies in the CMFB at the rated 0.6 um.
+     - ``make stress``, recorded in doc/stress.txt.
+   * - B5
+     - Once the bias fell by 8 % with the wider input pair, one offset sample at fs_cold read 10.6 mV of output CM error.
+     - serious
+     - Sensitivity runs put the error pair (1 mV per mV of Vth each) and the cmc mirror diode (2.4 mV per mV) first. The error pair is now 48 um by 1 um (four times the area), its degeneration 5 kOhm, and the bypass caps 0.43 pF.
+     - Own row output_common_mode_samples, worst 8.0 mV; common_mode_phase_margin, worst 73.7 deg.
+   * - B6
+     - A transient started with uic and the supply already at VDD put a supply step on every node at once, which the stress run read as 3.6 V across several gates.
+     - moderate (verification)
+     - The startup and wakeup benches ramp the supply over 10 us and 2 us before the case begins, and release held states after it.
+     - startup and wakeup rows, ``make stress``.
+

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure that we met while building the first cut, with its cause and the fix that is now in the sources. The runs that first showed the four circuit failures were made at tt on earlier sizings and are not kept. The figures after each fix name their run.
+Each entry is a failure that we met while building, with its cause and the fix that is now in the sources. The runs that first showed the four circuit failures of the first cut were made at tt on earlier sizings and are not kept. The figures after each fix name their run.
 
 Circuits
 --------
@@ -23,8 +23,36 @@ PMOS cascode gate too low
    vcp sat too far below VDD, which left the top sources with little Vds.
    We widened the diode MP3 to 2.5 um, which puts vcp a cascode Vsg plus about 0.25 V below VDD.
 
+Gain margin lowered by a nulling resistor
+   A resistor in series with each Miller cap, meant to damp the pole pair near 65 MHz, lowered the gain margin at ff_hot, -40 C from 9.6 dB to 9.4 dB at 1 kOhm and to 3.4 dB at 10 kOhm (ac bench by hand).
+   Its zero lifts the loop gain above f_u, where the pair sits. We damp the pair at the output gates instead, with a series RC to each rail, which gives 14.8 dB or more on the extracted cells (``signoff run signoff/arudriver.toml``).
+
+Output CM error of single dies
+   After the beta multiplier's PMOS were widened with the input pair, the bias fell by 8 % and one offset sample at fs_cold read 10.6 mV of output CM error (``signoff run signoff/arudriver.toml``, row output_common_mode_samples).
+   A shift of 1 mV in the Vth of one device moved the output CM by 2.4 mV for the cmc mirror diode and 1.0 mV for each device of the error pair (offset bench at tt, one device at a time, hand runs), because the CM transconductance is only 30 uS.
+   We made the error pair four times larger (48 um by 1 um) and its degeneration 5 kOhm, and widened the bypass caps to 0.43 pF. The worst sample fell to 8.0 mV. A larger mirror diode alone, 48 um by 8 um, made the error worse (26 mV), because it no longer matched the 4 um injection devices.
+
+Fold cascode gate over its rating in power-down
+   ``make stress`` showed 3.46 V across the gate of the fold's NMOS cascode at L = 0.5 um, in the wakeup case with both outputs held at VDD at fs_cold.
+   With every device off, cn follows the held output through the Miller cap while vcn is pulled to VSS. The cascodes and their copies in the CMFB are now at the rated 0.6 um.
+
 Benches and measurements
 ------------------------
+
+Class-AB bench fed by ideal currents
+   The class-AB block bench read a quiescent current of 10.2 uA at ss_cold and 51.5 uA at ff_hot against 27 uA at tt (``signoff sim signoff/arudriver.toml block_classab``).
+   Its two 5 uA sources into gp and gn were ideal, so the floating pair's current stayed fixed while the stacks followed the bias, and the translinear loop squared the bias ratio.
+   The bench now feeds gp and gn from copies of the fold's top source, sink and cascodes, biased from aru_bias.
+
+Supply step in the start-up and wake-up benches
+   With uic and the supply already at VDD at time zero, every node saw the supply step at once, and the stress run read up to 3.58 V across gates that never see it in use (``make stress``, first version of the wakeup bench).
+   Both benches now ramp the supply from 0 V (10 us for start-up, 2 us for wake-up) and release the held states 10 us and 8 us after the ramp.
+
+Parallel runs of one bench
+   Two ``signoff sim`` runs of one bench at once stop with 'another run is using build/signoff/arudriver.sim.ac'. Each parallel run needs its own ``--out`` folder.
+
+Drawn cell simulated from the schematic
+   A change to spice/aru_fold.spice made no difference to the noise bench, because the models configuration simulates the fold's extraction once it is drawn. Design changes are tried with ``--schematic`` or after ``make gds``.
 
 Settling step of 2 V
    The settle bench first stepped each floating source by 1 V. The two sources act in opposite senses, so the differential step was 2 V, twice the specification's.
@@ -59,3 +87,33 @@ Operating point by transient fallback
    In the ac, noise and swing benches the DC feedback ran through 1 GH inductors. ngspice's transient fallback carries no current in them, so it left the inputs near 0 V while the outputs sat at 1.5 V, and the figures at those corners were taken at the wrong input common mode.
    We replaced the inductors with series sources that break the loop for AC only, so every bench now has resistive feedback at DC and the fallback ends on a true DC solution. The benches also include node guesses (bench/operating_point.inc), given relative to VDD for the nodes that hang from it. The startup bench includes none, because it starts from rest on purpose.
    At ss_cold, and in a few cmloop and offset runs at sf_hot and fs_cold, Newton's method still fails from these guesses, and the fallback is used. Its end point matched, to 0.1 mV on the bias and tail nodes that we compared, the end of a 40 us supply-ramp transient of the same settle deck (hand run at ss_cold). The startup bench reaches the same state from a ramp at every corner.
+
+Layout
+------
+
+The cells were drawn from the smallest case that passed, one device of each kind through signoff's drc and lvs, and each failure below was met on the way.
+
+pSD spacing between separate PMOS PCells
+   Two pmosHV PCells 0.6 um apart failed pSD.b (0.31 um), because the PCell's pSD reaches 0.18 um past its Activ. Activ to Activ is now 0.7 um in every row.
+
+Tie rings from four bars
+   Rings built from four ntap1 or ptap1 bars failed Cnt.b and M1.b at their corners, because the PCell centres its contacts and stops its Metal1 0.05 um past them. The side bars are now n times 0.34 um plus 0.12 um long, with our own Metal1 over the whole ring.
+
+Gate contact alone
+   A GatPoly to Metal1 via stack alone failed the Metal1 area rule (0.09 um2). Each gate contact now has a Metal1 stub.
+
+Series MOS segments
+   MS3 of the bias, 80 um long, drawn as two 40 um halves, failed LVS with two devices against one. LVS merges series resistors but not series MOS, so MS3 is one device.
+
+Resistor contact near a tie ring
+   A resistor head 0.5 um from a ptap ring failed CntB.e, Rhi.d, Gat.d and M1.b at once. Resistor implants now keep 1 um from the ring's Activ.
+
+Short along a resistor segment
+   A stray Metal1 wire along one rppd segment made LVS report L = 65 um against 78 um. The wire was removed, and LVS now matches 78 um in six segments.
+
+Pin with no device
+   aru_cmfb's vbn port has no device on it. A one-point track for its label failed the Metal2 area rule (0.144 um2), so the pin's track now has some length.
+
+Stale GDS
+   signoff judges whatever GDS is in build/gds. A GDS left from a faulted copy made the main LVS fail until ``make gds`` ran again, so ``make test`` draws every cell first.
+

@@ -4,7 +4,7 @@ from dataclasses import replace
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from cell import WELL_GAP, WELL_MARGIN, Cell, read_resistors, resistor_chain, unit, wells  # noqa: E402
+from cell import WELL_GAP, WELL_MARGIN, Cell, read_passives, resistor_chain, unit, wells  # noqa: E402
 
 SPICE = os.path.join(ROOT, "spice/aru_bias.spice")
 R1_SEGMENTS = 6
@@ -40,7 +40,7 @@ rings = wells(bias, 0, [(matched[:6], "ntap", "rs"), (matched[6:10], "ntap", "vd
 # R1
 # Every segment adds two contact heads of 70 Ohm, so the drawn R1 is 1.7 % above the schematic's single body
 # and the bias current about 2 % below the schematic's.
-r1 = read_resistors(SPICE)["XR1"]
+r1 = read_passives(SPICE)["XR1"]
 resistor_chain(bias, r1, R1_SEGMENTS, rings[-1][2] + WELL_MARGIN + 1.5, 0, track(r1.minus), track(r1.plus))
 
 # BIAS LEGS, START-UP AND POWER-DOWN PMOS

@@ -58,8 +58,8 @@ def track(net, y, x):
 
 # MILLER CAPS
 miller_p, miller_n = passive["XCCP"], passive["XCCN"]
-out = miller_p.nets[0]
-if miller_n.nets[0] != out:
+out = miller_p.plus
+if miller_n.plus != out:
     raise ValueError("the Miller caps' top plates are drawn as one net")
 n_box = capacitor(classab, miller_n, right - 0.6 - miller_n.width, top - 1.0 - miller_n.length)
 p_box = capacitor(classab, miller_p, n_box[0] - MIM_GAP - miller_p.width, n_box[1])
@@ -67,10 +67,10 @@ p_y, n_y, out_y = top + 1.0, top + 1.0 + PITCH, top + 1.0 + 2 * PITCH
 
 classab.box(METAL5, p_box[0] - 0.6, p_box[3], p_box[0] + 0.4, p_y + 0.4)
 stack(classab, p_box[0] - 0.1, p_y, "Metal2", "Metal5")
-track(miller_p.nets[1], p_y, p_box[0] - 0.1)
+track(miller_p.minus, p_y, p_box[0] - 0.1)
 classab.box(METAL5, n_box[2] - 0.4, n_box[3], n_box[2] + 0.6, n_y + 0.4)
 stack(classab, n_box[2] + 0.1, n_y, "Metal2", "Metal5")
-track(miller_n.nets[1], n_y, n_box[2] + 0.1)
+track(miller_n.minus, n_y, n_box[2] + 0.1)
 
 # One piece of TopMetal1 joins the top plates across the gap and runs up to the out track. It fills the gap
 # from the bottom of the caps up, because a narrower strip there would leave notches under TM1.b.
@@ -99,11 +99,11 @@ for index, (cap, gate, box, low, side) in enumerate(snubbers):
     gate_y, plate_y = band - PITCH * index, band - PITCH * (index + 2)
     classab.box(METAL1, low[0] - 0.15, gate_y, low[0] + 0.15, low[1])
     classab.via(low[0], gate_y)
-    track(gate.nets[0], gate_y, low[0])
+    track(gate.plus, gate_y, low[0])
 
     edge = box[0] - 0.6 if side < 0 else box[2] + 0.6
     classab.box(METAL5, edge, plate_y - 0.4, edge - side * 1.0, box[1])
     stack(classab, edge - side * 0.5, plate_y, "Metal2", "Metal5")
-    track(cap.nets[1], plate_y, edge - side * 0.5)
+    track(cap.minus, plate_y, edge - side * 0.5)
 
 classab.finish(os.path.join(ROOT, "build/gds/aru_classab.gds"), right=lambda net: net in classab.ports)

@@ -4,7 +4,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 from cell import (PITCH, PLATE, PLATE_GAP, PLATE_TRACKS, WELL_MARGIN, Cell, Track, capacitor_row,  # noqa: E402
-                  islands, read_elements, resistor_row, unit)
+                  islands, read_passives, resistor_row, unit)
 
 GROUP_GAP = 3.0      # between n-wells of different nets, for NBL.c
 BAND_GAP = 2.0       # sense resistors to bypass caps
@@ -12,7 +12,7 @@ BAND_GAP = 2.0       # sense resistors to bypass caps
 spice = os.path.join(ROOT, "spice/aru_cmfb.spice")
 cmfb = Cell("aru_cmfb", spice)
 device = cmfb.devices
-element = read_elements(spice)
+element = read_passives(spice)
 
 # CMC MIRROR AND POWER-DOWN
 cascodes = [unit(device[name], device[name].fingers) for name in ("XMCDC", "XMCRC")] + [unit(device["XMQ"])]

@@ -283,13 +283,15 @@ def snapshot(gds, png, width=800):
 # PASSIVES
 
 METAL5, TOP_METAL1 = (67, 0), (126, 0)
-PASSIVE_MODELS = {"cap_cmim": 2, "rhigh": 3, "rppd": 3}   # model and its number of terminals
+PASSIVE_MODELS = ("cap_cmim", "rhigh", "rppd")
 
 
 @dataclass
 class Passive:
     name: str
-    nets: list
+    plus: str        # a cmim's top plate, a resistor's first terminal
+    minus: str
+    bulk: str        # None for a cmim
     model: str
     width: float
     length: float
@@ -300,10 +302,16 @@ def read_passives(path):
     devices = {}
     for line in open(path):
         words = line.split(";")[0].split()
-        for model, count in PASSIVE_MODELS.items():
-            if len(words) > count + 1 and words[0][0] in "Xx" and words[count + 1] == model:
-                values = dict(word.lower().split("=") for word in words[count + 2:])
-                devices[words[0]] = Passive(words[0], words[1:count + 1], model, micrometres(values["w"]), micrometres(values["l"]))
+        if not words or words[0][0] not in "Xx":
+            continue
+        model = next((word for word in words[1:] if word in PASSIVE_MODELS), None)
+        if model is None:
+            continue
+        index = words.index(model)
+        nets = words[1:index] + [None]
+        values = dict(word.lower().split("=") for word in words[index + 1:])
+        devices[words[0]] = Passive(words[0], nets[0], nets[1], nets[2], model,
+                                    micrometres(values["w"]), micrometres(values["l"]))
     return devices
 
 
@@ -427,28 +435,6 @@ def wells(cell, top, parts, gates):
 METAL1_PIN = (8, 2)
 
 
-@dataclass
-class Resistor:
-    name: str
-    plus: str
-    minus: str
-    bulk: str
-    model: str
-    width: float
-    length: float
-
-
-def read_resistors(path):
-    """The rppd and rhigh resistors of the one subcircuit in path."""
-    found = {}
-    for line in open(path):
-        words = line.split(";")[0].split()
-        if len(words) > 5 and words[0][0] in "Xx" and words[4] in ("rppd", "rhigh"):
-            values = dict(word.lower().split("=") for word in words[5:])
-            found[words[0]] = Resistor(*words[:5], micrometres(values["w"]), micrometres(values["l"]))
-    return found
-
-
 def resistor_chain(cell, device, segments, x, top, left, right):
     """device as an even number of equal segments in series, the PCell's own chain, with its left edge at x and its
     top at top. Both ends are at the bottom, and the left and right ones run down on Metal1 to the Metal2 tracks given."""
@@ -512,42 +498,12 @@ def islands(cell, top, parts, gates, gap):
 
 # RESISTORS AND CAPACITORS
 
-ELEMENT_MODELS = ("rhigh", "rppd", "cap_cmim")
 BAR_PITCH = 2.0      # resistor segment centre to centre
 TIE_CLEARANCE = 1.0  # resistor implants to the tie ring
 PLATE = 0.6          # Metal5 beyond the MIM of a cmim
 PLATE_GAP = 1.0      # Metal5 plate to plate, for M5.f
 PLATE_TRACKS = 1.5   # Metal5 plate to the first track under it
 CAP_PITCH = 1.0      # new tracks under the caps, wider for the via stacks' pads
-
-
-@dataclass
-class Element:
-    name: str
-    plus: str        # a cmim's top plate
-    minus: str
-    bulk: str
-    model: str
-    width: float
-    length: float
-
-
-def read_elements(path):
-    """Resistors and capacitors of the one subcircuit in path."""
-    elements = {}
-    for line in open(path):
-        words = line.split(";")[0].split()
-        if not words or words[0][0] not in "Xx":
-            continue
-        model = next((word for word in words[1:] if word in ELEMENT_MODELS), None)
-        if model is None:
-            continue
-        index = words.index(model)
-        nets = words[1:index] + [None]
-        values = dict(word.lower().split("=") for word in words[index + 1:])
-        elements[words[0]] = Element(words[0], nets[0], nets[1], nets[2], model,
-                                     micrometres(values["w"]), micrometres(values["l"]))
-    return elements
 
 
 def resistor_row(cell, top, resistors, order, tie, net, left=None):

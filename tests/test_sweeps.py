@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from sweeps import SweepError, figures, spread, worst_margins  # noqa: E402
+from sweeps import SweepError, figures, operating_point, spread, worst_margins  # noqa: E402
 
 
 def test_figures_reads_named_values(tmp_path):
@@ -44,3 +44,13 @@ def test_worst_margins_in_both_orders(order):
     assert gm[2:] == ("ff_hot", -40)
     with pytest.raises(SweepError):
         worst_margins([])
+
+
+def test_operating_point_names_the_fallback(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    assert operating_point(log) == "fallback"
+    log.write_text("Circuit: x\npm_deg = 80\n")
+    assert operating_point(log) == "dc"
+    with pytest.raises(SweepError, match="no run log"):
+        operating_point(tmp_path / "missing.log")

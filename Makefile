@@ -9,7 +9,7 @@ VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds plots sim function blocks stress crossings offset300 margins rules test signoff clean
+.PHONY: all setup tables gds plots datasheet-plots sim function blocks stress crossings offset300 margins rules test signoff clean
 
 all: test
 
@@ -17,7 +17,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv --clear $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest psutil klayout==0.30.12
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest psutil klayout==0.30.12 matplotlib==3.11.2
 	touch $@
 
 # GM/ID TABLES
@@ -37,6 +37,15 @@ plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_classab.gds doc/aru_classab.png
 	$(PYTHON) layout/cell.py build/gds/aru_bias.gds doc/aru_bias.png
 	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
+
+# DATASHEET PLOTS
+# Drawn from one run of the three benches below and from the records of make margins and make offset300.
+DATASHEET_RUN := build/datasheet
+DATASHEET_SIM := signoff sim $(CONFIG) ac settle wakeup --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 2 --out $(DATASHEET_RUN)
+
+datasheet-plots: setup gds
+	$(DATASHEET_SIM)
+	$(PYTHON) doc/plots.py --runs $(DATASHEET_RUN) --command "$(DATASHEET_SIM)" --out doc/datasheet
 
 # ONE BENCH AT ONE CORNER
 sim: setup

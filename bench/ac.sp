@@ -35,6 +35,7 @@ ac dec 40 1 1g
 let loop = (v(voutp) - v(voutm)) / (v(vinp) - v(vinm))
 let mag = db(loop)
 let phase = 180 / pi * cph(loop)
+wrdata loop_gain.txt mag phase
 meas ac gain_db find mag at=10
 meas ac ugb find frequency when mag=0 fall=1
 meas ac phase_ugb find phase when mag=0 fall=1

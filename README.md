@@ -97,7 +97,7 @@ The project needs these tools, which it does not install:
 
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules) and psutil (which the kit's PCell library asks for) into it from PyPI.
+- Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules), psutil (which the kit's PCell library asks for) and Matplotlib 3.11.2 (which draws the datasheet plots) into it from PyPI. A venv made before Matplotlib was added lacks it: delete its .done file and run `make setup` again.
 
 ## Use
 
@@ -116,6 +116,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make gds` | draws every leaf cell into build/gds/ from layout/aru_*.py |
 | `make rules` | our own check of LU.b and the wide-metal spacing rules on every drawn cell |
 | `make plots` | the PNG of each drawn cell in doc/ |
+| `make datasheet-plots` | runs ac, settle and wakeup at every corner into build/datasheet, then draws the datasheet plots into doc/datasheet/ from that run and from doc/margins.csv and doc/offset300.csv |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make blocks CORNER=tt` | the bias, the fold with the CMFB, and one class-AB side, each in a bench of its own |
 | `make stress` | peak VGS, VDS and VGD of every device in the startup, settle and wakeup benches at ff_hot and fs_cold, written to doc/stress.txt |
@@ -133,5 +134,5 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | bench/ | ngspice decks, one per row, the measurement code for settling, start-up, wake-up and gain error, the stress run, and the long sweeps with their crossings configuration |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
 | signoff/ | the configurations (the whole amplifier, and one a drawn cell), the copies of the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
-| doc/ | design review table, failure notes and attempts, stress report, sweep records, cell pictures |
+| tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review table, failure notes and attempts, stress report, sweep records, cell pictures, and the datasheet plots (doc/datasheet/) with their script plots.py |

@@ -19,6 +19,7 @@ from sweeps import SweepError, figures  # noqa: E402
 
 PLOTS = ["loop_gain", "settle", "margins", "offset", "wakeup", "layout"]
 MAX_PNG_BYTES = 150_000
+MARGIN_AGREEMENT = 0.5     # deg, data file against the run's figure
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100
 
 # Bench timing, as drawn in bench/settle.sp and bench/wakeup.sp
@@ -151,6 +152,16 @@ def phase_margin(folder):
         raise PlotError(str(error)) from None
 
 
+def margin_from_data(frequency, magnitude, phase):
+    """Phase margin at the first fall through 0 dB, interpolated on log frequency."""
+    falls = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
+    if len(falls) == 0:
+        raise PlotError("the loop gain never falls through 0 dB")
+    k = falls[0]
+    fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    return 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+
+
 def worst_phase_margin(margins):
     """The (folder, margin) with the least phase margin; the first such folder on a tie."""
     if not margins:
@@ -243,6 +254,11 @@ def plot_loop_gain(args, path):
     canvas, axes = figure(2)
     for folder, margin in shown:
         frequency, magnitude, phase = read_loop_gain(folder)
+
+        # The curve must be the one the run measured; a stale data file would disagree with run.log.
+        drawn = margin_from_data(frequency, magnitude, phase)
+        if abs(drawn - margin) > MARGIN_AGREEMENT:
+            raise PlotError(f"{folder}: loop_gain.txt gives {drawn:.2f} deg of phase margin, run.log {margin:.2f} deg")
         label = f"{folder.name}, phase margin {margin:.1f} deg"
         axes[0, 0].semilogx(frequency, magnitude, label=label)
         axes[1, 0].semilogx(frequency, phase, label=label)

@@ -3,11 +3,12 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-from plots import (MAX_PNG_BYTES, PlotError, limit, main, phase_margin, read_loop_gain, read_margins,  # noqa: E402
+from plots import (MAX_PNG_BYTES, PlotError, limit, main, margin_from_data, phase_margin, read_loop_gain, read_margins,  # noqa: E402
                    read_offset, row_values, worst_phase_margin)
 
 CASES = ROOT / "tests" / "cases" / "plots"
@@ -109,8 +110,31 @@ def test_loop_gain_rejects_missing(tmp_path):
         read_loop_gain(tmp_path)
 
 
+def test_margin_from_data_known_answer():
+    frequency = np.logspace(0, 8, 801)
+    ratio = frequency / 100
+    magnitude = 80 - 10 * np.log10(1 + ratio ** 2)
+    single = -np.degrees(np.arctan(ratio))
+    assert margin_from_data(frequency, magnitude, single) == pytest.approx(90, abs=0.01)
+
+    # A second pole at the crossing leaves 45 deg, not 90 or 135.
+    double = single - np.degrees(np.arctan(frequency / 1e6))
+    assert margin_from_data(frequency, magnitude, double) == pytest.approx(45, abs=0.1)
+    with pytest.raises(PlotError, match="never falls"):
+        margin_from_data(frequency, magnitude + 200, single)
+
+
+def test_stale_loop_gain_is_refused(tmp_path, capsys):
+    shutil.copytree(RUNS, tmp_path / "runs")
+    log = tmp_path / "runs" / "spec" / "ac" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("pm_deg = 90.1", "pm_deg = 80.5"))
+    assert main(["loop_gain", "--runs", str(tmp_path / "runs"), "--command", "x", "--out", str(tmp_path / "out")]) == 1
+    assert "run.log 80.50 deg" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def test_phase_margin_from_the_run_log(tmp_path):
-    assert phase_margin(RUNS / "spec" / "ac" / "ss_cold") == 58.25
+    assert phase_margin(RUNS / "spec" / "ac" / "ss_cold") == 64.8
     with pytest.raises(PlotError, match="no run log"):
         phase_margin(tmp_path)
     (tmp_path / "run.log").write_text("pm_deg = failed\n")

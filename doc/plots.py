@@ -288,7 +288,7 @@ def plot_settle(args, path):
         if corner not in times:
             raise PlotError(f"{args.runs}/spec/values.csv: no settling figure at {corner}")
         time, (vdiff,) = wrdata(folder / "settle.txt", 1)
-        for edge, style in zip(SETTLE_EDGES, ("-", "--")):
+        for edge, direction, style in zip(SETTLE_EDGES, ("rising", "falling"), ("-", "--")):
             keep = (time >= edge) & (time <= edge + SETTLE_SHOWN)
             if np.count_nonzero(keep) < 16:
                 raise PlotError(f"{folder}/settle.txt: too few points after the edge at {edge * 1e6:g} us")
@@ -297,13 +297,12 @@ def plot_settle(args, path):
                 final = final_value(time, vdiff, edge, edge + SETTLE_WINDOW)
             except MeasureError as error:
                 raise PlotError(f"{folder}/settle.txt: {error}") from None
-            direction = "rising" if style == "-" else "falling"
             if direction == "rising":
                 axes[0, 0].plot(after, vdiff[keep], color=color, label=f"{corner}, settled in {max(times[corner]):.2f} us")
             axes[1, 0].plot(after, (vdiff[keep] - final) * 1e3, color=color, linestyle=style, linewidth=0.9,
                             label=f"{corner}, {direction}")
     band = SETTLE_BAND * 1e3
-    axes[1, 0].axhspan(-band, band, color="grey", alpha=0.25, label="0.05 % band")
+    axes[1, 0].axhspan(-band, band, color="grey", alpha=0.25, label=f"{SETTLE_BAND:.2%} band")
     axes[1, 0].set_ylim(-6 * band, 6 * band)
     for axis in axes[:, 0]:
         axis.axvline(maximum, color="red", linestyle="--", linewidth=0.8)
@@ -356,7 +355,7 @@ def plot_offset(args, path):
     maximum = limit("offset", "max")
     canvas, axes = figure(1, HEIGHT * 0.8)
     axis = axes[0, 0]
-    counts, edges, _ = axis.hist(offsets, bins=30, color="C0", alpha=0.8, label=f"{len(offsets)} samples")
+    _, edges, _ = axis.hist(offsets, bins=30, color="C0", alpha=0.8, label=f"{len(offsets)} samples")
     width = edges[1] - edges[0]
     grid = np.linspace(edges[0], edges[-1], 200)
     axis.plot(grid, len(offsets) * width / (sigma * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((grid - mean) / sigma) ** 2),

@@ -7,17 +7,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # repository because signoff copies the repository for every planted fault.
 VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
+PACKAGES := numpy pytest psutil klayout==0.30.12 matplotlib==3.11.2
+# The stamp names the package list, so a venv made for an older list is made again.
+STAMP := $(VENV)/.done-$(shell echo '$(PACKAGES)' | md5sum | cut -c1-8)
 export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all setup tables gds plots datasheet-plots sim function blocks stress crossings offset300 margins rules test signoff clean
 
 all: test
 
-setup: $(VENV)/.done
+setup: $(STAMP)
 
-$(VENV)/.done:
+$(STAMP):
 	python3 -m venv --clear $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest psutil klayout==0.30.12 matplotlib==3.11.2
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
 	touch $@
 
 # GM/ID TABLES

@@ -97,7 +97,7 @@ The project needs these tools, which it does not install:
 
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules), psutil (which the kit's PCell library asks for) and Matplotlib 3.11.2 (which draws the datasheet plots) into it from PyPI. A venv made before Matplotlib was added lacks it: delete its .done file and run `make setup` again.
+- Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules), psutil (which the kit's PCell library asks for) and Matplotlib 3.11.2 (which draws the datasheet plots) into it from PyPI.
 
 ## Use
 

@@ -25,18 +25,22 @@ tables: setup
 	$(PYTHON) sizing/gmid.py
 
 # LAYOUT
-# Each layout/aru*.py script draws one cell into build/gds/.
+# Each layout/aru_*.py script draws one leaf cell into build/gds/. The top cell places those drawings, so it
+# comes after them, with the netlist that its LVS reads.
 gds: setup
 	@mkdir -p build/gds
-	for script in $(wildcard layout/aru*.py); do \
+	for script in $(wildcard layout/aru_*.py); do \
 		$(PYTHON) $$script || exit 1; \
 	done
+	$(PYTHON) layout/arudriver.py
+	$(PYTHON) layout/lvs_netlist.py
 
 plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png
 	$(PYTHON) layout/cell.py build/gds/aru_classab.gds doc/aru_classab.png
 	$(PYTHON) layout/cell.py build/gds/aru_bias.gds doc/aru_bias.png
 	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
+	$(PYTHON) layout/cell.py build/gds/arudriver.gds doc/arudriver.png
 
 # ONE BENCH AT ONE CORNER
 sim: setup

@@ -9,7 +9,7 @@ VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds plots sim function blocks stress crossings offset300 margins rules test signoff clean
+.PHONY: all setup tables gds wire-loads plots sim function blocks stress crossings offset300 margins rules test signoff clean
 
 all: test
 
@@ -34,6 +34,12 @@ gds: setup
 	done
 	$(PYTHON) layout/arudriver.py
 	$(PYTHON) layout/lvs_netlist.py
+
+# The top-level wire loads of spice/arudriver.spice, from the flat extraction of the top cell less its leaf cells'.
+wire-loads: gds
+	signoff extract $(CONFIG) aru_bias aru_fold aru_classab aru_cmfb
+	signoff extract signoff/arudriver_top.toml arudriver
+	$(PYTHON) layout/wire_loads.py
 
 plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png

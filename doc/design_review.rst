@@ -163,7 +163,7 @@ Findings of the review of the first cut and of the layout plan
      - The top configuration cannot pass LVS with the estimated wire capacitors of arudriver.spice in its schematic.
      - serious
      - Its LVS reads a copy of arudriver.spice without them, written at build time, with the four leaf files.
-     - Not built yet: the top cell is on the pending list (layout_arudriver).
+     - lvs of signoff/arudriver_top.toml, which passed with build/lvs/arudriver.spice from layout/lvs_netlist.py (``signoff run signoff/arudriver_top.toml``, SIGNOFF PASS).
    * - L3
      - The block rows are DC figures that an LVS-clean layout cannot move.
      - moderate

@@ -117,3 +117,7 @@ Pin with no device
 Stale GDS
    signoff judges whatever GDS is in build/gds. A GDS left from a faulted copy made the main LVS fail until ``make gds`` ran again, so ``make test`` draws every cell first.
 
+
+TopVia2 space between two supply stacks
+   The first top cell failed TV2.b (1.06 um) on its vdd strap, because the fold's vdd stack and the p output stage's stood 1.4 um apart (``signoff run signoff/arudriver_top.toml --only drc,lvs``).
+   The output stages now feed vdd from their middle tap, 6.3 um from the fold's, and the top cell passes drc.

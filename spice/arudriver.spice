@@ -12,9 +12,26 @@ XOUTP vdd vss gp_p gn_p cp_p cn_p voutp vbp vbn pd aru_classab
 XOUTM vdd vss gp_m gn_m cp_m cn_m voutm vbp vbn pd aru_classab
 XCMFB vdd vss voutp voutm vref cmc_out vbp vbn vcn pd aru_cmfb
 
-* WIRE LOAD ESTIMATE
-Cw1 cmc_out vss 20f
-Cw2 cmc_in vss 20f
-Cw3 voutp vss 20f
-Cw4 voutm vss 20f
+* TOP-LEVEL WIRE LOADS
+* Written by layout/wire_loads.py from the flat extraction of the top cell, less that of its leaf cells.
+Cw_cmc_in cmc_in vss 2.6f
+Cw_cmc_out cmc_out vss 2.6f
+Cw_cn_m cn_m vss 11.2f
+Cw_cn_p cn_p vss 11.4f
+Cw_cp_m cp_m vss 5.8f
+Cw_cp_p cp_p vss 5.8f
+Cw_gn_m gn_m vss 4.7f
+Cw_gn_p gn_p vss 4.9f
+Cw_gp_m gp_m vss 2.9f
+Cw_gp_p gp_p vss 2.8f
+Cw_pd pd vss 34.0f
+Cw_vbn vbn vss 31.7f
+Cw_vbp vbp vss 41.0f
+Cw_vcn vcn vss 19.0f
+Cw_vcp vcp vss 11.3f
+Cw_vinm vinm vss 3.3f
+Cw_vinp vinp vss 3.4f
+Cw_voutm voutm vss 13.2f
+Cw_voutp voutp vss 13.2f
+Cw_vref vref vss 7.4f
 .ends

@@ -2,7 +2,7 @@
 
 arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current.
 
-All four leaf cells are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on their extractions. The power-down pin is in place. The top-level layout, the Verilog-A model and the datasheet are not built yet.
+All four leaf cells are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on their extractions. The power-down pin is in place. The top cell places the four drawings with straight wires and passes DRC, LVS and its phase-margin row flat, and its wire loads in spice/arudriver.spice come from that extraction. The Verilog-A model and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -79,6 +79,15 @@ The leaf cells pass their own configurations, each with DRC, LVS, extraction and
 | aru_cmfb | CM transconductance | at least 15 uS | 32.8 uS | 29.7 (sf_hot) to 36.6 uS (fs_cold) | 73.8 by 141.5 um |
 | aru_bias | supply current after a ramp | 4 to 18 uA | 7.90 uA | 5.67 (ss_cold) to 10.56 uA (ff_hot) | 96.8 by 83.5 um |
 
+The top cell, arudriver, is 329 by 285 um. The fold stands in the middle with the two output stages mirrored about it, the CMFB below the fold and the bias below the p side. Signals run on Metal3 and Metal4 in the two channels, with vdd and vss on TopMetal2, and every p and m wire pair has equal length. Its configuration, signoff/arudriver_top.toml, simulates the flat extraction, the wiring between the cells included. `signoff run signoff/arudriver_top.toml` of 2026-12-25 on this tree ended SIGNOFF PASS:
+
+| Row | Limit | tt, 27 C | Worst | Where |
+|---|---|---|---|---|
+| Differential phase margin, flat extraction | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C |
+| Gain margin, flat extraction | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C |
+
+The wire loads of spice/arudriver.spice are that extraction's capacitance on each net between the cells, less the leaf extractions' (`make wire-loads`), from 2.6 fF on each CM control half to 41 fF on vbp. The first table was run with the earlier estimates (20 fF on each CM control half and on each output). With the extracted loads, `signoff sim signoff/arudriver.toml ac` reads a worst phase margin over the three temperatures of 84.5 deg at tt (84.6 before) and 83.7 deg at ff_hot (83.9 before), and a worst gain margin of 15.7 dB at tt (16.0 before) and 14.5 dB at ff_hot (14.8 before).
+
 The same blocks were also run once at the crossings of the specification's ranges (ss at 3.0 V and -40 C, ff at 3.0 V and 85 C, ss transistors with bcs passives, ff transistors with wcs passives), on the extracted cells, together with the startup bench. All 16 cases met their rows (`make crossings`, doc/crossings.txt).
 
 The long sweeps outside CI run on the extracted cells and are recorded under doc/ with the command that made them:
@@ -113,7 +122,8 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | Target | What it does |
 |---|---|
 | `make tables` | rebuilds the gm/ID tables in sizing/tables/ from ngspice sweeps |
-| `make gds` | draws every leaf cell into build/gds/ from layout/aru_*.py |
+| `make gds` | draws every leaf cell into build/gds/ from layout/aru_*.py, then the top cell (layout/arudriver.py) and the netlist that its LVS reads (layout/lvs_netlist.py) |
+| `make wire-loads` | extracts the leaf cells and the top cell and rewrites the top-level wire loads of spice/arudriver.spice (layout/wire_loads.py) |
 | `make rules` | our own check of LU.b and the wide-metal spacing rules on every drawn cell |
 | `make plots` | the PNG of each drawn cell in doc/ |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
@@ -129,7 +139,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top arudriver.spice |
-| layout/ | one KLayout script a drawn cell, the pieces they share (cell.py) and our own rule check (rules.py) |
+| layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
 | bench/ | ngspice decks, one per row, the measurement code for settling, start-up, wake-up and gain error, the stress run, and the long sweeps with their crossings configuration |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
 | signoff/ | the configurations (the whole amplifier, and one a drawn cell), the copies of the locked limits and the pending list |

@@ -181,7 +181,8 @@ for index, (net, left, right) in enumerate((("vbp", 7, 7), ("vbn", 8, 8), ("vcn"
         columns[net, x].append(y)
 
 # PORT ENDS
-# The input columns run up to the top edge, the p one shorter by the p tap's depth below the m tap.
+# The input columns run up to the top edge. The one from the lower tap ends lower by the same step, so both are
+# equally long.
 inputs = {suffix: next(y for (net, _), ys in columns.items() if net == f"vin{suffix}" for y in ys) for suffix in "pm"}
 for suffix, side in (("p", -1), ("m", 1)):
     columns[f"vin{suffix}", slot(side, 4)].append(TOP - (max(inputs.values()) - inputs[suffix]))
@@ -261,7 +262,8 @@ for net, x, y in (("vinp", slot(-1, 4), max(columns["vinp", slot(-1, 4)])), ("vi
                   ("pd", slot(-1, 11), TOP), ("vref", slot(1, 6), xcmfb.box.bottom - 1.0)):
     label(METAL4, net, x, y)
 
-# Top-level wires of different nets must keep their spacing, because LVS would report a short only as a mismatch.
+# SPACING OF THE TOP-LEVEL WIRES
+# A short between two of them would show in LVS only as a mismatch, so it is caught here first.
 for layer in (METAL3, METAL4):
     regions = defaultdict(pya.Region)
     for each, net, box in runs:

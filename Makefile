@@ -12,7 +12,7 @@ PACKAGES := numpy pytest psutil klayout==0.30.12 matplotlib==3.11.2
 STAMP := $(VENV)/.done-$(shell echo '$(PACKAGES)' | md5sum | cut -c1-8)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds plots datasheet-plots sim function blocks stress crossings offset300 margins rules test signoff clean
+.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks stress crossings offset300 margins rules test signoff clean
 
 all: test
 
@@ -28,18 +28,28 @@ tables: setup
 	$(PYTHON) sizing/gmid.py
 
 # LAYOUT
-# Each layout/aru*.py script draws one cell into build/gds/.
+# Each layout/aru_*.py script draws one leaf cell into build/gds/. The top cell places those drawings, so it
+# comes after them, with the netlist that its LVS reads.
 gds: setup
 	@mkdir -p build/gds
-	for script in $(wildcard layout/aru*.py); do \
+	for script in $(wildcard layout/aru_*.py); do \
 		$(PYTHON) $$script || exit 1; \
 	done
+	$(PYTHON) layout/arudriver.py
+	$(PYTHON) layout/lvs_netlist.py
+
+# The top-level wire loads of spice/arudriver.spice, from the flat extraction of the top cell less its leaf cells'.
+wire-loads: gds
+	signoff extract $(CONFIG) aru_bias aru_fold aru_classab aru_cmfb
+	signoff extract signoff/arudriver_top.toml arudriver
+	$(PYTHON) layout/wire_loads.py
 
 plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png
 	$(PYTHON) layout/cell.py build/gds/aru_classab.gds doc/aru_classab.png
 	$(PYTHON) layout/cell.py build/gds/aru_bias.gds doc/aru_bias.png
 	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
+	$(PYTHON) layout/cell.py build/gds/arudriver.gds doc/arudriver.png
 
 # DATASHEET PLOTS
 # Drawn from one run of the three benches below and from the records of make margins and make offset300.

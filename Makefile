@@ -9,7 +9,7 @@ VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/arudriver/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds plots sim function blocks stress crossings offset300 margins rules test signoff clean
+.PHONY: all setup tables gds plots sim function blocks model example stress crossings offset300 margins rules test signoff clean
 
 all: test
 
@@ -50,6 +50,17 @@ blocks: setup
 	for bench in block_bias block_fold_cmfb block_classab; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# VERILOG-A MODEL
+# The model bench compiles its own copy at every corner; this one serves model/example.sp.
+model: build/arudriver.osdi
+
+build/arudriver.osdi: model/arudriver.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+example: model
+	ngspice -b model/example.sp
 
 # PEAK DEVICE VOLTAGES
 stress: setup

@@ -192,6 +192,25 @@ def function_errors(time, source, vdiff, ocm, freq, periods, vref):
     return gain_error, ocm_error
 
 
+# DISTORTION
+
+def harmonic_distortion(time, signal, freq, periods, harmonics):
+    """THD in dB of the last whole periods: harmonics 2 up to the given one against the fundamental."""
+    if harmonics < 2:
+        raise MeasureError(f"at least the second harmonic is needed, not {harmonics}")
+    (uniform,) = uniform_window(time, [signal], last_periods(time, freq, periods), periods)
+    if len(uniform) < 4 * harmonics * periods:
+        raise MeasureError(f"{len(uniform)} points cannot resolve harmonic {harmonics}")
+    spectrum = 2 * np.abs(np.fft.rfft(uniform)) / len(uniform)
+    first = spectrum[periods]
+    if first < MIN_SOURCE_V:
+        raise MeasureError(f"fundamental {first * 1e3:.3g} mV, at least {MIN_SOURCE_V * 1e3:.3g} mV needed")
+    rest = math.sqrt(sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1)))
+    if rest <= 0:
+        raise MeasureError("no harmonic content at all, the record is not a simulation")
+    return 20 * math.log10(rest / first)
+
+
 # COMMAND LINE
 
 def data_file(args, name):

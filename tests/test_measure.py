@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (MeasureError, fundamental, function_errors, last_exit, read_wrdata,
-                     settle_edges, startup_time, wakeup_time)
+from measure import (MeasureError, fundamental, function_errors, harmonic_distortion, last_exit,
+                     read_wrdata, settle_edges, startup_time, wakeup_time)
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "bench" / "measure.py"
@@ -357,3 +357,49 @@ def test_function_cli_fails_on_missing_file(tmp_path):
     assert run.returncode == 1
     assert run.stdout == ""
     assert "function.txt" in run.stderr
+
+
+# DISTORTION
+
+def distorted_record(second, third, periods=6, uneven=True):
+    time, _, _, _ = function_record(periods=periods, uneven=uneven)
+    phase = 2 * np.pi * FREQ * time
+    signal = np.sin(phase) + second * np.sin(2 * phase + 0.3) + third * np.cos(3 * phase)
+    signal[time < PERIOD] *= 2
+    return time, signal
+
+
+@pytest.mark.parametrize("uneven", [False, True])
+def test_distortion_known_harmonics(uneven):
+    time, signal = distorted_record(1e-4, 1e-3, uneven=uneven)
+    expected = 20 * math.log10(math.hypot(1e-4, 1e-3))
+    assert harmonic_distortion(time, signal, FREQ, 4, 9) == pytest.approx(expected, abs=0.05)
+
+
+def test_distortion_doubles_with_the_harmonic():
+    time, signal = distorted_record(0.0, 2e-3)
+    assert harmonic_distortion(time, signal, FREQ, 4, 9) == pytest.approx(20 * math.log10(2e-3), abs=0.05)
+
+
+def test_distortion_skips_the_start():
+    # The first period is twice as large; it must not reach the last four periods.
+    time, signal = distorted_record(0.0, 1e-5)
+    assert harmonic_distortion(time, signal, FREQ, 4, 9) == pytest.approx(-100.0, abs=0.2)
+
+
+def test_distortion_rejects_short_record():
+    time, signal = distorted_record(0.0, 1e-3, periods=3)
+    with pytest.raises(MeasureError, match="periods"):
+        harmonic_distortion(time, signal, FREQ, 4, 9)
+
+
+def test_distortion_rejects_missing_fundamental():
+    time, signal = distorted_record(0.0, 1e-3)
+    with pytest.raises(MeasureError, match="fundamental"):
+        harmonic_distortion(time, 1e-4 * signal, FREQ, 4, 9)
+
+
+def test_distortion_rejects_flat_record():
+    time, signal = distorted_record(0.0, 0.0)
+    with pytest.raises(MeasureError, match="fundamental"):
+        harmonic_distortion(time, 0 * signal, FREQ, 4, 9)

@@ -49,9 +49,11 @@ let idd = -i(vdd)
 wrdata startup_ramp.txt ocm vd idd v(vdd)
 
 * FROM REST, 10 MS RAMP
+* The step is held to 0.25 us, because at 1 us and 0.5 us the solver lost its step near 0.86 V of the
+* ramp at fs_cold on the schematic, where the bias starts.
 alterparam ramp = 10m
 reset
-tran 1u 10.04m 0 1u uic
+tran 0.25u 10.04m 0 0.25u uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)

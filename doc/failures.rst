@@ -39,6 +39,10 @@ Fold cascode gate over its rating in power-down
 Benches and measurements
 ------------------------
 
+Start-up from a slow ramp on the schematic
+   Once the top-level wire loads were taken from the top extraction, ``make stress`` stopped with 'timestep too small' at node voutm in the 10 ms ramp case at fs_cold, 2.39 ms into the ramp (VDD near 0.86 V, where the bias starts). The same deck ran with the earlier estimates, and with any one group of the new loads left out, so the failure was the solver's and not the circuit's.
+   The time step of that case is now held to 0.25 us. At 1 us and at 0.5 us it failed, at 0.25 us and 0.1 us it ran (hand runs of the stress deck). The startup bench at fs_cold on the extracted cells takes 3.3 min with it.
+
 Class-AB bench fed by ideal currents
    The class-AB block bench read a quiescent current of 10.2 uA at ss_cold and 51.5 uA at ff_hot against 27 uA at tt (``signoff sim signoff/arudriver.toml block_classab``).
    Its two 5 uA sources into gp and gn were ideal, so the floating pair's current stayed fixed while the stacks followed the bias, and the translinear loop squared the bias ratio.
@@ -121,3 +125,8 @@ Stale GDS
 TopVia2 space between two supply stacks
    The first top cell failed TV2.b (1.06 um) on its vdd strap, because the fold's vdd stack and the p output stage's stood 1.4 um apart (``signoff run signoff/arudriver_top.toml --only drc,lvs``).
    The output stages now feed vdd from their middle tap, 6.3 um from the fold's, and the top cell passes drc.
+
+Top cell broken by a larger leaf cell
+   The snubber-cap fault draws a taller aru_classab, and its build stopped in layout/arudriver.py, which found no free stretch on the gn_p column for the detour that equalises the p and m lengths (the column was 2.9 um long). The fault then counted as a failed build, not a catch (``signoff run signoff/arudriver.toml``, faults).
+   A column too short for a detour now gets a dead-end stub of the same length below its lower tap, which the script's spacing check still holds to the other wires. The top cell as drawn is unchanged.
+

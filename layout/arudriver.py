@@ -196,6 +196,7 @@ columns["vref", slot(1, 6)].append(xcmfb.box.bottom - 1.0)
 PAIRS = ("cp_", "gp_", "cn_", "gn_", "vin", "vout")
 RISE = SLOT
 detours = {}
+stubs = {}
 
 
 def column_length(net):
@@ -219,9 +220,15 @@ for role in PAIRS:
     low, high = min(ys), max(ys)
     candidates = sorted((low + 1.0 + 0.35 * step for step in range(int((high - low - 2.0 - RISE) / 0.35) + 1)),
                         key=lambda y: abs(y - (low + high - RISE) / 2))
-    detours[shorter, x] = aside, next(
-        y for y in candidates
-        if all(tap < y - 1.0 or tap > y + RISE + 1.0 for tap in ys) and free(x, aside, y) and free(x, aside, y + RISE))
+    found = next((y for y in candidates
+                  if all(tap < y - 1.0 or tap > y + RISE + 1.0 for tap in ys) and free(x, aside, y) and free(x, aside, y + RISE)),
+                 None)
+    if found is None:
+        # A column too short for a detour (when a leaf cell's size changes) gets a dead-end stub of the
+        # difference below its lower tap instead. The spacing check below still holds it to the other wires.
+        stubs[shorter, x] = low - difference
+    else:
+        detours[shorter, x] = aside, found
 
 
 # COLUMNS
@@ -237,7 +244,7 @@ for (net, x), ys in columns.items():
             stack(aside, level, "Metal3", "Metal4")
         wire(METAL4, net, aside, y, aside, y + RISE)
     else:
-        wire(METAL4, net, x, low, x, high)
+        wire(METAL4, net, x, stubs.get((net, x), low), x, high)
 
 for role in PAIRS:
     if abs(lengths[role + "p"] - lengths[role + "m"]) > 1e-6:

@@ -130,3 +130,7 @@ Top cell broken by a larger leaf cell
    The snubber-cap fault draws a taller aru_classab, and its build stopped in layout/arudriver.py, which found no free stretch on the gn_p column for the detour that equalises the p and m lengths (the column was 2.9 um long). The fault then counted as a failed build, not a catch (``signoff run signoff/arudriver.toml``, faults).
    A column too short for a detour now gets a dead-end stub of the same length below its lower tap, which the script's spacing check still holds to the other wires. The top cell as drawn is unchanged.
 
+Two drawings at once
+   With two circuit faults, signoff built both copies at once, and one ``make gds`` stopped in the kit's PCell library with a missing NoFillerStack_code.py (``signoff run signoff/arudriver.toml``, faults). The library writes each preprocessed module into the temporary folder under a fixed name and deletes it once loaded, so the two drawings raced for the same files.
+   layout/cell.py now gives every drawing a temporary folder of its own. Two ``make gds`` in two copies at once both finished.
+

@@ -1,11 +1,20 @@
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 
 KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes each preprocessed module into the temporary folder under a fixed name and
+# deletes it once loaded, so two drawings at once (signoff builds its faults in parallel) race for the same
+# files. Each drawing gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="arudriver-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification followed. The first cut and the layout plan were then reviewed, and the change of the compensation network that came out of that review was reviewed again by a reviewer who had only the specification and the changed plan. These tables keep every serious finding, its fix and the run that covers it, together with the findings that came up while building. In the first three tables the figures are from ``signoff run signoff/arudriver.toml`` on the schematic of the first cut (junction areas and estimated wire loads). In the last three they are from ``signoff run signoff/arudriver.toml`` on the extracted leaf cells, unless a row names another run.
+The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification followed. The first cut and the layout plan were then reviewed, and the change of the compensation network that came out of that review was reviewed again by a reviewer who had only the specification and the changed plan. These tables keep every serious finding, its fix and the run that covers it, together with the findings that came up while building. In the first three tables the figures are from ``signoff run signoff/arudriver.toml`` on the schematic of the first cut (junction areas and estimated wire loads). In the last three they are from ``signoff run signoff/arudriver.toml`` on the extracted leaf cells, unless a row names another run. Each figure is that of the run that closed the finding; the figures of the finished design are in the datasheet (doc/datasheet.rst).
 
 Findings of the plan review
 ---------------------------
@@ -39,7 +39,7 @@ Findings of the plan review
      - Fold headroom was checked only at ss_cold.
      - serious
      - Fold stacks sized at ff_hot (long-L sinks, wide cascodes).
-     - output_swing row (worst 3.99 dB at ff_hot) and dc_gain row at every corner. The crossing runs are not done yet and are on the pending list.
+     - output_swing row (worst 3.99 dB at ff_hot) and dc_gain row at every corner. The crossing runs on the extracted cells (``make crossings``, doc/crossings.txt, 2026-12-25) met every row in all 16 cases.
    * - R6
      - Devices can see the full 3.6 V across their gates.
      - serious
@@ -201,7 +201,7 @@ The gate snubbers were given, with the specification and the changed plan, to a 
      - phase_margin, worst 83.9 deg, and common_mode_phase_margin, worst 73.7 deg, at every corner and temperature.
 
 Findings while building the corners, the power-down pin and the cells
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1

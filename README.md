@@ -2,7 +2,7 @@
 
 arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current.
 
-All four leaf cells are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on their extractions. The power-down pin is in place. The top cell places the four drawings with straight wires and passes DRC, LVS and its phase-margin row flat, and its wire loads in spice/arudriver.spice come from that extraction. The Verilog-A model and the datasheet are not built yet.
+Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin is in place. The Verilog-A model, model/arudriver.va, is fitted at each corner by the model bench from transistor runs of the same corner and compared with them. The datasheet is doc/datasheet.rst. signoff/pending holds one row, operating_point, whose reason starts with 'tool:' (the section below the results says what it is).
 
 ## Block diagram
 
@@ -43,34 +43,36 @@ pd is a static level, so the IP has no logic: there is no RTL, no OpenROAD flow 
 
 ## Results
 
-From `signoff run signoff/arudriver.toml` of 2026-12-25 on this tree, which ended SIGNOFF OPEN (only model_agreement open). Every figure comes from the extracted layouts of the four leaf cells (aru_bias, aru_fold, aru_classab, aru_cmfb, capacitance only) with the top-level wire loads of spice/arudriver.spice, none from the schematic alone or from a model. "Worst" is the worst of the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), and of -40, 27 and 85 C for the margins. The last four rows are the project's own.
+From `make test` of 2026-12-25 (02:06 to 02:21 UTC) on commit 41e214d, in which `signoff run` ended SIGNOFF PASS on every configuration. The electrical rows come from `signoff run signoff/arudriver.toml`, on the extracted layouts of the four leaf cells (aru_bias, aru_fold, aru_classab, aru_cmfb, capacitance only) with the top-level wire loads of spice/arudriver.spice; none comes from the schematic alone. The model rows compare the fitted model with those same extracted cells at each corner, or are read on the model. "Worst" is the worst of the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), and of -40, 27 and 85 C for the margins; tt is at 27 C. The last four rows are the project's own.
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| DC differential gain | at least 70 dB | 109.1 dB | 107.3 dB | sf_hot |
-| Unity-gain bandwidth, 5 pF per side | at least 3 MHz | 5.34 MHz | 4.31 MHz | sf_hot |
-| Differential phase margin | at least 55 deg | 85.2 deg | 83.9 deg | ff_hot, 85 C |
-| Common-mode loop phase margin | at least 55 deg | 75.9 deg | 73.7 deg | ff_hot, -40 C |
-| 1 V step in unity feedback, settled to 0.05 % | at most 1.5 us | 0.41 us | 0.59 us | ss_cold |
-| Loop gain drop at the swing ends (0.35 V, VDD - 0.35 V) | at most 6 dB | 2.2 dB | 3.0 dB | ff_hot |
-| Gain error, gain -1, 10 kHz, 2 Vpp (typical row) | at most 0.1 % | 0.0023 % | | tt only |
-| Gain error, gain -1, 10 kHz, 2 Vpp (every corner) | at most 0.1 % | 0.0023 % | 0.0032 % | sf_hot |
-| Output common mode against vref | at most 10 mV | 0.09 mV | 1.55 mV | fs_cold |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.50 mV | 1.52 mV | sf_hot |
-| Power at 3.3 V, 27 C | at most 0.56 mW | 0.320 mW | | tt only |
-| Start-up (worst of four cases) | at most 20 us | 1.32 us | 1.76 us | ss_cold |
-| Wake-up from power-down (worst of two cases) | at most 10 us | 1.82 us | 2.30 us | ss_cold |
-| Model settling against transistors | at most 15 % | not built | | |
-| THD, 10 kHz, 2 Vpp, on the model (stretch) | below -80 dB | not built | | |
-| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 33.3 nV/rtHz | 38.9 nV/rtHz | sf_hot |
-| Gain margin | at least 10 dB | 16.1 dB | 14.8 dB | ff_hot, 85 C |
-| Class-AB quiescent current, one side | 0.6 to 1.6 times tt | 24.2 uA | 16.6 uA | ss_cold |
-| Supply current with pd high | at most 1000 nA | 0.48 nA | 3.98 nA | ff_hot |
-| Output CM error of each mismatch sample | at most 10 mV | 6.8 mV | 8.0 mV | fs_cold |
+| Row | Limit | tt | Worst | Where | From |
+|---|---|---|---|---|---|
+| DC differential gain | at least 70 dB | 109.1 dB | 107.3 dB | sf_hot | extracted leaf cells |
+| Unity-gain bandwidth, 5 pF per side | at least 3 MHz | 5.34 MHz | 4.31 MHz | sf_hot | extracted leaf cells |
+| Differential phase margin | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C | extracted leaf cells |
+| Common-mode loop phase margin | at least 55 deg | 76.1 deg | 74.0 deg | ff_hot, -40 C | extracted leaf cells |
+| 1 V step in unity feedback, settled to 0.05 % | at most 1.5 us | 0.41 us | 0.59 us | ss_cold | extracted leaf cells |
+| Loop gain drop at the swing ends (0.35 V, VDD - 0.35 V) | at most 6 dB | 2.2 dB | 3.0 dB | ff_hot | extracted leaf cells |
+| Gain error, gain -1, 10 kHz, 2 Vpp (typical row) | at most 0.1 % | 0.0023 % | | tt only | extracted leaf cells |
+| Gain error, gain -1, 10 kHz, 2 Vpp (every corner) | at most 0.1 % | 0.0023 % | 0.0032 % | sf_hot | extracted leaf cells |
+| Output common mode against vref | at most 10 mV | 0.09 mV | 1.55 mV | fs_cold | extracted leaf cells |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.50 mV | 1.52 mV | sf_hot | extracted leaf cells |
+| Power at 3.3 V, 27 C | at most 0.56 mW | 0.320 mW | | tt only | extracted leaf cells |
+| Start-up (worst of four cases) | at most 20 us | 1.31 us | 1.82 us | ss_cold | extracted leaf cells |
+| Wake-up from power-down (worst of two cases) | at most 10 us | 1.85 us | 2.36 us | ss_cold | extracted leaf cells |
+| Model settling time against the transistors | at most 15 % | 3.9 % | 4.7 % | fs_cold | model against extracted leaf cells |
+| THD, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -139.9 dB | -130.2 dB | ss_cold | model |
+| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 33.3 nV/rtHz | 38.9 nV/rtHz | sf_hot | extracted leaf cells |
+| Gain margin | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C | extracted leaf cells |
+| Class-AB quiescent current, one side | 0.6 to 1.6 times tt (14.5 to 38.8 uA) | 24.2 uA | 16.6 and 33.3 uA | ss_cold, ff_hot | extracted leaf cells |
+| Supply current with pd high | at most 1000 nA | 0.48 nA | 3.98 nA | ff_hot | extracted leaf cells |
+| Output CM error of each mismatch sample | at most 10 mV | 6.8 mV | 8.0 mV | fs_cold | extracted leaf cells |
 
 The start-up row takes the worst of four cases at each corner: a 10 us supply ramp from rest, a 10 ms ramp, both outputs held at VDD through the ramp and released 10 us after it, and the beta multiplier held at zero current and released likewise. The wake-up row takes the worst of two cases with a 1 V differential input in the gain -1 network: outputs held at 0 V, and outputs held at VDD, each released as pd falls with a 5 ns edge through 1 kOhm. Each case of either row must also end with the output common mode within 10 mV of vref, the supply current within 60 % of 107 uA and the expected differential output, otherwise it fails.
 
-The leaf cells pass their own configurations, each with DRC, LVS, extraction and its row at every corner on the extraction. The figures are from `signoff run signoff/CELL.toml` of each cell, of 2026-12-25 on this tree, each of which ended SIGNOFF PASS. The range column gives the lowest and highest of the five corners.
+The THD figures lie between -149 and -130 dB. They are read on the model, whose only DC nonlinearity is the fitted cubic term of the output stage, and at that level they are set by the simulator's numerical floor rather than by the amplifier; the fitted cubic term alone gives about -167 dB at tt. The transistor level's distortion is not judged by any row.
+
+The leaf cells pass their own configurations, each with DRC, LVS, extraction and its row at every corner on the extraction. The figures are from `signoff run signoff/CELL.toml` of each cell in the same `make test`, each of which ended SIGNOFF PASS. The range column gives the lowest and highest of the five corners.
 
 | Cell | Row | Limit | tt | Range over the corners | Size |
 |---|---|---|---|---|---|
@@ -79,26 +81,72 @@ The leaf cells pass their own configurations, each with DRC, LVS, extraction and
 | aru_cmfb | CM transconductance | at least 15 uS | 32.8 uS | 29.7 (sf_hot) to 36.6 uS (fs_cold) | 73.8 by 141.5 um |
 | aru_bias | supply current after a ramp | 4 to 18 uA | 7.90 uA | 5.67 (ss_cold) to 10.56 uA (ff_hot) | 96.8 by 83.5 um |
 
-The top cell, arudriver, is 329 by 285 um. The fold stands in the middle with the two output stages mirrored about it, the CMFB below the fold and the bias below the p side. Signals run on Metal3 and Metal4 in the two channels, with vdd and vss on TopMetal2, and every p and m wire pair has equal length. Its configuration, signoff/arudriver_top.toml, simulates the flat extraction, the wiring between the cells included. `signoff run signoff/arudriver_top.toml` of 2026-12-25 on this tree ended SIGNOFF PASS:
+The top cell, arudriver, is 329 by 285 um. The fold stands in the middle with the two output stages mirrored about it, the CMFB below the fold and the bias below the p side. Signals run on Metal3 and Metal4 in the two channels, with vdd and vss on TopMetal2, and every p and m wire pair has equal length. Its configuration, signoff/arudriver_top.toml, simulates the flat extraction, the wiring between the cells included. `signoff run signoff/arudriver_top.toml` in the same `make test` ended SIGNOFF PASS:
 
-| Row | Limit | tt, 27 C | Worst | Where |
-|---|---|---|---|---|
-| Differential phase margin, flat extraction | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C |
-| Gain margin, flat extraction | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C |
+| Row | Limit | tt, 27 C | Worst | Where | From |
+|---|---|---|---|---|---|
+| Differential phase margin, flat extraction | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C | flat top |
+| Gain margin, flat extraction | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C | flat top |
 
-The wire loads of spice/arudriver.spice are that extraction's capacitance on each net between the cells, less the leaf extractions' (`make wire-loads`), from 2.6 fF on each CM control half to 41 fF on vbp. The first table was run with the earlier estimates (20 fF on each CM control half and on each output). With the extracted loads, `signoff sim signoff/arudriver.toml ac` reads a worst phase margin over the three temperatures of 84.5 deg at tt (84.6 before) and 83.7 deg at ff_hot (83.9 before), and a worst gain margin of 15.7 dB at tt (16.0 before) and 14.5 dB at ff_hot (14.8 before).
+The wire loads of spice/arudriver.spice are that extraction's capacitance on each net between the cells, less the leaf extractions' (`make wire-loads`), from 2.6 fF on each CM control half to 41 fF on vbp.
+
+### Release runs
+
+`signoff run --release` applies the release bars, under which nothing may be open. Each configuration was run both ways on the same tree:
+
+| Configuration | `signoff run` (in `make test`, 02:06 to 02:21 UTC) | `signoff run --release` (02:40 to 02:59 UTC) |
+|---|---|---|
+| signoff/aru_bias.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/aru_classab.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/aru_cmfb.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/aru_fold.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/arudriver_top.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/arudriver.toml | SIGNOFF PASS | SIGNOFF PASS |
+
+Both were run on 2026-12-25 on commit 41e214d. The release runs of the two amplifier configurations print the same transient-fallback notes as the normal runs (the Operating point section below); signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
+
+### Sweeps and records
 
 The same blocks were also run once at the crossings of the specification's ranges (ss at 3.0 V and -40 C, ff at 3.0 V and 85 C, ss transistors with bcs passives, ff transistors with wcs passives), on the extracted cells, together with the startup bench. All 16 cases met their rows (`make crossings`, doc/crossings.txt).
 
 The long sweeps outside CI run on the extracted cells and are recorded under doc/ with the command that made them:
 
-- `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench. The worst phase margin is 83.9 deg and the worst gain margin 14.8 dB, both at ff_hot and 85 C.
+- `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench. The worst phase margin is 83.7 deg and the worst gain margin 14.5 dB, both at ff_hot and 85 C.
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt. The offset sigma is 1.31 mV and the worst output CM error 8.95 mV.
-- `make crossings` (doc/crossings.txt): the crossings above, 16 cases, none failed.
+- `make crossings` (doc/crossings.txt): the crossings above, 16 cases.
 
-Five runs of the open-loop AC benches in the sign-off run (ac and noise at fs_cold, ac at fs_cold and -40 C, cmloop at fs_cold and -40 C, swing at tt), and 8 of the 130 runs of `make margins`, still reach their operating point through ngspice's transient fallback. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
+### Operating point
 
-Everything not met or not built yet is listed in signoff/pending, which the tests print. The design review table is doc/design_review.rst, the failures met while building are in doc/failures.rst, and the peak device voltages are in doc/stress.txt.
+A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `make test` above these were ac at fs_cold (its own corner and the -40 C margin run), noise at fs_cold, cmloop at sf_hot and 27 C, and swing at tt and at fs_cold in the models configuration, the model bench's loop-gain run at fs_cold, and ac at fs_cold and -40 C in the top configuration; in `make margins`, 9 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
+
+Everything not met or not built is listed in signoff/pending, which the tests print. The design review table is doc/design_review.rst, the failures met while building are in doc/failures.rst, the recorded attempts are in doc/attempts/, and the peak device voltages are in doc/stress.txt.
+
+## Model
+
+model/arudriver.va is a continuous-time Verilog-A model with the ports of arudriver, compiled by OpenVAF into an OSDI library that ngspice loads. It reads like the amplifier's equations:
+
+- the input pair's current, tanh-limited by the tail, into a Miller integrator on each side, so that the slew rate is the tail current over the Miller capacitance;
+- the output stage inside the Miller loop, whose DC nonlinearity appears as a cubic load on the first stage;
+- the output pole pair near 45 MHz, with its frequency and Q;
+- the step that one fold cascode gives when it cuts off at full steering, which the Miller capacitor carries to the output;
+- the swing limits at each rail;
+- the CM loop to vref, as an integrator whose unity-gain frequency is set to a quarter of the differential one (not fitted);
+- pd, the input offset vos as a parameter, and the supply current at rest and in power-down.
+
+It has no cross, timer, transition, idtmod or absdelay.
+
+The model bench (`signoff sim signoff/arudriver.toml model --corner C`, model/bench.py) runs at one corner, on the extracted cells: the transistor runs that the fit needs, the fit (model/fit.py), the OpenVAF compile into the run folder, and the model in the settle bench's conditions and in the function bench's. It prints settle_error_pct, the model's settling time against the transistors' in the same run, thd_db and the fitted parameters.
+
+| Transistor run | Parameters fitted |
+|---|---|
+| loop gain, the loop broken for AC as in the ac bench | gain_db, ugb, pole_freq, pole_q |
+| the settle bench's 1 V steps in unity feedback | slew_rate, jump, jump_tau |
+| DC transfer sweep of one output stage | stage_cubic |
+| DC transfer sweep of the whole amplifier | swing_low, swing_high, idd |
+
+To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd NAME` with `.model NAME arudriver ...`. model/example.sp drives a 5 pF SAR sampling capacitor per side with the tt fit (`make example`); for another corner, paste the parameter lines that the model bench prints for it.
+
+The model has no noise, no input capacitance, no output current limit and no start-up or wake-up timing: use the transistor netlist for those.
 
 ## Tools
 
@@ -106,6 +154,7 @@ The project needs these tools, which it does not install:
 
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- OpenVAF (OpenVAF-reloaded on this machine), which compiles the Verilog-A model into the OSDI library that ngspice loads.
 - Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules), psutil (which the kit's PCell library asks for) and Matplotlib 3.11.2 (which draws the datasheet plots) into it from PyPI.
 
 ## Use
@@ -129,6 +178,8 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make datasheet-plots` | runs ac, settle and wakeup at every corner into build/datasheet, then draws the datasheet plots into doc/datasheet/ from that run and from doc/margins.csv and doc/offset300.csv |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make blocks CORNER=tt` | the bias, the fold with the CMFB, and one class-AB side, each in a bench of its own |
+| `make model` | compiles model/arudriver.va with OpenVAF into build/arudriver.osdi |
+| `make example` | runs model/example.sp, the model driving a 5 pF SAR sampling capacitor per side |
 | `make stress` | peak VGS, VDS and VGD of every device in the startup, settle and wakeup benches at ff_hot and fs_cold, written to doc/stress.txt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (bench/crossings.toml), written to doc/crossings.txt |
 | `make margins` | phase and gain margin in 5 C steps from -40 to 85 C at every corner, written to doc/margins.csv |
@@ -141,8 +192,9 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top arudriver.spice |
 | layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
+| model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py) and the user deck example.sp |
 | bench/ | ngspice decks, one per row, the measurement code for settling, start-up, wake-up and gain error, the stress run, and the long sweeps with their crossings configuration |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
 | signoff/ | the configurations (the whole amplifier, and one a drawn cell), the copies of the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, failure notes and attempts, stress report, sweep records, cell pictures, and the datasheet plots (doc/datasheet/) with their script plots.py |
+| doc/ | the datasheet (datasheet.rst) with its plots (doc/datasheet/) and their script plots.py, the design review table, failure notes and attempts, stress report, sweep records and cell pictures |

@@ -122,15 +122,12 @@ def settle_edges(time, vdiff, edges, window, step, band, directions):
     return results
 
 
-# STARTUP
+# STARTUP AND WAKE-UP
 
-def startup_time(time, ocm, vdiff, current, start, vref, ocm_tol, ocm_band,
-                 expected_current, current_tol, current_band, vdiff_max):
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"start at {start * 1e6:.4g} us is outside the record")
-
-    # Judge the end state first: a latched or dead amplifier sits flat and would otherwise pass the band test at once.
-    # The final values come from the end of the part after start, because a slow ramp before it still moves the current.
+def end_state(time, ocm, vdiff, current, start, vref, ocm_tol, expected_current, current_tol):
+    """Final output common mode, supply current and differential output after start. The first two are checked here;
+    the caller checks the differential output, whose expected value differs between start-up and wake-up.
+    The final values come from the end of the part after start, because a slow ramp before it still moves the current."""
     final_ocm = final_value(time, ocm, start, time[-1])
     final_current = final_value(time, current, start, time[-1])
     final_vdiff = final_value(time, vdiff, start, time[-1])
@@ -139,6 +136,17 @@ def startup_time(time, ocm, vdiff, current, start, vref, ocm_tol, ocm_band,
     if abs(final_current - expected_current) > current_tol * expected_current:
         raise MeasureError(f"supply current ends at {final_current * 1e6:.4g} uA, "
                            f"{expected_current * 1e6:.4g} uA +/- {current_tol:.0%} expected")
+    return final_ocm, final_current, final_vdiff
+
+
+def startup_time(time, ocm, vdiff, current, start, vref, ocm_tol, ocm_band,
+                 expected_current, current_tol, current_band, vdiff_max):
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start at {start * 1e6:.4g} us is outside the record")
+
+    # Judge the end state first: a latched or dead amplifier sits flat and would otherwise pass the band test at once.
+    final_ocm, final_current, final_vdiff = end_state(time, ocm, vdiff, current, start, vref, ocm_tol,
+                                                      expected_current, current_tol)
     if abs(final_vdiff) > vdiff_max:
         raise MeasureError(f"differential output ends at {final_vdiff:.4g} V, below {vdiff_max:.3g} V expected")
 
@@ -163,14 +171,8 @@ def wakeup_time(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff,
         raise MeasureError(f"supply current in power-down {down_current * 1e6:.4g} uA, at most {current_max * 1e6:.4g} uA")
 
     # As in start-up, the end state is judged first, so that a dead or latched amplifier fails.
-    final_ocm = final_value(time, ocm, start, time[-1])
-    final_current = final_value(time, current, start, time[-1])
-    final_vdiff = final_value(time, vdiff, start, time[-1])
-    if abs(final_ocm - vref) > ocm_tol:
-        raise MeasureError(f"output common mode ends at {final_ocm:.4g} V, {vref:.4g} +/- {ocm_tol:.3g} V expected")
-    if abs(final_current - expected_current) > current_tol * expected_current:
-        raise MeasureError(f"supply current ends at {final_current * 1e6:.4g} uA, "
-                           f"{expected_current * 1e6:.4g} uA +/- {current_tol:.0%} expected")
+    final_ocm, final_current, final_vdiff = end_state(time, ocm, vdiff, current, start, vref, ocm_tol,
+                                                      expected_current, current_tol)
     if abs(final_vdiff - expected_vdiff) > vdiff_tol:
         raise MeasureError(f"differential output ends at {final_vdiff:.4g} V, {expected_vdiff:.4g} +/- {vdiff_tol:.3g} V expected")
 

@@ -82,6 +82,7 @@ class Unit:
     edge: float = 0       # Activ edge on the gate side
     strip_xs: list = field(default_factory=list)
     gates: list = field(default_factory=list)
+    pcell: object = None  # the kit's PCell, made by transistor()
 
 
 def unit(device, fingers=1, flipped=False, dummy=False):
@@ -100,6 +101,28 @@ class Track:
 
 def um(value):
     return int(round(value * 1000))
+
+
+def transistor(cell, one):
+    """Makes the PCell of a unit and fills in its Activ width."""
+    one.pcell = cell.layout.create_cell(MODELS[one.device.model], "SG13_dev", {
+        "w": f"{one.device.width * one.fingers:.3f}u", "l": f"{one.device.length:.3f}u", "ng": one.fingers})
+    one.width = one.pcell.bbox_per_layer(cell.layout.layer(*ACTIV)).width() / 1000
+
+
+def place_from(cell, units, x, y, up=True):
+    """Places units, their PCells made by transistor(), left to right from x with their channel edge at y; up puts
+    the gates above. Records where each unit's strips and gates fell, and returns the right end of the last Activ."""
+    for one in units:
+        cell.top.insert(pya.CellInstArray(one.pcell.cell_index(),
+                                          pya.Trans(pya.Trans.R0 if up else pya.Trans.M0, um(x), um(y))))
+        one.x = x
+        one.edge = y + one.device.width if up else y - one.device.width
+        one.strip_xs = sorted(x + shape.bbox().center().x / 1000 for shape in one.pcell.each_shape(cell.layout.layer(*METAL1)))
+        one.gates = sorted((x + shape.bbox().left / 1000, x + shape.bbox().right / 1000)
+                           for shape in one.pcell.each_shape(cell.layout.layer(*POLY)))
+        x += one.width + UNIT_GAP
+    return x - UNIT_GAP
 
 
 class Cell:
@@ -132,23 +155,9 @@ class Cell:
 
     def place(self, units, y, up):
         """Places a row centred on x = 0 with its channel edge at y. up puts the gates above the row."""
-        cells = []
         for one in units:
-            width = f"{one.device.width * one.fingers:.3f}u"
-            cell = self.layout.create_cell(MODELS[one.device.model], "SG13_dev",
-                                           {"w": width, "l": f"{one.device.length:.3f}u", "ng": one.fingers})
-            one.width = cell.bbox_per_layer(self.layout.layer(*ACTIV)).width() / 1000
-            cells.append(cell)
-        x = -(sum(one.width for one in units) + UNIT_GAP * (len(units) - 1)) / 2
-        for one, cell in zip(units, cells):
-            one.x = x
-            height = one.device.width
-            self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.R0 if up else pya.Trans.M0, um(x), um(y))))
-            one.edge = y + height if up else y - height
-            one.strip_xs = sorted(x + (shape.bbox().center().x / 1000) for shape in cell.each_shape(self.layout.layer(*METAL1)))
-            one.gates = sorted((x + shape.bbox().left / 1000, x + shape.bbox().right / 1000)
-                               for shape in cell.each_shape(self.layout.layer(*POLY)))
-            x += one.width + UNIT_GAP
+            transistor(self, one)
+        place_from(self, units, -(sum(one.width for one in units) + UNIT_GAP * (len(units) - 1)) / 2, y, up)
         return units
 
     def channel(self, units, y, up, nets):
@@ -342,7 +351,7 @@ def stack(cell, x, y, bottom, top):
     cell.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2}, x, y)
 
 
-# WELLS SIDE BY SIDE
+# ONE ROW IN A RING, AND PARTS SIDE BY SIDE
 
 def well(cell, top, row, tie, net, gates=()):
     """One row inside a tie ring whose top edge is at top, gate tracks above it and source/drain tracks below."""
@@ -385,31 +394,9 @@ def beside(cell, pieces, top, gap):
     return (min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes), max(box[3] for box in boxes))
 
 
-# WELLS SIDE BY SIDE
+# ONE ROW SHARED OUT AMONG WELLS
 
 WELL_GAP = 3.0       # NWell to NWell of different nets, for NW.b1 and for NBL.c on the ntap1's nBuLay
-
-
-def transistor(cell, one):
-    """The PCell of a unit, with the unit's Activ width filled in."""
-    pcell = cell.layout.create_cell(MODELS[one.device.model], "SG13_dev", {
-        "w": f"{one.device.width * one.fingers:.3f}u", "l": f"{one.device.length:.3f}u", "ng": one.fingers})
-    one.width = pcell.bbox_per_layer(cell.layout.layer(*ACTIV)).width() / 1000
-    return pcell
-
-
-def place_from(cell, units, x, y):
-    """Places units left to right from x with their channel edge at y and their gates above, as Cell.place does.
-    Returns the right end of the last Activ."""
-    for one in units:
-        pcell = transistor(cell, one)
-        cell.top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(um(x), um(y))))
-        one.x, one.edge = x, y + one.device.width
-        one.strip_xs = sorted(x + shape.bbox().center().x / 1000 for shape in pcell.each_shape(cell.layout.layer(*METAL1)))
-        one.gates = sorted((x + shape.bbox().left / 1000, x + shape.bbox().right / 1000)
-                           for shape in pcell.each_shape(cell.layout.layer(*POLY)))
-        x += one.width + UNIT_GAP
-    return x - UNIT_GAP
 
 
 def wells(cell, top, parts, gates):
@@ -471,14 +458,10 @@ def islands(cell, top, parts, gates, gap):
     """Rows of units side by side, each part in a tie ring of its own, centred on x = 0 with the rings' top edge at top.
     parts lists (units, tie, net) from left to right, and gap is the space between rings. The gate tracks run above
     the row, and one channel below it serves every part, its Metal2 tracks crossing the rings."""
-    cells = []
     for units, _, net in parts:
         for one in units:
             one.strips = [strip or net for strip in one.strips]
-            drawn = cell.layout.create_cell(MODELS[one.device.model], "SG13_dev", {
-                "w": f"{one.device.width * one.fingers:.3f}u", "l": f"{one.device.length:.3f}u", "ng": one.fingers})
-            one.width = drawn.bbox_per_layer(cell.layout.layer(*ACTIV)).width() / 1000
-            cells.append(drawn)
+            transistor(cell, one)
     everything = [one for units, _, _ in parts for one in units]
     spans = [sum(one.width for one in units) + UNIT_GAP * (len(units) - 1) + 2 * (RING_GAP + RING) for units, _, _ in parts]
     height = max(one.device.width for one in everything)
@@ -488,15 +471,7 @@ def islands(cell, top, parts, gates, gap):
     inner = []
     for (units, _, _), span in zip(parts, spans):
         inner.append((x + RING, x + span - RING))
-        unit_x = x + RING + RING_GAP
-        for one in units:
-            drawn = cells[everything.index(one)]
-            cell.top.insert(pya.CellInstArray(drawn.cell_index(), pya.Trans(um(unit_x), um(edge))))
-            one.x, one.edge = unit_x, edge + one.device.width
-            one.strip_xs = sorted(unit_x + shape.bbox().center().x / 1000 for shape in drawn.each_shape(cell.layout.layer(*METAL1)))
-            one.gates = sorted((unit_x + shape.bbox().left / 1000, unit_x + shape.bbox().right / 1000)
-                               for shape in drawn.each_shape(cell.layout.layer(*POLY)))
-            unit_x += one.width + UNIT_GAP
+        place_from(cell, units, x + RING + RING_GAP, edge)
         x += span + gap
 
     cell.gate_tracks(everything, True, gates)

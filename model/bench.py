@@ -15,11 +15,13 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import measure  # noqa: E402
 
+AC_DECK = ROOT / "bench" / "ac.sp"
 SETTLE_DECK = ROOT / "bench" / "settle.sp"
 FUNCTION_DECK = ROOT / "bench" / "function.sp"
 MODEL_SOURCE = ROOT / "model" / "arudriver.va"
 
 TOP_INCLUDE = ".include spice/arudriver.spice"
+OPERATING_POINT_INCLUDE = ".include bench/operating_point.inc"
 DUT_LINE = "XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver"
 MODEL_NAME = "arudriver_fit"
 
@@ -89,40 +91,11 @@ def step_deck(header, netlist):
 
 
 def loop_deck(header, netlist):
-    return f"""arudriver loop gain record
-
-{transistor_includes(header, netlist)}
-
-* SUPPLY AND REFERENCE
-VDD vdd 0 {{vdd}}
-VREF vref 0 1.5
-
-* UNITY FEEDBACK, BROKEN FOR AC AS IN THE AC BENCH
-VIP fbm voutp dc 0 ac 0.5
-VIM fbp voutm dc 0 ac -0.5
-RSP fbp vinp 50
-RSM fbm vinm 50
-
-* LOAD
-CLP voutp 0 5p
-CLM voutm 0 5p
-
-* POWER-DOWN HELD LOW
-VPD pdsrc 0 0
-RPD pdsrc pd 1k
-
-XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
-.include {ROOT}/bench/operating_point.inc
-
-.control
-set num_threads=1
-save voutp voutm vinp vinm
-ac dec 40 1 1g
-let loop = (v(voutp) - v(voutm)) / (v(vinp) - v(vinm))
-wrdata loop.txt db(loop) 180 / pi * cph(loop)
-.endc
-.end
-"""
+    # The ac bench itself, run in this folder.
+    text = AC_DECK.read_text()
+    text = substitute(text, TOP_INCLUDE, transistor_includes(header, netlist), AC_DECK)
+    text = substitute(text, OPERATING_POINT_INCLUDE, f".include {ROOT}/bench/operating_point.inc", AC_DECK)
+    return substitute(text, "wrdata loop_gain.txt", "wrdata loop.txt", AC_DECK)
 
 
 def stage_deck(header, netlist, vdd):

@@ -5,10 +5,7 @@ from itertools import combinations
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from cell import pya, um  # noqa: E402
-
-METAL1, VIA1, METAL3, METAL4, TOP_METAL2 = (8, 0), (19, 0), (30, 0), (50, 0), (134, 0)
-TEXT = 25            # label purpose of every metal
+from cell import METAL1, METAL3, METAL4, TEXT, TOP_METAL2, VIA1, pya, um  # noqa: E402
 
 WIRE = 0.3           # Metal3 runs and Metal4 columns
 SLOT = 1.4           # column pitch, with room for a detour between two columns

@@ -19,8 +19,14 @@ atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-ACTIV, POLY, METAL1, METAL2, NWELL, THICK_OXIDE = (1, 0), (5, 0), (8, 0), (10, 0), (31, 0), (44, 0)
-METAL1_TEXT = (8, 25)
+# LAYERS (GDS layer, datatype) of the kit, for every drawing
+ACTIV, POLY, NWELL, THICK_OXIDE = (1, 0), (5, 0), (31, 0), (44, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
+TOP_METAL1, TOP_METAL2 = (126, 0), (134, 0)
+VIA1 = (19, 0)
+TEXT, PIN = 25, 2    # purposes of a metal's labels and pins
+METAL1_TEXT = (METAL1[0], TEXT)
+METAL1_PIN = (METAL1[0], PIN)
 
 PITCH = 0.7          # Metal2 track pitch
 TRACK = 0.3          # Metal2 track width
@@ -300,7 +306,6 @@ def snapshot(gds, png, width=800):
 
 # PASSIVES
 
-METAL5, TOP_METAL1 = (67, 0), (126, 0)
 PASSIVE_MODELS = ("cap_cmim", "rhigh", "rppd")
 
 
@@ -427,8 +432,6 @@ def wells(cell, top, parts, gates):
 
 
 # RESISTORS IN SEGMENTS
-
-METAL1_PIN = (8, 2)
 
 
 def resistor_chain(cell, device, segments, x, top, left, right):

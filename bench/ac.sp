@@ -17,8 +17,9 @@ RSP fbp vinp 50
 RSM fbm vinm 50
 
 * LOAD
-CLP voutp 0 5p
-CLM voutm 0 5p
+.param cload=5p
+CLP voutp 0 {cload}
+CLM voutm 0 {cload}
 
 * POWER-DOWN HELD LOW
 VPD pdsrc 0 0

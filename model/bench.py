@@ -84,17 +84,20 @@ def transistor_includes(header, netlist):
     return f".include {header}\n.include {netlist}\n{TOP_INCLUDE}"
 
 
+def transistor_text(text, header, netlist, source="deck"):
+    """A bench deck that instantiates arudriver, made to run in another folder on the given netlist."""
+    text = substitute(text, TOP_INCLUDE, transistor_includes(header, netlist), Path(source))
+    return text.replace(OPERATING_POINT_INCLUDE, f".include {ROOT}/bench/operating_point.inc")
+
+
 def step_deck(header, netlist):
-    text = SETTLE_DECK.read_text()
-    text = substitute(text, TOP_INCLUDE, transistor_includes(header, netlist), SETTLE_DECK)
+    text = transistor_text(SETTLE_DECK.read_text(), header, netlist, SETTLE_DECK)
     return substitute(text, "wrdata settle.txt", "wrdata step.txt", SETTLE_DECK)
 
 
 def loop_deck(header, netlist):
     # The ac bench itself, run in this folder.
-    text = AC_DECK.read_text()
-    text = substitute(text, TOP_INCLUDE, transistor_includes(header, netlist), AC_DECK)
-    text = substitute(text, OPERATING_POINT_INCLUDE, f".include {ROOT}/bench/operating_point.inc", AC_DECK)
+    text = transistor_text(AC_DECK.read_text(), header, netlist, AC_DECK)
     return substitute(text, "wrdata loop_gain.txt", "wrdata loop.txt", AC_DECK)
 
 
@@ -184,37 +187,49 @@ wrdata sweep.txt v(voutp) v(voutm) supply
 
 # MODEL DECKS
 
-def model_deck(source, header, osdi, parameters, old_tran=None, new_tran=None):
-    text = source.read_text()
+def model_text(text, header, osdi, parameters, source="deck"):
+    """The same bench deck with the fitted model in place of the transistors."""
+    source = Path(source)
     card = fit.model_card(MODEL_NAME, parameters)
     text = substitute(text, TOP_INCLUDE, f".include {header}\n{card}", source)
     text = substitute(text, DUT_LINE, f"NDUT vinp vinm voutp voutm vref vdd 0 pd {MODEL_NAME}", source)
-    text = substitute(text, ".control\n", f".control\npre_osdi {osdi}\n", source)
+    text = text.replace(OPERATING_POINT_INCLUDE, "")
+    return substitute(text, ".control\n", f".control\npre_osdi {osdi}\n", source)
+
+
+def model_deck(source, header, osdi, parameters, old_tran=None, new_tran=None):
+    text = model_text(source.read_text(), header, osdi, parameters, source)
     if old_tran:
         text = substitute(text, old_tran, new_tran, source)
     return text
+
+
+def compile_model(folder):
+    osdi = Path(folder) / "arudriver.osdi"
+    osdi.unlink(missing_ok=True)
+    result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    (Path(folder) / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not osdi.is_file():
+        raise BenchError(f"openvaf failed, see {Path(folder) / 'openvaf.log'}")
+    return osdi
+
+
+def fit_model(folder, header, netlist, vdd):
+    """Runs the transistor records that the fit needs in folder and returns the fitted parameters."""
+    run(folder, "step", step_deck(header, netlist), ["step.txt"])
+    run(folder, "loop", loop_deck(header, netlist), ["loop.txt"])
+    run(folder, "stage", stage_deck(header, netlist, vdd), ["stage.txt"])
+    run(folder, "sweep", sweep_deck(header, netlist, vdd), ["sweep.txt"])
+    return fit.fit(folder, vdd)
 
 
 def main():
     try:
         folder, header, netlist, vdd = environment()
 
-        # TRANSISTOR RUNS
-        run(folder, "step", step_deck(header, netlist), ["step.txt"])
-        run(folder, "loop", loop_deck(header, netlist), ["loop.txt"])
-        run(folder, "stage", stage_deck(header, netlist, vdd), ["stage.txt"])
-        run(folder, "sweep", sweep_deck(header, netlist, vdd), ["sweep.txt"])
-
-        # FIT
-        parameters = fit.fit(folder, vdd)
-
-        # COMPILE
-        osdi = folder / "arudriver.osdi"
-        osdi.unlink(missing_ok=True)
-        result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
-        (folder / "openvaf.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not osdi.is_file():
-            raise BenchError(f"openvaf failed, see {folder / 'openvaf.log'}")
+        # TRANSISTOR RUNS AND FIT
+        parameters = fit_model(folder, header, netlist, vdd)
+        osdi = compile_model(folder)
 
         # MODEL RUNS
         run(folder, "model_settle", model_deck(SETTLE_DECK, header, osdi, parameters), ["settle.txt"])

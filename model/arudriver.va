@@ -6,117 +6,169 @@
 module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd);
     inout vinp, vinm, voutp, voutm, vref, vdd, vss, pd;
     electrical vinp, vinm, voutp, voutm, vref, vdd, vss, pd;
-    electrical xp, xm;          // Miller-compensated first stage, one node a side
-    electrical cp, cm;          // cascode source excursion
-    electrical yp, ym, zp, zm;  // output pole pair, position and rate
+    electrical cp, cm;          // cascode sources, where the pair, the CM injection and the Miller caps meet
+    electrical xp, xm;          // first-stage nodes, the output gates
+    electrical sp, sm;          // gate snubber midpoints
+    electrical jump_node;       // cascode cut-off step
+    electrical sense, mirror;   // CM sense and the cmc mirror
 
-    // OPEN LOOP
-    parameter real gain_db = 110.6 from (0:200);
-    parameter real ugb = 5.28e6 from (0:inf);           // Hz
-    parameter real slew_rate = 3.4e6 from (0:inf);      // differential, V/s
-    parameter real pole_freq = 45.4e6 from (0:inf);     // output pole pair, Hz
-    parameter real pole_q = 1.41 from (0:inf);
-    parameter real jump = 0.023 from [0:inf);           // output step of one side when a cascode cuts off, V
-    parameter real jump_tau = 11.6e-9 from (0:inf);     // s
+    // INPUT PAIR
+    parameter real gm1 = 83e-6 from (0:inf);            // transconductance of one pair device, S
+    parameter real slew_rate = 3.4e6 from (0:inf);      // differential, V/s; sets the tail as slew_rate * cc
+    parameter real pair_shape = 1 from (0:inf);         // curvature of the pair's transfer against a tanh
+    parameter real cin = 0.1e-12 from [0:inf);          // each input to vss, F
+    parameter real cdiff = 0.1e-12 from [0:inf);        // between the inputs, F
+
+    // FOLD AND FIRST STAGE
+    parameter real gmc = 300e-6 from (0:inf);           // cascode source conductance, S
+    parameter real cs = 1e-12 from (0:inf);             // cascode source capacitance, F
+    parameter real g1 = 3e-10 from (0:inf);             // first-stage conductance, S
+    parameter real c1 = 0.2e-12 from (0:inf);           // first-stage capacitance, F
+    parameter real rsnub = 20e3 from (0:inf);           // both gate snubbers of one side, Ohm
+    parameter real csnub = 0.3e-12 from (0:inf);        // F
+
+    // COMPENSATION
+    parameter real cc = 2.52e-12 from (0:inf);          // both Miller caps of one side, F
+    parameter real jump = 0.02 from [0:inf);            // output step of one side when a cascode cuts off, V
+    parameter real jump_tau = 10e-9 from (0:inf);       // s
     parameter real jump_order = 9 from [1:inf);         // sharpness of the cut-off in the pair current
-    parameter real cc = 2.5e-12 from (0:inf);           // Miller capacitance of one side, F
 
     // OUTPUT STAGE
-    parameter real stage_cubic = 2.7e-12 from [0:inf);  // cubic term of the stage's DC load, A/V^3
+    parameter real gm2 = 550e-6 from (0:inf);           // S
+    parameter real go = 5e-6 from [0:inf);              // S
+    parameter real co = 0.2e-12 from [0:inf);           // output node capacitance besides the deck's load, F
+    parameter real isource = 1e-3 from (0:inf);         // largest current into the load, A
+    parameter real isink = 1e-3 from (0:inf);           // largest current out of the load, A
+    parameter real stage_cubic = 0 from [0:inf);        // cubic term of the stage's load on the first stage, A/V^3
     parameter real swing_low = 1.4e-3 from [0:inf);     // closest approach to vss, V
     parameter real swing_high = 1.3e-3 from [0:inf);    // closest approach to vdd, V
     parameter real swing_width = 5e-3 from (0:inf);     // rounding of the swing limits, V
-    parameter real rout = 10 from (0:inf);              // Ohm
 
-    // COMMON MODE, OFFSET, SUPPLY
-    parameter real cm_ugb = 1.32e6 from (0:inf);        // Hz
+    // COMMON MODE
+    parameter real rsense = 200e3 from (0:inf);         // each sense resistor, Ohm
+    parameter real csense = 0.43e-12 from [0:inf);      // each bypass cap, F
+    parameter real cgate = 0.14e-12 from [0:inf);       // error pair gate at the sense node, F
+    parameter real cm_gm = 20e-6 from (0:inf);          // error current injected into each side per volt, S
+    parameter real cm_limit = 7e-6 from (0:inf);        // largest error current, A
+    parameter real cm_pole = 11e6 from (0:inf);         // cmc mirror pole, Hz
+
+    // NOISE, INPUT-REFERRED AND DIFFERENTIAL
+    parameter real noise_white = 30e-9 from [0:inf);    // V/rtHz
+    parameter real noise_corner = 10e3 from [0:inf);    // 1/f corner, Hz
+
+    // OFFSET AND SUPPLY
     parameter real vos = 0;                             // input offset, V
     parameter real idd = 97.7e-6 from [0:inf);          // supply current at rest, A
     parameter real idd_pd = 1e-9 from [0:inf);          // supply current with pd high, A
     parameter real pd_width = 0.05 from (0:inf);        // pd threshold width, V
 
-    real a0, gm1, itail, r1, gcm, w0, gscale;
-    real enable, arg, vid, iin, u, cutoff, vcm, icm;
-    real target_p, target_m, low, high, io_p, io_m, isrc_p, isrc_m, ibias;
+    real itail, gscale, ibias, glimit, enable, arg, vid, x, iin, u, cutoff;
+    real error, inoise, low, high, io_p, io_m, isrc_p, isrc_m;
 
-    analog function real smooth_max;
-        input a, b, w;
-        real a, b, w;
-        smooth_max = 0.5 * (a + b) + sqrt(0.25 * (a - b) * (a - b) + w * w);
+    analog function real smooth_clip;
+        input value, lower, upper;
+        real value, lower, upper;
+        smooth_clip = lower + (upper - lower) * 0.5 * (1 + tanh((2 * value - upper - lower) / (upper - lower)));
     endfunction
 
-    analog function real smooth_min;
-        input a, b, w;
-        real a, b, w;
-        smooth_min = 0.5 * (a + b) - sqrt(0.25 * (a - b) * (a - b) + w * w);
+    analog function real softplus;
+        input value;
+        real value;
+        softplus = (value > 30) ? value : ln(1 + exp(value));
     endfunction
 
     analog begin
-        a0 = pow(10, gain_db / 20);
-        gm1 = `M_TWO_PI * ugb * cc;
         itail = slew_rate * cc;
-        r1 = a0 / gm1;
-        gcm = `M_TWO_PI * cm_ugb * cc;
-        w0 = `M_TWO_PI * pole_freq;
         gscale = 1e-3;
         ibias = 1e-9;
+        glimit = 10e-3;
 
         // POWER-DOWN
         arg = (V(pd, vss) - 0.5 * V(vdd, vss)) / pd_width;
         arg = min(max(arg, -50), 50);
         enable = 1 / (1 + exp(arg));
 
-        // INPUT PAIR INTO THE FOLD
-        // Each side receives half the pair's differential current, limited by the tail.
+        // INPUT PAIR INTO THE CASCODE SOURCES
+        // Each side receives half the pair's differential current, limited by the tail. The shape
+        // term bends the tanh towards the pair's own curvature without moving its slope at rest.
         vid = V(vinp, vinm) - vos;
-        iin = enable * 0.5 * itail * tanh(gm1 * vid / itail);
+        x = gm1 * vid / itail;
+        iin = enable * 0.5 * itail * tanh(x * (1 + (pair_shape - 1) * x * x / (1 + x * x)));
         u = iin / (0.5 * itail);
+        I(cp) <+ iin;
+        I(cm) <+ -iin;
+        I(vinp, vss) <+ ddt(cin * V(vinp, vss));
+        I(vinm, vss) <+ ddt(cin * V(vinm, vss));
+        I(vinp, vinm) <+ ddt(cdiff * V(vinp, vinm));
 
-        // COMMON-MODE LOOP
-        vcm = 0.5 * (V(voutp, vss) + V(voutm, vss));
-        icm = enable * gcm * (V(vref, vss) - vcm);
+        // NOISE
+        // Current noise at the cascode sources takes the signal's own path. Each side carries
+        // half the signal current but its own noise, so the differential input sees noise_white
+        // with gm1 / sqrt(2) per side, and the 1/f part below noise_corner.
+        inoise = noise_white * gm1 / sqrt(2);
+        I(cp) <+ white_noise(enable * inoise * inoise, "white");
+        I(cm) <+ white_noise(enable * inoise * inoise, "white");
+        I(cp) <+ flicker_noise(enable * inoise * inoise * noise_corner, 1, "flicker");
+        I(cm) <+ flicker_noise(enable * inoise * inoise * noise_corner, 1, "flicker");
 
-        // MILLER INTEGRATORS
-        // The output stage sits inside the Miller loop, so its DC nonlinearity appears as
-        // the first stage's load, growing with the cube of the output excursion.
-        I(xp) <+ ddt(cc * V(xp)) + V(xp) / r1 + stage_cubic * V(xp) * V(xp) * V(xp) - iin - icm;
-        I(xm) <+ ddt(cc * V(xm)) + V(xm) / r1 + stage_cubic * V(xm) * V(xm) * V(xm) + iin - icm;
+        // CASCODES
+        I(cp) <+ gmc * V(cp) + ddt(cs * V(cp));
+        I(cm) <+ gmc * V(cm) + ddt(cs * V(cm));
+        I(xp) <+ -gmc * V(cp);
+        I(xm) <+ -gmc * V(cm);
+
+        // FIRST STAGE WITH ITS SNUBBERS
+        I(xp) <+ g1 * V(xp) + ddt(c1 * V(xp)) - stage_cubic * pow(V(voutp, vref), 3);
+        I(xm) <+ g1 * V(xm) + ddt(c1 * V(xm)) - stage_cubic * pow(V(voutm, vref), 3);
+        I(xp, sp) <+ V(xp, sp) / rsnub;
+        I(xm, sm) <+ V(xm, sm) / rsnub;
+        I(sp) <+ ddt(csnub * V(sp));
+        I(sm) <+ ddt(csnub * V(sm));
 
         // CASCODE CUT-OFF
-        // At full steering one fold cascode turns off and its source moves; the Miller
-        // capacitor carries that step to the output. It is odd in the pair current and
-        // grows only near full steering.
+        // At full steering one fold cascode turns off and its source moves; the Miller cap carries
+        // that step to the output. It is odd in the pair current and grows only near full steering.
         cutoff = jump * pow(abs(u), jump_order);
         if (u < 0)
             cutoff = -cutoff;
-        I(cp) <+ gscale * (jump_tau * ddt(V(cp)) + V(cp) - cutoff);
-        I(cm) <+ gscale * (jump_tau * ddt(V(cm)) + V(cm) + cutoff);
+        I(jump_node) <+ gscale * (jump_tau * ddt(V(jump_node)) + V(jump_node) - cutoff);
 
-        // SWING LIMITS
-        low = swing_low;
-        high = V(vdd, vss) - swing_high;
-        target_p = V(vref, vss) + V(xp) + V(cp);
-        target_m = V(vref, vss) + V(xm) + V(cm);
-        target_p = smooth_min(smooth_max(target_p, low, swing_width), high, swing_width);
-        target_m = smooth_min(smooth_max(target_m, low, swing_width), high, swing_width);
+        // MILLER CAPS INTO THE CASCODE SOURCES
+        I(cp, voutp) <+ ddt(cc * (V(cp) - V(voutp) + V(jump_node)));
+        I(cm, voutm) <+ ddt(cc * (V(cm) - V(voutm) - V(jump_node)));
 
-        // OUTPUT POLE PAIR
-        I(yp) <+ gscale * (ddt(V(yp)) / w0 - V(zp));
-        I(zp) <+ gscale * (ddt(V(zp)) / w0 + V(zp) / pole_q + V(yp) - target_p);
-        I(ym) <+ gscale * (ddt(V(ym)) / w0 - V(zm));
-        I(zm) <+ gscale * (ddt(V(zm)) / w0 + V(zm) / pole_q + V(ym) - target_m);
-
-        // OUTPUT DRIVERS
-        // Sourced current comes from vdd and sunk current goes to vss; with pd high both stop
-        // and only the leakage conductance holds the floating outputs.
-        io_p = enable * (V(yp) - V(voutp, vss)) / rout;
-        io_m = enable * (V(ym) - V(voutm, vss)) / rout;
+        // OUTPUT STAGE
+        // A transconductance into the output node, so the deck's own load sets the output pole.
+        // Sourced current comes from vdd and sunk current goes to vss; with pd high both stop.
+        io_p = enable * smooth_clip(-gm2 * V(xp), -isink, isource);
+        io_m = enable * smooth_clip(-gm2 * V(xm), -isink, isource);
         isrc_p = 0.5 * (io_p + sqrt(io_p * io_p + enable * enable * ibias * ibias));
         isrc_m = 0.5 * (io_m + sqrt(io_m * io_m + enable * enable * ibias * ibias));
         I(vdd, voutp) <+ isrc_p;
-        I(voutp, vss) <+ isrc_p - io_p + 1e-12 * V(voutp, vss);
+        I(voutp, vss) <+ isrc_p - io_p;
         I(vdd, voutm) <+ isrc_m;
-        I(voutm, vss) <+ isrc_m - io_m + 1e-12 * V(voutm, vss);
+        I(voutm, vss) <+ isrc_m - io_m;
+        I(voutp, vref) <+ enable * go * V(voutp, vref);
+        I(voutm, vref) <+ enable * go * V(voutm, vref);
+        I(voutp, vss) <+ ddt(co * V(voutp, vss)) + 1e-12 * V(voutp, vss);
+        I(voutm, vss) <+ ddt(co * V(voutm, vss)) + 1e-12 * V(voutm, vss);
+
+        // SWING LIMITS
+        // The output devices leave saturation near each rail; a steep conductance stands for them.
+        low = swing_low;
+        high = V(vdd, vss) - swing_high;
+        I(voutp, vss) <+ enable * glimit * swing_width * (softplus((V(voutp, vss) - high) / swing_width) - softplus((low - V(voutp, vss)) / swing_width));
+        I(voutm, vss) <+ enable * glimit * swing_width * (softplus((V(voutm, vss) - high) / swing_width) - softplus((low - V(voutm, vss)) / swing_width));
+
+        // CM SENSE AND LOOP
+        // The error pair's current passes the cmc mirror pole and is injected into both cascode sources.
+        I(voutp, sense) <+ V(voutp, sense) / rsense + ddt(csense * V(voutp, sense));
+        I(voutm, sense) <+ V(voutm, sense) / rsense + ddt(csense * V(voutm, sense));
+        I(sense, vss) <+ ddt(cgate * V(sense, vss));
+        error = enable * cm_limit * tanh(cm_gm * V(sense, vref) / cm_limit);
+        I(mirror) <+ gscale * (V(mirror) + ddt(V(mirror)) / (`M_TWO_PI * cm_pole)) - error;
+        I(cp) <+ -gscale * V(mirror);
+        I(cm) <+ -gscale * V(mirror);
 
         // SUPPLY
         I(vdd, vss) <+ enable * idd + (1 - enable) * idd_pd;

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -18,6 +20,10 @@ import measure  # noqa: E402
 AC_DECK = ROOT / "bench" / "ac.sp"
 SETTLE_DECK = ROOT / "bench" / "settle.sp"
 FUNCTION_DECK = ROOT / "bench" / "function.sp"
+NOISE_DECK = ROOT / "bench" / "noise.sp"
+CMLOOP_DECK = ROOT / "bench" / "cmloop.sp"
+FOLLOW_DECK = ROOT / "bench" / "cm_follow.sp"
+INPUT_DECK = ROOT / "bench" / "input.sp"
 MODEL_SOURCE = ROOT / "model" / "arudriver.va"
 
 TOP_INCLUDE = ".include spice/arudriver.spice"
@@ -29,6 +35,20 @@ FREQ = 10e3
 PERIODS = 4
 HARMONICS = 9
 VREF = 1.5
+
+# Settle bench conditions, on which the model is judged and never fitted
+SETTLE_STEP = 1.0
+BAND = 0.0005
+
+# Loads of the model's loop-gain rows, none of which the fit uses
+CHECK_LOADS = (2e-12, 10e-12, 20e-12, 50e-12)
+LOAD_LINE = ".param cload=5p"
+
+# Noise: the fit's record avoids the judged frequencies, which are decades from 1 kHz
+NOISE_LINE = "noise v(voutp,voutm) vip lin 1 100k 100k"
+NOISE_FIT = "noise v(voutp,voutm) vip dec 4 13 5meg"
+NOISE_CHECK = "noise v(voutp,voutm) vip dec 1 1k 1meg"
+NOISE_POINTS = {"1k": 1e3, "100k": 100e3, "1meg": 1e6}
 
 # The model's tran step is finer than the function bench's so that the record resolves the
 # harmonics; the circuit around it is the bench's own.
@@ -90,15 +110,33 @@ def transistor_text(text, header, netlist, source="deck"):
     return text.replace(OPERATING_POINT_INCLUDE, f".include {ROOT}/bench/operating_point.inc")
 
 
-def step_deck(header, netlist):
-    text = transistor_text(SETTLE_DECK.read_text(), header, netlist, SETTLE_DECK)
-    return substitute(text, "wrdata settle.txt", "wrdata step.txt", SETTLE_DECK)
+# BENCH DECKS WITH ANOTHER LOAD, STEP OR RECORD
+
+def loaded(text, cload, record):
+    text = substitute(text, LOAD_LINE, f".param cload={cload * 1e12:g}p", AC_DECK)
+    return substitute(text, "wrdata loop_gain.txt", f"wrdata {record}", AC_DECK)
 
 
-def loop_deck(header, netlist):
-    # The ac bench itself, run in this folder.
-    text = transistor_text(AC_DECK.read_text(), header, netlist, AC_DECK)
-    return substitute(text, "wrdata loop_gain.txt", "wrdata loop.txt", AC_DECK)
+def settle_text(step, record):
+    text = SETTLE_DECK.read_text()
+    # Each floating source carries a quarter of the differential step.
+    quarter = step / 4
+    for old, new in (("-0.25", f"-{quarter:g}"), (" 0.25", f" {quarter:g}")):
+        text = "\n".join(line.replace(old, new) if line.startswith(("VSTP", "VSTM")) else line
+                         for line in text.split("\n"))
+    return substitute(text, "wrdata settle.txt", f"wrdata {record}", SETTLE_DECK)
+
+
+def noise_text(analysis, record):
+    text = NOISE_DECK.read_text()
+    head, tail = text.split(NOISE_LINE)
+    return f"{head}{analysis}\nsetplot noise1\nwrdata {record} inoise_spectrum\n.endc\n.end\n"
+
+
+def cm_loop_text():
+    text = CMLOOP_DECK.read_text()
+    line = "let phase = 180 / pi * cph(loop)\n"
+    return substitute(text, line, f"{line}wrdata cm_loop.txt mag phase\n", CMLOOP_DECK)
 
 
 def stage_deck(header, netlist, vdd):
@@ -128,6 +166,12 @@ RFB drive gx 10meg
 VAM gx gn 0
 CL out 0 5p
 
+* LOAD FOR GM2
+* Open in the first sweeps; then the stage must drive it, and the gate moves by the
+* load current over gm2.
+VLOAD lmid 0 {{vdd / 2}}
+RLOAD out lmid 1e15
+
 * POWER-DOWN HELD LOW
 VPD pd 0 0
 
@@ -136,10 +180,48 @@ XSIDE vdd 0 gp gn tp sn out vbp vbn pd aru_classab
 
 .control
 set num_threads=1
-save out i(vam)
+save out gn i(vam)
 dc VMID 0.05 {vdd - 0.05:.4f} 0.01
 let drive = i(vam)
 wrdata stage.txt v(out) drive
+dc VMID {vdd / 2 - 0.2:.4f} {vdd / 2 + 0.2:.4f} 0.01
+wrdata stage_open.txt v(out) v(gn)
+alter rload = 20k
+dc VMID {vdd / 2 - 0.2:.4f} {vdd / 2 + 0.2:.4f} 0.01
+wrdata stage_loaded.txt v(out) v(gn)
+.endc
+.end
+"""
+
+
+def limit_deck(header, netlist, vdd):
+    return f"""arudriver output current with one output held at each swing end
+
+{transistor_includes(header, netlist)}
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {{vdd}}
+VREF vref 0 1.5
+
+* UNITY FEEDBACK
+* voutp is held by VFORCE, so both loops drive it as hard as the amplifier can.
+RSP voutm vinp 50
+RSM voutp vinm 50
+VFORCE voutp 0 0.35
+CLM voutm 0 5p
+
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
+.include {ROOT}/bench/operating_point.inc
+
+.control
+set num_threads=1
+save voutp voutm i(vforce)
+dc VFORCE 0.35 {vdd - 0.35:.4f} {vdd - 0.7:.4f}
+wrdata limit.txt i(vforce)
 .endc
 .end
 """
@@ -216,52 +298,128 @@ def compile_model(folder):
 
 def fit_model(folder, header, netlist, vdd):
     """Runs the transistor records that the fit needs in folder and returns the fitted parameters."""
-    run(folder, "step", step_deck(header, netlist), ["step.txt"])
-    run(folder, "loop", loop_deck(header, netlist), ["loop.txt"])
-    run(folder, "stage", stage_deck(header, netlist, vdd), ["stage.txt"])
+    def transistor(text, source):
+        return transistor_text(text, header, netlist, source)
+
+    ac = AC_DECK.read_text()
+    for cload in fit.FIT_LOADS:
+        record = f"loop_{fit.load_name(cload)}.txt"
+        run(folder, f"loop_{fit.load_name(cload)}", transistor(loaded(ac, cload, record), AC_DECK), [record])
+    run(folder, "step", transistor(settle_text(fit.STEP, "step.txt"), SETTLE_DECK), ["step.txt"])
+    run(folder, "stage", stage_deck(header, netlist, vdd), ["stage.txt", "stage_open.txt", "stage_loaded.txt"])
+    run(folder, "limit", limit_deck(header, netlist, vdd), ["limit.txt"])
     run(folder, "sweep", sweep_deck(header, netlist, vdd), ["sweep.txt"])
+    run(folder, "cm_loop", transistor(cm_loop_text(), CMLOOP_DECK), ["cm_loop.txt"])
+    run(folder, "noise_fit", transistor(noise_text(NOISE_FIT, "noise_fit.txt"), NOISE_DECK), ["noise_fit.txt"])
+    run(folder, "input", transistor(INPUT_DECK.read_text(), INPUT_DECK), ["input_dm.txt", "input_cm.txt"])
     return fit.fit(folder, vdd)
+
+
+# COMPARISONS
+
+FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def printed(folder, name, figure):
+    """A figure that a deck printed as 'name = number' in its log."""
+    found = dict(FIGURE.findall((folder / f"{name}.log").read_text(errors="replace")))
+    try:
+        value = float(found[figure])
+    except (KeyError, ValueError):
+        raise BenchError(f"{name}: no number printed for {figure}, see {folder / f'{name}.log'}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name}: {figure} is not finite")
+    return value
+
+
+def settle_time(path):
+    time, (vdiff,) = measure.read_wrdata(path, 1)
+    edges = measure.settle_edges(time, vdiff, edges=list(fit.EDGES), window=fit.WINDOW, step=SETTLE_STEP,
+                                 band=BAND, directions=list(fit.DIRECTIONS))
+    return max(edge["time"] for edge in edges)
+
+
+def noise_at(path):
+    freq, (density,) = measure.read_wrdata(path, 1, minimum=len(NOISE_POINTS))
+    values = {}
+    for label, target in NOISE_POINTS.items():
+        match = np.flatnonzero(np.isclose(freq, target, rtol=1e-6))
+        if len(match) != 1:
+            raise BenchError(f"{path.name}: no point at {target:g} Hz")
+        values[label] = float(density[match[0]])
+    return values
+
+
+def compare(folder, header, netlist, osdi, parameters):
+    def transistor(text, source):
+        return transistor_text(text, header, netlist, source)
+
+    def model(text, source):
+        return model_text(text, header, osdi, parameters, source)
+
+    figures = {}
+
+    # SETTLING ON THE SETTLE BENCH'S OWN STEP
+    run(folder, "settle", transistor(settle_text(SETTLE_STEP, "settle.txt"), SETTLE_DECK), ["settle.txt"])
+    run(folder, "model_settle", model(settle_text(SETTLE_STEP, "model_settle.txt"), SETTLE_DECK),
+        ["model_settle.txt"])
+    transistor_time = settle_time(folder / "settle.txt")
+    model_time = settle_time(folder / "model_settle.txt")
+    figures["settle_error_pct"] = abs(model_time - transistor_time) / transistor_time * 100
+    figures["transistor_settle_us"] = transistor_time * 1e6
+    figures["model_settle_us"] = model_time * 1e6
+
+    # LOOP GAIN AT LOADS THAT THE FIT NEVER SAW
+    ac = AC_DECK.read_text()
+    for cload in CHECK_LOADS:
+        label = fit.load_name(cload)
+        for kind, make in (("transistor", transistor), ("model", model)):
+            name = f"{kind}_loop_{label}"
+            run(folder, name, make(loaded(ac, cload, f"{name}.txt"), AC_DECK), [f"{name}.txt"])
+            figures[f"{kind}_pm_deg_{label}"] = printed(folder, name, "pm_deg")
+            figures[f"{kind}_ugb_mhz_{label}"] = printed(folder, name, "ugb_mhz")
+        figures[f"pm_error_deg_{label}"] = abs(figures[f"model_pm_deg_{label}"] - figures[f"transistor_pm_deg_{label}"])
+        figures[f"ugb_error_pct_{label}"] = abs(figures[f"model_ugb_mhz_{label}"] / figures[f"transistor_ugb_mhz_{label}"] - 1) * 100
+
+    # INPUT-REFERRED NOISE AT THE DECADES
+    noise = {}
+    for kind, make in (("transistor", transistor), ("model", model)):
+        name = f"{kind}_noise"
+        run(folder, name, make(noise_text(NOISE_CHECK, f"{name}.txt"), NOISE_DECK), [f"{name}.txt"])
+        noise[kind] = noise_at(folder / f"{name}.txt")
+    for label in NOISE_POINTS:
+        figures[f"transistor_noise_nv_{label}"] = noise["transistor"][label] * 1e9
+        figures[f"model_noise_nv_{label}"] = noise["model"][label] * 1e9
+        figures[f"noise_error_db_{label}"] = abs(20 * math.log10(noise["model"][label] / noise["transistor"][label]))
+
+    # CM LOOP, READ FROM OUTSIDE FOR BOTH
+    follow = FOLLOW_DECK.read_text()
+    for kind, make in (("transistor", transistor), ("model", model)):
+        name = f"{kind}_cm_follow"
+        text = substitute(follow, "wrdata cm_follow.txt", f"wrdata {name}.txt", FOLLOW_DECK)
+        run(folder, name, make(text, FOLLOW_DECK), [f"{name}.txt"])
+        figures[f"{kind}_cm_pm_deg"] = printed(folder, name, "pm_deg")
+    figures["cm_pm_error_deg"] = abs(figures["model_cm_pm_deg"] - figures["transistor_cm_pm_deg"])
+
+    # DISTORTION ON THE MODEL
+    run(folder, "model_function",
+        model_deck(FUNCTION_DECK, header, osdi, parameters, FUNCTION_TRAN, MODEL_FUNCTION_TRAN), ["function.txt"])
+    time, (source, vdiff, ocm) = measure.read_wrdata(folder / "function.txt", 3)
+    figures["thd_db"] = measure.harmonic_distortion(time, vdiff, FREQ, PERIODS, HARMONICS)
+    figures["model_gain_error_pct"], _ = measure.function_errors(time, source, vdiff, ocm, FREQ, PERIODS, VREF)
+    return figures
 
 
 def main():
     try:
         folder, header, netlist, vdd = environment()
-
-        # TRANSISTOR RUNS AND FIT
         parameters = fit_model(folder, header, netlist, vdd)
         osdi = compile_model(folder)
-
-        # MODEL RUNS
-        run(folder, "model_settle", model_deck(SETTLE_DECK, header, osdi, parameters), ["settle.txt"])
-        run(folder, "model_function",
-            model_deck(FUNCTION_DECK, header, osdi, parameters, FUNCTION_TRAN, MODEL_FUNCTION_TRAN),
-            ["function.txt"])
-
-        # SETTLING, BOTH FROM THIS RUN
-        settle_arguments = dict(edges=list(fit.EDGES), window=fit.WINDOW, step=fit.STEP, band=0.0005,
-                                directions=list(fit.DIRECTIONS))
-        time, (vdiff,) = measure.read_wrdata(folder / "step.txt", 1)
-        transistor_time = max(edge["time"] for edge in measure.settle_edges(time, vdiff, **settle_arguments))
-        time, (vdiff,) = measure.read_wrdata(folder / "settle.txt", 1)
-        model_time = max(edge["time"] for edge in measure.settle_edges(time, vdiff, **settle_arguments))
-        error_pct = abs(model_time - transistor_time) / transistor_time * 100
-
-        # DISTORTION
-        time, (source, vdiff, ocm) = measure.read_wrdata(folder / "function.txt", 3)
-        thd_db = measure.harmonic_distortion(time, vdiff, FREQ, PERIODS, HARMONICS)
-        gain_error, _ = measure.function_errors(time, source, vdiff, ocm, FREQ, PERIODS, VREF)
-
+        figures = compare(folder, header, netlist, osdi, parameters)
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    figures = {
-        "settle_error_pct": error_pct,
-        "transistor_settle_us": transistor_time * 1e6,
-        "model_settle_us": model_time * 1e6,
-        "thd_db": thd_db,
-        "model_gain_error_pct": gain_error,
-    }
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"model bench: {name} is undefined", file=sys.stderr)

@@ -7,23 +7,39 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from measure import MeasureError, read_wrdata  # noqa: E402
 
-# Settle bench conditions
+# Slew step, another size than the settle bench's 1 V
 EDGES = (12e-6, 17e-6)
 DIRECTIONS = (1, -1)
 WINDOW = 4.9e-6
-STEP = 1.0
+STEP = 2.0
 INPUT_EDGE = 5e-9
 
-# Output stage sweep
+# Loop-gain records and the band fitted around the unity-gain frequency
+FIT_LOADS = (5e-12, 35e-12)
+BAND = (0.1, 6.0)
+
+# Output stage
 SWING_MARGIN = 0.35
 OUTPUT_COMMON_MODE = 1.5
+STAGE_LOAD = 20e3
 
-# Not fitted: the CM loop runs at a fixed fraction of the differential bandwidth.
-CM_RATIO = 0.25
+# Schematic values the model takes as they are
+SCHEMATIC = {
+    "cc": 2 * 29e-6 * 29e-6 * 1.5e-3,   # two cap_cmim squares of 29 um
+    "rsnub": 40e3 / 2,                  # the gp and gn snubbers in parallel
+    "csnub": 2 * 10e-6 * 10e-6 * 1.5e-3,
+    "rsense": 200e3,
+    "csense": 17e-6 * 17e-6 * 1.5e-3,
+    "cgate": 17e-6 * 17e-6 * 1.5e-3 / 3,
+}
+
+# Noise record: fitted below this frequency, where the 1/f and white parts show
+NOISE_TOP = 300e3
 
 
 class FitError(Exception):
@@ -50,47 +66,145 @@ def log_crossing(freq, y, level, rising=None):
     return None if value is None else 10 ** value
 
 
-# LOOP GAIN
+def complex_loop(mag_db, phase_deg):
+    return 10 ** (np.asarray(mag_db) / 20) * np.exp(1j * np.radians(phase_deg))
 
-def fit_loop(freq, mag_db, phase_deg):
-    if len(freq) < 8 or freq[0] <= 0:
-        raise FitError("loop record too short or without a positive frequency axis")
-    if phase_deg[0] < -45:
-        raise FitError(f"loop phase already {phase_deg[0]:.1f} deg at {freq[0]:.3g} Hz")
 
-    # dominant pole and DC gain
-    pole1 = log_crossing(freq, phase_deg, -45, rising=False)
-    if pole1 is None:
-        raise FitError("loop phase never reaches -45 deg")
-    gain = 10 ** (mag_db[0] / 20) * math.hypot(1, freq[0] / pole1)
-
-    # unity gain and the output pole pair
+def margins(freq, loop):
+    """Unity-gain frequency and phase margin of a loop gain whose phase starts near 0."""
+    mag_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
     ugb = log_crossing(freq, mag_db, 0, rising=False)
     if ugb is None:
         raise FitError("loop gain never falls through 0 dB")
-    phase_ugb = float(np.interp(math.log10(ugb), np.log10(freq), phase_deg))
-    f180 = log_crossing(freq, phase_deg, -180, rising=False)
-    if f180 is None or f180 <= ugb:
-        raise FitError("loop phase does not reach -180 deg above the unity-gain frequency")
+    return ugb, 180 + float(np.interp(math.log10(ugb), np.log10(freq), phase))
 
-    # The pair lags 90 deg at its own frequency, where the dominant pole adds almost exactly 90.
-    pole_freq = f180
-    lag = -phase_ugb - math.degrees(math.atan(ugb / pole1))
-    x = ugb / pole_freq
-    if not 0 < lag < 90:
-        raise FitError(f"pole pair lag {lag:.2f} deg at the unity-gain frequency is out of range")
-    q = x / ((1 - x * x) * math.tan(math.radians(lag)))
 
-    # The model's integrator crosses unity where the pair's gain is not quite 1.
-    pair_gain = 1 / math.hypot(1 - x * x, x / q)
-    return {
-        "gain_db": 20 * math.log10(gain),
-        "ugb": ugb / pair_gain,
-        "pole_freq": pole_freq,
-        "pole_q": q,
-        "measured_ugb": ugb,
-        "measured_pm": 180 + phase_ugb,
-    }
+# SMALL-SIGNAL MODEL
+# The same equations as model/arudriver.va for one side, with a unit current into the
+# cascode source. The result is the output voltage over that current.
+
+def side_impedance(freq, cload, p, common_mode=False):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    sense = 1 / p["rsense"] + s * p["csense"]
+    if common_mode:
+        # Both sides move together, so the sense node follows and only the gate charges.
+        sense = sense * s * p["cgate"] / (2 * sense + s * p["cgate"])
+    output = p["go"] + s * (cload + p["co"]) + sense
+    first = p["g1"] + s * p["c1"] + 1 / (p["rsnub"] + 1 / (s * p["csnub"]))
+    cascode = p["gmc"] + s * (p["cs"] + p["cc"])
+    miller = s * p["cc"]
+    # Node equations in vc, vx, vo:
+    #   cascode vc - miller vo = 1;  -gmc vc + first vx = 0;  -miller vc + gm2 vx + (output + miller) vo = 0
+    numerator = miller * first - p["gmc"] * p["gm2"]
+    return numerator / (cascode * first * (output + miller) - miller * numerator)
+
+
+def loop_gain(freq, cload, p):
+    """Differential loop gain, vout over vin, as the ac bench measures it."""
+    return -p["gm1"] * side_impedance(freq, cload, p)
+
+
+def cm_loop_gain(freq, cload, p):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    sense = 1 / p["rsense"] + s * p["csense"]
+    beta = 2 * sense / (2 * sense + s * p["cgate"])
+    mirror = 1 / (1 + 1j * np.asarray(freq) / p["cm_pole"])
+    return -p["cm_gm"] * beta * mirror * side_impedance(freq, cload, p, common_mode=True)
+
+
+# LOOP GAIN AT TWO LOADS
+
+LOOP_FITTED = ("gm1", "c1", "gmc", "cs", "co")
+LOOP_START = {"gm1": 80e-6, "c1": 0.2e-12, "gmc": 300e-6, "cs": 1e-12, "co": 0.5e-12}
+LOOP_BOUNDS = {"gm1": (1e-6, 1e-3), "c1": (1e-15, 20e-12), "gmc": (1e-6, 0.1), "cs": (1e-15, 20e-12),
+               "co": (1e-15, 20e-12)}
+
+
+def fit_loop(records, fixed):
+    """records: {load: (freq, mag_db, phase_deg)}. fixed holds gm2, go and the schematic values."""
+    if len(records) < 2:
+        raise FitError("the loop fit needs records at two loads")
+    prepared = []
+    for cload, (freq, mag_db, phase_deg) in sorted(records.items()):
+        if len(freq) < 8 or freq[0] <= 0:
+            raise FitError(f"loop record at {cload * 1e12:.3g} pF too short or without a positive frequency axis")
+        if abs(phase_deg[0]) > 45:
+            raise FitError(f"loop phase already {phase_deg[0]:.1f} deg at {freq[0]:.3g} Hz")
+        loop = complex_loop(mag_db, phase_deg)
+        ugb, pm = margins(freq, loop)
+        keep = (freq >= BAND[0] * ugb) & (freq <= BAND[1] * ugb)
+        if np.count_nonzero(keep) < 8:
+            raise FitError(f"loop record at {cload * 1e12:.3g} pF has too few points around {ugb:.3g} Hz")
+        prepared.append((cload, freq[keep], loop[keep], ugb, pm, float(mag_db[0])))
+
+    def parameters(values):
+        p = dict(fixed)
+        p.update(zip(LOOP_FITTED, np.exp(values)))
+        p.setdefault("g1", 1e-12)
+        return p
+
+    def residual(values):
+        p = parameters(values)
+        errors = [np.log(loop_gain(freq, cload, p) / loop) for cload, freq, loop, *_ in prepared]
+        return np.concatenate([np.concatenate([e.real, e.imag]) for e in errors])
+
+    start = dict(LOOP_START)
+    start["gm1"] = 2 * np.pi * prepared[0][3] * fixed["cc"]
+    lower = np.log([LOOP_BOUNDS[name][0] for name in LOOP_FITTED])
+    upper = np.log([LOOP_BOUNDS[name][1] for name in LOOP_FITTED])
+    solution = least_squares(residual, np.clip(np.log([start[name] for name in LOOP_FITTED]), lower, upper),
+                             bounds=(lower, upper), max_nfev=4000)
+    if not solution.success:
+        raise FitError(f"loop fit did not converge: {solution.message}")
+    result = {name: float(value) for name, value in zip(LOOP_FITTED, np.exp(solution.x))}
+
+    # DC gain from the lightest load's first point, which lies far below the dominant pole's
+    # effect only in gain, so the first-stage conductance is solved for it directly.
+    p = parameters(solution.x)
+    cload, freq, _, ugb, pm, _ = prepared[0]
+    freq_all, mag_all, _ = records[cload]
+    target = 10 ** (mag_all[0] / 20)
+    g1 = 1e-9
+    for _ in range(60):
+        p["g1"] = g1
+        got = abs(loop_gain(freq_all[:1], cload, p))[0]
+        g1 *= got / target
+    result["g1"] = g1
+    result["gain_db"] = float(20 * math.log10(abs(loop_gain([1e-3], cload, p))[0]))
+    result["measured_ugb"] = ugb
+    result["measured_pm"] = pm
+    return result
+
+
+# COMMON-MODE LOOP
+
+def fit_cm(freq, mag_db, phase_deg, p, cload=5e-12):
+    """Mirror pole and error gain that give the cmloop bench's crossing and its phase there."""
+    loop = complex_loop(mag_db, phase_deg)
+    ucm, pm = margins(freq, loop)
+    target = pm - 180
+
+    def phase_at(pole):
+        q = dict(p, cm_gm=1.0, cm_pole=pole)
+        return math.degrees(np.unwrap(np.angle(cm_loop_gain([1.0, ucm], cload, q)))[1])
+
+    low, high = math.log(0.3 * ucm), math.log(1e4 * ucm)
+    if phase_at(math.exp(high)) < target:
+        pole = math.exp(high)   # the rest of the loop already lags as much as the bench shows
+    elif phase_at(math.exp(low)) > target:
+        raise FitError(f"CM loop lags {-target:.1f} deg at {ucm:.3g} Hz, more than a mirror pole can give")
+    else:
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            if phase_at(math.exp(middle)) > target:
+                high = middle
+            else:
+                low = middle
+        pole = math.exp(0.5 * (low + high))
+    q = dict(p, cm_gm=1.0, cm_pole=pole)
+    gain = 1 / abs(cm_loop_gain([ucm], cload, q))[0]
+    return {"cm_gm": float(gain), "cm_pole": float(pole), "measured_ucm": ucm, "measured_cm_pm": pm}
 
 
 # LARGE STEP
@@ -134,15 +248,14 @@ def fit_step(time, vdiff, edges=EDGES, directions=DIRECTIONS, window=WINDOW, ste
     }
 
 
-# OUTPUT STAGE DC TRANSFER
+# OUTPUT STAGE
 
 def fit_stage(out, current, vdd, center=OUTPUT_COMMON_MODE, margin=SWING_MARGIN):
     """Cubic term of the current that the output stage draws from the first stage.
 
     The bench's copies of the fold branches neither balance exactly nor have the fold's
-    output resistance, so only the cubic term is taken; the linear one comes from the loop gain.
-    A cubic that would raise the gain towards the rails is taken as zero, because the model's
-    DC transfer must stay monotonic.
+    output resistance, so only the cubic term is taken. A cubic that would raise the gain
+    towards the rails is taken as zero, because the model's DC transfer must stay monotonic.
     """
     keep = (out >= margin) & (out <= vdd - margin)
     if np.count_nonzero(keep) < 8:
@@ -153,6 +266,34 @@ def fit_stage(out, current, vdd, center=OUTPUT_COMMON_MODE, margin=SWING_MARGIN)
     basis = np.column_stack([np.ones_like(deviation), deviation, deviation ** 2, deviation ** 3])
     coefficients, *_ = np.linalg.lstsq(basis, current[keep], rcond=None)
     return {"stage_cubic": max(-float(coefficients[3]), 0.0)}
+
+
+def fit_stage_small_signal(open_out, open_gate, loaded_out, loaded_gate, vdd, load=STAGE_LOAD):
+    """gm2 from the gate's move when the stage drives a load, go from the gate's move with the output."""
+    if len(open_out) != len(loaded_out) or not np.allclose(open_out, loaded_out, atol=1e-4):
+        raise FitError("output stage sweeps with and without the load do not share their output points")
+    current = (loaded_out - vdd / 2) / load
+    if np.ptp(current) <= 0:
+        raise FitError("output stage load sweep has no range")
+    gm2 = -1 / float(np.polyfit(current, loaded_gate - open_gate, 1)[0])
+    go = -gm2 * float(np.polyfit(open_out, open_gate, 1)[0])
+    if not gm2 > 0 or not go > 0:
+        raise FitError(f"output stage gm2 {gm2:.3g} S and go {go:.3g} S must be positive")
+    return {"gm2": gm2, "go": go}
+
+
+def fit_limits(vforce, iforce, vdd, margin=SWING_MARGIN):
+    """Largest source and sink currents with one output held at each swing end in unity feedback."""
+    low = np.isclose(vforce, margin, atol=1e-3)
+    high = np.isclose(vforce, vdd - margin, atol=1e-3)
+    if not low.any() or not high.any():
+        raise FitError(f"current limit record lacks the swing ends {margin} and {vdd - margin:.3g} V")
+    # ngspice gives the current that enters the forcing source at its positive node.
+    isource = float(iforce[low][0])
+    isink = -float(iforce[high][0])
+    if not isource > 0 or not isink > 0:
+        raise FitError(f"output current limits {isource:.3g} and {isink:.3g} A must be positive")
+    return {"isource": isource, "isink": isink}
 
 
 # WHOLE AMPLIFIER DC TRANSFER
@@ -170,24 +311,79 @@ def fit_swing(control, voutp, voutm, supply, vdd):
     return {"swing_low": lowest, "swing_high": vdd - highest, "idd": idd}
 
 
+# NOISE AND INPUTS
+
+def fit_noise(freq, density, top=NOISE_TOP):
+    """White density and 1/f corner of the input-referred noise, density in V/rtHz."""
+    keep = (freq > 0) & (freq <= top) & np.isfinite(density) & (density > 0)
+    if np.count_nonzero(keep) < 6:
+        raise FitError("noise record has too few points")
+    f, psd = freq[keep], density[keep] ** 2
+    basis = np.column_stack([1 / psd, 1 / (psd * f)])
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(psd), rcond=None)
+    if not white > 0:
+        raise FitError("noise record shows no white floor")
+    flicker = max(float(flicker), 0.0)
+    return {"noise_white": math.sqrt(white), "noise_corner": flicker / white}
+
+
+def fit_inputs(freq, c_differential_mode, c_common_mode, at=100e3):
+    """cin from the common-mode drive, cdiff from the differential one (cin + 2 cdiff)."""
+    if not freq.min() <= at <= freq.max():
+        raise FitError(f"input record does not reach {at:.3g} Hz")
+    dm = float(np.interp(at, freq, c_differential_mode))
+    cm = float(np.interp(at, freq, c_common_mode))
+    if not dm > 0 or not cm > 0:
+        raise FitError(f"input capacitances {dm:.3g} and {cm:.3g} F must be positive")
+    return {"cin": cm, "cdiff": max(0.5 * (dm - cm), 0.0)}
+
+
 # ALL RECORDS
 
-def fit(folder, vdd):
-    folder = Path(folder)
+def read(folder, name, count, minimum=16):
     try:
-        freq, (mag_db, phase_deg) = read_wrdata(folder / "loop.txt", 2)
-        step_time, (vdiff,) = read_wrdata(folder / "step.txt", 1)
-        _, (out, drive) = read_wrdata(folder / "stage.txt", 2)
-        control, (voutp, voutm, supply) = read_wrdata(folder / "sweep.txt", 3)
+        return read_wrdata(Path(folder) / name, count, minimum)
     except MeasureError as error:
         raise FitError(str(error)) from None
 
-    parameters = {}
-    parameters.update(fit_loop(freq, mag_db, phase_deg))
-    parameters.update(fit_step(step_time, vdiff))
+
+def load_name(cload):
+    return f"{cload * 1e12:g}p"
+
+
+def fit(folder, vdd):
+    folder = Path(folder)
+    parameters = dict(SCHEMATIC)
+
+    # output stage alone
+    _, (out, drive) = read(folder, "stage.txt", 2)
     parameters.update(fit_stage(out, drive, vdd))
+    _, (open_out, open_gate) = read(folder, "stage_open.txt", 2)
+    _, (loaded_out, loaded_gate) = read(folder, "stage_loaded.txt", 2)
+    parameters.update(fit_stage_small_signal(open_out, open_gate, loaded_out, loaded_gate, vdd))
+    vforce, (iforce,) = read(folder, "limit.txt", 1, minimum=2)
+    parameters.update(fit_limits(vforce, iforce, vdd))
+
+    # loop gain at two loads, then the CM loop on the same small-signal model
+    records = {}
+    for cload in FIT_LOADS:
+        freq, (mag_db, phase_deg) = read(folder, f"loop_{load_name(cload)}.txt", 2)
+        records[cload] = (freq, mag_db, phase_deg)
+    parameters.update(fit_loop(records, parameters))
+    freq, (mag_db, phase_deg) = read(folder, "cm_loop.txt", 2)
+    parameters.update(fit_cm(freq, mag_db, phase_deg, parameters))
+
+    # large signal, noise and inputs
+    time, (vdiff,) = read(folder, "step.txt", 1)
+    parameters.update(fit_step(time, vdiff))
+    control, (voutp, voutm, supply) = read(folder, "sweep.txt", 3)
     parameters.update(fit_swing(control, voutp, voutm, supply, vdd))
-    parameters["cm_ugb"] = CM_RATIO * parameters["ugb"]
+    freq, (density,) = read(folder, "noise_fit.txt", 1)
+    parameters.update(fit_noise(freq, density))
+    freq, (c_dm,) = read(folder, "input_dm.txt", 1)
+    _, (c_cm,) = read(folder, "input_cm.txt", 1)
+    parameters.update(fit_inputs(freq, c_dm, c_cm))
+
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise FitError(f"{name} is undefined")
@@ -195,8 +391,10 @@ def fit(folder, vdd):
 
 
 # Only these go on the model card; the rest are printed for the record.
-MODEL_PARAMETERS = ("gain_db", "ugb", "slew_rate", "pole_freq", "pole_q", "jump", "jump_tau",
-                    "stage_cubic", "swing_low", "swing_high", "cm_ugb", "idd")
+MODEL_PARAMETERS = ("gm1", "slew_rate", "cin", "cdiff", "gmc", "cs", "g1", "c1", "rsnub", "csnub", "cc",
+                    "jump", "jump_tau", "gm2", "go", "co", "isource", "isink", "stage_cubic", "swing_low",
+                    "swing_high", "rsense", "csense", "cgate", "cm_gm", "cm_pole", "noise_white",
+                    "noise_corner", "idd")
 
 
 def model_card(name, parameters):
@@ -206,7 +404,7 @@ def model_card(name, parameters):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="folder holding loop.txt, step.txt, stage.txt and sweep.txt")
+    parser.add_argument("folder", help="folder holding the transistor records of one corner")
     parser.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args(argv)
     try:

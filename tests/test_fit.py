@@ -10,16 +10,18 @@ from fit import FitError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-GAIN = 1e5
-POLE1 = 50.0
-POLE_FREQ = 40e6
-POLE_Q = 1.3
+VDD = 3.3
 SLEW = 4e6
 JUMP = 0.05
 JUMP_TAU = 10e-9
 TAIL_TAU = 30e-9
 CUBIC = 4e-12
-VDD = 3.3
+GM2 = 600e-6
+GO = 6e-6
+
+# A small-signal model near the amplifier's own fit at tt
+TRUE = dict(fit.SCHEMATIC, gm1=83e-6, c1=0.3e-12, gmc=500e-6, cs=2e-12, co=0.4e-12, g1=2e-8, gm2=GM2, go=GO,
+            cm_gm=30e-6, cm_pole=12e6)
 
 
 def write_wrdata(path, axis, *vectors):
@@ -31,11 +33,15 @@ def write_wrdata(path, axis, *vectors):
 
 # SYNTHETIC RECORDS
 
-def loop_record(gain=GAIN, pole_freq=POLE_FREQ, q=POLE_Q):
+def loop_record(cload, parameters=TRUE):
     freq = np.logspace(0, 9, 361)
-    s = 2j * np.pi * freq
-    w0 = 2 * np.pi * pole_freq
-    loop = gain / (1 + s / (2 * np.pi * POLE1)) * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+    loop = fit.loop_gain(freq, cload, parameters)
+    return freq, 20 * np.log10(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop)))
+
+
+def cm_record(parameters=TRUE):
+    freq = np.logspace(0, 9, 361)
+    loop = fit.cm_loop_gain(freq, 5e-12, parameters)
     return freq, 20 * np.log10(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop)))
 
 
@@ -51,11 +57,11 @@ def edge_response(t, slew, jump):
 
 def step_record(slew=SLEW, jump=JUMP, directions=fit.DIRECTIONS):
     time = np.arange(0, 22e-6, 0.5e-9)
-    vdiff = np.full_like(time, -0.5 * directions[0])
+    vdiff = np.full_like(time, -0.5 * fit.STEP * directions[0])
     for start, sign in zip(fit.EDGES, directions):
         after = time >= start
         progress = edge_response(time[after] - start, slew / fit.STEP, jump / fit.STEP)
-        vdiff[after] = -0.5 * sign + sign * fit.STEP * progress
+        vdiff[after] = -0.5 * fit.STEP * sign + sign * fit.STEP * progress
     return time, vdiff
 
 
@@ -66,6 +72,17 @@ def stage_record(cubic=CUBIC):
     return out, out, current
 
 
+def stage_gate_records(gm2=GM2, go=GO):
+    out = np.arange(VDD / 2 - 0.2, VDD / 2 + 0.2001, 0.01)
+    open_gate = 0.8 - go / gm2 * (out - VDD / 2)
+    loaded_gate = open_gate - (out - VDD / 2) / fit.STAGE_LOAD / gm2
+    return out, open_gate, loaded_gate
+
+
+def limit_record(isource=6e-3, isink=5e-3):
+    return np.array([0.35, VDD - 0.35]), np.array([isource, -isink])
+
+
 def sweep_record():
     control = np.arange(-3.7, 3.7001, 0.02)
     voutp = np.clip(VDD / 2 + control / 2, 0.002, VDD - 0.003)
@@ -74,29 +91,79 @@ def sweep_record():
     return control, voutp, voutm, supply
 
 
+def noise_record(white=30e-9, corner=20e3):
+    freq = np.logspace(np.log10(13), np.log10(5e6), 22)
+    return freq, white * np.sqrt(1 + corner / freq)
+
+
+def input_records(cin=20e-15, cdiff=80e-15):
+    freq = np.logspace(4, 6, 21)
+    return freq, np.full_like(freq, cin + 2 * cdiff), np.full_like(freq, cin)
+
+
 def write_records(folder):
-    write_wrdata(folder / "loop.txt", *loop_record())
+    for cload in fit.FIT_LOADS:
+        write_wrdata(folder / f"loop_{fit.load_name(cload)}.txt", *loop_record(cload))
+    write_wrdata(folder / "cm_loop.txt", *cm_record())
     write_wrdata(folder / "step.txt", *step_record())
     axis, out, current = stage_record()
     write_wrdata(folder / "stage.txt", axis, out, current)
+    out, open_gate, loaded_gate = stage_gate_records()
+    write_wrdata(folder / "stage_open.txt", out, out, open_gate)
+    write_wrdata(folder / "stage_loaded.txt", out, out, loaded_gate)
+    write_wrdata(folder / "limit.txt", *limit_record())
     write_wrdata(folder / "sweep.txt", *sweep_record())
+    write_wrdata(folder / "noise_fit.txt", *noise_record())
+    freq, dm, cm = input_records()
+    write_wrdata(folder / "input_dm.txt", freq, dm)
+    write_wrdata(folder / "input_cm.txt", freq, cm)
+
+
+def fixed():
+    return {name: TRUE[name] for name in (*fit.SCHEMATIC, "gm2", "go")}
 
 
 # READ-BACK
 
-def test_loop_reads_back_gain_and_poles():
-    result = fit.fit_loop(*loop_record())
-    assert result["gain_db"] == pytest.approx(100.0, abs=0.05)
-    assert result["ugb"] == pytest.approx(GAIN * POLE1, rel=0.02)
-    assert result["pole_freq"] == pytest.approx(POLE_FREQ, rel=0.02)
-    assert result["pole_q"] == pytest.approx(POLE_Q, rel=0.05)
+def test_small_signal_model_has_the_amplifier_shape():
+    freq, mag, phase = loop_record(5e-12)
+    ugb, pm = fit.margins(freq, fit.complex_loop(mag, phase))
+    assert 4e6 < ugb < 7e6
+    assert 60 < pm < 90
+    assert phase[0] > -10
 
 
-@pytest.mark.parametrize("pole_freq, q", [(20e6, 0.8), (80e6, 2.0)])
-def test_loop_follows_the_pole_pair(pole_freq, q):
-    result = fit.fit_loop(*loop_record(pole_freq=pole_freq, q=q))
-    assert result["pole_freq"] == pytest.approx(pole_freq, rel=0.02)
-    assert result["pole_q"] == pytest.approx(q, rel=0.05)
+def test_loop_fit_predicts_the_loads_it_never_saw():
+    records = {cload: loop_record(cload) for cload in fit.FIT_LOADS}
+    result = fit.fit_loop(records, fixed())
+    parameters = dict(fixed(), **result)
+    assert result["gm1"] == pytest.approx(TRUE["gm1"], rel=0.01)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(abs(fit.loop_gain([1e-3], 5e-12, TRUE))[0]), abs=0.1)
+    for cload in (2e-12, 50e-12):
+        freq = np.logspace(0, 9, 361)
+        expected = fit.margins(freq, fit.loop_gain(freq, cload, TRUE))
+        got = fit.margins(freq, fit.loop_gain(freq, cload, parameters))
+        assert got[0] == pytest.approx(expected[0], rel=0.005)
+        assert got[1] == pytest.approx(expected[1], abs=0.2)
+
+
+def test_heavier_load_lowers_the_phase_margin():
+    freq = np.logspace(0, 9, 361)
+    light = fit.margins(freq, fit.loop_gain(freq, 5e-12, TRUE))[1]
+    heavy = fit.margins(freq, fit.loop_gain(freq, 50e-12, TRUE))[1]
+    assert heavy < light - 10
+
+
+def test_cm_fit_reads_back_gain_and_pole():
+    result = fit.fit_cm(*cm_record(), TRUE)
+    assert result["cm_pole"] == pytest.approx(TRUE["cm_pole"], rel=0.01)
+    assert result["cm_gm"] == pytest.approx(TRUE["cm_gm"], rel=0.01)
+
+
+@pytest.mark.parametrize("pole", [4e6, 40e6])
+def test_cm_fit_follows_the_pole(pole):
+    result = fit.fit_cm(*cm_record(dict(TRUE, cm_pole=pole)), TRUE)
+    assert result["cm_pole"] == pytest.approx(pole, rel=0.01)
 
 
 def test_step_reads_back_slew_and_jump():
@@ -122,6 +189,20 @@ def test_stage_rising_gain_is_taken_as_linear():
     assert fit.fit_stage(out, current, VDD)["stage_cubic"] == 0.0
 
 
+@pytest.mark.parametrize("gm2, go", [(600e-6, 6e-6), (300e-6, 12e-6)])
+def test_stage_reads_back_gm2_and_go(gm2, go):
+    out, open_gate, loaded_gate = stage_gate_records(gm2, go)
+    result = fit.fit_stage_small_signal(out, open_gate, out, loaded_gate, VDD)
+    assert result["gm2"] == pytest.approx(gm2, rel=1e-6)
+    assert result["go"] == pytest.approx(go, rel=1e-6)
+
+
+def test_limits_read_source_and_sink():
+    result = fit.fit_limits(*limit_record(6e-3, 4e-3), VDD)
+    assert result["isource"] == pytest.approx(6e-3)
+    assert result["isink"] == pytest.approx(4e-3)
+
+
 def test_swing_reads_limits_and_current():
     result = fit.fit_swing(*sweep_record(), VDD)
     assert result["swing_low"] == pytest.approx(0.002, abs=1e-6)
@@ -129,11 +210,25 @@ def test_swing_reads_limits_and_current():
     assert result["idd"] == pytest.approx(98e-6, rel=1e-3)
 
 
+@pytest.mark.parametrize("white, corner", [(30e-9, 20e3), (60e-9, 2e3)])
+def test_noise_reads_back_white_and_corner(white, corner):
+    result = fit.fit_noise(*noise_record(white, corner))
+    assert result["noise_white"] == pytest.approx(white, rel=0.01)
+    assert result["noise_corner"] == pytest.approx(corner, rel=0.02)
+
+
+def test_inputs_read_back_both_capacitances():
+    result = fit.fit_inputs(*input_records(20e-15, 80e-15))
+    assert result["cin"] == pytest.approx(20e-15)
+    assert result["cdiff"] == pytest.approx(80e-15)
+
+
 def test_whole_fit_and_model_card(tmp_path):
     write_records(tmp_path)
     parameters = fit.fit(tmp_path, VDD)
     assert parameters["slew_rate"] == pytest.approx(SLEW, rel=0.01)
-    assert parameters["cm_ugb"] == pytest.approx(fit.CM_RATIO * parameters["ugb"])
+    assert parameters["gm2"] == pytest.approx(GM2, rel=1e-6)
+    assert parameters["cm_pole"] == pytest.approx(TRUE["cm_pole"], rel=0.02)
     card = fit.model_card("amp", parameters)
     assert card.startswith(".model amp arudriver ")
     assert all(f" {name}=" in card for name in fit.MODEL_PARAMETERS)
@@ -143,12 +238,16 @@ def test_cli_prints_parameters(tmp_path, capsys):
     write_records(tmp_path)
     assert fit.main([str(tmp_path), "--vdd", str(VDD)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gain_db"]) == pytest.approx(100.0, abs=0.05)
+    assert float(printed["gm1"]) == pytest.approx(TRUE["gm1"], rel=0.01)
 
 
 # BROKEN RECORDS
 
-@pytest.mark.parametrize("name", ["loop.txt", "step.txt", "stage.txt", "sweep.txt"])
+RECORDS = ["loop_5p.txt", "loop_35p.txt", "cm_loop.txt", "step.txt", "stage.txt", "stage_open.txt",
+           "stage_loaded.txt", "limit.txt", "sweep.txt", "noise_fit.txt", "input_dm.txt", "input_cm.txt"]
+
+
+@pytest.mark.parametrize("name", RECORDS)
 def test_missing_record_fails(tmp_path, name):
     write_records(tmp_path)
     (tmp_path / name).unlink()
@@ -158,7 +257,7 @@ def test_missing_record_fails(tmp_path, name):
 
 def test_garbled_record_fails(tmp_path):
     write_records(tmp_path)
-    shutil.copy(CASES / "model_loop_garbled.txt", tmp_path / "loop.txt")
+    shutil.copy(CASES / "model_loop_garbled.txt", tmp_path / "loop_5p.txt")
     with pytest.raises(FitError, match="not numeric"):
         fit.fit(tmp_path, VDD)
 
@@ -173,11 +272,18 @@ def test_step_in_the_wrong_direction_fails():
         fit.fit_step(*step_record(directions=(-1, 1)))
 
 
-def test_loop_without_phase_crossing_fails():
-    freq, mag, phase = loop_record()
-    keep = freq < 10e6
-    with pytest.raises(FitError, match="-180"):
-        fit.fit_loop(freq[keep], mag[keep], phase[keep])
+def test_loop_at_one_load_fails():
+    with pytest.raises(FitError, match="two loads"):
+        fit.fit_loop({5e-12: loop_record(5e-12)}, fixed())
+
+
+def test_loop_that_never_crosses_unity_fails():
+    freq, mag, phase = loop_record(5e-12)
+    keep = freq < 1e6
+    records = {cload: loop_record(cload) for cload in fit.FIT_LOADS}
+    records[5e-12] = (freq[keep], mag[keep], phase[keep])
+    with pytest.raises(FitError, match="0 dB"):
+        fit.fit_loop(records, fixed())
 
 
 def test_stage_outside_swing_range_fails():
@@ -187,16 +293,39 @@ def test_stage_outside_swing_range_fails():
         fit.fit_stage(out[keep], current[keep], VDD)
 
 
+def test_stage_gate_moving_the_wrong_way_fails():
+    out, open_gate, loaded_gate = stage_gate_records()
+    with pytest.raises(FitError, match="positive"):
+        fit.fit_stage_small_signal(out, open_gate, out, 2 * open_gate - loaded_gate, VDD)
+
+
+def test_limits_with_the_wrong_sign_fail():
+    vforce, iforce = limit_record()
+    with pytest.raises(FitError, match="positive"):
+        fit.fit_limits(vforce, -iforce, VDD)
+
+
+def test_limits_without_a_swing_end_fail():
+    with pytest.raises(FitError, match="swing ends"):
+        fit.fit_limits(np.array([0.35, 1.65]), np.array([6e-3, -5e-3]), VDD)
+
+
 def test_swing_outside_the_supply_fails():
     control, voutp, voutm, supply = sweep_record()
     with pytest.raises(FitError, match="outside the supply"):
         fit.fit_swing(control, voutp, voutm + 0.5, supply, VDD)
 
 
+def test_noise_without_a_floor_fails():
+    freq, _ = noise_record()
+    with pytest.raises(FitError, match="white"):
+        fit.fit_noise(freq, 1e-6 / np.sqrt(freq) * (1 - 0.9 * freq / freq.max()))
+
+
 def test_undefined_value_fails(tmp_path):
     write_records(tmp_path)
-    freq, mag, phase = loop_record()
+    freq, mag, phase = loop_record(5e-12)
     mag[5] = math.nan
-    write_wrdata(tmp_path / "loop.txt", freq, mag, phase)
+    write_wrdata(tmp_path / "loop_5p.txt", freq, mag, phase)
     with pytest.raises(FitError, match="non-finite"):
         fit.fit(tmp_path, VDD)

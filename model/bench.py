@@ -44,6 +44,10 @@ BAND = 0.0005
 CHECK_LOADS = (2e-12, 10e-12, 20e-12, 50e-12)
 LOAD_LINE = ".param cload=5p"
 
+# Only the phase margin and unity-gain frequency are compared. At a light load the model's
+# phase may never reach -180 degrees below 1 GHz, where the gain-margin measures find nothing.
+GAIN_MARGIN = re.compile(r"\b(f180|mag180|gm|gm_db)\b")
+
 # Noise: the fit's record avoids the judged frequencies, which are decades from 1 kHz
 NOISE_LINE = "noise v(voutp,voutm) vip lin 1 100k 100k"
 NOISE_FIT = "noise v(voutp,voutm) vip dec 4 13 5meg"
@@ -115,6 +119,10 @@ def transistor_text(text, header, netlist, source="deck"):
 def loaded(text, cload, record):
     text = substitute(text, LOAD_LINE, f".param cload={cload * 1e12:g}p", AC_DECK)
     return substitute(text, "wrdata loop_gain.txt", f"wrdata {record}", AC_DECK)
+
+
+def without_gain_margin(text):
+    return "\n".join(line for line in text.split("\n") if not GAIN_MARGIN.search(line))
 
 
 def settle_text(step, record):
@@ -375,7 +383,7 @@ def compare(folder, header, netlist, osdi, parameters):
         label = fit.load_name(cload)
         for kind, make in (("transistor", transistor), ("model", model)):
             name = f"{kind}_loop_{label}"
-            run(folder, name, make(loaded(ac, cload, f"{name}.txt"), AC_DECK), [f"{name}.txt"])
+            run(folder, name, make(loaded(without_gain_margin(ac), cload, f"{name}.txt"), AC_DECK), [f"{name}.txt"])
             figures[f"{kind}_pm_deg_{label}"] = printed(folder, name, "pm_deg")
             figures[f"{kind}_ugb_mhz_{label}"] = printed(folder, name, "ugb_mhz")
         figures[f"pm_error_deg_{label}"] = abs(figures[f"model_pm_deg_{label}"] - figures[f"transistor_pm_deg_{label}"])

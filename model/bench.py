@@ -202,6 +202,47 @@ wrdata stage_loaded.txt v(out) v(gn)
 """
 
 
+def pair_deck(header, netlist, vdd):
+    return f"""arudriver input pair DC transfer through the fold
+
+.include {header}
+.include {netlist}
+
+* SUPPLY, REFERENCE AND INPUTS ABOUT 1.5 V
+VDD vdd 0 {{vdd}}
+VREF vref 0 1.5
+VCTL ctl 0 0
+VCM cm 0 1.5
+EVP vinp cm ctl 0 0.5
+EVM vinm cm ctl 0 -0.5
+
+* CLASS-AB GATES AND OUTPUTS HELD
+* As in the fold block bench, each source takes the fold's current at its gate node.
+VGPP gp_p 0 {{vdd - 0.74}}
+VGPM gp_m 0 {{vdd - 0.74}}
+VGNP gn_p 0 0.77
+VGNM gn_m 0 0.77
+VOP voutp 0 1.5
+VOM voutm 0 1.5
+
+* POWER-DOWN HELD LOW
+VPD pd 0 0
+
+XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
+XFOLD vdd 0 vinp vinm gp_p gn_p gp_m gn_m cp_p cn_p cp_m cn_m cmc vbp vcp vbn vcn aru_fold
+XCMFB vdd 0 voutp voutm vref cmc vbp vbn vcn pd aru_cmfb
+
+.control
+set num_threads=1
+save i(vgnp) i(vgnm)
+dc VCTL -0.6 0.6 0.005
+let steered = i(vgnm) - i(vgnp)
+wrdata pair.txt steered
+.endc
+.end
+"""
+
+
 def limit_deck(header, netlist, vdd):
     return f"""arudriver output current with one output held at each swing end
 
@@ -316,6 +357,7 @@ def fit_model(folder, header, netlist, vdd):
     run(folder, "step", transistor(settle_text(fit.STEP, "step.txt"), SETTLE_DECK), ["step.txt"])
     run(folder, "stage", stage_deck(header, netlist, vdd), ["stage.txt", "stage_open.txt", "stage_loaded.txt"])
     run(folder, "limit", limit_deck(header, netlist, vdd), ["limit.txt"])
+    run(folder, "pair", pair_deck(header, netlist, vdd), ["pair.txt"])
     run(folder, "sweep", sweep_deck(header, netlist, vdd), ["sweep.txt"])
     run(folder, "cm_loop", transistor(cm_loop_text(), CMLOOP_DECK), ["cm_loop.txt"])
     run(folder, "noise_fit", transistor(noise_text(NOISE_FIT, "noise_fit.txt"), NOISE_DECK), ["noise_fit.txt"])

@@ -296,6 +296,42 @@ def fit_limits(vforce, iforce, vdd, margin=SWING_MARGIN):
     return {"isource": isource, "isink": isink}
 
 
+# INPUT PAIR
+
+PAIR_RANGE = 0.4   # normalised input over which the pair's cubic term is read
+
+
+def fit_pair(vd, steered):
+    """Curvature of the pair's DC transfer against a tanh of the same slope and limit.
+
+    With x the input normalised by its slope at rest and u the current normalised by its
+    limit, u = x + a3 x^3 near rest. The model's shaped tanh has a3 = pair_shape - 4/3.
+    """
+    if not vd.min() < 0 < vd.max():
+        raise FitError("pair sweep does not pass through zero")
+    current = steered - float(np.interp(0.0, vd, steered))
+    limit = 0.5 * (float(current.max()) - float(current.min()))
+    if not limit > 0:
+        raise FitError("pair sweep shows no steering")
+    u = current / limit
+    near = np.argsort(np.abs(vd))[:3]
+    slope = float(np.polyfit(vd[near], u[near], 1)[0])
+    if slope == 0:
+        raise FitError("pair sweep has no slope at rest")
+    x = slope * vd
+    u = u * np.sign(slope)
+    x = np.abs(x) * np.sign(vd)
+    keep = np.abs(x) <= PAIR_RANGE
+    if np.count_nonzero(keep) < 8:
+        raise FitError("pair sweep has too few points near rest")
+    basis = np.column_stack([x[keep], x[keep] ** 3, x[keep] ** 5])
+    (linear, cubic, _), *_ = np.linalg.lstsq(basis, u[keep], rcond=None)
+    shape = cubic / linear + 4 / 3
+    if not shape > 0:
+        raise FitError(f"pair curvature {cubic:.3g} gives no positive shape")
+    return {"pair_shape": float(shape), "pair_limit": limit}
+
+
 # WHOLE AMPLIFIER DC TRANSFER
 
 def fit_swing(control, voutp, voutm, supply, vdd):
@@ -378,6 +414,8 @@ def fit(folder, vdd):
     parameters.update(fit_step(time, vdiff))
     control, (voutp, voutm, supply) = read(folder, "sweep.txt", 3)
     parameters.update(fit_swing(control, voutp, voutm, supply, vdd))
+    vd, (steered,) = read(folder, "pair.txt", 1)
+    parameters.update(fit_pair(vd, steered))
     freq, (density,) = read(folder, "noise_fit.txt", 1)
     parameters.update(fit_noise(freq, density))
     freq, (c_dm,) = read(folder, "input_dm.txt", 1)
@@ -391,7 +429,7 @@ def fit(folder, vdd):
 
 
 # Only these go on the model card; the rest are printed for the record.
-MODEL_PARAMETERS = ("gm1", "slew_rate", "cin", "cdiff", "gmc", "cs", "g1", "c1", "rsnub", "csnub", "cc",
+MODEL_PARAMETERS = ("gm1", "slew_rate", "pair_shape", "cin", "cdiff", "gmc", "cs", "g1", "c1", "rsnub", "csnub", "cc",
                     "jump", "jump_tau", "gm2", "go", "co", "isource", "isink", "stage_cubic", "swing_low",
                     "swing_high", "rsense", "csense", "cgate", "cm_gm", "cm_pole", "noise_white",
                     "noise_corner", "idd")

@@ -96,6 +96,12 @@ def noise_record(white=30e-9, corner=20e3):
     return freq, white * np.sqrt(1 + corner / freq)
 
 
+def pair_record(shape=1.0, limit=9e-6, slope=9.0):
+    vd = np.arange(-0.6, 0.6001, 0.005)
+    x = slope * vd
+    return vd, -limit * np.tanh(x * (1 + (shape - 1) * x * x / (1 + x * x))) + 2e-7
+
+
 def input_records(cin=20e-15, cdiff=80e-15):
     freq = np.logspace(4, 6, 21)
     return freq, np.full_like(freq, cin + 2 * cdiff), np.full_like(freq, cin)
@@ -113,6 +119,7 @@ def write_records(folder):
     write_wrdata(folder / "stage_loaded.txt", out, out, loaded_gate)
     write_wrdata(folder / "limit.txt", *limit_record())
     write_wrdata(folder / "sweep.txt", *sweep_record())
+    write_wrdata(folder / "pair.txt", *pair_record())
     write_wrdata(folder / "noise_fit.txt", *noise_record())
     freq, dm, cm = input_records()
     write_wrdata(folder / "input_dm.txt", freq, dm)
@@ -217,6 +224,19 @@ def test_noise_reads_back_white_and_corner(white, corner):
     assert result["noise_corner"] == pytest.approx(corner, rel=0.02)
 
 
+@pytest.mark.parametrize("shape", [1.0, 1.6])
+def test_pair_reads_back_its_shape_against_a_tanh(shape):
+    result = fit.fit_pair(*pair_record(shape))
+    assert result["pair_shape"] == pytest.approx(shape, rel=0.02)
+    assert result["pair_limit"] == pytest.approx(9e-6, rel=0.01)
+
+
+def test_pair_without_steering_fails():
+    vd, _ = pair_record()
+    with pytest.raises(FitError, match="steering"):
+        fit.fit_pair(vd, np.full_like(vd, 1e-6))
+
+
 def test_inputs_read_back_both_capacitances():
     result = fit.fit_inputs(*input_records(20e-15, 80e-15))
     assert result["cin"] == pytest.approx(20e-15)
@@ -244,7 +264,7 @@ def test_cli_prints_parameters(tmp_path, capsys):
 # BROKEN RECORDS
 
 RECORDS = ["loop_5p.txt", "loop_35p.txt", "cm_loop.txt", "step.txt", "stage.txt", "stage_open.txt",
-           "stage_loaded.txt", "limit.txt", "sweep.txt", "noise_fit.txt", "input_dm.txt", "input_cm.txt"]
+           "stage_loaded.txt", "limit.txt", "sweep.txt", "pair.txt", "noise_fit.txt", "input_dm.txt", "input_cm.txt"]
 
 
 @pytest.mark.parametrize("name", RECORDS)

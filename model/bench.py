@@ -437,6 +437,8 @@ def compare(folder, header, netlist, osdi, parameters):
         name = f"{kind}_noise"
         run(folder, name, make(noise_text(NOISE_CHECK, f"{name}.txt"), NOISE_DECK), [f"{name}.txt"])
         noise[kind] = noise_at(folder / f"{name}.txt")
+    run(folder, "model_noise_spectrum", model(noise_text(NOISE_FIT, "model_noise_spectrum.txt"), NOISE_DECK),
+        ["model_noise_spectrum.txt"])
     for label in NOISE_POINTS:
         figures[f"transistor_noise_nv_{label}"] = noise["transistor"][label] * 1e9
         figures[f"model_noise_nv_{label}"] = noise["model"][label] * 1e9

@@ -61,14 +61,15 @@ datasheet-plots: setup gds
 	$(PYTHON) doc/plots.py --runs $(DATASHEET_RUN) --command "$(DATASHEET_SIM)" --out doc/datasheet
 
 # ONE BENCH AT ONE CORNER
-sim: setup
+# signoff simulates the leaf cells from their extractions, so every target that simulates draws them first.
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 function:
 	$(MAKE) sim BENCH=function CORNER=tt
 
 # EACH BLOCK ON ITS OWN
-blocks: setup
+blocks: gds
 	for bench in block_bias block_fold_cmfb block_classab; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -85,18 +86,18 @@ example: model
 	ngspice -b model/example.sp
 
 # PEAK DEVICE VOLTAGES
-stress: setup
+stress: gds
 	$(PYTHON) bench/stress.py --out doc/stress.txt
 
 # LONG SWEEPS, OUTSIDE CI
 # Each writes its record under doc/, failures too, and exits non-zero when a case fails.
-crossings: setup
+crossings: gds
 	$(PYTHON) bench/sweeps.py crossings --out doc/crossings.txt
 
-offset300: setup
+offset300: gds
 	$(PYTHON) bench/sweeps.py offset --out doc/offset300.csv
 
-margins: setup
+margins: gds
 	$(PYTHON) bench/sweeps.py margins --out doc/margins.csv
 
 # LATCH-UP TIES AND WIDE-METAL SPACING ON EVERY DRAWN CELL
@@ -119,7 +120,7 @@ test: setup gds
 	echo; echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-signoff: setup
+signoff: gds
 	signoff run $(CONFIG)
 
 clean:

@@ -259,7 +259,8 @@ def run_wakeup(args):
 def run_function(args):
     time, (source, vdiff, ocm) = read_wrdata(data_file(args, "function.txt"), 3)
     gain_error, ocm_error = function_errors(time, source, vdiff, ocm, args.freq, args.periods, args.vref)
-    return {"gain_error_pct": gain_error, "ocm_error_mv": ocm_error}
+    thd = harmonic_distortion(time, vdiff, args.freq, args.periods, args.harmonics)
+    return {"gain_error_pct": gain_error, "ocm_error_mv": ocm_error, "thd_db": thd}
 
 
 def positive(kind):
@@ -329,10 +330,11 @@ def parser():
     wakeup.add_argument("--down-current", type=positive(float), default=1e-6, help="largest supply current in power-down, A")
     wakeup.set_defaults(run=run_wakeup)
 
-    function = commands.add_parser("function", help="closed-loop gain and output CM errors in function.txt")
+    function = commands.add_parser("function", help="closed-loop gain error, output CM error and THD in function.txt")
     function.add_argument("--freq", type=positive(float), default=10e3)
     function.add_argument("--periods", type=positive(int), default=4, help="whole periods at the end of the record")
     function.add_argument("--vref", type=positive(float), default=1.5)
+    function.add_argument("--harmonics", type=positive(int), default=9, help="highest harmonic in the THD of the differential output")
     function.set_defaults(run=run_function)
 
     for command in (settle, startup, wakeup, function):

@@ -337,8 +337,10 @@ def test_function_cli_reads_signoff_dir(tmp_path):
     write_wrdata(tmp_path / "function.txt", *function_record(ocm_offset=3e-3, uneven=True))
     run = run_cli("function", folder=tmp_path)
     assert run.returncode == 0, run.stderr
-    assert figures(run.stdout) == {"gain_error_pct": pytest.approx(0.1, abs=0.001),
-                                   "ocm_error_mv": pytest.approx(3.0, abs=0.01)}
+    values = figures(run.stdout)
+    assert set(values) == {"gain_error_pct", "ocm_error_mv", "thd_db"}
+    assert values["gain_error_pct"] == pytest.approx(0.1, abs=0.001)
+    assert values["ocm_error_mv"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_function_rejects_short_record():
@@ -403,3 +405,45 @@ def test_distortion_rejects_flat_record():
     time, signal = distorted_record(0.0, 0.0)
     with pytest.raises(MeasureError, match="fundamental"):
         harmonic_distortion(time, 0 * signal, FREQ, 4, 9)
+
+
+@pytest.mark.parametrize("second, third", [(3e-4, 4e-4), (6e-4, 8e-4)])
+def test_function_cli_prints_output_distortion(tmp_path, second, third):
+    time, source, _, ocm = function_record(uneven=True)
+    phase = 2 * np.pi * FREQ * time
+    vdiff = -(np.sin(phase) + second * np.sin(2 * phase + 0.3) + third * np.cos(3 * phase))
+    write_wrdata(tmp_path / "function.txt", time, source, vdiff, ocm)
+    run = run_cli("function", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    values = figures(run.stdout)
+    assert values["thd_db"] == pytest.approx(20 * math.log10(math.hypot(second, third)), abs=0.05)
+    assert values["gain_error_pct"] == pytest.approx(0.0, abs=0.001)
+
+
+def test_function_cli_distortion_is_of_the_output(tmp_path):
+    # A distorted source with a clean output must give the output's THD, not the source's.
+    time, _, _, ocm = function_record(uneven=False)
+    phase = 2 * np.pi * FREQ * time
+    source = np.sin(phase) + 1e-2 * np.sin(3 * phase)
+    vdiff = -(np.sin(phase) + 1e-4 * np.sin(3 * phase))
+    write_wrdata(tmp_path / "function.txt", time, source, vdiff, ocm)
+    run = run_cli("function", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["thd_db"] == pytest.approx(-80.0, abs=0.05)
+
+
+@pytest.mark.parametrize("case", ["garbled", "dead_output"])
+def test_function_cli_fails_on_bad_record(tmp_path, case):
+    time, source, vdiff, ocm = function_record()
+    path = tmp_path / "function.txt"
+    if case == "garbled":
+        write_wrdata(path, time, source, vdiff, ocm)
+        lines = path.read_text().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        write_wrdata(path, time, source, 0 * vdiff, ocm)
+    run = run_cli("function", folder=tmp_path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert ("not numeric" if case == "garbled" else "fundamental") in run.stderr

@@ -122,6 +122,25 @@ def settle_edges(time, vdiff, edges, window, step, band, directions):
     return results
 
 
+def recovery_time(time, vdiff, start, window, held, step, band):
+    """Settling after a disturbance at start, such as a charged capacitor switched onto the outputs,
+    while the amplifier holds its output at held. The band is a fraction of step."""
+    end = start + window
+    if start <= time[0] or end > time[-1] + 1e-6 * window:
+        raise MeasureError(f"window {start * 1e6:.4g}-{end * 1e6:.4g} us outside the record")
+    before = float(vdiff[time < start][-1])
+    if abs(before - held) > STEP_TOLERANCE * step:
+        raise MeasureError(f"output {before:+.4g} V before the disturbance, {held:+.4g} V expected")
+    keep = (time >= start) & (time <= end)
+    settled = final_value(time, vdiff, start, end)
+    if abs(settled - held) > STEP_TOLERANCE * step:
+        raise MeasureError(f"output ends at {settled:+.4g} V, {held:+.4g} V expected")
+    exit_time = last_exit(time[keep], vdiff[keep], settled, band * step)
+    if exit_time is None:
+        raise MeasureError(f"no disturbance seen after {start * 1e6:.4g} us")
+    return exit_time - start
+
+
 # STARTUP AND WAKE-UP
 
 def end_state(time, ocm, vdiff, current, start, vref, ocm_tol, expected_current, current_tol):

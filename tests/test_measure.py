@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, fundamental, function_errors, harmonic_distortion, last_exit,
-                     read_wrdata, settle_edges, startup_time, wakeup_time)
+                     read_wrdata, recovery_time, settle_edges, startup_time, wakeup_time)
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "bench" / "measure.py"
@@ -161,6 +161,35 @@ def test_settle_rejects_flat_output():
     time, wave = step_record([], 0.5)
     with pytest.raises(MeasureError, match="no step"):
         settle_edges(time, wave, [2e-6], 5e-6, 1.0, BAND, [1])
+
+
+# RECOVERY FROM A SWITCHED CAPACITOR
+
+def recovery_record(held=0.5, dip=-0.5, tau=50e-9, end_offset=0.0):
+    time = np.arange(0, 6e-6, 1e-9)
+    after = time >= 1e-6
+    vdiff = np.full_like(time, held)
+    vdiff[after] += dip * np.exp(-(time[after] - 1e-6) / tau) + end_offset
+    return time, vdiff
+
+
+@pytest.mark.parametrize("dip, tau", [(-0.5, 50e-9), (0.5, 100e-9), (-0.5, 200e-9)])
+def test_recovery_time_known_answer(dip, tau):
+    time, vdiff = recovery_record(dip=dip, tau=tau)
+    expected = tau * math.log(0.5 / (BAND * 1.0))
+    assert recovery_time(time, vdiff, 1e-6, 4.9e-6, 0.5, 1.0, BAND) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("case, match", [("no_dip", "no disturbance"), ("wrong_end", "ends at"),
+                                         ("wrong_hold", "before the disturbance"), ("short", "outside the record"),
+                                         ("unsettled", "still outside")])
+def test_recovery_time_rejects_bad_records(case, match):
+    time, vdiff = recovery_record(dip={"no_dip": 0.0}.get(case, -0.5), tau=2e-6 if case == "unsettled" else 50e-9,
+                                  end_offset=0.5 if case == "wrong_end" else 0.0)
+    held = -0.5 if case == "wrong_hold" else 0.5
+    window = 5.5e-6 if case == "short" else 4.9e-6
+    with pytest.raises(MeasureError, match=match):
+        recovery_time(time, vdiff, 1e-6, window, held, 1.0, BAND)
 
 
 # STARTUP

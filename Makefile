@@ -12,7 +12,7 @@ PACKAGES := numpy scipy==1.17.1 pytest psutil klayout==0.30.12 matplotlib==3.11.
 STAMP := $(VENV)/.done-$(shell echo '$(PACKAGES)' | md5sum | cut -c1-8)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins rules test signoff clean
+.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins thd model-check rules test signoff clean
 
 all: test
 
@@ -99,6 +99,14 @@ offset300: gds
 
 margins: gds
 	$(PYTHON) bench/sweeps.py margins --out doc/margins.csv
+
+# RECORDS OF THE TRANSISTORS AGAINST THE MODEL, OUTSIDE CI
+# Each fits the model at every corner of bench/records.toml and writes its record under doc/, failures too.
+thd: gds
+	$(PYTHON) model/records.py thd --out doc/thd.csv
+
+model-check: gds
+	$(PYTHON) model/records.py model-check --out doc/model_check.txt
 
 # LATCH-UP TIES AND WIDE-METAL SPACING ON EVERY DRAWN CELL
 rules: gds

@@ -184,6 +184,8 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make crossings` | each block's shortest bench at the crossings of the ranges (bench/crossings.toml), written to doc/crossings.txt |
 | `make margins` | phase and gain margin in 5 C steps from -40 to 85 C at every corner, written to doc/margins.csv |
 | `make offset300` | 300 mismatch samples of the offset bench at tt, written to doc/offset300.csv |
+| `make thd` | THD at 1, 10 and 100 kHz in the function bench's gain -1 network, transistors and fitted model at every corner, each beside its source's own THD, written to doc/thd.csv |
+| `make model-check` | settling of the transistors against the fitted model at every corner on steps, loads and a SAR sampling capacitor that the fit does not use, written to doc/model_check.txt |
 | `make signoff` | `signoff run signoff/arudriver.toml` alone |
 
 ## Files

@@ -12,7 +12,7 @@ PACKAGES := numpy scipy==1.17.1 pytest psutil klayout==0.30.12 matplotlib==3.11.
 STAMP := $(VENV)/.done-$(shell echo '$(PACKAGES)' | md5sum | cut -c1-8)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins rules test signoff clean
+.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins thd model-check rules test signoff clean
 
 all: test
 
@@ -61,14 +61,15 @@ datasheet-plots: setup gds
 	$(PYTHON) doc/plots.py --runs $(DATASHEET_RUN) --command "$(DATASHEET_SIM)" --out doc/datasheet
 
 # ONE BENCH AT ONE CORNER
-sim: setup
+# signoff simulates the leaf cells from their extractions, so every target that simulates draws them first.
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 function:
 	$(MAKE) sim BENCH=function CORNER=tt
 
 # EACH BLOCK ON ITS OWN
-blocks: setup
+blocks: gds
 	for bench in block_bias block_fold_cmfb block_classab; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -85,19 +86,27 @@ example: model
 	ngspice -b model/example.sp
 
 # PEAK DEVICE VOLTAGES
-stress: setup
+stress: gds
 	$(PYTHON) bench/stress.py --out doc/stress.txt
 
 # LONG SWEEPS, OUTSIDE CI
 # Each writes its record under doc/, failures too, and exits non-zero when a case fails.
-crossings: setup
+crossings: gds
 	$(PYTHON) bench/sweeps.py crossings --out doc/crossings.txt
 
-offset300: setup
+offset300: gds
 	$(PYTHON) bench/sweeps.py offset --out doc/offset300.csv
 
-margins: setup
+margins: gds
 	$(PYTHON) bench/sweeps.py margins --out doc/margins.csv
+
+# RECORDS OF THE TRANSISTORS AGAINST THE MODEL, OUTSIDE CI
+# Each fits the model at every corner of bench/records.toml and writes its record under doc/, failures too.
+thd: gds
+	$(PYTHON) model/records.py thd --out doc/thd.csv
+
+model-check: gds
+	$(PYTHON) model/records.py model-check --out doc/model_check.txt
 
 # LATCH-UP TIES AND WIDE-METAL SPACING ON EVERY DRAWN CELL
 rules: gds
@@ -119,7 +128,7 @@ test: setup gds
 	echo; echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-signoff: setup
+signoff: gds
 	signoff run $(CONFIG)
 
 clean:

@@ -122,6 +122,25 @@ def settle_edges(time, vdiff, edges, window, step, band, directions):
     return results
 
 
+def recovery_time(time, vdiff, start, window, held, step, band):
+    """Settling after a disturbance at start, such as a charged capacitor switched onto the outputs,
+    while the amplifier holds its output at held. The band is a fraction of step."""
+    end = start + window
+    if start <= time[0] or end > time[-1] + 1e-6 * window:
+        raise MeasureError(f"window {start * 1e6:.4g}-{end * 1e6:.4g} us outside the record")
+    before = float(vdiff[time < start][-1])
+    if abs(before - held) > STEP_TOLERANCE * step:
+        raise MeasureError(f"output {before:+.4g} V before the disturbance, {held:+.4g} V expected")
+    keep = (time >= start) & (time <= end)
+    settled = final_value(time, vdiff, start, end)
+    if abs(settled - held) > STEP_TOLERANCE * step:
+        raise MeasureError(f"output ends at {settled:+.4g} V, {held:+.4g} V expected")
+    exit_time = last_exit(time[keep], vdiff[keep], settled, band * step)
+    if exit_time is None:
+        raise MeasureError(f"no disturbance seen after {start * 1e6:.4g} us")
+    return exit_time - start
+
+
 # STARTUP AND WAKE-UP
 
 def end_state(time, ocm, vdiff, current, start, vref, ocm_tol, expected_current, current_tol):
@@ -259,7 +278,8 @@ def run_wakeup(args):
 def run_function(args):
     time, (source, vdiff, ocm) = read_wrdata(data_file(args, "function.txt"), 3)
     gain_error, ocm_error = function_errors(time, source, vdiff, ocm, args.freq, args.periods, args.vref)
-    return {"gain_error_pct": gain_error, "ocm_error_mv": ocm_error}
+    thd = harmonic_distortion(time, vdiff, args.freq, args.periods, args.harmonics)
+    return {"gain_error_pct": gain_error, "ocm_error_mv": ocm_error, "thd_db": thd}
 
 
 def positive(kind):
@@ -329,10 +349,11 @@ def parser():
     wakeup.add_argument("--down-current", type=positive(float), default=1e-6, help="largest supply current in power-down, A")
     wakeup.set_defaults(run=run_wakeup)
 
-    function = commands.add_parser("function", help="closed-loop gain and output CM errors in function.txt")
+    function = commands.add_parser("function", help="closed-loop gain error, output CM error and THD in function.txt")
     function.add_argument("--freq", type=positive(float), default=10e3)
     function.add_argument("--periods", type=positive(int), default=4, help="whole periods at the end of the record")
     function.add_argument("--vref", type=positive(float), default=1.5)
+    function.add_argument("--harmonics", type=positive(int), default=9, help="highest harmonic in the THD of the differential output")
     function.set_defaults(run=run_function)
 
     for command in (settle, startup, wakeup, function):

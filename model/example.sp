@@ -8,9 +8,13 @@ arudriver model driving a SAR sampling capacitor
 * the model bench prints for it (signoff sim signoff/arudriver.toml model --corner NAME).
 
 .param vdd=3.3
-.model driver arudriver gain_db=110.6 ugb=5.28e6 slew_rate=3.4e6 pole_freq=45.4e6 pole_q=1.41
-+ jump=0.023 jump_tau=11.6e-9 stage_cubic=2.7e-12 swing_low=1.4e-3 swing_high=1.3e-3
-+ cm_ugb=1.32e6 idd=97.7e-6 vos=0
+.model driver arudriver gm1=8.32143e-05 slew_rate=3.36277e+06 pair_shape=1.08943 cin=1.70967e-14
++ cdiff=8.17964e-14 gmc=0.000747336 cs=4.54532e-12 g1=1.79679e-08 c1=3.64887e-13 rsnub=20000
++ csnub=3e-13 cc=2.523e-12 jump=0.0613333 jump_tau=1.38157e-08 gm2=0.000791568 go=5.80289e-06
++ co=5.24111e-13 isource=0.00635002 isink=0.00489541 stage_cubic=2.66622e-12
++ swing_low=0.00138648 swing_high=0.00128023 rsense=200000 csense=4.335e-13 cgate=1.445e-13
++ cm_gm=3.43049e-05 cm_pole=1.47918e+07 noise_white=2.93822e-08 noise_corner=20890.6
++ idd=9.76918e-05 vos=0
 
 * SUPPLY, REFERENCE AND POWER-DOWN
 VDD vdd 0 {vdd}
@@ -29,9 +33,15 @@ RFM voutm vinp 10k
 
 NDRV vinp vinm voutp voutm vref vdd 0 pd driver
 
+* ROUTING AND INPUT LOAD OF THE CONVERTER
+* The model's output is driven by a current, so these caps set its output pole as they
+* would on the transistors.
+CLP voutp 0 5p
+CLM voutm 0 5p
+
 * SAMPLING CAPACITORS
 * Each capacitor is reset to vref during hold and tracks the output for 500 ns of every 1 us,
-* so every sample starts with the full charge kick.
+* so every sample starts with the full charge kick-back onto the outputs.
 VTRK track 0 pulse(0 3.3 0 1n 1n 498n 1u)
 VRST reset 0 pulse(0 3.3 500n 1n 1n 498n 1u)
 STP voutp samplep track 0 switch
@@ -56,5 +66,13 @@ meas tran sampled find held at=24.499u
 meas tran expected find ideal at=24.499u
 let error_mv = (sampled - expected) * 1000
 echo "track_error_mv = $&error_mv"
+
+* KICK-BACK
+* Peak-to-peak excursion of the driven outputs in the first 200 ns after the switch closes.
+let driven = v(voutp) - v(voutm)
+meas tran lowest min driven from=24u to=24.2u
+meas tran highest max driven from=24u to=24.2u
+let kick_mv = (highest - lowest) * 1000
+echo "kick_mv = $&kick_mv"
 .endc
 .end

@@ -9,7 +9,6 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd);
     electrical cp, cm;          // cascode sources, where the pair, the CM injection and the Miller caps meet
     electrical xp, xm;          // first-stage nodes, the output gates
     electrical sp, sm;          // gate snubber midpoints
-    electrical jump_node;       // cascode cut-off step
     electrical sense, mirror;   // CM sense and the cmc mirror
 
     // INPUT PAIR
@@ -29,9 +28,8 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd);
 
     // COMPENSATION
     parameter real cc = 2.52e-12 from (0:inf);          // both Miller caps of one side, F
-    parameter real jump = 0.02 from [0:inf);            // output step of one side when a cascode cuts off, V
-    parameter real jump_tau = 10e-9 from (0:inf);       // s
-    parameter real jump_order = 9 from [1:inf);         // sharpness of the cut-off in the pair current
+    parameter real ctail = 0.1e-12 from [0:inf);        // tail node, discharged into the fold at full steering, F
+    parameter real steer_order = 9 from [1:inf);        // sharpness of full steering in the pair current
 
     // OUTPUT STAGE
     parameter real gm2 = 550e-6 from (0:inf);           // S
@@ -62,8 +60,8 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd);
     parameter real idd_pd = 1e-9 from [0:inf);          // supply current with pd high, A
     parameter real pd_width = 0.05 from (0:inf);        // pd threshold width, V
 
-    real itail, gscale, ibias, glimit, enable, arg, vid, x, iin, u, cutoff;
-    real error, inoise, low, high, io_p, io_m, isrc_p, isrc_m;
+    real itail, gscale, ibias, glimit, enable, arg, vid, x, iin, u;
+    real error, inoise, low, high, io_p, io_m, isrc_p, isrc_m, qtail;
 
     analog function real smooth_clip;
         input value, lower, upper;
@@ -125,17 +123,17 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd);
         I(sp) <+ ddt(csnub * V(sp));
         I(sm) <+ ddt(csnub * V(sm));
 
-        // CASCODE CUT-OFF
-        // At full steering one fold cascode turns off and its source moves; the Miller cap carries
-        // that step to the output. It is odd in the pair current and grows only near full steering.
-        cutoff = jump * pow(abs(u), jump_order);
-        if (u < 0)
-            cutoff = -cutoff;
-        I(jump_node) <+ gscale * (jump_tau * ddt(V(jump_node)) + V(jump_node) - cutoff);
+        // TAIL CHARGE AT FULL STEERING
+        // Once one input device is off, the tail follows the other gate, by half the input
+        // step, and its charge goes through the conducting device into the fold. The Miller cap
+        // carries it to the output as a step that grows with the input step.
+        qtail = ctail * 0.5 * vid * pow(abs(u), steer_order);
+        I(cp) <+ ddt(qtail);
+        I(cm) <+ -ddt(qtail);
 
         // MILLER CAPS INTO THE CASCODE SOURCES
-        I(cp, voutp) <+ ddt(cc * (V(cp) - V(voutp) + V(jump_node)));
-        I(cm, voutm) <+ ddt(cc * (V(cm) - V(voutm) - V(jump_node)));
+        I(cp, voutp) <+ ddt(cc * V(cp, voutp));
+        I(cm, voutm) <+ ddt(cc * V(cm, voutm));
 
         // OUTPUT STAGE
         // A transconductance into the output node, so the deck's own load sets the output pole.

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from measure import MeasureError, read_wrdata  # noqa: E402
@@ -248,6 +248,11 @@ def fit_step(time, vdiff, edges=EDGES, directions=DIRECTIONS, window=WINDOW, ste
     }
 
 
+def tail_capacitance(jump, cc, step=STEP):
+    """The tail charge that gives one side's output jump: the tail moves by half the step."""
+    return jump * cc / (0.5 * step)
+
+
 # OUTPUT STAGE
 
 def fit_stage(out, current, vdd, center=OUTPUT_COMMON_MODE, margin=SWING_MARGIN):
@@ -298,14 +303,20 @@ def fit_limits(vforce, iforce, vdd, margin=SWING_MARGIN):
 
 # INPUT PAIR
 
-PAIR_RANGE = 0.4   # normalised input over which the pair's cubic term is read
+PAIR_RANGE = 3.0   # normalised input over which the pair's transfer is fitted
+
+
+def shaped_tanh(x, shape):
+    """The model's pair transfer: a tanh whose argument grows by the factor shape at large x."""
+    return np.tanh(x * (1 + (shape - 1) * x * x / (1 + x * x)))
 
 
 def fit_pair(vd, steered):
-    """Curvature of the pair's DC transfer against a tanh of the same slope and limit.
+    """Shape of the pair's DC transfer against a tanh of the same slope and limit.
 
     With x the input normalised by its slope at rest and u the current normalised by its
-    limit, u = x + a3 x^3 near rest. The model's shaped tanh has a3 = pair_shape - 4/3.
+    limit, the shape is fitted over the whole steering range, because the step response
+    turns from slewing into linear settling where the pair leaves its tanh.
     """
     if not vd.min() < 0 < vd.max():
         raise FitError("pair sweep does not pass through zero")
@@ -322,14 +333,13 @@ def fit_pair(vd, steered):
     u = u * np.sign(slope)
     x = np.abs(x) * np.sign(vd)
     keep = np.abs(x) <= PAIR_RANGE
-    if np.count_nonzero(keep) < 8:
-        raise FitError("pair sweep has too few points near rest")
-    basis = np.column_stack([x[keep], x[keep] ** 3, x[keep] ** 5])
-    (linear, cubic, _), *_ = np.linalg.lstsq(basis, u[keep], rcond=None)
-    shape = cubic / linear + 4 / 3
-    if not shape > 0:
-        raise FitError(f"pair curvature {cubic:.3g} gives no positive shape")
-    return {"pair_shape": float(shape), "pair_limit": limit}
+    if np.count_nonzero(keep) < 8 or np.abs(x[keep]).max() < 0.9 * PAIR_RANGE:
+        raise FitError(f"pair sweep does not reach {PAIR_RANGE} times its linear range")
+    result = minimize_scalar(lambda shape: float(np.sum((shaped_tanh(x[keep], shape) - u[keep]) ** 2)),
+                             bounds=(0.2, 5.0), method="bounded")
+    if not result.success:
+        raise FitError(f"pair shape fit did not converge: {result.message}")
+    return {"pair_shape": float(result.x), "pair_limit": limit}
 
 
 # WHOLE AMPLIFIER DC TRANSFER
@@ -412,6 +422,7 @@ def fit(folder, vdd):
     # large signal, noise and inputs
     time, (vdiff,) = read(folder, "step.txt", 1)
     parameters.update(fit_step(time, vdiff))
+    parameters["ctail"] = tail_capacitance(parameters["jump"], parameters["cc"])
     control, (voutp, voutm, supply) = read(folder, "sweep.txt", 3)
     parameters.update(fit_swing(control, voutp, voutm, supply, vdd))
     vd, (steered,) = read(folder, "pair.txt", 1)
@@ -430,7 +441,7 @@ def fit(folder, vdd):
 
 # Only these go on the model card; the rest are printed for the record.
 MODEL_PARAMETERS = ("gm1", "slew_rate", "pair_shape", "cin", "cdiff", "gmc", "cs", "g1", "c1", "rsnub", "csnub", "cc",
-                    "jump", "jump_tau", "gm2", "go", "co", "isource", "isink", "stage_cubic", "swing_low",
+                    "ctail", "gm2", "go", "co", "isource", "isink", "stage_cubic", "swing_low",
                     "swing_high", "rsense", "csense", "cgate", "cm_gm", "cm_pole", "noise_white",
                     "noise_corner", "idd")
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasureError, final_value, read_wrdata  # noqa: E402
 from sweeps import SweepError, figures  # noqa: E402
 
-PLOTS = ["loop_gain", "settle", "margins", "offset", "wakeup", "layout"]
+PLOTS = ["loop_gain", "loop_load", "settle", "margins", "offset", "wakeup", "layout"]
 MAX_PNG_BYTES = 150_000
 MARGIN_AGREEMENT = 0.5     # deg, data file against the run's figure
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100
@@ -30,11 +30,19 @@ SETTLE_BAND = 0.0005       # of the 1 V step
 WAKEUP_RELEASE = 10e-6
 WAKEUP_SHOWN = (-1e-6, 6e-6)
 
+# Model bench records, as model/bench.py names them
+LOOP_LOADS = [(5, "transistor", "loop_5p.txt", "measured_pm"),
+              (20, "transistor", "transistor_loop_20p.txt", "transistor_pm_deg_20p"),
+              (20, "model", "model_loop_20p.txt", "model_pm_deg_20p"),
+              (50, "transistor", "transistor_loop_50p.txt", "transistor_pm_deg_50p"),
+              (50, "model", "model_loop_50p.txt", "model_pm_deg_50p")]
+
 # Rows whose limits are drawn, from the locked limits and the project's own rows
 LIMIT_FILES = [ROOT / "signoff" / "arudriver.limits.toml", ROOT / "signoff" / "arudriver.toml"]
 
 MARGINS_HEADER = ["corner", "temp_c", "pm_deg", "gm_db", "ugb_mhz", "operating_point"]
 OFFSET_HEADER = ["sample", "vos_mv", "ocm_error_mv"]
+PRINTED = re.compile(r"(\w+) = (\S+)")   # a figure line of command.log
 
 
 class PlotError(Exception):
@@ -137,11 +145,11 @@ def wrdata(path, count):
         raise PlotError(str(error)) from None
 
 
-def read_loop_gain(folder):
-    """Frequency, magnitude in dB and phase in degrees from the ac bench's loop_gain.txt."""
-    frequency, (magnitude, phase) = wrdata(Path(folder) / "loop_gain.txt", 2)
+def read_loop_gain(folder, name="loop_gain.txt"):
+    """Frequency, magnitude in dB and phase in degrees from a loop-gain record such as the ac bench's loop_gain.txt."""
+    frequency, (magnitude, phase) = wrdata(Path(folder) / name, 2)
     if frequency[0] <= 0:
-        raise PlotError(f"{folder}/loop_gain.txt: frequency starts at {frequency[0]:g} Hz")
+        raise PlotError(f"{folder}/{name}: frequency starts at {frequency[0]:g} Hz")
     return frequency, magnitude, phase
 
 
@@ -150,6 +158,24 @@ def phase_margin(folder):
         return figures(Path(folder) / "run.log", ["pm_deg"])["pm_deg"]
     except SweepError as error:
         raise PlotError(str(error)) from None
+
+
+def printed(folder, names):
+    """Figures that the model bench printed as 'name = value' lines, from command.log in its run folder."""
+    path = Path(folder) / "command.log"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    found = {}
+    for line, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = PRINTED.fullmatch(text.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise PlotError(f"{path}: line {line} gives {match.group(1)} again")
+            found[match.group(1)] = number(match.group(2), f"{path}: line {line}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path}: no {', '.join(missing)}")
+    return found
 
 
 def margin_from_data(frequency, magnitude, phase):
@@ -272,6 +298,39 @@ def plot_loop_gain(args, path):
     for axis in axes[:, 0]:
         axis.grid(True, which="both", linewidth=0.3)
     footnote(canvas, run_note(args.command, [folder for folder, _ in shown]))
+    save(canvas, path)
+
+
+# LOOP GAIN AGAINST THE LOAD
+
+def plot_loop_load(args, path):
+    folder = bench_folder(args.runs, "model", "tt")
+    margins = printed(folder, [entry[3] for entry in LOOP_LOADS])
+    canvas, axes = figure(2)
+    colors = {5: "C0", 20: "C1", 50: "C2"}
+    for load, kind, name, stated in LOOP_LOADS:
+        frequency, magnitude, phase = read_loop_gain(folder, name)
+        drawn = margin_from_data(frequency, magnitude, phase)
+        margin = margins[stated]
+        if abs(drawn - margin) > MARGIN_AGREEMENT:
+            raise PlotError(f"{folder}: {name} gives {drawn:.2f} deg of phase margin, command.log {stated} = {margin:.2f}")
+        style = dict(color=colors[load], linestyle="-" if kind == "transistor" else "--", linewidth=1.0,
+                     label=f"{load} pF, {'transistors' if kind == 'transistor' else 'model'}, phase margin {margin:.1f} deg")
+        axes[0, 0].semilogx(frequency, magnitude, **style)
+        axes[1, 0].semilogx(frequency, phase, **style)
+    axes[0, 0].axhline(0, color="grey", linewidth=0.6)
+    axes[1, 0].axhline(-180, color="grey", linewidth=0.6)
+    axes[0, 0].set_ylabel("loop gain (dB)")
+    axes[1, 0].set_ylabel("phase (deg)")
+    axes[1, 0].set_xlabel("frequency (Hz)")
+    axes[0, 0].set_title("Differential loop gain at tt, 5, 20 and 50 pF per side, transistors and Verilog-A model",
+                         fontsize=9)
+    axes[1, 0].legend(fontsize=7, loc="lower left")
+    for axis in axes[:, 0]:
+        axis.grid(True, which="both", linewidth=0.3)
+    footnote(canvas, run_note(args.command, [folder]) + [
+        "Phase margins: command.log of the model bench. The model is fitted to the 5 pF record, so only 20 and 50 pF "
+        "compare it with the transistors."])
     save(canvas, path)
 
 
@@ -427,16 +486,16 @@ def plot_layout(args, path):
 
 # COMMAND LINE
 
-DRAW = {"loop_gain": plot_loop_gain, "settle": plot_settle, "margins": plot_margins,
+DRAW = {"loop_gain": plot_loop_gain, "loop_load": plot_loop_load, "settle": plot_settle, "margins": plot_margins,
         "offset": plot_offset, "wakeup": plot_wakeup, "layout": plot_layout}
-FROM_RUNS = {"loop_gain", "settle", "wakeup"}
+FROM_RUNS = {"loop_gain", "loop_load", "settle", "wakeup"}
 
 
 def main(argv=None):
     main_parser = argparse.ArgumentParser(description="Datasheet plots from a run's folders and the sweep records.")
     main_parser.add_argument("plots", nargs="*", metavar="PLOT",
                              help=f"{', '.join(PLOTS)}; all by default, the layout only where the top cell is drawn")
-    main_parser.add_argument("--runs", help="output folder of the signoff run or sim that ran ac, settle and wakeup")
+    main_parser.add_argument("--runs", help="output folder of the signoff run or sim that ran ac, settle, wakeup and model")
     main_parser.add_argument("--command", help="the command that made --runs, printed on the plots")
     main_parser.add_argument("--margins", default=str(ROOT / "doc" / "margins.csv"))
     main_parser.add_argument("--offset", default=str(ROOT / "doc" / "offset300.csv"))

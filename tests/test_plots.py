@@ -8,11 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-from plots import (MAX_PNG_BYTES, PlotError, limit, main, margin_from_data, phase_margin, read_loop_gain, read_margins,  # noqa: E402
-                   read_offset, row_values, worst_phase_margin)
+from plots import (MAX_PNG_BYTES, PlotError, limit, main, margin_from_data, phase_margin, printed,  # noqa: E402
+                   read_loop_gain, read_margins, read_offset, row_values, worst_phase_margin)
 
 CASES = ROOT / "tests" / "cases" / "plots"
 RUNS = CASES / "runs"
+MODEL = RUNS / "spec" / "model"
 
 
 def garbled(tmp_path, source, old, new):
@@ -166,6 +167,48 @@ def test_row_values_rejects_missing_and_garbled(tmp_path):
         row_values(tmp_path, "settling")
 
 
+# MODEL BENCH FOLDERS
+
+def test_printed_figures_read_back(tmp_path):
+    found = printed(MODEL / "tt", ["measured_pm", "model_pm_deg_50p", "transistor_noise_nv_1meg"])
+    assert found == {"measured_pm": 76.3513, "model_pm_deg_50p": 50.8037, "transistor_noise_nv_1meg": 30.1496}
+    with pytest.raises(PlotError, match="no such file"):
+        printed(tmp_path, ["measured_pm"])
+    with pytest.raises(PlotError, match="no measured_ugb"):
+        printed(MODEL / "tt", ["measured_pm", "measured_ugb"])
+    garbled(tmp_path, MODEL / "tt" / "command.log", "measured_pm = 76.3513", "measured_pm = 76.3513\nmeasured_pm = 70")
+    with pytest.raises(PlotError, match="gives measured_pm again"):
+        printed(tmp_path, ["measured_pm"])
+    garbled(tmp_path, MODEL / "tt" / "command.log", "measured_pm = 76.3513", "measured_pm = failed")
+    with pytest.raises(PlotError, match="'failed' is not a number"):
+        printed(tmp_path, ["measured_pm"])
+
+
+def test_model_loop_read_back():
+    frequency, magnitude, phase = read_loop_gain(MODEL / "tt", "model_loop_50p.txt")
+    assert len(frequency) == 37
+    assert frequency[8] == pytest.approx(100)
+    assert magnitude[8] == pytest.approx(80 - 10 * math.log10(2), abs=1e-3)
+    assert phase[8] == pytest.approx(-45 - math.degrees(math.atan(100 / 0.95e6)), abs=1e-6)
+    assert margin_from_data(frequency, magnitude, phase) == pytest.approx(50.8, abs=0.5)
+    with pytest.raises(PlotError, match="model_loop_5p.txt: no such file"):
+        read_loop_gain(MODEL / "tt", "model_loop_5p.txt")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("transistor_pm_deg_20p = 65.5365", "transistor_pm_deg_20p = 64.5825", "transistor_loop_20p.txt gives 65.31 deg"),
+    ("model_pm_deg_50p = 50.8037", "model_pm_deg_50p = 65.5365", "model_loop_50p.txt gives 50.94 deg"),
+    ("measured_pm = 76.3513\n", "", "no measured_pm"),
+])
+def test_stale_loop_load_is_refused(tmp_path, capsys, old, new, match):
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    garbled(runs / "spec" / "model" / "tt", MODEL / "tt" / "command.log", old, new)
+    assert main(["loop_load", "--runs", str(runs), "--command", "x", "--out", str(tmp_path / "out")]) == 1
+    assert match in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 # LIMITS
 
 def test_limits_from_both_configuration_files():
@@ -191,9 +234,9 @@ def test_limits_reject_missing_and_garbled(tmp_path):
 # COMMAND LINE
 
 def test_plots_drawn_from_the_cases(tmp_path):
-    assert main(["margins", "offset", "loop_gain", "--margins", str(CASES / "margins.csv"), "--offset", str(CASES / "offset.csv"),
+    assert main(["margins", "offset", "loop_gain", "loop_load", "--margins", str(CASES / "margins.csv"), "--offset", str(CASES / "offset.csv"),
                  "--runs", str(RUNS), "--command", "signoff sim test", "--out", str(tmp_path)]) == 0
-    for name in ("margins", "offset", "loop_gain"):
+    for name in ("margins", "offset", "loop_gain", "loop_load"):
         size = (tmp_path / f"{name}.png").stat().st_size
         assert 0 < size < MAX_PNG_BYTES
 

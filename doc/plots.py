@@ -17,9 +17,11 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasureError, final_value, read_wrdata  # noqa: E402
 from sweeps import SweepError, figures  # noqa: E402
 
-PLOTS = ["loop_gain", "loop_load", "settle", "margins", "offset", "wakeup", "layout"]
+PLOTS = ["loop_gain", "loop_load", "noise", "settle", "margins", "offset", "wakeup", "layout"]
 MAX_PNG_BYTES = 150_000
 MARGIN_AGREEMENT = 0.5     # deg, data file against the run's figure
+FIGURE_AGREEMENT = 1e-4    # relative, data file against the six digits that command.log prints
+NOISE_AGREEMENT = 0.5      # dB, spectrum against the decade run at the same frequency
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100
 
 # Bench timing, as drawn in bench/settle.sp and bench/wakeup.sp
@@ -31,6 +33,9 @@ WAKEUP_RELEASE = 10e-6
 WAKEUP_SHOWN = (-1e-6, 6e-6)
 
 # Model bench records, as model/bench.py names them
+NOISE_POINTS = {"1k": 1e3, "100k": 100e3, "1meg": 1e6}
+NOISE_FILES = {"transistor": ("noise_fit.txt", "transistor_noise.txt"),
+               "model": ("model_noise_spectrum.txt", "model_noise.txt")}
 LOOP_LOADS = [(5, "transistor", "loop_5p.txt", "measured_pm"),
               (20, "transistor", "transistor_loop_20p.txt", "transistor_pm_deg_20p"),
               (20, "model", "model_loop_20p.txt", "model_pm_deg_20p"),
@@ -138,9 +143,9 @@ def limit(row, bound, files=LIMIT_FILES):
     raise PlotError(f"no row {row} in {', '.join(str(path) for path in files)}")
 
 
-def wrdata(path, count):
+def wrdata(path, count, **options):
     try:
-        return read_wrdata(path, count)
+        return read_wrdata(path, count, **options)
     except MeasureError as error:
         raise PlotError(str(error)) from None
 
@@ -178,6 +183,43 @@ def printed(folder, names):
     return found
 
 
+def read_noise(folder):
+    """Spectrum and judged points in nV/rtHz of the transistors and of the model, by kind.
+
+    Every point must agree with command.log, and the spectrum must pass through it, so that curves and marks are one run's.
+    """
+    folder = Path(folder)
+    names = [f"{kind}_noise_nv_{label}" for kind in NOISE_FILES for label in NOISE_POINTS]
+    figures = printed(folder, names)
+    noise = {}
+    for kind, (spectrum_name, decades_name) in NOISE_FILES.items():
+        frequency, (density,) = wrdata(folder / spectrum_name, 1)
+        decades, (values,) = wrdata(folder / decades_name, 1, minimum=len(NOISE_POINTS))
+        for name, frequencies, densities in ((spectrum_name, frequency, density), (decades_name, decades, values)):
+            if frequencies[0] <= 0 or (densities <= 0).any():
+                raise PlotError(f"{folder}/{name}: a log-log plot needs positive frequencies and densities")
+        if frequency[0] > min(NOISE_POINTS.values()) or frequency[-1] < max(NOISE_POINTS.values()):
+            raise PlotError(f"{folder}/{spectrum_name}: {frequency[0]:g} to {frequency[-1]:g} Hz misses a judged point")
+
+        points = {}
+        for label, target in NOISE_POINTS.items():
+            match = np.flatnonzero(np.isclose(decades, target, rtol=1e-6))
+            if len(match) != 1:
+                raise PlotError(f"{folder}/{decades_name}: no point at {target:g} Hz")
+            value = values[match[0]] * 1e9
+            stated = figures[f"{kind}_noise_nv_{label}"]
+            if abs(value - stated) > FIGURE_AGREEMENT * abs(stated):
+                raise PlotError(f"{folder}/{decades_name}: {value:.6g} nV/rtHz at {target:g} Hz, "
+                                f"command.log {kind}_noise_nv_{label} = {stated:.6g}")
+            between = math.exp(np.interp(math.log(target), np.log(frequency), np.log(density))) * 1e9
+            if abs(20 * math.log10(between / value)) > NOISE_AGREEMENT:
+                raise PlotError(f"{folder}/{spectrum_name}: {between:.4g} nV/rtHz at {target:g} Hz, "
+                                f"{decades_name} {value:.4g}")
+            points[label] = value
+        noise[kind] = (frequency, density * 1e9, points)
+    return noise
+
+
 def margin_from_data(frequency, magnitude, phase):
     """Phase margin at the first fall through 0 dB, interpolated on log frequency."""
     falls = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
@@ -186,6 +228,13 @@ def margin_from_data(frequency, magnitude, phase):
     k = falls[0]
     fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
     return 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+
+
+def noisiest(densities):
+    """The (folder, density) with the highest density; the first such folder on a tie."""
+    if not densities:
+        raise PlotError("no model runs to judge")
+    return max(densities, key=lambda entry: entry[1])
 
 
 def worst_phase_margin(margins):
@@ -331,6 +380,47 @@ def plot_loop_load(args, path):
     footnote(canvas, run_note(args.command, [folder]) + [
         "Phase margins: command.log of the model bench. The model is fitted to the 5 pF record, so only 20 and 50 pF "
         "compare it with the transistors."])
+    save(canvas, path)
+
+
+# NOISE
+
+def plot_noise(args, path):
+    root = Path(args.runs) / "spec" / "model"
+    if not root.is_dir():
+        raise PlotError(f"{root}: no model runs")
+    densities = [(folder, printed(folder, ["transistor_noise_nv_100k"])["transistor_noise_nv_100k"])
+                 for folder in sorted(root.iterdir()) if folder.is_dir()]
+    typical = bench_folder(args.runs, "model", "tt")
+    worst = noisiest(densities)
+    shown = [typical] + ([worst[0]] if worst[0] != typical else [])
+    bounds = sorted({limit(f"model_noise_{label}", "max") for label in NOISE_POINTS})
+
+    canvas, axes = figure(1)
+    axis = axes[0, 0]
+    marks = list(NOISE_POINTS.values())
+    for index, folder in enumerate(shown):
+        noise = read_noise(folder)
+        points = {kind: marked for kind, (_, _, marked) in noise.items()}
+        error = max(abs(20 * math.log10(points["model"][label] / points["transistor"][label])) for label in NOISE_POINTS)
+        color = f"C{index}"
+        for kind, (frequency, density, marked) in noise.items():
+            solid = kind == "transistor"
+            label = (f"{folder.name}, transistors, {marked['100k']:.1f} nV/rtHz at 100 kHz" if solid
+                     else f"{folder.name}, model, at most {error:.2f} dB off at the marks")
+            axis.loglog(frequency, density, color=color, linestyle="-" if solid else "--", label=label)
+            axis.plot(marks, list(marked.values()), linestyle="", marker="o", markersize=5 if solid else 7,
+                      markerfacecolor=color if solid else "none", color=color)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    ranking = f"noisiest of {len(densities)} corners at 100 kHz"
+    axis.set_title(f"Input-referred differential noise, tt and {worst[0].name}, {ranking}" if len(shown) > 1
+                   else f"Input-referred differential noise at tt, the {ranking}", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    footnote(canvas, run_note(args.command, shown) + [
+        "Marked: 1 kHz, 100 kHz and 1 MHz from the decade runs (transistors filled, model open), where the model must "
+        f"stay within {' or '.join(f'{bound:g}' for bound in bounds)} dB of the transistors."])
     save(canvas, path)
 
 
@@ -486,9 +576,9 @@ def plot_layout(args, path):
 
 # COMMAND LINE
 
-DRAW = {"loop_gain": plot_loop_gain, "loop_load": plot_loop_load, "settle": plot_settle, "margins": plot_margins,
+DRAW = {"loop_gain": plot_loop_gain, "loop_load": plot_loop_load, "noise": plot_noise, "settle": plot_settle, "margins": plot_margins,
         "offset": plot_offset, "wakeup": plot_wakeup, "layout": plot_layout}
-FROM_RUNS = {"loop_gain", "loop_load", "settle", "wakeup"}
+FROM_RUNS = {"loop_gain", "loop_load", "noise", "settle", "wakeup"}
 
 
 def main(argv=None):

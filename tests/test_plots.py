@@ -8,8 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-from plots import (MAX_PNG_BYTES, PlotError, limit, main, margin_from_data, phase_margin, printed,  # noqa: E402
-                   read_loop_gain, read_margins, read_offset, row_values, worst_phase_margin)
+from plots import (MAX_PNG_BYTES, PlotError, limit, main, margin_from_data, noisiest, phase_margin, printed,  # noqa: E402
+                   read_loop_gain, read_margins, read_noise, read_offset, row_values, worst_phase_margin)
 
 CASES = ROOT / "tests" / "cases" / "plots"
 RUNS = CASES / "runs"
@@ -169,6 +169,12 @@ def test_row_values_rejects_missing_and_garbled(tmp_path):
 
 # MODEL BENCH FOLDERS
 
+def model_copy(tmp_path, corner="tt"):
+    folder = tmp_path / corner
+    shutil.copytree(MODEL / corner, folder)
+    return folder
+
+
 def test_printed_figures_read_back(tmp_path):
     found = printed(MODEL / "tt", ["measured_pm", "model_pm_deg_50p", "transistor_noise_nv_1meg"])
     assert found == {"measured_pm": 76.3513, "model_pm_deg_50p": 50.8037, "transistor_noise_nv_1meg": 30.1496}
@@ -182,6 +188,59 @@ def test_printed_figures_read_back(tmp_path):
     garbled(tmp_path, MODEL / "tt" / "command.log", "measured_pm = 76.3513", "measured_pm = failed")
     with pytest.raises(PlotError, match="'failed' is not a number"):
         printed(tmp_path, ["measured_pm"])
+
+
+def test_noise_read_back():
+    noise = read_noise(MODEL / "tt")
+    frequency, density, points = noise["transistor"]
+    assert len(frequency) == 23 and frequency[0] == pytest.approx(13)
+    assert density[0] == pytest.approx(30 * math.sqrt(1 + 1e4 / 13), rel=1e-6)
+    assert list(points) == ["1k", "100k", "1meg"]
+    assert points["1k"] == pytest.approx(30 * math.sqrt(11), rel=1e-6)
+    assert points["100k"] == pytest.approx(30 * math.sqrt(1.1), rel=1e-6)
+    assert noise["model"][2]["1meg"] == pytest.approx(1.05 * 30 * math.sqrt(1.01), rel=1e-6)
+
+
+@pytest.mark.parametrize("name, old, new, match", [
+    ("command.log", "transistor_noise_nv_100k = 31.4643", "transistor_noise_nv_100k = 62.9286",
+     "command.log transistor_noise_nv_100k = 62.9286"),
+    ("command.log", "model_noise_nv_1meg = 31.6571", "model_noise_nv_1meg = 30.1496", "command.log model_noise_nv_1meg"),
+    ("command.log", "model_noise_nv_1k = 104.474\n", "", "no model_noise_nv_1k"),
+    ("transistor_noise.txt", "1.0000000000e+05", "2.0000000000e+05", "no point at 100000 Hz"),
+    ("model_noise.txt", "1.0000000000e+06  3", "1.0000000000e+06  x", "not numeric"),
+    ("noise_fit.txt", "1.3000000000e+05  3.1132471300e-08", "1.3000000000e+05  6.2264942600e-08",
+     "noise_fit.txt: .* at 100000 Hz, transistor_noise.txt"),
+    ("noise_fit.txt", "3.1132471300e-08", "-3.1132471300e-08", "positive"),
+])
+def test_noise_rejects_garbled(tmp_path, name, old, new, match):
+    folder = model_copy(tmp_path)
+    garbled(folder, MODEL / "tt" / name, old, new)
+    with pytest.raises(PlotError, match=match):
+        read_noise(folder)
+
+
+def test_noise_spectrum_of_another_corner_is_refused(tmp_path):
+    folder = model_copy(tmp_path)
+    shutil.copy(MODEL / "ss_cold" / "model_noise_spectrum.txt", folder)
+    with pytest.raises(PlotError, match="model_noise_spectrum.txt: .* at 1000 Hz, model_noise.txt"):
+        read_noise(folder)
+
+
+@pytest.mark.parametrize("name", ["command.log", "noise_fit.txt", "model_noise_spectrum.txt", "transistor_noise.txt",
+                                  "model_noise.txt"])
+def test_noise_rejects_missing(tmp_path, name):
+    folder = model_copy(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(PlotError, match=f"{name}: no such file"):
+        read_noise(folder)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noisiest_in_both_orders(order):
+    entries = [("tt", 33.3), ("sf_hot", 38.9), ("fs_cold", 27.1)][::order]
+    assert noisiest(entries) == ("sf_hot", 38.9)
+    with pytest.raises(PlotError):
+        noisiest([])
 
 
 def test_model_loop_read_back():
@@ -206,6 +265,15 @@ def test_stale_loop_load_is_refused(tmp_path, capsys, old, new, match):
     garbled(runs / "spec" / "model" / "tt", MODEL / "tt" / "command.log", old, new)
     assert main(["loop_load", "--runs", str(runs), "--command", "x", "--out", str(tmp_path / "out")]) == 1
     assert match in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_noise_reads_every_corner(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    (runs / "spec" / "model" / "ss_cold" / "command.log").unlink()
+    assert main(["noise", "--runs", str(runs), "--command", "x", "--out", str(tmp_path / "out")]) == 1
+    assert "ss_cold/command.log: no such file" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
 
 
@@ -234,9 +302,9 @@ def test_limits_reject_missing_and_garbled(tmp_path):
 # COMMAND LINE
 
 def test_plots_drawn_from_the_cases(tmp_path):
-    assert main(["margins", "offset", "loop_gain", "loop_load", "--margins", str(CASES / "margins.csv"), "--offset", str(CASES / "offset.csv"),
+    assert main(["margins", "offset", "loop_gain", "loop_load", "noise", "--margins", str(CASES / "margins.csv"), "--offset", str(CASES / "offset.csv"),
                  "--runs", str(RUNS), "--command", "signoff sim test", "--out", str(tmp_path)]) == 0
-    for name in ("margins", "offset", "loop_gain", "loop_load"):
+    for name in ("margins", "offset", "loop_gain", "loop_load", "noise"):
         size = (tmp_path / f"{name}.png").stat().st_size
         assert 0 < size < MAX_PNG_BYTES
 

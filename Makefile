@@ -52,9 +52,11 @@ plots: gds
 	$(PYTHON) layout/cell.py build/gds/arudriver.gds doc/arudriver.png
 
 # DATASHEET PLOTS
-# Drawn from one run of the three benches below and from the records of make margins and make offset300.
+# Drawn from one run of the benches below and from the records of make margins and make offset300. The ac, settle
+# and wakeup folders give the loop gain, settling and wake-up plots, and the model bench's folders give the noise and
+# loop-load plots. output_noise runs with them, although no plot reads it.
 DATASHEET_RUN := build/datasheet
-DATASHEET_SIM := signoff sim $(CONFIG) ac settle wakeup --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 2 --out $(DATASHEET_RUN)
+DATASHEET_SIM := signoff sim $(CONFIG) ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out $(DATASHEET_RUN)
 
 datasheet-plots: setup gds
 	$(DATASHEET_SIM)

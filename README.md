@@ -175,7 +175,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make wire-loads` | extracts the leaf cells and the top cell and rewrites the top-level wire loads of spice/arudriver.spice (layout/wire_loads.py) |
 | `make rules` | our own check of LU.b and the wide-metal spacing rules on every drawn cell |
 | `make plots` | the PNG of each drawn cell in doc/ |
-| `make datasheet-plots` | runs ac, settle and wakeup at every corner into build/datasheet, then draws the datasheet plots into doc/datasheet/ from that run and from doc/margins.csv and doc/offset300.csv |
+| `make datasheet-plots` | runs ac, settle, wakeup, model and output_noise at every corner into build/datasheet, then draws the datasheet plots into doc/datasheet/ from that run and from doc/margins.csv and doc/offset300.csv |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make blocks CORNER=tt` | the bias, the fold with the CMFB, and one class-AB side, each in a bench of its own |
 | `make model` | compiles model/arudriver.va with OpenVAF into build/arudriver.osdi |

@@ -17,9 +17,11 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasureError, final_value, read_wrdata  # noqa: E402
 from sweeps import SweepError, figures  # noqa: E402
 
-PLOTS = ["loop_gain", "settle", "margins", "offset", "wakeup", "layout"]
+PLOTS = ["loop_gain", "loop_load", "noise", "settle", "margins", "offset", "wakeup", "layout"]
 MAX_PNG_BYTES = 150_000
 MARGIN_AGREEMENT = 0.5     # deg, data file against the run's figure
+FIGURE_AGREEMENT = 1e-4    # relative, data file against the six digits that command.log prints
+NOISE_AGREEMENT = 0.5      # dB, spectrum against the decade run at the same frequency
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100
 
 # Bench timing, as drawn in bench/settle.sp and bench/wakeup.sp
@@ -30,11 +32,22 @@ SETTLE_BAND = 0.0005       # of the 1 V step
 WAKEUP_RELEASE = 10e-6
 WAKEUP_SHOWN = (-1e-6, 6e-6)
 
+# Model bench records, as model/bench.py names them
+NOISE_POINTS = {"1k": 1e3, "100k": 100e3, "1meg": 1e6}
+NOISE_FILES = {"transistor": ("noise_fit.txt", "transistor_noise.txt"),
+               "model": ("model_noise_spectrum.txt", "model_noise.txt")}
+LOOP_LOADS = [(5, "transistor", "loop_5p.txt", "measured_pm"),
+              (20, "transistor", "transistor_loop_20p.txt", "transistor_pm_deg_20p"),
+              (20, "model", "model_loop_20p.txt", "model_pm_deg_20p"),
+              (50, "transistor", "transistor_loop_50p.txt", "transistor_pm_deg_50p"),
+              (50, "model", "model_loop_50p.txt", "model_pm_deg_50p")]
+
 # Rows whose limits are drawn, from the locked limits and the project's own rows
 LIMIT_FILES = [ROOT / "signoff" / "arudriver.limits.toml", ROOT / "signoff" / "arudriver.toml"]
 
 MARGINS_HEADER = ["corner", "temp_c", "pm_deg", "gm_db", "ugb_mhz", "operating_point"]
 OFFSET_HEADER = ["sample", "vos_mv", "ocm_error_mv"]
+PRINTED = re.compile(r"(\w+) = (\S+)")   # a figure line of command.log
 
 
 class PlotError(Exception):
@@ -130,18 +143,18 @@ def limit(row, bound, files=LIMIT_FILES):
     raise PlotError(f"no row {row} in {', '.join(str(path) for path in files)}")
 
 
-def wrdata(path, count):
+def wrdata(path, count, **options):
     try:
-        return read_wrdata(path, count)
+        return read_wrdata(path, count, **options)
     except MeasureError as error:
         raise PlotError(str(error)) from None
 
 
-def read_loop_gain(folder):
-    """Frequency, magnitude in dB and phase in degrees from the ac bench's loop_gain.txt."""
-    frequency, (magnitude, phase) = wrdata(Path(folder) / "loop_gain.txt", 2)
+def read_loop_gain(folder, name="loop_gain.txt"):
+    """Frequency, magnitude in dB and phase in degrees from a loop-gain record such as the ac bench's loop_gain.txt."""
+    frequency, (magnitude, phase) = wrdata(Path(folder) / name, 2)
     if frequency[0] <= 0:
-        raise PlotError(f"{folder}/loop_gain.txt: frequency starts at {frequency[0]:g} Hz")
+        raise PlotError(f"{folder}/{name}: frequency starts at {frequency[0]:g} Hz")
     return frequency, magnitude, phase
 
 
@@ -152,6 +165,61 @@ def phase_margin(folder):
         raise PlotError(str(error)) from None
 
 
+def printed(folder, names):
+    """Figures that the model bench printed as 'name = value' lines, from command.log in its run folder."""
+    path = Path(folder) / "command.log"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    found = {}
+    for line, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = PRINTED.fullmatch(text.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise PlotError(f"{path}: line {line} gives {match.group(1)} again")
+            found[match.group(1)] = number(match.group(2), f"{path}: line {line}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_noise(folder):
+    """Spectrum and judged points in nV/rtHz of the transistors and of the model, by kind.
+
+    Every point must agree with command.log, and the spectrum must pass through it, so that curves and marks are one run's.
+    """
+    folder = Path(folder)
+    names = [f"{kind}_noise_nv_{label}" for kind in NOISE_FILES for label in NOISE_POINTS]
+    figures = printed(folder, names)
+    noise = {}
+    for kind, (spectrum_name, decades_name) in NOISE_FILES.items():
+        frequency, (density,) = wrdata(folder / spectrum_name, 1)
+        decades, (values,) = wrdata(folder / decades_name, 1, minimum=len(NOISE_POINTS))
+        for name, frequencies, densities in ((spectrum_name, frequency, density), (decades_name, decades, values)):
+            if frequencies[0] <= 0 or (densities <= 0).any():
+                raise PlotError(f"{folder}/{name}: a log-log plot needs positive frequencies and densities")
+        if frequency[0] > min(NOISE_POINTS.values()) or frequency[-1] < max(NOISE_POINTS.values()):
+            raise PlotError(f"{folder}/{spectrum_name}: {frequency[0]:g} to {frequency[-1]:g} Hz misses a judged point")
+
+        points = {}
+        for label, target in NOISE_POINTS.items():
+            match = np.flatnonzero(np.isclose(decades, target, rtol=1e-6))
+            if len(match) != 1:
+                raise PlotError(f"{folder}/{decades_name}: no point at {target:g} Hz")
+            value = values[match[0]] * 1e9
+            stated = figures[f"{kind}_noise_nv_{label}"]
+            if abs(value - stated) > FIGURE_AGREEMENT * abs(stated):
+                raise PlotError(f"{folder}/{decades_name}: {value:.6g} nV/rtHz at {target:g} Hz, "
+                                f"command.log {kind}_noise_nv_{label} = {stated:.6g}")
+            between = math.exp(np.interp(math.log(target), np.log(frequency), np.log(density))) * 1e9
+            if abs(20 * math.log10(between / value)) > NOISE_AGREEMENT:
+                raise PlotError(f"{folder}/{spectrum_name}: {between:.4g} nV/rtHz at {target:g} Hz, "
+                                f"{decades_name} {value:.4g}")
+            points[label] = value
+        noise[kind] = (frequency, density * 1e9, points)
+    return noise
+
+
 def margin_from_data(frequency, magnitude, phase):
     """Phase margin at the first fall through 0 dB, interpolated on log frequency."""
     falls = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
@@ -160,6 +228,13 @@ def margin_from_data(frequency, magnitude, phase):
     k = falls[0]
     fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
     return 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+
+
+def noisiest(densities):
+    """The (folder, density) with the highest density; the first such folder on a tie."""
+    if not densities:
+        raise PlotError("no model runs to judge")
+    return max(densities, key=lambda entry: entry[1])
 
 
 def worst_phase_margin(margins):
@@ -272,6 +347,80 @@ def plot_loop_gain(args, path):
     for axis in axes[:, 0]:
         axis.grid(True, which="both", linewidth=0.3)
     footnote(canvas, run_note(args.command, [folder for folder, _ in shown]))
+    save(canvas, path)
+
+
+# LOOP GAIN AGAINST THE LOAD
+
+def plot_loop_load(args, path):
+    folder = bench_folder(args.runs, "model", "tt")
+    margins = printed(folder, [entry[3] for entry in LOOP_LOADS])
+    canvas, axes = figure(2)
+    colors = {5: "C0", 20: "C1", 50: "C2"}
+    for load, kind, name, stated in LOOP_LOADS:
+        frequency, magnitude, phase = read_loop_gain(folder, name)
+        drawn = margin_from_data(frequency, magnitude, phase)
+        margin = margins[stated]
+        if abs(drawn - margin) > MARGIN_AGREEMENT:
+            raise PlotError(f"{folder}: {name} gives {drawn:.2f} deg of phase margin, command.log {stated} = {margin:.2f}")
+        style = dict(color=colors[load], linestyle="-" if kind == "transistor" else "--", linewidth=1.0,
+                     label=f"{load} pF, {'transistors' if kind == 'transistor' else 'model'}, phase margin {margin:.1f} deg")
+        axes[0, 0].semilogx(frequency, magnitude, **style)
+        axes[1, 0].semilogx(frequency, phase, **style)
+    axes[0, 0].axhline(0, color="grey", linewidth=0.6)
+    axes[1, 0].axhline(-180, color="grey", linewidth=0.6)
+    axes[0, 0].set_ylabel("loop gain (dB)")
+    axes[1, 0].set_ylabel("phase (deg)")
+    axes[1, 0].set_xlabel("frequency (Hz)")
+    axes[0, 0].set_title("Differential loop gain at tt, 5, 20 and 50 pF per side, transistors and Verilog-A model",
+                         fontsize=9)
+    axes[1, 0].legend(fontsize=7, loc="lower left")
+    for axis in axes[:, 0]:
+        axis.grid(True, which="both", linewidth=0.3)
+    footnote(canvas, run_note(args.command, [folder]) + [
+        "Phase margins: command.log of the model bench. The model is fitted to the 5 pF record, so only 20 and 50 pF "
+        "compare it with the transistors."])
+    save(canvas, path)
+
+
+# NOISE
+
+def plot_noise(args, path):
+    root = Path(args.runs) / "spec" / "model"
+    if not root.is_dir():
+        raise PlotError(f"{root}: no model runs")
+    densities = [(folder, printed(folder, ["transistor_noise_nv_100k"])["transistor_noise_nv_100k"])
+                 for folder in sorted(root.iterdir()) if folder.is_dir()]
+    typical = bench_folder(args.runs, "model", "tt")
+    worst = noisiest(densities)
+    shown = [typical] + ([worst[0]] if worst[0] != typical else [])
+    bounds = sorted({limit(f"model_noise_{label}", "max") for label in NOISE_POINTS})
+
+    canvas, axes = figure(1)
+    axis = axes[0, 0]
+    marks = list(NOISE_POINTS.values())
+    for index, folder in enumerate(shown):
+        noise = read_noise(folder)
+        points = {kind: marked for kind, (_, _, marked) in noise.items()}
+        error = max(abs(20 * math.log10(points["model"][label] / points["transistor"][label])) for label in NOISE_POINTS)
+        color = f"C{index}"
+        for kind, (frequency, density, marked) in noise.items():
+            solid = kind == "transistor"
+            label = (f"{folder.name}, transistors, {marked['100k']:.1f} nV/rtHz at 100 kHz" if solid
+                     else f"{folder.name}, model, at most {error:.2f} dB off at the marks")
+            axis.loglog(frequency, density, color=color, linestyle="-" if solid else "--", label=label)
+            axis.plot(marks, list(marked.values()), linestyle="", marker="o", markersize=5 if solid else 7,
+                      markerfacecolor=color if solid else "none", color=color)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    ranking = f"noisiest of {len(densities)} corners at 100 kHz"
+    axis.set_title(f"Input-referred differential noise, tt and {worst[0].name}, {ranking}" if len(shown) > 1
+                   else f"Input-referred differential noise at tt, the {ranking}", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    footnote(canvas, run_note(args.command, shown) + [
+        "Marked: 1 kHz, 100 kHz and 1 MHz from the decade runs (transistors filled, model open), where the model must "
+        f"stay within {' or '.join(f'{bound:g}' for bound in bounds)} dB of the transistors."])
     save(canvas, path)
 
 
@@ -427,16 +576,16 @@ def plot_layout(args, path):
 
 # COMMAND LINE
 
-DRAW = {"loop_gain": plot_loop_gain, "settle": plot_settle, "margins": plot_margins,
+DRAW = {"loop_gain": plot_loop_gain, "loop_load": plot_loop_load, "noise": plot_noise, "settle": plot_settle, "margins": plot_margins,
         "offset": plot_offset, "wakeup": plot_wakeup, "layout": plot_layout}
-FROM_RUNS = {"loop_gain", "settle", "wakeup"}
+FROM_RUNS = {"loop_gain", "loop_load", "noise", "settle", "wakeup"}
 
 
 def main(argv=None):
     main_parser = argparse.ArgumentParser(description="Datasheet plots from a run's folders and the sweep records.")
     main_parser.add_argument("plots", nargs="*", metavar="PLOT",
                              help=f"{', '.join(PLOTS)}; all by default, the layout only where the top cell is drawn")
-    main_parser.add_argument("--runs", help="output folder of the signoff run or sim that ran ac, settle and wakeup")
+    main_parser.add_argument("--runs", help="output folder of the signoff run or sim that ran ac, settle, wakeup and model")
     main_parser.add_argument("--command", help="the command that made --runs, printed on the plots")
     main_parser.add_argument("--margins", default=str(ROOT / "doc" / "margins.csv"))
     main_parser.add_argument("--offset", default=str(ROOT / "doc" / "offset300.csv"))

@@ -1,7 +1,7 @@
 arudriver datasheet
 ===================
 
-arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2, built from sg13_hv MOS only. It drives the 10-bit SAR converter of a low-power microcontroller with 5 pF per side, from a 3.0 to 3.6 V supply over -40 to 85 C. Its differential phase margin stays above 80 degrees at every corner and temperature. That margin is set by ratios of devices and of rppd resistors, not by bias current, and the whole amplifier draws 97 uA at 3.3 V.
+arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2, built from sg13_hv MOS only. It drives the 10-bit SAR converter of a low-power microcontroller with up to 20 pF per side, from a 3.0 to 3.6 V supply over -40 to 85 C. Its differential phase margin stays above 80 degrees at every corner and temperature. That margin is set by ratios of devices and of rppd resistors, not by bias current, and the whole amplifier draws 97 uA at 3.3 V.
 
 Design
 ------
@@ -47,7 +47,7 @@ Ports
      - Differential input. The gain is positive from vinp - vinm to voutp - voutm.
    * - voutp, voutm
      - out
-     - Differential output, rated for 5 pF per side.
+     - Differential output, rated for up to 20 pF per side.
    * - vref
      - in
      - Output common-mode reference, 1.5 V (works from 1.4 V up to VDD/2).
@@ -78,7 +78,7 @@ Operating conditions
      - 1.4 V to VDD/2
      - 1.5 V
    * - Load per output
-     - up to 5 pF
+     - up to 20 pF
      - 5 pF
 
 The kit rates the VGS of sg13_hv devices to 3.3 V at L of 0.6 um and more (NMOS) and 0.5 um and more (PMOS). Every device that can see the full supply across its gate has at least that length, and operation at 3.6 V is the kit's 3.3 V rating plus 10 %. The peak device voltages over start-up, settling and wake-up are listed in doc/stress.txt (``make stress``).
@@ -86,7 +86,7 @@ The kit rates the VGS of sg13_hv devices to 3.3 V at L of 0.6 um and more (NMOS)
 Electrical characteristics
 --------------------------
 
-Every figure below is from one ``make test`` of 2026-12-25 (02:06 to 02:21 UTC) on commit 41e214d, in which ``signoff run`` ended SIGNOFF PASS on every configuration. The Run column names the configuration that made the figure:
+Every figure below is from one ``make test`` of 2026-12-25 (07:12 to 07:30 UTC) on commit 69e9faa, in which ``signoff run`` ended SIGNOFF PASS on every configuration. The Run column names the configuration that made the figure:
 
 - A: ``signoff run signoff/arudriver.toml``, the models configuration, on the extracted layouts of the four leaf cells (capacitance only) with the top-level wire loads of spice/arudriver.spice. The model rows fit the model at each corner from transistor runs on those same extractions and judge it against them.
 - B: ``signoff run signoff/arudriver_top.toml``, on the whole amplifier extracted flat, the wiring between the cells included.
@@ -205,15 +205,15 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - A
    * - Model settling time against the transistors
      - at most 15 %
-     - 3.9 %
-     - 4.7 %
-     - fs_cold
+     - 3.5 %
+     - 4.4 %
+     - ff_hot
      - model against extracted cells
      - A
    * - Differential THD at 10 kHz and 2 Vpp (stretch)
      - at most -80 dB
-     - -139.9 dB
-     - -130.2 dB
+     - -145.4 dB
+     - -136.2 dB
      - ss_cold
      - model
      - A
@@ -259,6 +259,55 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - fs_cold
      - extracted cells
      - A
+   * - Differential THD of the transistors at 10 kHz and 2 Vpp (own stretch row)
+     - at most -80 dB
+     - -127.0 dB
+     - -118.7 dB
+     - ss_cold
+     - extracted cells
+     - A
+   * - Differential phase margin, 20 pF per side (own row)
+     - at least 55 deg
+     - 74.6 deg
+     - 71.1 deg
+     - fs_cold, 85 C
+     - extracted cells
+     - A
+   * - Gain margin, 20 pF per side (own row)
+     - at least 10 dB
+     - 14.9 dB
+     - 12.8 dB
+     - ff_hot, 85 C
+     - extracted cells
+     - A
+   * - Model phase margin against the transistors at 2, 10, 20 and 50 pF per side (own rows)
+     - at most 3 deg
+     - 0.69 deg
+     - 1.16 deg
+     - 2 pF, fs_cold
+     - model against extracted cells
+     - A
+   * - Model unity-gain frequency against the transistors at 2, 10, 20 and 50 pF per side (own rows)
+     - at most 5 %
+     - 1.75 %
+     - 2.21 %
+     - 50 pF, fs_cold
+     - model against extracted cells
+     - A
+   * - Model input-referred noise against .noise at 1 kHz, 100 kHz and 1 MHz (own rows)
+     - at most 1 dB
+     - 0.54 dB
+     - 0.59 dB
+     - 1 MHz, fs_cold
+     - model against extracted cells
+     - A
+   * - Model CM phase margin against the transistors' (own row)
+     - at most 5 deg
+     - 1.8 deg
+     - 3.6 deg
+     - ff_hot
+     - model against extracted cells
+     - A
    * - Fold transconductance, aru_fold
      - at least 50 uS
      - 84.5 uS
@@ -290,21 +339,100 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
 
 The start-up row takes the worst of four cases at each corner: a 10 us supply ramp from rest, a 10 ms ramp, both outputs held at VDD through the ramp and released 10 us after it, and the beta multiplier held at zero current and released likewise. The wake-up row takes the worst of two cases with a 1 V differential input in the gain -1 network: outputs held at 0 V, and outputs held at VDD, each released as pd falls with a 5 ns edge through 1 kOhm. A case of either row fails unless it ends with the output common mode within 10 mV of vref, the supply current near its operating value and the expected differential output.
 
-The THD figures are read on the model, whose only DC nonlinearity is the fitted cubic term of the output stage. Between -149 and -130 dB they are set by the simulator's numerical floor rather than by the amplifier (the fitted term alone gives about -167 dB at tt); no row judges the distortion of the transistors.
+The model's own rows take the worst of their loads or frequencies at each corner, and the tt column gives the worst of them at tt. The THD on the model lies between -154 and -136 dB, 10 to 25 dB below the transistors' -130 to -119 dB. The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so design with the transistors' figure.
 
-In run A, a few open-loop AC runs reached their operating point only through ngspice's transient fallback (ac and noise at fs_cold, cmloop at sf_hot and 27 C, swing at tt and fs_cold, and the model bench's loop-gain run at fs_cold), and in run B the ac run at fs_cold and -40 C. The cause is the kit's rhigh model; the operating_point row of signoff/pending gives the evidence. Their figures lie in line with the neighbouring runs that converged by stepping (doc/margins.csv marks them in the 5 C sweep).
+In run A, a few open-loop AC runs reached their operating point only through ngspice's transient fallback (ac at fs_cold, at -40 C and at -40 C with 20 pF, noise at fs_cold, cmloop at sf_hot and 27 C, swing at tt and fs_cold, and the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold), and in run B the ac run at fs_cold and -40 C. The cause is the kit's rhigh model; the operating_point row of signoff/pending gives the evidence. Their figures lie in line with the neighbouring runs that converged by stepping (doc/margins.csv marks them in the 5 C sweep).
+
+Loads, noise and large signal
+-----------------------------
+
+These figures come from the transistor runs in run A, on the extracted cells at each corner, except the output noise and the THD, whose runs are named. The loop ranges at 5 and 20 pF include -40, 27 and 85 C for the phase margin, the others are at each corner's own temperature. None of them is a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - Range over the corners
+     - Run
+   * - Loop gain, 5 pF per side: phase margin, unity-gain frequency
+     - 85.0 deg, 5.34 MHz
+     - 83.7 to 86.1 deg, 4.31 to 6.77 MHz
+     - ac bench
+   * - Loop gain, 20 pF per side
+     - 74.6 deg, 5.40 MHz
+     - 71.1 to 77.5 deg, 4.35 to 6.87 MHz
+     - ac bench at 20 pF
+   * - Loop gain, 50 pF per side (not rated)
+     - 57.2 deg, 5.06 MHz
+     - 51.5 to 62.1 deg, 4.13 to 6.34 MHz
+     - model bench
+   * - Differential slew rate, 2 V step in unity feedback
+     - 3.36 V/us
+     - 2.16 (ss_cold) to 5.02 V/us (ff_hot)
+     - model bench
+   * - Largest source current, one output held at 0.35 V
+     - 6.35 mA
+     - 5.01 (ss_cold) to 7.89 mA (fs_cold)
+     - model bench
+   * - Largest sink current, one output held at VDD - 0.35 V
+     - 4.90 mA
+     - 3.38 (sf_hot) to 7.06 mA (fs_cold)
+     - model bench
+   * - Input capacitance, each input to vss (common mode)
+     - 17.1 fF
+     - 17.0 to 17.3 fF
+     - model bench
+   * - Input capacitance between the inputs
+     - 82 fF
+     - 79 to 86 fF
+     - model bench
+   * - Input-referred noise density at 1 kHz
+     - 132 nV/rtHz
+     - 111 (fs_cold) to 149 nV/rtHz (sf_hot)
+     - model bench
+   * - Input-referred noise density at 100 kHz
+     - 33.3 nV/rtHz
+     - 27.1 (fs_cold) to 38.9 nV/rtHz (sf_hot)
+     - model bench
+   * - Input-referred noise density at 1 MHz
+     - 31.6 nV/rtHz
+     - 25.7 (fs_cold) to 37.1 nV/rtHz (sf_hot)
+     - model bench
+   * - Differential output noise of the gain -1 network, 1 Hz to 100 MHz
+     - 218 uV rms
+     - 185 (ss_cold) to 253 uV rms (ff_hot)
+     - output_noise bench
+   * - THD of the transistors, gain -1, 2 Vpp, at 1, 10 and 100 kHz
+     - THD_TT
+     - THD_RANGE
+     - ``make thd``
+
+The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
 
 Model
 -----
 
-model/arudriver.va is a Verilog-A model of arudriver with the same ports, compiled by OpenVAF for ngspice. It holds the input pair's tanh-limited current into a Miller integrator on each side, the output stage's cubic DC load, the output pole pair near 45 MHz, the step of a fold cascode cutting off at full steering, the swing limits, the CM loop to vref, pd, the input offset as a parameter and the supply current. The model bench fits it at each corner from transistor runs of that corner; its parameters at tt are in model/example.sp, which drives a 5 pF SAR sampling capacitor per side. It has no noise, no input capacitance, no output current limit and no start-up or wake-up timing. The README's Model section says how to compile and instantiate it.
+model/arudriver.va is a Verilog-A model of arudriver with the same ports, compiled by OpenVAF for ngspice. It keeps the structure of the circuit: the input pair's shaped tanh into the cascode source of each side, the first-stage node with its snubbers, the output stage as a transconductance into the output node with its current and swing limits, the Miller caps into the cascode sources, the CM sense network and the CM loop through the cmc mirror pole, the input capacitance and white and 1/f noise. The deck's own load therefore sets the output pole, as it does on the transistors. The model bench fits it at each corner from transistor runs of that corner, none of which it is judged on, and compares it in the same run.
+
+- Phase margin and unity-gain frequency at 2, 10, 20 and 50 pF per side agree within 1.2 deg and 2.3 % at every corner.
+- Input-referred noise agrees within 0.6 dB at 1 kHz, 100 kHz and 1 MHz, and the CM phase margin within 3.6 deg.
+- The settle bench's 1 V step agrees within 4.4 %. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23 to 24 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.1 % at tt, 16.2 % at ss_cold).
+- Its THD is 10 to 25 dB more optimistic than the transistors'.
+
+It has no mismatch, no supply rejection and no start-up or wake-up timing. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
 Plots
 -----
 
-The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle and wakeup benches at every corner and from the committed records of ``make margins`` and ``make offset300``. Each plot names the run and the files that it read.
+The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``) and from the committed records of ``make margins`` and ``make offset300``. Each plot names the run and the files that it read.
 
 .. image:: datasheet/loop_gain.png
+
+.. image:: datasheet/loop_load.png
+
+.. image:: datasheet/noise.png
 
 .. image:: datasheet/settle.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification followed. The first cut and the layout plan were then reviewed, and the change of the compensation network that came out of that review was reviewed again by a reviewer who had only the specification and the changed plan. These tables keep every serious finding, its fix and the run that covers it, together with the findings that came up while building. In the first three tables the figures are from ``signoff run signoff/arudriver.toml`` on the schematic of the first cut (junction areas and estimated wire loads). In the last three they are from ``signoff run signoff/arudriver.toml`` on the extracted leaf cells, unless a row names another run. Each figure is that of the run that closed the finding; the figures of the finished design are in the datasheet (doc/datasheet.rst).
+The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification followed. The first cut and the layout plan were then reviewed, and the change of the compensation network that came out of that review was reviewed again by a reviewer who had only the specification and the changed plan. The finished design and the plan for the work beyond the specification were reviewed last. These tables keep every serious finding, its fix and the run that covers it, together with the findings that came up while building. In the first three tables the figures are from ``signoff run signoff/arudriver.toml`` on the schematic of the first cut (junction areas and estimated wire loads). In the next three they are from ``signoff run signoff/arudriver.toml`` on the extracted leaf cells, unless a row names another run, and the last table names its own run. Each figure is that of the run that closed the finding; the figures of the finished design are in the datasheet (doc/datasheet.rst).
 
 Findings of the plan review
 ---------------------------
@@ -228,3 +228,67 @@ Findings while building the corners, the power-down pin and the cells
      - The startup and wakeup benches ramp the supply over 10 us and 2 us before the case begins, and release held states after it.
      - startup and wakeup rows, ``make stress``.
 
+
+Review of the finished design and of the plan beyond the specification
+----------------------------------------------------------------------
+
+The finished design was read on a clean clone with its run folders, and the model was run against the extracted transistors on loads and steps that its fit never used. The plan for work beyond the specification was then reviewed by hand calculation against the netlists and the model. Unless a row names another run, the figures below are from ``make test`` of 2026-12-25 (07:12 to 07:30 UTC) on commit 69e9faa, ``signoff run signoff/arudriver.toml`` on the extracted leaf cells at all five corners, which ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model did not see its load. With the tt fit it gave 84.9, 84.6 and 84.1 deg of phase margin at 5, 20 and 50 pF per side, the transistors 85.0, 74.6 and 57.2 deg.
+     - serious
+     - The output stage is a transconductance into the output node, so the deck's load sets the output pole, and the Miller caps return into a cascode-source node as built (P1). The fit takes the loop gain at 5 and 35 pF.
+     - Own rows model_phase_margin and model_unity_gain at 2, 10, 20 and 50 pF at every corner, worst 1.16 deg (2 pF, fs_cold) and 2.21 % (50 pF, fs_cold).
+   * - M2
+     - The model's THD was 11 to 13 dB more optimistic than the transistors'.
+     - serious
+     - The pair's transfer is fitted to a shaped tanh from its DC sweep through the fold. It came out close to a tanh (shape 1.15 to 1.22), so the pair does not set the transistors' distortion and the model's THD stays optimistic. The transistors' THD is now printed at every corner and recorded at 1, 10 and 100 kHz.
+     - Own stretch row function_distortion on the transistors, worst -118.7 dB at ss_cold, beside the model's distortion row (worst -136.2 dB at ss_cold). ``make thd``, doc/thd.csv.
+   * - M3
+     - The settling agreement was judged on the step that slew and jump were fitted on.
+     - serious
+     - Slew and the step at full steering come from a 2 V step, and the jump is now the tail's charge, which grows with the step. The settle bench's 1 V step is only judged.
+     - model_agreement row, worst 4.4 % at ff_hot. ``make model-check`` (doc/model_check.txt): 30 of 35 cases within 15 %, the misses being the 1 V step at 50 pF (23 to 24 % at tt, ff_hot and sf_hot) and the SAR capacitor's kick-back (18.1 % at tt and 16.2 % at ss_cold).
+   * - M4
+     - The model had no noise, no output current limit and no input capacitance, and its CM loop ran at a fixed quarter of the differential bandwidth.
+     - moderate
+     - White and 1/f noise fitted from .noise, source and sink limits from one output held at each swing end, input capacitance from the AC input current, and the CM loop as the error pair into the cmc mirror pole, fitted from the cmloop bench (P3).
+     - Own rows model_noise at 1 kHz, 100 kHz and 1 MHz, worst 0.59 dB (1 MHz, fs_cold), and model_cm_phase_margin, worst 3.6 deg at ff_hot.
+   * - N1
+     - ``make function``, the README's first command, failed on a fresh clone with an empty HOME, because make sim drew no cell.
+     - serious
+     - Every make target that simulates draws the cells first. The function bench lists its output CM error in mV as printed, which signoff had taken for a figure without its prefix.
+     - .ci/run runs ``make function`` on its clean checkout before ``make test``.
+   * - P1
+     - A model with its second pole at gm2 over the load would give about 47 and 31 deg at 20 and 50 pF, where the transistors give 75 and 57.
+     - serious
+     - The compensation path is modelled as built, the cascode-source node with its conductance and capacitance feeding the first-stage node with its capacitance and snubbers.
+     - The model rows at 2 to 50 pF, as for M1.
+   * - P2
+     - Four times R1 does not give a quarter of every current in the low-power mode.
+     - serious
+     - Belongs to the low-power mode, which is not built yet.
+     - Not covered yet.
+   * - P3
+     - A bare integrator cannot model the CM loop within 5 deg.
+     - serious
+     - The CM path has the sense network, the error pair and the mirror pole, injects into the cascode sources so that it shares the output stage and its load, and takes the pole from the cmloop bench's phase at its unity-gain frequency.
+     - Own row model_cm_phase_margin, both margins read from the output CM following vref (bench/cm_follow.sp), worst 3.6 deg at ff_hot.
+   * - P4
+     - The normal benches at lp = 1 would fail a working low-power mode and pass a broken one.
+     - serious
+     - Belongs to the low-power mode, which is not built yet.
+     - Not covered yet.
+
+The operating_point 'tool:' row was checked and stands. The ac deck at fs_cold with every rhigh replaced by an ideal resistor converged by dynamic gmin stepping, and its margins moved by 0.1 deg and 0.1 dB.
+
+The amplifier itself was also held at 20 pF per side, so that the datasheet can rate loads up to 20 pF: own rows phase_margin_20p, worst 71.1 deg at fs_cold and 85 C, and gain_margin_20p, worst 12.8 dB at ff_hot and 85 C, at every corner and at -40, 27 and 85 C.

@@ -86,11 +86,41 @@ Start-up final values taken over the supply ramp
    The measurement took its final values over the last 5 % of the whole record, which for the slow ramp lay mostly on the ramp, where the supply current still rises with VDD.
    The final values now come from the end of the record after the start instant. A test with a long ramp before the start covers it.
 
+Output CM error read as volts
+   The function bench printed the output CM error at tt as 0.0909, in mV, and signoff took the figure for one missing its unit's prefix, so output_common_mode stood as not measured and ``make function`` exited 1 on a clean clone.
+   The function bench lists ocm_error_mv in its as_printed.
+
 Operating point by transient fallback
    In ``signoff run signoff/arudriver.toml``, one offset sample at fs_cold stopped with 'timestep too small', and at most corners below 27 C the benches reached their operating point only after gmin and source stepping had failed.
    In the ac, noise and swing benches the DC feedback ran through 1 GH inductors. ngspice's transient fallback carries no current in them, so it left the inputs near 0 V while the outputs sat at 1.5 V, and the figures at those corners were taken at the wrong input common mode.
    We replaced the inductors with series sources that break the loop for AC only, so every bench now has resistive feedback at DC and the fallback ends on a true DC solution. The benches also include node guesses (bench/operating_point.inc), given relative to VDD for the nodes that hang from it. The startup bench includes none, because it starts from rest on purpose.
    At ss_cold, and in a few cmloop and offset runs at sf_hot and fs_cold, Newton's method still fails from these guesses, and the fallback is used. Its end point matched, to 0.1 mV on the bias and tail nodes that we compared, the end of a 40 us supply-ramp transient of the same settle deck (hand run at ss_cold). The startup bench reaches the same state from a ramp at every corner.
+
+Model
+-----
+
+Output with a fixed pole pair
+   The first model drove each output as a voltage behind 10 Ohm through a fitted pole pair, so the deck's load formed no pole. With the tt fit it gave 84.9, 84.6 and 84.1 deg of phase margin at 5, 20 and 50 pF per side, where the extracted transistors give 85.0, 74.6 and 57.2 deg.
+   The model now drives its outputs with the output stage's transconductance, and the Miller caps return into a cascode-source node as in the circuit. Fitted at 5 and 35 pF, it lies within 1.2 deg and 2.3 % of the transistors at 2, 10, 20 and 50 pF at every corner (``signoff sim signoff/arudriver.toml model``, all five corners).
+
+Model noise 6 dB low
+   The first noisy model read 14.9 nV/rtHz at 1 MHz where the transistors read 31.6, at every frequency exactly half (model bench, tt).
+   Each side's noise current had been scaled for half the signal current, but the two sides' noise is uncorrelated, so the differential input sees it with gm1 over the square root of two a side. The model bench now agrees within 0.6 dB at 1 kHz, 100 kHz and 1 MHz.
+
+Output stage held by an ideal drive current
+   To read gm2 and go, the output stage was driven by an ideal current into its gate node with the output held by a source. The output then carried 4.7 mA, because the gate node's impedance of about 1 GOhm turns a picoampere of mismatch in the drive into volts.
+   The stage is now held by the stiff loop of its DC transfer, and gm2 comes from the move of the gate node when a 20 kOhm load is added, go from its move with the output.
+
+Gain-margin measures at a light load
+   In the snubber-cap fault's copy at sf_hot, the model's phase at 2 pF stayed above -180 degrees up to 1 GHz, so the ac deck's gain-margin measures found nothing and voided the model bench (``signoff sim signoff/arudriver.toml model --corner sf_hot`` on the patched copy).
+   The load comparison only needs the phase margin and the unity-gain frequency, so it runs the ac deck without its gain-margin lines, on the transistors and on the model alike.
+
+Cut-off step fitted at another step size
+   Once slewing was fitted on a 2 V step, the model settled the 1 V step 6 to 8 % slower than the transistors at every corner. Its step at full steering was a fixed 61 mV a side, while the transistors' grows with the input step (23 mV a side at 1 V).
+   The step comes from the tail: with one input device off, the tail follows the other gate by half the input step and its charge goes into the fold. The model now carries that charge, sized from the 2 V step, and settles the 1 V step within 3.5 % at tt (model bench, tt).
+
+Pair curvature did not explain the distortion
+   The transistors' THD at 10 kHz is 12 to 14 dB higher than the model's. The pair's DC transfer through the fold, fitted to the model's shaped tanh, came out close to a tanh (shape 1.09 near rest, 1.18 over the whole steering range), and the model's THD did not rise. The pair is not what sets the transistors' distortion, so the model's THD stays optimistic. It is recorded beside the transistors' (``make thd``, doc/thd.csv) and no row rests on it.
 
 Layout
 ------

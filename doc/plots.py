@@ -378,7 +378,7 @@ def plot_loop_load(args, path):
     for axis in axes[:, 0]:
         axis.grid(True, which="both", linewidth=0.3)
     footnote(canvas, run_note(args.command, [folder]) + [
-        "Phase margins: command.log of the model bench. The model is fitted to the 5 pF record, so only 20 and 50 pF "
+        "Phase margins: command.log of the model bench. The model is fitted to the 5 and 35 pF records, so only 20 and 50 pF "
         "compare it with the transistors."])
     save(canvas, path)
 

@@ -4,17 +4,17 @@ arudriver model driving a SAR sampling capacitor
 *   make model                    (openvaf model/arudriver.va -o build/arudriver.osdi)
 *   ngspice -b model/example.sp
 * pre_osdi in the .control block loads the compiled model before the netlist is read.
-* The model card holds the fit at tt. For another corner, paste the parameter lines that
+* The model card holds the fit at tt from the model bench of make test on 2026-12-25, commit
+* 69e9faa. For another corner, paste the parameter lines that
 * the model bench prints for it (signoff sim signoff/arudriver.toml model --corner NAME).
 
 .param vdd=3.3
-.model driver arudriver gm1=8.32143e-05 slew_rate=3.36277e+06 pair_shape=1.08943 cin=1.70967e-14
+.model driver arudriver gm1=8.32143e-05 slew_rate=3.36277e+06 pair_shape=1.1778 cin=1.70967e-14
 + cdiff=8.17964e-14 gmc=0.000747336 cs=4.54532e-12 g1=1.79679e-08 c1=3.64887e-13 rsnub=20000
-+ csnub=3e-13 cc=2.523e-12 jump=0.0613333 jump_tau=1.38157e-08 gm2=0.000791568 go=5.80289e-06
-+ co=5.24111e-13 isource=0.00635002 isink=0.00489541 stage_cubic=2.66622e-12
-+ swing_low=0.00138648 swing_high=0.00128023 rsense=200000 csense=4.335e-13 cgate=1.445e-13
-+ cm_gm=3.43049e-05 cm_pole=1.47918e+07 noise_white=2.93822e-08 noise_corner=20890.6
-+ idd=9.76918e-05 vos=0
++ csnub=3e-13 cc=2.523e-12 ctail=1.54744e-13 gm2=0.000791568 go=5.80289e-06 co=5.24111e-13
++ isource=0.00635002 isink=0.00489541 stage_cubic=2.66622e-12 swing_low=0.00138648
++ swing_high=0.00128023 rsense=200000 csense=4.335e-13 cgate=1.445e-13 cm_gm=3.43049e-05
++ cm_pole=1.47918e+07 noise_white=2.93822e-08 noise_corner=20890.6 idd=9.76918e-05 vos=0
 
 * SUPPLY, REFERENCE AND POWER-DOWN
 VDD vdd 0 {vdd}

@@ -2,7 +2,7 @@
 
 arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current.
 
-Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin is in place. The Verilog-A model, model/arudriver.va, is fitted at each corner by the model bench from transistor runs of the same corner and compared with them. The datasheet is doc/datasheet.rst. signoff/pending holds one row, operating_point, whose reason starts with 'tool:' (the section below the results says what it is).
+Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin is in place. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. The datasheet is doc/datasheet.rst. signoff/pending holds one row, operating_point, whose reason starts with 'tool:' (the section below the results says what it is).
 
 ## Block diagram
 
@@ -43,7 +43,7 @@ pd is a static level, so the IP has no logic: there is no RTL, no OpenROAD flow 
 
 ## Results
 
-From `make test` of 2026-12-25 (02:06 to 02:21 UTC) on commit 41e214d, in which `signoff run` ended SIGNOFF PASS on every configuration. The electrical rows come from `signoff run signoff/arudriver.toml`, on the extracted layouts of the four leaf cells (aru_bias, aru_fold, aru_classab, aru_cmfb, capacitance only) with the top-level wire loads of spice/arudriver.spice; none comes from the schematic alone. The model rows compare the fitted model with those same extracted cells at each corner, or are read on the model. "Worst" is the worst of the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), and of -40, 27 and 85 C for the margins; tt is at 27 C. The last four rows are the project's own.
+From `make test` of 2026-12-25 (07:12 to 07:30 UTC) on commit 69e9faa, in which `signoff run` ended SIGNOFF PASS on every configuration. The electrical rows come from `signoff run signoff/arudriver.toml`, on the extracted layouts of the four leaf cells (aru_bias, aru_fold, aru_classab, aru_cmfb, capacitance only) with the top-level wire loads of spice/arudriver.spice; none comes from the schematic alone. The model rows compare the fitted model with those same extracted cells at each corner, or are read on the model. "Worst" is the worst of the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), and of -40, 27 and 85 C for the margins; tt is at 27 C. The rows after the noise row are the project's own.
 
 | Row | Limit | tt | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -60,17 +60,24 @@ From `make test` of 2026-12-25 (02:06 to 02:21 UTC) on commit 41e214d, in which 
 | Power at 3.3 V, 27 C | at most 0.56 mW | 0.320 mW | | tt only | extracted leaf cells |
 | Start-up (worst of four cases) | at most 20 us | 1.31 us | 1.82 us | ss_cold | extracted leaf cells |
 | Wake-up from power-down (worst of two cases) | at most 10 us | 1.85 us | 2.36 us | ss_cold | extracted leaf cells |
-| Model settling time against the transistors | at most 15 % | 3.9 % | 4.7 % | fs_cold | model against extracted leaf cells |
-| THD, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -139.9 dB | -130.2 dB | ss_cold | model |
+| Model settling time against the transistors | at most 15 % | 3.5 % | 4.4 % | ff_hot | model against extracted leaf cells |
+| THD, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -145.4 dB | -136.2 dB | ss_cold | model |
 | Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 33.3 nV/rtHz | 38.9 nV/rtHz | sf_hot | extracted leaf cells |
 | Gain margin | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C | extracted leaf cells |
 | Class-AB quiescent current, one side | 0.6 to 1.6 times tt (14.5 to 38.8 uA) | 24.2 uA | 16.6 and 33.3 uA | ss_cold, ff_hot | extracted leaf cells |
 | Supply current with pd high | at most 1000 nA | 0.48 nA | 3.98 nA | ff_hot | extracted leaf cells |
 | Output CM error of each mismatch sample | at most 10 mV | 6.8 mV | 8.0 mV | fs_cold | extracted leaf cells |
+| THD of the transistors, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -127.0 dB | -118.7 dB | ss_cold | extracted leaf cells |
+| Phase margin, 20 pF per side | at least 55 deg | 74.6 deg | 71.1 deg | fs_cold, 85 C | extracted leaf cells |
+| Gain margin, 20 pF per side | at least 10 dB | 14.9 dB | 12.8 dB | ff_hot, 85 C | extracted leaf cells |
+| Model phase margin against the transistors at 2, 10, 20 and 50 pF per side | at most 3 deg | 0.69 deg | 1.16 deg | 2 pF, fs_cold | model against extracted leaf cells |
+| Model unity-gain frequency against the transistors at the same loads | at most 5 % | 1.75 % | 2.21 % | 50 pF, fs_cold | model against extracted leaf cells |
+| Model input-referred noise against .noise at 1 kHz, 100 kHz and 1 MHz | at most 1 dB | 0.54 dB | 0.59 dB | 1 MHz, fs_cold | model against extracted leaf cells |
+| Model CM phase margin against the transistors' | at most 5 deg | 1.8 deg | 3.6 deg | ff_hot | model against extracted leaf cells |
 
 The start-up row takes the worst of four cases at each corner: a 10 us supply ramp from rest, a 10 ms ramp, both outputs held at VDD through the ramp and released 10 us after it, and the beta multiplier held at zero current and released likewise. The wake-up row takes the worst of two cases with a 1 V differential input in the gain -1 network: outputs held at 0 V, and outputs held at VDD, each released as pd falls with a 5 ns edge through 1 kOhm. Each case of either row must also end with the output common mode within 10 mV of vref, the supply current within 60 % of 107 uA and the expected differential output, otherwise it fails.
 
-The THD figures lie between -149 and -130 dB. They are read on the model, whose only DC nonlinearity is the fitted cubic term of the output stage, and at that level they are set by the simulator's numerical floor rather than by the amplifier; the fitted cubic term alone gives about -167 dB at tt. The transistor level's distortion is not judged by any row.
+The model's own rows take the worst of the loads or frequencies at each corner, and the tt column gives the worst of them at tt. The model's THD lies between -154 and -136 dB, 10 to 25 dB below the transistors' (-130 to -119 dB). The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so the model's figure is optimistic. Design with the transistors' figure (doc/thd.csv).
 
 The leaf cells pass their own configurations, each with DRC, LVS, extraction and its row at every corner on the extraction. The figures are from `signoff run signoff/CELL.toml` of each cell in the same `make test`, each of which ended SIGNOFF PASS. The range column gives the lowest and highest of the five corners.
 
@@ -114,39 +121,57 @@ The long sweeps outside CI run on the extracted cells and are recorded under doc
 - `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench. The worst phase margin is 83.7 deg and the worst gain margin 14.5 dB, both at ff_hot and 85 C.
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt. The offset sigma is 1.31 mV and the worst output CM error 8.95 mV.
 - `make crossings` (doc/crossings.txt): the crossings above, 16 cases.
+- `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm. 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23 to 24 %, the model slower) and the sampling capacitor at tt and ss_cold (18.1 and 16.2 %).
+- `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, THD_SUMMARY
 
 ### Operating point
 
-A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `make test` above these were ac at fs_cold (its own corner and the -40 C margin run), noise at fs_cold, cmloop at sf_hot and 27 C, and swing at tt and at fs_cold in the models configuration, the model bench's loop-gain run at fs_cold, and ac at fs_cold and -40 C in the top configuration; in `make margins`, 9 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
+A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `make test` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C, and swing at tt and at fs_cold in the models configuration, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold, and ac at fs_cold and -40 C in the top configuration; in `make margins`, 9 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
 
 Everything not met or not built is listed in signoff/pending, which the tests print. The design review table is doc/design_review.rst, the failures met while building are in doc/failures.rst, the recorded attempts are in doc/attempts/, and the peak device voltages are in doc/stress.txt.
 
 ## Model
 
-model/arudriver.va is a continuous-time Verilog-A model with the ports of arudriver, compiled by OpenVAF into an OSDI library that ngspice loads. It reads like the amplifier's equations:
+model/arudriver.va is a continuous-time Verilog-A model with the ports of arudriver, compiled by OpenVAF into an OSDI library that ngspice loads. It keeps the structure of the circuit, so each parameter is a figure of one block:
 
-- the input pair's current, tanh-limited by the tail, into a Miller integrator on each side, so that the slew rate is the tail current over the Miller capacitance;
-- the output stage inside the Miller loop, whose DC nonlinearity appears as a cubic load on the first stage;
-- the output pole pair near 45 MHz, with its frequency and Q;
-- the step that one fold cascode gives when it cuts off at full steering, which the Miller capacitor carries to the output;
-- the swing limits at each rail;
-- the CM loop to vref, as an integrator whose unity-gain frequency is set to a quarter of the differential one (not fitted);
+- the input pair's current, tanh-limited by the tail and shaped to the pair's own DC transfer, into the cascode source of each side, with the tail's charge that the pair passes into the fold at full steering;
+- the cascode source node of each side with its conductance and capacitance, passing its current into the first-stage node, which carries its own capacitance and conductance and the two gate snubbers;
+- the output stage as a transconductance from the first-stage node into the output, with its output conductance, smoothly limited to the largest source and sink currents and to the swing limits, so that the deck's own load sets the output pole;
+- the Miller caps from each output into its cascode source, as built, so that the pole pair moves with the load as the transistors' does;
+- the CM sense network of the schematic (200 kOhm and 0.43 pF a side, and the error pair's gate), and the CM loop as the error pair's current through the cmc mirror pole into both cascode sources;
+- the capacitance of each input to vss and between the inputs;
+- white and 1/f input-referred noise, which ngspice's .noise sees;
 - pd, the input offset vos as a parameter, and the supply current at rest and in power-down.
 
 It has no cross, timer, transition, idtmod or absdelay.
 
-The model bench (`signoff sim signoff/arudriver.toml model --corner C`, model/bench.py) runs at one corner, on the extracted cells: the transistor runs that the fit needs, the fit (model/fit.py), the OpenVAF compile into the run folder, and the model in the settle bench's conditions and in the function bench's. It prints settle_error_pct, the model's settling time against the transistors' in the same run, thd_db and the fitted parameters.
+The model bench (`signoff sim signoff/arudriver.toml model --corner C`, model/bench.py) runs at one corner on the extracted cells. It makes the transistor runs below, fits the model (model/fit.py), compiles it with OpenVAF into the run folder and compares it with the transistors on records that the fit does not use. It prints each comparison and the fitted parameters.
 
 | Transistor run | Parameters fitted |
 |---|---|
-| loop gain, the loop broken for AC as in the ac bench | gain_db, ugb, pole_freq, pole_q |
-| the settle bench's 1 V steps in unity feedback | slew_rate, jump, jump_tau |
-| DC transfer sweep of one output stage | stage_cubic |
-| DC transfer sweep of the whole amplifier | swing_low, swing_high, idd |
+| loop gain of the ac bench at 5 and 35 pF per side | gm1, the cascode source's gmc and cs, the first stage's g1 and c1, the output node's co |
+| output stage with copies of the fold branches, its output held by a loop, with and without a 20 kOhm load | gm2, go, stage_cubic |
+| one output held at each swing end in unity feedback | isource, isink |
+| DC transfer of the input pair through the fold | pair_shape |
+| 2 V differential step in the settle bench's unity feedback | slew_rate, ctail |
+| cmloop bench, its crossing and the phase there | cm_gm, cm_pole |
+| .noise of the noise bench, 13 Hz to 5 MHz, away from the judged decades | noise_white, noise_corner |
+| AC input current, driven differentially and in common | cin, cdiff |
+| DC transfer of the whole amplifier in unity feedback | swing_low, swing_high, idd |
 
-To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd NAME` with `.model NAME arudriver ...`. model/example.sp drives a 5 pF SAR sampling capacitor per side with the tt fit (`make example`); for another corner, paste the parameter lines that the model bench prints for it.
+The Miller caps, the snubbers and the sense network take their schematic values.
 
-The model has no noise, no input capacitance, no output current limit and no start-up or wake-up timing: use the transistor netlist for those.
+| Comparison, model against transistors in the same run | Row |
+|---|---|
+| settling of the settle bench's 1 V step | model_agreement (the specification's), within 15 % |
+| phase margin and unity-gain frequency of the ac bench at 2, 10, 20 and 50 pF per side | model_phase_margin_*, within 3 deg, and model_unity_gain_*, within 5 % |
+| input-referred noise at 1 kHz, 100 kHz and 1 MHz | model_noise_*, within 1 dB |
+| CM phase margin, both read from the output CM following an AC vref (bench/cm_follow.sp) | model_cm_phase_margin, within 5 deg |
+| THD in the function bench, on the model | distortion (the specification's stretch row) |
+
+Every comparison row is met at every corner (Results above). Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model is optimistic in THD by 10 to 25 dB. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no start-up or wake-up timing: use the transistor netlist for those.
+
+To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd NAME` with `.model NAME arudriver ...`. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
 
 ## Tools
 
@@ -155,7 +180,7 @@ The project needs these tools, which it does not install:
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - OpenVAF (OpenVAF-reloaded on this machine), which compiles the Verilog-A model into the OSDI library that ngspice loads.
-- Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules), psutil (which the kit's PCell library asks for) and Matplotlib 3.11.2 (which draws the datasheet plots) into it from PyPI.
+- Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules), psutil (which the kit's PCell library asks for), SciPy 1.17.1 (which fits the model) and Matplotlib 3.11.2 (which draws the datasheet plots) into it from PyPI.
 
 ## Use
 
@@ -166,7 +191,7 @@ make function      # the function bench (gain -1, 10 kHz, 2 Vpp) at tt
 make test          # cells drawn, pytest, own layout rules, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` installs the system packages and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test fails.
+`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test fails.
 
 | Target | What it does |
 |---|---|
@@ -194,8 +219,8 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top arudriver.spice |
 | layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
-| model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py) and the user deck example.sp |
-| bench/ | ngspice decks, one per row, the measurement code for settling, start-up, wake-up and gain error, the stress run, and the long sweeps with their crossings configuration |
+| model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py), the records of make thd and make model-check (records.py) and the user deck example.sp |
+| bench/ | ngspice decks, one per row, and the decks that only the model bench runs (cm_follow.sp, input.sp), the output noise deck, the measurement code for settling, start-up, wake-up, gain error and THD, the stress run, and the long sweeps with the configurations of the crossings and the records |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
 | signoff/ | the configurations (the whole amplifier, and one a drawn cell), the copies of the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |

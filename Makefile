@@ -54,7 +54,7 @@ plots: gds
 # DATASHEET PLOTS
 # Drawn from one run of the benches below and from the records of make margins and make offset300. The ac, settle
 # and wakeup folders give the loop gain, settling and wake-up plots, and the model bench's folders give the noise and
-# loop-load plots. output_noise runs with them, although no plot reads it.
+# loop-load plots. output_noise runs with them for the datasheet's output noise figure.
 DATASHEET_RUN := build/datasheet
 DATASHEET_SIM := signoff sim $(CONFIG) ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out $(DATASHEET_RUN)
 

@@ -339,7 +339,7 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
 
 The start-up row takes the worst of four cases at each corner: a 10 us supply ramp from rest, a 10 ms ramp, both outputs held at VDD through the ramp and released 10 us after it, and the beta multiplier held at zero current and released likewise. The wake-up row takes the worst of two cases with a 1 V differential input in the gain -1 network: outputs held at 0 V, and outputs held at VDD, each released as pd falls with a 5 ns edge through 1 kOhm. A case of either row fails unless it ends with the output common mode within 10 mV of vref, the supply current near its operating value and the expected differential output.
 
-The model's own rows take the worst of their loads or frequencies at each corner, and the tt column gives the worst of them at tt. The THD on the model lies between -154 and -136 dB, 10 to 25 dB below the transistors' -130 to -119 dB. The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so design with the transistors' figure.
+The model's own rows take the worst of their loads or frequencies at each corner, and the tt column gives the worst of them at tt. The THD on the model lies between -154 and -136 dB, 17 to 25 dB below the transistors' -130 to -119 dB at each corner. The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so design with the transistors' figure.
 
 In run A, a few open-loop AC runs reached their operating point only through ngspice's transient fallback (ac at fs_cold, at -40 C and at -40 C with 20 pF, noise at fs_cold, cmloop at sf_hot and 27 C, swing at tt and fs_cold, and the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold), and in run B the ac run at fs_cold and -40 C. The cause is the kit's rhigh model; the operating_point row of signoff/pending gives the evidence. Their figures lie in line with the neighbouring runs that converged by stepping (doc/margins.csv marks them in the 5 C sweep).
 
@@ -405,11 +405,11 @@ These figures come from the transistor runs in run A, on the extracted cells at 
      - 185 (ss_cold) to 253 uV rms (ff_hot)
      - output_noise bench
    * - THD of the transistors, gain -1, 2 Vpp, at 1, 10 and 100 kHz
-     - THD_TT
-     - THD_RANGE
+     - -148.4, -127.4 and -82.3 dB
+     - worst -140.4, -118.9 and -72.6 dB (ss_cold)
      - ``make thd``
 
-The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
+The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The THD rises by about 45 dB a decade of frequency, because the loop gain that suppresses the distortion falls by 20 dB a decade at each harmonic. On the model it agrees with the transistors within 4.2 dB at 100 kHz, but lies 15 to 31 dB below them at 1 and 10 kHz (doc/thd.csv). Each run's source lies at least 18 dB below its output. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
 
 Model
 -----
@@ -419,7 +419,7 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 - Phase margin and unity-gain frequency at 2, 10, 20 and 50 pF per side agree within 1.2 deg and 2.3 % at every corner.
 - Input-referred noise agrees within 0.6 dB at 1 kHz, 100 kHz and 1 MHz, and the CM phase margin within 3.6 deg.
 - The settle bench's 1 V step agrees within 4.4 %. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23 to 24 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.1 % at tt, 16.2 % at ss_cold).
-- Its THD is 10 to 25 dB more optimistic than the transistors'.
+- Its THD is 15 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.2 dB at 100 kHz.
 
 It has no mismatch, no supply rejection and no start-up or wake-up timing. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 

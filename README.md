@@ -77,7 +77,7 @@ From `make test` of 2026-12-25 (07:12 to 07:30 UTC) on commit 69e9faa, in which 
 
 The start-up row takes the worst of four cases at each corner: a 10 us supply ramp from rest, a 10 ms ramp, both outputs held at VDD through the ramp and released 10 us after it, and the beta multiplier held at zero current and released likewise. The wake-up row takes the worst of two cases with a 1 V differential input in the gain -1 network: outputs held at 0 V, and outputs held at VDD, each released as pd falls with a 5 ns edge through 1 kOhm. Each case of either row must also end with the output common mode within 10 mV of vref, the supply current within 60 % of 107 uA and the expected differential output, otherwise it fails.
 
-The model's own rows take the worst of the loads or frequencies at each corner, and the tt column gives the worst of them at tt. The model's THD lies between -154 and -136 dB, 10 to 25 dB below the transistors' (-130 to -119 dB). The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so the model's figure is optimistic. Design with the transistors' figure (doc/thd.csv).
+The model's own rows take the worst of the loads or frequencies at each corner, and the tt column gives the worst of them at tt. The model's THD lies between -154 and -136 dB, 17 to 25 dB below the transistors' (-130 to -119 dB) at each corner. The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so the model's figure is optimistic. Design with the transistors' figure (doc/thd.csv).
 
 The leaf cells pass their own configurations, each with DRC, LVS, extraction and its row at every corner on the extraction. The figures are from `signoff run signoff/CELL.toml` of each cell in the same `make test`, each of which ended SIGNOFF PASS. The range column gives the lowest and highest of the five corners.
 
@@ -99,9 +99,9 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 
 ### Release runs
 
-`signoff run --release` applies the release bars, under which nothing may be open. Each configuration was run both ways on the same tree:
+`signoff run --release` applies the release bars, under which nothing may be open. Each configuration was run both ways:
 
-| Configuration | `signoff run` (in `make test`, 02:06 to 02:21 UTC) | `signoff run --release` (02:40 to 02:59 UTC) |
+| Configuration | `signoff run` (in `make test`, 07:12 to 07:30 UTC, commit 69e9faa) | `signoff run --release` (07:44 to 07:57 UTC, commit 0f2e655) |
 |---|---|---|
 | signoff/aru_bias.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_classab.toml | SIGNOFF PASS | SIGNOFF PASS |
@@ -110,7 +110,7 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 | signoff/arudriver_top.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/arudriver.toml | SIGNOFF PASS | SIGNOFF PASS |
 
-Both were run on 2026-12-25 on commit 41e214d. The release runs of the two amplifier configurations print the same transient-fallback notes as the normal runs (the Operating point section below); signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
+Both were run on 2026-12-25. Commit 0f2e655 changes only documents against 69e9faa. The release runs of the two amplifier configurations print the same transient-fallback notes as the normal runs (the Operating point section below); signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
 
 ### Sweeps and records
 
@@ -122,7 +122,7 @@ The long sweeps outside CI run on the extracted cells and are recorded under doc
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt. The offset sigma is 1.31 mV and the worst output CM error 8.95 mV.
 - `make crossings` (doc/crossings.txt): the crossings above, 16 cases.
 - `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm. 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23 to 24 %, the model slower) and the sampling capacitor at tt and ss_cold (18.1 and 16.2 %).
-- `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, THD_SUMMARY
+- `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor. On the transistors the worst is -140.4, -118.9 and -72.6 dB, all at ss_cold. The model agrees within 4.2 dB at 100 kHz and is 15 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
 
 ### Operating point
 
@@ -169,7 +169,7 @@ The Miller caps, the snubbers and the sense network take their schematic values.
 | CM phase margin, both read from the output CM following an AC vref (bench/cm_follow.sp) | model_cm_phase_margin, within 5 deg |
 | THD in the function bench, on the model | distortion (the specification's stretch row) |
 
-Every comparison row is met at every corner (Results above). Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model is optimistic in THD by 10 to 25 dB. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no start-up or wake-up timing: use the transistor netlist for those.
+Every comparison row is met at every corner (Results above). Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 15 to 31 dB optimistic at 1 and 10 kHz and within 4.2 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no start-up or wake-up timing: use the transistor netlist for those.
 
 To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd NAME` with `.model NAME arudriver ...`. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
 

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/arudriver.toml"
 CROSSINGS = "bench/crossings.toml"
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 class SweepError(Exception):
@@ -34,6 +34,8 @@ def figures(log_path, names):
     for line in log_path.read_text(errors="replace").splitlines():
         match = FIGURE.match(line.strip())
         if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SweepError(f"{log_path}: {match.group(1)} is given again")
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:

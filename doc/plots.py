@@ -47,7 +47,6 @@ LIMIT_FILES = [ROOT / "signoff" / "arudriver.limits.toml", ROOT / "signoff" / "a
 
 MARGINS_HEADER = ["corner", "temp_c", "pm_deg", "gm_db", "ugb_mhz", "operating_point"]
 OFFSET_HEADER = ["sample", "vos_mv", "ocm_error_mv"]
-PRINTED = re.compile(r"(\w+) = (\S+)")   # a figure line of command.log
 
 
 class PlotError(Exception):
@@ -167,20 +166,10 @@ def phase_margin(folder):
 
 def printed(folder, names):
     """Figures that the model bench printed as 'name = value' lines, from command.log in its run folder."""
-    path = Path(folder) / "command.log"
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    found = {}
-    for line, text in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        match = PRINTED.fullmatch(text.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise PlotError(f"{path}: line {line} gives {match.group(1)} again")
-            found[match.group(1)] = number(match.group(2), f"{path}: line {line}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return found
+    try:
+        return figures(Path(folder) / "command.log", names)
+    except SweepError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_noise(folder):

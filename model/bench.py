@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
 import measure  # noqa: E402
+import sweeps  # noqa: E402
 
 AC_DECK = ROOT / "bench" / "ac.sp"
 SETTLE_DECK = ROOT / "bench" / "settle.sp"
@@ -367,19 +368,12 @@ def fit_model(folder, header, netlist, vdd):
 
 # COMPARISONS
 
-FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.MULTILINE)
-
-
 def printed(folder, name, figure):
     """A figure that a deck printed as 'name = number' in its log."""
-    found = dict(FIGURE.findall((folder / f"{name}.log").read_text(errors="replace")))
     try:
-        value = float(found[figure])
-    except (KeyError, ValueError):
-        raise BenchError(f"{name}: no number printed for {figure}, see {folder / f'{name}.log'}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name}: {figure} is not finite")
-    return value
+        return sweeps.figures(folder / f"{name}.log", [figure])[figure]
+    except sweeps.SweepError as error:
+        raise BenchError(str(error)) from None
 
 
 def settle_time(path):

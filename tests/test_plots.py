@@ -178,15 +178,15 @@ def model_copy(tmp_path, corner="tt"):
 def test_printed_figures_read_back(tmp_path):
     found = printed(MODEL / "tt", ["measured_pm", "model_pm_deg_50p", "transistor_noise_nv_1meg"])
     assert found == {"measured_pm": 76.3513, "model_pm_deg_50p": 50.8037, "transistor_noise_nv_1meg": 30.1496}
-    with pytest.raises(PlotError, match="no such file"):
+    with pytest.raises(PlotError, match="command.log: no run log"):
         printed(tmp_path, ["measured_pm"])
     with pytest.raises(PlotError, match="no measured_ugb"):
         printed(MODEL / "tt", ["measured_pm", "measured_ugb"])
     garbled(tmp_path, MODEL / "tt" / "command.log", "measured_pm = 76.3513", "measured_pm = 76.3513\nmeasured_pm = 70")
-    with pytest.raises(PlotError, match="gives measured_pm again"):
+    with pytest.raises(PlotError, match="measured_pm is given again"):
         printed(tmp_path, ["measured_pm"])
     garbled(tmp_path, MODEL / "tt" / "command.log", "measured_pm = 76.3513", "measured_pm = failed")
-    with pytest.raises(PlotError, match="'failed' is not a number"):
+    with pytest.raises(PlotError, match="'measured_pm = failed' is not a number"):
         printed(tmp_path, ["measured_pm"])
 
 
@@ -231,7 +231,8 @@ def test_noise_spectrum_of_another_corner_is_refused(tmp_path):
 def test_noise_rejects_missing(tmp_path, name):
     folder = model_copy(tmp_path)
     (folder / name).unlink()
-    with pytest.raises(PlotError, match=f"{name}: no such file"):
+    missing = "no run log" if name == "command.log" else "no such file"
+    with pytest.raises(PlotError, match=f"{name}: {missing}"):
         read_noise(folder)
 
 
@@ -273,7 +274,7 @@ def test_noise_reads_every_corner(tmp_path, capsys):
     shutil.copytree(RUNS, runs)
     (runs / "spec" / "model" / "ss_cold" / "command.log").unlink()
     assert main(["noise", "--runs", str(runs), "--command", "x", "--out", str(tmp_path / "out")]) == 1
-    assert "ss_cold/command.log: no such file" in capsys.readouterr().err
+    assert "ss_cold/command.log: no run log" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
 
 

@@ -29,7 +29,7 @@ tables: setup
 
 # LAYOUT
 # Each layout/aru_*.py script draws one leaf cell into build/gds/. The top cell places those drawings, so it
-# comes after them, with the netlist that its LVS reads.
+# comes after them, with the netlist that its LVS reads and its LEF abstract (build/lef/arudriver.lef).
 gds: setup
 	@mkdir -p build/gds
 	for script in $(wildcard layout/aru_*.py); do \
@@ -37,6 +37,7 @@ gds: setup
 	done
 	$(PYTHON) layout/arudriver.py
 	$(PYTHON) layout/lvs_netlist.py
+	$(PYTHON) layout/lef.py
 
 # The top-level wire loads of spice/arudriver.spice, from the flat extraction of the top cell less its leaf cells'.
 wire-loads: gds

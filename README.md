@@ -219,6 +219,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top arudriver.spice |
 | layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
+| build/lef/ | the top cell's LEF abstract (arudriver.lef), written by `make gds` from its GDS and port labels with layout/lef.py |
 | model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py), the records of make thd and make model-check (records.py) and the user deck example.sp |
 | bench/ | ngspice decks, one per row, and the decks that only the model bench runs (cm_follow.sp, input.sp), the output noise deck, the measurement code for settling, start-up, wake-up, gain error and THD, the stress run, and the long sweeps with the configurations of the crossings and the records |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |

@@ -173,12 +173,24 @@ Every comparison row is met at every corner (Results above). Outside CI, `make m
 
 To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd NAME` with `.model NAME arudriver ...`. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
 
+## Symbol
+
+xschem/arudriver.sym places arudriver in an xschem schematic as an X instance of the subcircuit arudriver, with vinp, vinm, vref and pd on the left, voutp and voutm on the right, vdd on top and vss below. To use it, start xschem with the kit's xschemrc and add the repository's xschem folder to the library path through XSCHEM_USER_LIBRARY_PATH, which that xschemrc reads. The netlist then carries the .include lines of the four leaf cells and the text of spice/arudriver.spice, read from the repository at netlist time, so it simulates without edits once the kit's models are loaded. The text is written in place of an .include line because xschem orders the instance's pins by the .subckt line that it finds there. ngspice loads the models through the kit's libs.tech/ngspice/.spiceinit, which must be in the folder where ngspice runs (xschem's simulations/ folder) with PDK=ihp-sg13g2 set. xschem/arudriver_gain_minus_one.sch is the function bench's gain -1 network at tt on the hand-written netlists (not the extractions), and it prints the gain from the source's differential voltage to the differential output over the third period. tests/test_symbol.py netlists it in batch mode, runs it in ngspice and requires a gain of -1 within 1 %. Run with `pytest -s`, it printed gain = -0.99997 and output_amplitude = 0.999977 (V) and took about 6 s.
+
+```
+export PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD/xschem
+mkdir -p simulations && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit simulations/
+xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/arudriver_gain_minus_one.sch
+~/.cache/arudriver/venv/bin/python3 -m pytest -q tests/test_symbol.py
+```
+
 ## Tools
 
 The project needs these tools, which it does not install:
 
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- xschem 3.4.7, which netlists the symbol's test schematic with the kit's xschemrc.
 - OpenVAF (OpenVAF-reloaded on this machine), which compiles the Verilog-A model into the OSDI library that ngspice loads.
 - Python 3 with the venv module. `make setup` makes a virtual environment under `~/.cache/arudriver` and installs NumPy, pytest, KLayout's Python module (klayout 0.30.12, which draws the cells and checks our own layout rules), psutil (which the kit's PCell library asks for), SciPy 1.17.1 (which fits the model) and Matplotlib 3.11.2 (which draws the datasheet plots) into it from PyPI.
 
@@ -218,10 +230,11 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top arudriver.spice |
+| xschem/ | the symbol of arudriver and its gain -1 schematic |
 | layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
 | model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py), the records of make thd and make model-check (records.py) and the user deck example.sp |
 | bench/ | ngspice decks, one per row, and the decks that only the model bench runs (cm_follow.sp, input.sp), the output noise deck, the measurement code for settling, start-up, wake-up, gain error and THD, the stress run, and the long sweeps with the configurations of the crossings and the records |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
 | signoff/ | the configurations (the whole amplifier, and one a drawn cell), the copies of the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code and of the symbol, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet (datasheet.rst) with its plots (doc/datasheet/) and their script plots.py, the design review table, failure notes and attempts, stress report, sweep records and cell pictures |

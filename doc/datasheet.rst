@@ -423,6 +423,13 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 
 It has no mismatch, no supply rejection and no start-up or wake-up timing. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
+Views for integration
+---------------------
+
+``make gds`` writes a LEF abstract of the top cell, build/lef/arudriver.lef, from its GDS (layout/lef.py). It is a CLASS BLOCK macro of 328.98 by 284.72 um with each port as a pin on the metal where the top cell labels it: vdd and vss on TopMetal2, every other port on Metal4, inside the outline. All other drawn metal from Metal1 to TopMetal2 is an obstruction. The obstructions follow the drawn metal, so the gaps over the amplifier on Metal5 and TopMetal1 are open to a router; keep switching lines out of them over the input pair and the output stages. signoff's lef check in ``signoff run signoff/arudriver_top.toml`` holds the LEF to the layout (size, 8 pins on their own nets, no metal outside a pin or an obstruction).
+
+xschem/arudriver.sym places the amplifier in an xschem schematic, and its netlist carries the hand-written SPICE of the amplifier. The README says how to set up xschem for it. tests/test_symbol.py netlists the gain -1 schematic xschem/arudriver_gain_minus_one.sch and simulates it at tt on the schematic netlists, where it gives a gain of -0.99997.
+
 Plots
 -----
 

@@ -105,17 +105,9 @@ SETTLE_LOADS = ("CLP voutp 0 5p", "CLM voutm 0 5p")
 
 
 def step_text(step, load, output):
-    text = SETTLE_DECK.read_text()
-    quarter = f"{step / 4:.6g}"
-    text = replace_once(text, SETTLE_SOURCES[0],
-                        f"VSTP vstp voutm pwl(0 -{quarter} 12u -{quarter} 12.005u {quarter} 17u {quarter} 17.005u -{quarter})",
-                        SETTLE_DECK)
-    text = replace_once(text, SETTLE_SOURCES[1],
-                        f"VSTM vstm voutp pwl(0 {quarter} 12u {quarter} 12.005u -{quarter} 17u -{quarter} 17.005u {quarter})",
-                        SETTLE_DECK)
+    text = bench.settle_text(step, output)
     text = replace_once(text, SETTLE_LOADS[0], f"CLP voutp 0 {load}", SETTLE_DECK)
-    text = replace_once(text, SETTLE_LOADS[1], f"CLM voutm 0 {load}", SETTLE_DECK)
-    return replace_once(text, "wrdata settle.txt", f"wrdata {output}", SETTLE_DECK)
+    return replace_once(text, SETTLE_LOADS[1], f"CLM voutm 0 {load}", SETTLE_DECK)
 
 
 def sar_text(output):

@@ -30,7 +30,13 @@ CL out 0 5p
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
 
-XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
+* LOW-POWER MODE
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+XBIAS vdd 0 vbp vcp vbn vcn pd lp aru_bias
 XSIDE vddab 0 gp gn cp cn out vbp vbn pd aru_classab
 
 .control

@@ -28,7 +28,13 @@ VOM voutm 0 {ocm}
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
 
-XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
+* LOW-POWER MODE
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+XBIAS vdd 0 vbp vcp vbn vcn pd lp aru_bias
 XFOLD vdd 0 vinp vinm gp_p gn_p gp_m gn_m cp_p cn_p cp_m cn_m cmc vbp vcp vbn vcn aru_fold
 XCMFB vdd 0 voutp voutm vref cmc vbp vbn vcn pd aru_cmfb
 

@@ -22,7 +22,13 @@ RPD pdsrc pd 1k
 * Tian's probe on the CM control net: VPR in series from the CMFB output, IPR into it.
 * The wrapper keeps the instance names of arudriver, so bench/operating_point.inc applies.
 .subckt probed_arudriver vinp vinm voutp voutm vref vdd vss pd
-XCORE vinp vinm voutp voutm vref vdd vss cmc cmc_in pd arudriver_cmsplit
+* LOW-POWER MODE
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+XCORE vinp vinm voutp voutm vref vdd vss cmc cmc_in pd lp arudriver_cmsplit
 VPR cmc cmc_in dc 0 ac 1
 IPR 0 cmc dc 0 ac 0
 .ends

@@ -27,7 +27,13 @@ CLM voutm 0 5p
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
 
-XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
+* LOW-POWER MODE
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
 
 .control
 set num_threads=1

@@ -200,6 +200,35 @@ def wakeup_time(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff,
     return (exit_time - start if exit_time is not None else 0.0), down_current
 
 
+# MODE CHANGE
+
+def mode_change(time, ocm, vdiff, current, edges, window, held, step, band, vref, ocm_tol,
+                currents, current_tol):
+    """lp toggled at each edge while the gain -1 network holds vdiff at held. Each edge's window must end
+    with the output back at held, the output CM within ocm_tol of vref and the supply current at the
+    current of the mode it went to (currents, one per edge), so that a latched or stuck mode fails.
+    Returns the worst recovery time and the worst final output CM error."""
+    if len(currents) != len(edges):
+        raise MeasureError(f"{len(edges)} edges but {len(currents)} expected currents")
+    times, errors = [], []
+    for start, expected in zip(edges, currents):
+        end = start + window
+        final_ocm = final_value(time, ocm, start, end)
+        final_current = final_value(time, current, start, end)
+        if abs(final_ocm - vref) > ocm_tol:
+            raise MeasureError(f"edge at {start * 1e6:.4g} us: output CM ends at {final_ocm:.4g} V, "
+                               f"{vref:.4g} +/- {ocm_tol:.3g} V expected")
+        if abs(final_current - expected) > current_tol * expected:
+            raise MeasureError(f"edge at {start * 1e6:.4g} us: supply current ends at {final_current * 1e6:.4g} uA, "
+                               f"{expected * 1e6:.4g} uA +/- {current_tol:.0%} expected")
+        recovery = recovery_time(time, vdiff, start, window, held, step, band)
+        print(f"lp edge at {start * 1e6:.4g} us: back in {recovery * 1e6:.4g} us, output CM {final_ocm:.4g} V, "
+              f"supply current {final_current * 1e6:.4g} uA", file=sys.stderr)
+        times.append(recovery)
+        errors.append(abs(final_ocm - vref))
+    return max(times), max(errors)
+
+
 # FUNCTION
 
 def function_errors(time, source, vdiff, ocm, freq, periods, vref):
@@ -244,11 +273,33 @@ def data_file(args, name):
     return Path(folder) / name
 
 
+def lp_mode():
+    """True in a run at lp = 1: signoff sets SIGNOFF_LP for a row run at that parameter. Unset is the normal mode."""
+    text = os.environ.get("SIGNOFF_LP", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LP is not a number: {text!r}") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_LP is {text}, neither 0 nor 1")
+    return value == 1.0
+
+
+def for_mode(args, name):
+    """The argument name, or its --lp- twin in a run at lp = 1, which must then be given."""
+    if not lp_mode():
+        return getattr(args, name)
+    value = getattr(args, f"lp_{name}")
+    if value is None:
+        raise MeasureError(f"a run at lp = 1 needs --lp-{name.replace('_', '-')}")
+    return value
+
+
 def run_settle(args):
-    edges = args.edges
+    edges, window = for_mode(args, "edges"), for_mode(args, "window")
     directions = args.directions or [1 if k % 2 == 0 else -1 for k in range(len(edges))]
     time, (vdiff,) = read_wrdata(data_file(args, "settle.txt"), 1)
-    results = settle_edges(time, vdiff, edges, args.window, args.step, args.band, directions)
+    results = settle_edges(time, vdiff, edges, window, args.step, args.band, directions)
     for result in results:
         print(f"edge at {result['start'] * 1e6:.4g} us, {'+' if result['sign'] > 0 else '-'}: "
               f"moved {result['change']:+.4g} V, settled in {result['time'] * 1e6:.4g} us", file=sys.stderr)
@@ -259,7 +310,7 @@ def run_startup(args):
     time, (ocm, vdiff, current, supply) = read_wrdata(data_file(args, "startup.txt"), 4)
     elapsed, final_ocm, final_current = startup_time(
         time, ocm, vdiff, current, args.start, args.vref, args.ocm_tol, args.ocm_band,
-        args.current, args.current_tol, args.current_band, args.vdiff_max)
+        for_mode(args, "current"), args.current_tol, args.current_band, args.vdiff_max)
     print(f"final output CM {final_ocm:.4g} V, supply current {final_current * 1e6:.4g} uA "
           f"at {supply[-1]:.4g} V", file=sys.stderr)
     return {"time_us": elapsed * 1e6}
@@ -269,10 +320,17 @@ def run_wakeup(args):
     time, (ocm, vdiff, current, supply) = read_wrdata(data_file(args, "wakeup.txt"), 4)
     elapsed, down_current = wakeup_time(
         time, ocm, vdiff, current, args.start, args.vref, args.ocm_tol, args.vdiff, args.vdiff_tol,
-        args.current, args.current_tol, args.band, args.step, args.powered_down, args.down_current)
+        for_mode(args, "current"), args.current_tol, args.band, args.step, args.powered_down, args.down_current)
     print(f"power-down current {down_current * 1e9:.4g} nA, settled {elapsed * 1e6:.4g} us after pd fell",
           file=sys.stderr)
     return {"time_us": elapsed * 1e6, "pd_supply_na": down_current * 1e9}
+
+
+def run_mode(args):
+    time, (ocm, vdiff, current) = read_wrdata(data_file(args, "mode.txt"), 3)
+    elapsed, ocm_error = mode_change(time, ocm, vdiff, current, args.edges, args.window, args.held, args.step,
+                                     args.band, args.vref, args.ocm_tol, args.currents, args.current_tol)
+    return {"time_us": elapsed * 1e6, "ocm_error_mv": ocm_error * 1e3}
 
 
 def run_function(args):
@@ -319,6 +377,8 @@ def parser():
     settle = commands.add_parser("settle", help="worst settling time of the steps in settle.txt")
     settle.add_argument("--edges", type=float_list, required=True, help="edge start times, s")
     settle.add_argument("--window", type=positive(float), required=True, help="time after each edge that belongs to it, s")
+    settle.add_argument("--lp-edges", type=float_list, help="--edges in a run at lp = 1 (SIGNOFF_LP), s")
+    settle.add_argument("--lp-window", type=positive(float), help="--window in a run at lp = 1, s")
     settle.add_argument("--step", type=positive(float), default=1.0, help="step size, V")
     settle.add_argument("--band", type=positive(float), default=0.0005, help="settling band, fraction of the step")
     settle.add_argument("--directions", type=sign_list, help="sign of each edge, default +,-,+,...; write --directions=-,+ when it starts with -")
@@ -330,6 +390,7 @@ def parser():
     startup.add_argument("--ocm-tol", type=positive(float), default=0.010, help="final output CM against vref, V")
     startup.add_argument("--ocm-band", type=positive(float), default=0.001, help="output CM settling band, V")
     startup.add_argument("--current", type=positive(float), required=True, help="operating supply current, A")
+    startup.add_argument("--lp-current", type=positive(float), help="--current in a run at lp = 1 (SIGNOFF_LP), A")
     startup.add_argument("--current-tol", type=positive(float), default=0.3, help="final current against --current, fraction")
     startup.add_argument("--current-band", type=positive(float), default=0.01, help="current settling band, fraction")
     startup.add_argument("--vdiff-max", type=positive(float), default=0.05, help="final differential output, V")
@@ -342,12 +403,25 @@ def parser():
     wakeup.add_argument("--vdiff", type=float, required=True, help="expected final differential output, V")
     wakeup.add_argument("--vdiff-tol", type=positive(float), default=0.02, help="final differential output against --vdiff, V")
     wakeup.add_argument("--current", type=positive(float), required=True, help="operating supply current, A")
+    wakeup.add_argument("--lp-current", type=positive(float), help="--current in a run at lp = 1 (SIGNOFF_LP), A")
     wakeup.add_argument("--current-tol", type=positive(float), default=0.3, help="final current against --current, fraction")
     wakeup.add_argument("--band", type=positive(float), default=0.0005, help="settling band, fraction of --step")
     wakeup.add_argument("--step", type=positive(float), default=1.0, help="differential output step the band refers to, V")
     wakeup.add_argument("--powered-down", type=positive(float), default=2e-6, help="stretch before --start that the power-down current is taken over, s")
     wakeup.add_argument("--down-current", type=positive(float), default=1e-6, help="largest supply current in power-down, A")
     wakeup.set_defaults(run=run_wakeup)
+
+    mode = commands.add_parser("mode", help="recovery after each lp edge in mode.txt, output held in the gain -1 network")
+    mode.add_argument("--edges", type=float_list, required=True, help="instants lp changes, s")
+    mode.add_argument("--window", type=positive(float), required=True, help="time after each edge that belongs to it, s")
+    mode.add_argument("--held", type=float, required=True, help="differential output the network holds, V")
+    mode.add_argument("--currents", type=float_list, required=True, help="supply current of the mode each edge goes to, A")
+    mode.add_argument("--current-tol", type=positive(float), default=0.3, help="final current against --currents, fraction")
+    mode.add_argument("--vref", type=positive(float), default=1.5)
+    mode.add_argument("--ocm-tol", type=positive(float), default=0.010, help="final output CM against vref, V")
+    mode.add_argument("--band", type=positive(float), default=0.0005, help="settling band, fraction of --step")
+    mode.add_argument("--step", type=positive(float), default=1.0, help="differential output the band refers to, V")
+    mode.set_defaults(run=run_mode)
 
     function = commands.add_parser("function", help="closed-loop gain error, output CM error and THD in function.txt")
     function.add_argument("--freq", type=positive(float), default=10e3)
@@ -356,7 +430,7 @@ def parser():
     function.add_argument("--harmonics", type=positive(int), default=9, help="highest harmonic in the THD of the differential output")
     function.set_defaults(run=run_function)
 
-    for command in (settle, startup, wakeup, function):
+    for command in (settle, startup, wakeup, mode, function):
         command.add_argument("--file", help="data file instead of the default one; a relative path is taken in $SIGNOFF_DIR")
     return main_parser
 

@@ -24,7 +24,13 @@ CLM voutm 0 5p
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
 
-XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
+* LOW-POWER MODE
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
 
 * The supply current is taken from a transient started from rest, because a failed
 * operating point would pass silently into a transient one.
@@ -33,8 +39,24 @@ set num_threads=1
 save vdd i(vdd)
 tran 10n 25u 0 10n uic
 let supply = -v(vdd) * i(vdd)
+let idd = -i(vdd)
 meas tran pavg avg supply from=20u to=25u
+meas tran iavg avg idd from=20u to=25u
 let mw_value = pavg * 1e3
+let ua_value = iavg * 1e6
 echo "mw = $&mw_value"
+echo "supply_ua = $&ua_value"
+set normal_ua = $&ua_value
+
+* THE SAME AT LP HIGH
+* lp_ratio is the supply current at lp = 1 over that of the run above, so at lp = 0 it shows
+* at each corner that lp engages.
+alterparam lp = 1
+reset
+tran 10n 40u 0 10n uic
+let idd = -i(vdd)
+meas tran ilp avg idd from=35u to=40u
+let ratio_value = ilp * 1e6 / $normal_ua
+echo "lp_ratio = $&ratio_value"
 .endc
 .end

@@ -8,8 +8,12 @@ VREF vref 0 1.5
 
 * UNITY FEEDBACK THROUGH FLOATING STEP SOURCES
 * vinp = voutm + VSTP and vinm = voutp + VSTM, so the loop drives voutp - voutm to VSTP - VSTM.
-VSTP vstp voutm pwl(0 -0.25 12u -0.25 12.005u 0.25 17u 0.25 17.005u -0.25)
-VSTM vstm voutp pwl(0 0.25 12u 0.25 12.005u -0.25 17u -0.25 17.005u 0.25)
+* At lp = 1 the edges come at 30 and 40 us, after a start-up of up to 20 us, and the record
+* ends 10 us after the second; the post takes the same times (--lp-edges, --lp-window).
+.param edge1 = {12u + lp * 18u}
+.param edge2 = {17u + lp * 23u}
+VSTP vstp voutm pwl(0 -0.25 {edge1} -0.25 {edge1 + 5n} 0.25 {edge2} 0.25 {edge2 + 5n} -0.25)
+VSTM vstm voutp pwl(0 0.25 {edge1} 0.25 {edge1 + 5n} -0.25 {edge2} -0.25 {edge2 + 5n} 0.25)
 RSP vstp vinp 50
 RSM vstm vinm 50
 
@@ -21,12 +25,20 @@ CLM voutm 0 5p
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
 
-XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
+* LOW-POWER MODE
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
+
+.tran 2n {22u + lp * 28u} 0 2n uic
 
 .control
 set num_threads=1
 save voutp voutm
-tran 2n 22u 0 2n uic
+run
 wrdata settle.txt v(voutp)-v(voutm)
 .endc
 .end

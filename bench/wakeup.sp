@@ -39,14 +39,23 @@ SOP voutp hold ctl 0 hold
 SOM voutm hold ctl 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
+* LOW-POWER MODE
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
+
+* The record runs 15 us past release, and 25 us at lp = 1.
+.tran 5n {25u + lp * 10u} 0 5n uic
 
 .control
 set num_threads=1
 save voutp voutm vdd i(vdd)
 
 * OUTPUTS HELD AT 0 V
-tran 5n 25u 0 5n uic
+run
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)
@@ -55,7 +64,7 @@ wrdata wakeup_low.txt ocm vd idd v(vdd)
 * OUTPUTS HELD AT VDD
 alterparam hold_high = 1
 reset
-tran 5n 25u 0 5n uic
+run
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)

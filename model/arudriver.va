@@ -3,9 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd);
-    inout vinp, vinm, voutp, voutm, vref, vdd, vss, pd;
-    electrical vinp, vinm, voutp, voutm, vref, vdd, vss, pd;
+// lp is on the pin list so that the model takes arudriver's place in a netlist, but nothing here
+// reads it. A card holds one mode, as fitted by the model bench at lp = 0 or at lp = 1.
+module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
+    inout vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp;
+    electrical vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp;
     electrical cp, cm;          // cascode sources, where the pair, the CM injection and the Miller caps meet
     electrical xp, xm;          // first-stage nodes, the output gates
     electrical sp, sm;          // gate snubber midpoints

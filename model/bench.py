@@ -29,7 +29,8 @@ MODEL_SOURCE = ROOT / "model" / "arudriver.va"
 
 TOP_INCLUDE = ".include spice/arudriver.spice"
 OPERATING_POINT_INCLUDE = ".include bench/operating_point.inc"
-DUT_LINE = "XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver"
+DUT_LINE = "XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver"
+LP_LINE = ".param lp = 0"
 MODEL_NAME = "arudriver_fit"
 
 FREQ = 10e3
@@ -76,7 +77,11 @@ def environment():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), vdd
+    try:
+        lp = measure.lp_mode()
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), vdd, lp
 
 
 def substitute(text, old, new, source):
@@ -109,9 +114,15 @@ def transistor_includes(header, netlist):
     return f".include {header}\n.include {netlist}\n{TOP_INCLUDE}"
 
 
-def transistor_text(text, header, netlist, source="deck"):
+def in_mode(text, lp, source):
+    """The deck at lp = 1 where asked. signoff restates the parameter only for plain decks."""
+    return substitute(text, LP_LINE, ".param lp = 1", Path(source)) if lp else text
+
+
+def transistor_text(text, header, netlist, source="deck", lp=False):
     """A bench deck that instantiates arudriver, made to run in another folder on the given netlist."""
     text = substitute(text, TOP_INCLUDE, transistor_includes(header, netlist), Path(source))
+    text = in_mode(text, lp, source)
     return text.replace(OPERATING_POINT_INCLUDE, f".include {ROOT}/bench/operating_point.inc")
 
 
@@ -148,7 +159,7 @@ def cm_loop_text():
     return substitute(text, line, f"{line}wrdata cm_loop.txt mag phase\n", CMLOOP_DECK)
 
 
-def stage_deck(header, netlist, vdd):
+def stage_deck(header, netlist, vdd, lp=False):
     return f"""arudriver output stage DC transfer
 
 .include {header}
@@ -181,10 +192,11 @@ CL out 0 5p
 VLOAD lmid 0 {{vdd / 2}}
 RLOAD out lmid 1e15
 
-* POWER-DOWN HELD LOW
+* POWER-DOWN HELD LOW AND THE MODE
 VPD pd 0 0
+VLP lp 0 {{{int(lp)} * vdd}}
 
-XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
+XBIAS vdd 0 vbp vcp vbn vcn pd lp aru_bias
 XSIDE vdd 0 gp gn tp sn out vbp vbn pd aru_classab
 
 .control
@@ -203,7 +215,7 @@ wrdata stage_loaded.txt v(out) v(gn)
 """
 
 
-def pair_deck(header, netlist, vdd):
+def pair_deck(header, netlist, vdd, lp=False):
     return f"""arudriver input pair DC transfer through the fold
 
 .include {header}
@@ -226,10 +238,11 @@ VGNM gn_m 0 0.77
 VOP voutp 0 1.5
 VOM voutm 0 1.5
 
-* POWER-DOWN HELD LOW
+* POWER-DOWN HELD LOW AND THE MODE
 VPD pd 0 0
+VLP lp 0 {{{int(lp)} * vdd}}
 
-XBIAS vdd 0 vbp vcp vbn vcn pd aru_bias
+XBIAS vdd 0 vbp vcp vbn vcn pd lp aru_bias
 XFOLD vdd 0 vinp vinm gp_p gn_p gp_m gn_m cp_p cn_p cp_m cn_m cmc vbp vcp vbn vcn aru_fold
 XCMFB vdd 0 voutp voutm vref cmc vbp vbn vcn pd aru_cmfb
 
@@ -244,7 +257,7 @@ wrdata pair.txt steered
 """
 
 
-def limit_deck(header, netlist, vdd):
+def limit_deck(header, netlist, vdd, lp=False):
     return f"""arudriver output current with one output held at each swing end
 
 {transistor_includes(header, netlist)}
@@ -260,11 +273,13 @@ RSM voutp vinm 50
 VFORCE voutp 0 0.35
 CLM voutm 0 5p
 
-* POWER-DOWN HELD LOW
+* POWER-DOWN HELD LOW AND THE MODE
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
+VLP lpsrc 0 {{{int(lp)} * vdd}}
+RLP lpsrc lp 1k
 
-XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
+XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
 .include {ROOT}/bench/operating_point.inc
 
 .control
@@ -277,7 +292,7 @@ wrdata limit.txt i(vforce)
 """
 
 
-def sweep_deck(header, netlist, vdd):
+def sweep_deck(header, netlist, vdd, lp=False):
     reach = vdd + 0.4
     return f"""arudriver DC transfer in unity feedback
 
@@ -299,11 +314,13 @@ RSM vstm vinm 50
 CLP voutp 0 5p
 CLM voutm 0 5p
 
-* POWER-DOWN HELD LOW
+* POWER-DOWN HELD LOW AND THE MODE
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
+VLP lpsrc 0 {{{int(lp)} * vdd}}
+RLP lpsrc lp 1k
 
-XDUT vinp vinm voutp voutm vref vdd 0 pd arudriver
+XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
 .include {ROOT}/bench/operating_point.inc
 
 .control
@@ -319,18 +336,19 @@ wrdata sweep.txt v(voutp) v(voutm) supply
 
 # MODEL DECKS
 
-def model_text(text, header, osdi, parameters, source="deck"):
+def model_text(text, header, osdi, parameters, source="deck", lp=False):
     """The same bench deck with the fitted model in place of the transistors."""
     source = Path(source)
     card = fit.model_card(MODEL_NAME, parameters)
     text = substitute(text, TOP_INCLUDE, f".include {header}\n{card}", source)
-    text = substitute(text, DUT_LINE, f"NDUT vinp vinm voutp voutm vref vdd 0 pd {MODEL_NAME}", source)
+    text = in_mode(text, lp, source)
+    text = substitute(text, DUT_LINE, f"NDUT vinp vinm voutp voutm vref vdd 0 pd lp {MODEL_NAME}", source)
     text = text.replace(OPERATING_POINT_INCLUDE, "")
     return substitute(text, ".control\n", f".control\npre_osdi {osdi}\n", source)
 
 
-def model_deck(source, header, osdi, parameters, old_tran=None, new_tran=None):
-    text = model_text(source.read_text(), header, osdi, parameters, source)
+def model_deck(source, header, osdi, parameters, old_tran=None, new_tran=None, lp=False):
+    text = model_text(source.read_text(), header, osdi, parameters, source, lp)
     if old_tran:
         text = substitute(text, old_tran, new_tran, source)
     return text
@@ -346,24 +364,24 @@ def compile_model(folder):
     return osdi
 
 
-def fit_model(folder, header, netlist, vdd):
+def fit_model(folder, header, netlist, vdd, lp=False):
     """Runs the transistor records that the fit needs in folder and returns the fitted parameters."""
     def transistor(text, source):
-        return transistor_text(text, header, netlist, source)
+        return transistor_text(text, header, netlist, source, lp)
 
     ac = AC_DECK.read_text()
     for cload in fit.FIT_LOADS:
         record = f"loop_{fit.load_name(cload)}.txt"
         run(folder, f"loop_{fit.load_name(cload)}", transistor(loaded(ac, cload, record), AC_DECK), [record])
     run(folder, "step", transistor(settle_text(fit.STEP, "step.txt"), SETTLE_DECK), ["step.txt"])
-    run(folder, "stage", stage_deck(header, netlist, vdd), ["stage.txt", "stage_open.txt", "stage_loaded.txt"])
-    run(folder, "limit", limit_deck(header, netlist, vdd), ["limit.txt"])
-    run(folder, "pair", pair_deck(header, netlist, vdd), ["pair.txt"])
-    run(folder, "sweep", sweep_deck(header, netlist, vdd), ["sweep.txt"])
+    run(folder, "stage", stage_deck(header, netlist, vdd, lp), ["stage.txt", "stage_open.txt", "stage_loaded.txt"])
+    run(folder, "limit", limit_deck(header, netlist, vdd, lp), ["limit.txt"])
+    run(folder, "pair", pair_deck(header, netlist, vdd, lp), ["pair.txt"])
+    run(folder, "sweep", sweep_deck(header, netlist, vdd, lp), ["sweep.txt"])
     run(folder, "cm_loop", transistor(cm_loop_text(), CMLOOP_DECK), ["cm_loop.txt"])
     run(folder, "noise_fit", transistor(noise_text(NOISE_FIT, "noise_fit.txt"), NOISE_DECK), ["noise_fit.txt"])
     run(folder, "input", transistor(INPUT_DECK.read_text(), INPUT_DECK), ["input_dm.txt", "input_cm.txt"])
-    return fit.fit(folder, vdd)
+    return fit.fit(folder, vdd, lp)
 
 
 # COMPARISONS
@@ -376,9 +394,10 @@ def printed(folder, name, figure):
         raise BenchError(str(error)) from None
 
 
-def settle_time(path):
+def settle_time(path, lp=False):
     time, (vdiff,) = measure.read_wrdata(path, 1)
-    edges = measure.settle_edges(time, vdiff, edges=list(fit.EDGES), window=fit.WINDOW, step=SETTLE_STEP,
+    edges, window = (fit.LP_EDGES, fit.LP_WINDOW) if lp else (fit.EDGES, fit.WINDOW)
+    edges = measure.settle_edges(time, vdiff, edges=list(edges), window=window, step=SETTLE_STEP,
                                  band=BAND, directions=list(fit.DIRECTIONS))
     return max(edge["time"] for edge in edges)
 
@@ -394,12 +413,12 @@ def noise_at(path):
     return values
 
 
-def compare(folder, header, netlist, osdi, parameters):
+def compare(folder, header, netlist, osdi, parameters, lp=False):
     def transistor(text, source):
-        return transistor_text(text, header, netlist, source)
+        return transistor_text(text, header, netlist, source, lp)
 
     def model(text, source):
-        return model_text(text, header, osdi, parameters, source)
+        return model_text(text, header, osdi, parameters, source, lp)
 
     figures = {}
 
@@ -407,8 +426,8 @@ def compare(folder, header, netlist, osdi, parameters):
     run(folder, "settle", transistor(settle_text(SETTLE_STEP, "settle.txt"), SETTLE_DECK), ["settle.txt"])
     run(folder, "model_settle", model(settle_text(SETTLE_STEP, "model_settle.txt"), SETTLE_DECK),
         ["model_settle.txt"])
-    transistor_time = settle_time(folder / "settle.txt")
-    model_time = settle_time(folder / "model_settle.txt")
+    transistor_time = settle_time(folder / "settle.txt", lp)
+    model_time = settle_time(folder / "model_settle.txt", lp)
     figures["settle_error_pct"] = abs(model_time - transistor_time) / transistor_time * 100
     figures["transistor_settle_us"] = transistor_time * 1e6
     figures["model_settle_us"] = model_time * 1e6
@@ -449,7 +468,7 @@ def compare(folder, header, netlist, osdi, parameters):
 
     # DISTORTION ON THE MODEL
     run(folder, "model_function",
-        model_deck(FUNCTION_DECK, header, osdi, parameters, FUNCTION_TRAN, MODEL_FUNCTION_TRAN), ["function.txt"])
+        model_deck(FUNCTION_DECK, header, osdi, parameters, FUNCTION_TRAN, MODEL_FUNCTION_TRAN, lp), ["function.txt"])
     time, (source, vdiff, ocm) = measure.read_wrdata(folder / "function.txt", 3)
     figures["thd_db"] = measure.harmonic_distortion(time, vdiff, FREQ, PERIODS, HARMONICS)
     figures["model_gain_error_pct"], _ = measure.function_errors(time, source, vdiff, ocm, FREQ, PERIODS, VREF)
@@ -458,10 +477,10 @@ def compare(folder, header, netlist, osdi, parameters):
 
 def main():
     try:
-        folder, header, netlist, vdd = environment()
-        parameters = fit_model(folder, header, netlist, vdd)
+        folder, header, netlist, vdd, lp = environment()
+        parameters = fit_model(folder, header, netlist, vdd, lp)
         osdi = compile_model(folder)
-        figures = compare(folder, header, netlist, osdi, parameters)
+        figures = compare(folder, header, netlist, osdi, parameters, lp)
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

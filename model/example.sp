@@ -16,10 +16,11 @@ arudriver model driving a SAR sampling capacitor
 + swing_high=0.00128023 rsense=200000 csense=4.335e-13 cgate=1.445e-13 cm_gm=3.43049e-05
 + cm_pole=1.47918e+07 noise_white=2.93822e-08 noise_corner=20890.6 idd=9.76918e-05 vos=0
 
-* SUPPLY, REFERENCE AND POWER-DOWN
+* SUPPLY, REFERENCE, POWER-DOWN AND MODE
 VDD vdd 0 {vdd}
 VREF vref 0 1.5
 VPD pd 0 0
+VLP lp 0 0
 
 * INPUT, 2 VPP DIFFERENTIAL AT 10 KHZ
 VSP srcp 0 sin(1.5 0.5 10k)
@@ -31,7 +32,7 @@ RIM srcm vinp 10k
 RFP voutp vinm 10k
 RFM voutm vinp 10k
 
-NDRV vinp vinm voutp voutm vref vdd 0 pd driver
+NDRV vinp vinm voutp voutm vref vdd 0 pd lp driver
 
 * ROUTING AND INPUT LOAD OF THE CONVERTER
 * The model's output is driven by a current, so these caps set its output pole as they

@@ -16,6 +16,8 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 EDGES = (12e-6, 17e-6)
 DIRECTIONS = (1, -1)
 WINDOW = 4.9e-6
+LP_EDGES = (30e-6, 40e-6)     # the settle deck's edges at lp = 1
+LP_WINDOW = 9.9e-6
 STEP = 2.0
 INPUT_EDGE = 5e-9
 
@@ -397,7 +399,7 @@ def load_name(cload):
     return f"{cload * 1e12:g}p"
 
 
-def fit(folder, vdd):
+def fit(folder, vdd, lp=False):
     folder = Path(folder)
     parameters = dict(SCHEMATIC)
 
@@ -421,7 +423,7 @@ def fit(folder, vdd):
 
     # large signal, noise and inputs
     time, (vdiff,) = read(folder, "step.txt", 1)
-    parameters.update(fit_step(time, vdiff))
+    parameters.update(fit_step(time, vdiff, LP_EDGES, DIRECTIONS, LP_WINDOW) if lp else fit_step(time, vdiff))
     parameters["ctail"] = tail_capacitance(parameters["jump"], parameters["cc"])
     control, (voutp, voutm, supply) = read(folder, "sweep.txt", 3)
     parameters.update(fit_swing(control, voutp, voutm, supply, vdd))

@@ -200,7 +200,9 @@ def model_check_cases():
 
 
 def run_bench(name):
-    folder, header, netlist, vdd = bench.environment()
+    folder, header, netlist, vdd, lp = bench.environment()
+    if lp:
+        raise bench.BenchError("the records are taken in the normal mode, lp = 0")
     cases = thd_cases() if name == "thd" else model_check_cases()
     figures, failures = {}, []
     try:

@@ -46,8 +46,8 @@ def test_gain_minus_one_through_the_symbol(tmp_path):
     text = deck.read_text()
     for cell in CELLS[1:]:
         assert f".include {ROOT / 'spice' / cell}.spice" in text, f"{cell} is not included\n{text}"
-    assert re.search(r"^\.subckt arudriver vinp vinm voutp voutm vref vdd vss pd$", text, re.MULTILINE), text
-    assert re.search(r"^XU1 vinp vinm voutp voutm vref vdd GND pd arudriver$", text, re.MULTILINE), text
+    assert re.search(r"^\.subckt arudriver vinp vinm voutp voutm vref vdd vss pd lp$", text, re.MULTILINE), text
+    assert re.search(r"^XU1 vinp vinm voutp voutm vref vdd GND pd lp arudriver$", text, re.MULTILINE), text
 
     # SIMULATION
     shutil.copy(kit() / "ngspice" / ".spiceinit", tmp_path)

@@ -11,6 +11,7 @@ C {devices/lab_pin.sym} -120 -60 0 0 {name=p1 sig_type=std_logic lab=vinp}
 C {devices/lab_pin.sym} -120 -40 0 0 {name=p2 sig_type=std_logic lab=vinm}
 C {devices/lab_pin.sym} -120 20 0 0 {name=p3 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} -120 40 0 0 {name=p4 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} -120 60 0 0 {name=p29 sig_type=std_logic lab=lp}
 C {devices/lab_pin.sym} 120 -20 0 1 {name=p5 sig_type=std_logic lab=voutp}
 C {devices/lab_pin.sym} 120 20 0 1 {name=p6 sig_type=std_logic lab=voutm}
 C {devices/lab_pin.sym} 0 -100 0 1 {name=p7 sig_type=std_logic lab=vdd}
@@ -57,6 +58,12 @@ C {devices/gnd.sym} -360 150 0 0 {name=l8 lab=GND}
 C {devices/res.sym} -250 60 1 0 {name=RPD value=1k m=1}
 C {devices/lab_pin.sym} -280 60 0 0 {name=p27 sig_type=std_logic lab=pdsrc}
 C {devices/lab_pin.sym} -220 60 0 1 {name=p28 sig_type=std_logic lab=pd}
+C {devices/vsource.sym} -360 200 0 0 {name=VLP value=0}
+C {devices/lab_pin.sym} -360 170 0 1 {name=p30 sig_type=std_logic lab=lpsrc}
+C {devices/gnd.sym} -360 230 0 0 {name=l9 lab=GND}
+C {devices/res.sym} -250 140 1 0 {name=RLP value=1k m=1}
+C {devices/lab_pin.sym} -280 140 0 0 {name=p31 sig_type=std_logic lab=lpsrc}
+C {devices/lab_pin.sym} -220 140 0 1 {name=p32 sig_type=std_logic lab=lp}
 C {devices/code_shown.sym} -600 260 0 0 {name=MODELS only_toplevel=true
 value="
 .lib cornerMOShv.lib mos_tt

@@ -36,6 +36,10 @@ Fold cascode gate over its rating in power-down
    ``make stress`` showed 3.46 V across the gate of the fold's NMOS cascode at L = 0.5 um, in the wakeup case with both outputs held at VDD at fs_cold.
    With every device off, cn follows the held output through the Miller cap while vcn is pulled to VSS. The cascodes and their copies in the CMFB are now at the rated 0.6 um.
 
+Start-up pull-up took over the low-power bias
+   With RL of 120 um or more in series with R1, su rose to 0.60 V at ss_cold and fs_cold, so MS1 fed the beta multiplier and the bias current stopped falling with the resistance (hand sweep of the added rppd on the bias cell alone, schematic, five corners). MS2's gate was on vbn, which at the low-power current left it too weak to sink the 0.5 uA pull-up at the cold corners.
+   MS2's gate is now on vcn, which stands 0.25 V above a Vgs and rises only once the bias runs. su stays within 3 mV of VSS at every corner and both modes in the same sweep.
+
 Benches and measurements
 ------------------------
 
@@ -95,6 +99,14 @@ Operating point by transient fallback
    In the ac, noise and swing benches the DC feedback ran through 1 GH inductors. ngspice's transient fallback carries no current in them, so it left the inputs near 0 V while the outputs sat at 1.5 V, and the figures at those corners were taken at the wrong input common mode.
    We replaced the inductors with series sources that break the loop for AC only, so every bench now has resistive feedback at DC and the fallback ends on a true DC solution. The benches also include node guesses (bench/operating_point.inc), given relative to VDD for the nodes that hang from it. The startup bench includes none, because it starts from rest on purpose.
    At ss_cold, and in a few cmloop and offset runs at sf_hot and fs_cold, Newton's method still fails from these guesses, and the fallback is used. Its end point matched, to 0.1 mV on the bias and tail nodes that we compared, the end of a 40 us supply-ramp transient of the same settle deck (hand run at ss_cold). The startup bench reaches the same state from a ramp at every corner.
+
+Parameter read inside .control
+   The settle deck's stop time was first computed in its .control block from ``$&lp``, and every run failed with "&lp: no such variable", because a .param is not a vector there before the first analysis (``signoff sim signoff/arudriver.toml settle --corner tt,ss_cold --schematic --at lp=0,1``).
+   The settle and wakeup decks now have a top-level ``.tran`` whose stop time is a braced expression of lp, and run it with ``run`` in the control block.
+
+A figure across reset
+   The power deck's lp_ratio divided the second run's current by a vector of the first run, and ngspice reported the expression invalid, because ``reset`` and the next ``tran`` start a new plot in which the first run's vectors are not found.
+   The normal-mode current is now kept in a control variable with ``set``.
 
 Model
 -----

@@ -26,6 +26,8 @@ XCCN out cn cap_cmim w=29u l=29u
 
 * GATE SNUBBERS
 * Each damps the pole pair that the Miller caps make with the cascode sources near 65 MHz.
+* They stay fixed in lp, where the pair moves down with gm while their zero stays, and the
+* phase margin at lp = 1 is still above 86 deg.
 XRGP gp sgp vss rhigh w=1u l=29u                          ; 40 kOhm
 XCGP sgp vdd cap_cmim w=10u l=10u                         ; 150 fF
 XRGN gn sgn vss rhigh w=1u l=29u

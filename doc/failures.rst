@@ -164,3 +164,7 @@ Two drawings at once
    With two circuit faults, signoff built both copies at once, and one ``make gds`` stopped in the kit's PCell library with a missing NoFillerStack_code.py (``signoff run signoff/arudriver.toml``, faults). The library writes each preprocessed module into the temporary folder under a fixed name and deletes it once loaded, so the two drawings raced for the same files.
    layout/cell.py now gives every drawing a temporary folder of its own. Two ``make gds`` in two copies at once both finished.
 
+
+Bias tap beside a fold run
+   Once the bias gained its low-power parts, ``make gds`` stopped in layout/arudriver.py with 'vbp and vbn come closer than 0.21 um on layer 30'. The taller bias had moved the top tap of its vbp riser to 0.08 um from the Metal3 run of the fold's vbn tap, and the two runs overlap between the vbn and vbp columns.
+   The top cell now takes vbp from a lower tap of its riser in the bias, clear of every fold run, and passes drc and lvs (``signoff run signoff/arudriver_top.toml``).

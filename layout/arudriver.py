@@ -152,11 +152,12 @@ for side, stage, suffix in ((-1, xoutp, "p"), (1, xoutm, "m")):
 
 # BIAS, FOLD AND CMFB, P SIDE
 link("cmc", slot(-1, 6), xfold.tap("cmc"), xcmfb.tap("cmc", -1))
-link("vbp", slot(-1, 7), xfold.tap("vbp"), xbias.tap("vbp", -1), xcmfb.tap("vbp"))
-link("vbn", slot(-1, 8), xfold.tap("vbn"), xbias.tap("vbn", 3))
+link("vbp", slot(-1, 7), xfold.tap("vbp"), xbias.tap("vbp", 1), xcmfb.tap("vbp"))
+link("vbn", slot(-1, 8), xfold.tap("vbn"), xbias.tap("vbn", 1))
 link("vcn", slot(-1, 9), xfold.tap("vcn"), xbias.tap("vcn", 1))
 link("vcp", slot(-1, 10), xfold.tap("vcp"), xbias.tap("vcp", -1))
 link("pd", slot(-1, 11), xbias.tap("pd", -1))
+link("lp", slot(-1, 12), xbias.tap("lp", -1))
 for tap in (xfold.tap("vdd"), xbias.tap("vdd", -1), xcmfb.tap("vdd")):
     feed("vdd", -(edge - VDD_STRAP), tap)
 for tap in (xfold.tap("vss"), xbias.tap("vss", -1), xcmfb.tap("vss", -1)):
@@ -184,6 +185,7 @@ inputs = {suffix: next(y for (net, _), ys in columns.items() if net == f"vin{suf
 for suffix, side in (("p", -1), ("m", 1)):
     columns[f"vin{suffix}", slot(side, 4)].append(TOP - (max(inputs.values()) - inputs[suffix]))
 columns["pd", slot(-1, 11)].append(TOP)
+columns["lp", slot(-1, 12)].append(TOP)
 columns["vref", slot(1, 6)].append(xcmfb.box.bottom - 1.0)
 
 
@@ -263,7 +265,7 @@ for net, rail, x in (("vdd", rail_vdd, edge - VDD_STRAP), ("vss", rail_vss, edge
 # PORT LABELS
 for net, x, y in (("vinp", slot(-1, 4), max(columns["vinp", slot(-1, 4)])), ("vinm", slot(1, 4), TOP),
                   ("voutp", slot(-1, 5), xoutp.tap("out", 0)[1]), ("voutm", slot(1, 5), xoutm.tap("out", 0)[1]),
-                  ("pd", slot(-1, 11), TOP), ("vref", slot(1, 6), xcmfb.box.bottom - 1.0)):
+                  ("pd", slot(-1, 11), TOP), ("lp", slot(-1, 12), TOP), ("vref", slot(1, 6), xcmfb.box.bottom - 1.0)):
     label(METAL4, net, x, y)
 
 # SPACING OF THE TOP-LEVEL WIRES

@@ -24,9 +24,8 @@ ACTIV, POLY, NWELL, THICK_OXIDE = (1, 0), (5, 0), (31, 0), (44, 0)
 METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
 TOP_METAL1, TOP_METAL2 = (126, 0), (134, 0)
 VIA1 = (19, 0)
-TEXT, PIN = 25, 2    # purposes of a metal's labels and pins
+TEXT = 25            # purpose of a metal's labels
 METAL1_TEXT = (METAL1[0], TEXT)
-METAL1_PIN = (METAL1[0], PIN)
 
 PITCH = 0.7          # Metal2 track pitch
 TRACK = 0.3          # Metal2 track width
@@ -431,30 +430,6 @@ def wells(cell, top, parts, gates):
     return [cell.ring(left, bottom, right, top - RING, tie, net) for (left, right), (_, tie, net) in zip(inner, parts)]
 
 
-# RESISTORS IN SEGMENTS
-
-
-def resistor_chain(cell, device, segments, x, top, left, right):
-    """device as an even number of equal segments in series, the PCell's own chain, with its left edge at x and its
-    top at top. Both ends are at the bottom, and the left and right ones run down on Metal1 to the Metal2 tracks given."""
-    if segments % 2:
-        raise ValueError(f"{device.name}: an odd number of segments puts one end at the top")
-    pcell = cell.layout.create_cell(device.model, "SG13_dev", {
-        "w": f"{device.width:.3f}u", "l": f"{device.length / segments:.3f}u",
-        "NumberOfSegments": segments, "SegmentConnection": "Serial"})
-    box = pcell.dbbox()
-    x, y = x - box.left, top - box.top
-    cell.top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(um(x), um(y))))
-    pins = sorted((shape.dbbox() for shape in pcell.each_shape(cell.layout.layer(*METAL1_PIN)) if shape.bbox().bottom < 0),
-                  key=lambda pin: pin.left)
-    for pin, track in ((pins[0], left), (pins[-1], right)):
-        middle = x + pin.center().x
-        cell.box(METAL1, middle - 0.15, y + pin.top, middle + 0.15, track.y)
-        cell.via(middle, track.y)
-        track.xs.append(middle)
-    return box.moved(x, y)
-
-
 # WELLS IN A ROW
 
 def islands(cell, top, parts, gates, gap):
@@ -497,7 +472,8 @@ def resistor_row(cell, top, resistors, order, tie, net, left=None):
     """Equal series segments of the resistors given by letter, side by side in the letter order, inside a tie ring
     whose top edge is at top and left edge at left (centred on x = 0 without one). Each resistor's segments are
     joined at their top and bottom ends in turn, on tracks above and below the row, and its ends go to tracks of
-    their nets, both below for an even count. Returns the ring's outer box and the tracks of the ends by net."""
+    their nets, both below for an even count. Returns the ring's outer box and the tracks of the ends by net, the
+    lower one where a net has two."""
     counts = {letter: order.count(letter) for letter in resistors}
     shapes = {(one.model, one.width, one.length / counts[letter]) for letter, one in resistors.items()}
     if len(shapes) != 1:
@@ -555,13 +531,18 @@ def resistor_row(cell, top, resistors, order, tie, net, left=None):
     for letter, index, side in joins:
         xs = [reach(x, side, (side, letter)) for x in centres[letter][index:index + 2]]
         cell.tracks.append(Track(f"{resistors[letter].name}_{index + 1}", level_ys[side][(side, letter)], xs))
-    tracks = {}
+    # A net at both ends, the middle of two resistors in series, gets a track on each side, which its riser joins.
+    sides = {}
     for letter, one in resistors.items():
         for end, x, side in ((one.plus, centres[letter][0], "bottom"), (one.minus, centres[letter][-1], last[letter])):
-            track = tracks.setdefault(end, Track(end, level_ys[side][end]))
+            track = sides.setdefault((end, side), Track(end, level_ys[side][end]))
             track.xs.append(reach(x, side, end))
-    tracks[net] = Track(net, level_ys["bottom"][net])
-    cell.tracks += tracks.values()
+    sides[net, "bottom"] = Track(net, level_ys["bottom"][net])
+    cell.tracks += sides.values()
+    tracks = {}
+    for (end, side), track in sides.items():
+        if side == "bottom" or end not in tracks:
+            tracks[end] = track
 
     return cell.ring(left + RING, inner_bottom, left + RING + inner, inner_top, tie, net), tracks
 

@@ -19,19 +19,20 @@ Cw_cmc_out cmc_out vss 2.6f
 Cw_cn_m cn_m vss 11.2f
 Cw_cn_p cn_p vss 11.4f
 Cw_cp_m cp_m vss 5.8f
-Cw_cp_p cp_p vss 5.8f
+Cw_cp_p cp_p vss 5.9f
 Cw_gn_m gn_m vss 4.7f
 Cw_gn_p gn_p vss 4.9f
 Cw_gp_m gp_m vss 2.9f
 Cw_gp_p gp_p vss 2.8f
-Cw_pd pd vss 34.0f
-Cw_vbn vbn vss 31.7f
-Cw_vbp vbp vss 41.0f
-Cw_vcn vcn vss 19.0f
-Cw_vcp vcp vss 11.3f
+Cw_lp lp vss 11.5f
+Cw_pd pd vss 36.4f
+Cw_vbn vbn vss 33.7f
+Cw_vbp vbp vss 40.1f
+Cw_vcn vcn vss 19.8f
+Cw_vcp vcp vss 10.3f
 Cw_vinm vinm vss 3.3f
 Cw_vinp vinp vss 3.4f
 Cw_voutm voutm vss 13.2f
-Cw_voutp voutp vss 13.2f
+Cw_voutp voutp vss 13.3f
 Cw_vref vref vss 7.4f
 .ends

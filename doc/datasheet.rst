@@ -81,7 +81,7 @@ Operating conditions
      - up to 20 pF
      - 5 pF
 
-The kit rates the VGS of sg13_hv devices to 3.3 V at L of 0.6 um and more (NMOS) and 0.5 um and more (PMOS). Every device that can see the full supply across its gate has at least that length, and operation at 3.6 V is the kit's 3.3 V rating plus 10 %. The peak device voltages over start-up, settling and wake-up are listed in doc/stress.txt (``make stress``).
+The kit rates the VGS of sg13_hv devices to 3.3 V at L of 0.6 um and more (NMOS) and 0.5 um and more (PMOS). Every device that can see the full supply across its gate has at least that length, and operation at 3.6 V is the kit's 3.3 V rating plus 10 %. The peak device voltages over start-up, settling and wake-up in both modes, and over the change between them, are listed in doc/stress.txt (``make stress``).
 
 Electrical characteristics
 --------------------------

@@ -219,7 +219,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make blocks CORNER=tt` | the bias, the fold with the CMFB, and one class-AB side, each in a bench of its own |
 | `make model` | compiles model/arudriver.va with OpenVAF into build/arudriver.osdi |
 | `make example` | runs model/example.sp, the model driving a 5 pF SAR sampling capacitor per side |
-| `make stress` | peak VGS, VDS and VGD of every device in the startup, settle and wakeup benches at ff_hot and fs_cold, written to doc/stress.txt |
+| `make stress` | peak VGS, VDS and VGD of every device in the startup, settle and wakeup benches at lp = 0 and lp = 1 and in the mode bench, at ff_hot and fs_cold, written to doc/stress.txt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (bench/crossings.toml), written to doc/crossings.txt |
 | `make margins` | phase and gain margin in 5 C steps from -40 to 85 C at every corner, written to doc/margins.csv |
 | `make offset300` | 300 mismatch samples of the offset bench at tt, written to doc/offset300.csv |

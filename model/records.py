@@ -99,8 +99,8 @@ CASE_ABOUT = {
     "sar_5p": "5 pF per side charged to -0.5 V, switched through 200 Ohm onto the held +0.5 V output (1 V step)",
 }
 
-SETTLE_SOURCES = ("VSTP vstp voutm pwl(0 -0.25 12u -0.25 12.005u 0.25 17u 0.25 17.005u -0.25)",
-                  "VSTM vstm voutp pwl(0 0.25 12u 0.25 12.005u -0.25 17u -0.25 17.005u 0.25)")
+SETTLE_SOURCES = ("VSTP vstp voutm pwl(0 -0.25 {edge1} -0.25 {edge1 + 5n} 0.25 {edge2} 0.25 {edge2 + 5n} -0.25)",
+                  "VSTM vstm voutp pwl(0 0.25 {edge1} 0.25 {edge1 + 5n} -0.25 {edge2} -0.25 {edge2 + 5n} 0.25)")
 SETTLE_LOADS = ("CLP voutp 0 5p", "CLM voutm 0 5p")
 
 

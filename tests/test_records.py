@@ -83,8 +83,8 @@ def test_model_check_rows_judge_against_the_agreement():
 
 def test_step_deck_scales_the_sources_and_the_load():
     text = records.step_text(1.6, "50p", "case.txt")
-    assert "VSTP vstp voutm pwl(0 -0.4 12u -0.4 12.005u 0.4 17u 0.4 17.005u -0.4)" in text
-    assert "VSTM vstm voutp pwl(0 0.4 12u 0.4 12.005u -0.4 17u -0.4 17.005u 0.4)" in text
+    assert "VSTP vstp voutm pwl(0 -0.4 {edge1} -0.4 {edge1 + 5n} 0.4 {edge2} 0.4 {edge2 + 5n} -0.4)" in text
+    assert "VSTM vstm voutp pwl(0 0.4 {edge1} 0.4 {edge1 + 5n} -0.4 {edge2} -0.4 {edge2 + 5n} 0.4)" in text
     assert "CLP voutp 0 50p" in text and "CLM voutm 0 50p" in text
     assert "wrdata case.txt" in text
 

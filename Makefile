@@ -12,7 +12,7 @@ PACKAGES := numpy scipy==1.17.1 pytest psutil klayout==0.30.12 matplotlib==3.11.
 STAMP := $(VENV)/.done-$(shell echo '$(PACKAGES)' | md5sum | cut -c1-8)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins thd model-check rules test signoff clean
+.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins rejection thd model-check rules test signoff clean
 
 all: test
 
@@ -53,9 +53,9 @@ plots: gds
 	$(PYTHON) layout/cell.py build/gds/arudriver.gds doc/arudriver.png
 
 # DATASHEET PLOTS
-# Drawn from one run of the benches below and from the records of make margins and make offset300. The ac, settle
-# and wakeup folders give the loop gain, settling and wake-up plots, and the model bench's folders give the noise and
-# loop-load plots. output_noise runs with them for the datasheet's output noise figure.
+# Drawn from one run of the benches below and from the records of make margins, make offset300 and make rejection.
+# The ac, settle and wakeup folders give the loop gain, settling and wake-up plots, and the model bench's folders give
+# the noise and loop-load plots. output_noise runs with them for the datasheet's output noise figure.
 DATASHEET_RUN := build/datasheet
 DATASHEET_SIM := signoff sim $(CONFIG) ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out $(DATASHEET_RUN)
 
@@ -102,6 +102,14 @@ offset300: gds
 
 margins: gds
 	$(PYTHON) bench/sweeps.py margins --out doc/margins.csv
+
+# PSRR and CMRR, 30 mismatch samples at every corner in both modes, and the tt curves for the datasheet plot.
+# SCHEMATIC=1 runs the schematics and draws nothing, for a time when a drawn cell lags its schematic.
+SWEEPS ?= build/sweeps
+
+rejection: $(if $(SCHEMATIC),setup,gds)
+	$(PYTHON) bench/sweeps.py rejection $(if $(SCHEMATIC),--schematic) --jobs 3 --work $(SWEEPS) \
+		--out doc/rejection.csv --curves doc/rejection_tt.csv
 
 # RECORDS OF THE TRANSISTORS AGAINST THE MODEL, OUTSIDE CI
 # Each fits the model at every corner of bench/records.toml and writes its record under doc/, failures too.

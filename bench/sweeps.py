@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Long sweeps outside CI: crossings, 300 offset samples, phase and gain margin over temperature."""
+"""Long sweeps outside CI: crossings, 300 offset samples, phase and gain margin over temperature, rejection over mismatch."""
 
 import argparse
 import math
@@ -7,9 +7,12 @@ import re
 import shlex
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/arudriver.toml"
@@ -22,7 +25,8 @@ class SweepError(Exception):
 
 
 def simulate(config, bench, corner, out, extra=()):
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra]
+    benches = [bench] if isinstance(bench, str) else list(bench)
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "--out", str(out), *extra]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return shlex.join(command), run.returncode, run.stdout + run.stderr
 
@@ -167,15 +171,148 @@ def worst_margins(entries):
     return min(entries, key=lambda entry: entry[0]), min(entries, key=lambda entry: entry[1])
 
 
+# REJECTION OVER MISMATCH
+
+REJECTION = {"psrr": "psrr_10k_db", "cmrr": "cmrr_10k_db"}
+REJECTION_CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
+REJECTION_MODES = [0, 1]
+REJECTION_SAMPLES = 30
+REJECTION_SPAN = (100.0, 10e6)    # Hz, as swept in bench/psrr.sp and bench/cmrr.sp
+REJECTION_POINT = 10e3
+REJECTION_AGREEMENT = 1e-4        # relative, data file against the six digits of run.log
+REJECTION_RUN = re.compile(r"([a-z][a-z0-9_]*)_lp_([0-9.]+)_sample_(\d+)")
+REJECTION_HEADER = ["corner", "lp"] + [f"{figure}_{kind}" for figure in REJECTION.values()
+                                       for kind in ("mean", "sigma", "worst")] + ["fallbacks"]
+CURVES_HEADER = ["bench", "lp", "sample", "frequency_hz", "rejection_db"]
+
+
+def rejection_runs(out, bench, corners=REJECTION_CORNERS, modes=REJECTION_MODES, count=REJECTION_SAMPLES):
+    """Each sample's 10 kHz figure and fallback by (corner, lp) and sample number, exactly samples 1 to count of each."""
+    name = REJECTION[bench]
+    found = {}
+    for folder in run_folders(out, bench):
+        match = REJECTION_RUN.fullmatch(folder.name)
+        if not match or match.group(1) not in corners or float(match.group(2)) not in modes:
+            raise SweepError(f"{folder}: not a sample of the sweep's corners and modes")
+        case = found.setdefault((match.group(1), int(float(match.group(2)))), {})
+        log_path = folder / "run.log"
+        case[int(match.group(3))] = (figures(log_path, [name])[name], operating_point(log_path) == "fallback")
+    for corner in corners:
+        for lp in modes:
+            samples = found.get((corner, lp), {})
+            if sorted(samples) != list(range(1, count + 1)):
+                raise SweepError(f"{bench} at {corner}, lp = {lp}: {len(samples)} samples, 1 to {count} expected")
+
+            # Equal figures in every sample would mean that the kit's mismatch never reached the deck.
+            if len({value for value, _ in samples.values()}) == 1:
+                raise SweepError(f"{bench} at {corner}, lp = {lp}: every sample gave {name} = {samples[1][0]}")
+    return found
+
+
+def rejection_curve(folder, bench, stated):
+    """The curve in dB that one run wrote, which must span the sweep and pass through its printed 10 kHz figure."""
+    path = Path(folder) / f"{bench}.txt"
+    try:
+        frequency, (rejection_db,) = read_wrdata(path, 1, minimum=2)
+    except MeasureError as error:
+        raise SweepError(str(error)) from None
+    if not (math.isclose(frequency[0], REJECTION_SPAN[0], rel_tol=1e-6) and math.isclose(frequency[-1], REJECTION_SPAN[1], rel_tol=1e-6)):
+        raise SweepError(f"{path}: {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                         f"{REJECTION_SPAN[0]:g} to {REJECTION_SPAN[1]:g} Hz expected")
+    point = [index for index, value in enumerate(frequency) if math.isclose(value, REJECTION_POINT, rel_tol=1e-6)]
+    if len(point) != 1:
+        raise SweepError(f"{path}: no point at {REJECTION_POINT:g} Hz")
+    if abs(rejection_db[point[0]] - stated) > REJECTION_AGREEMENT * abs(stated):
+        raise SweepError(f"{path}: {rejection_db[point[0]]:.6g} dB at {REJECTION_POINT:g} Hz, run.log {stated:.6g} dB")
+    return frequency, rejection_db
+
+
+def rejection_rows(runs, corners=REJECTION_CORNERS, modes=REJECTION_MODES):
+    """Record rows: mean, sigma and worst (least) of each bench's figure, and the fallbacks of both, per corner and mode."""
+    rows = []
+    for corner in corners:
+        for lp in modes:
+            row = [corner, str(lp)]
+            fallbacks = 0
+            for bench in REJECTION:
+                samples = runs[bench][(corner, lp)]
+                values = [value for value, _ in samples.values()]
+                mean, sigma = spread(values)
+                row += [f"{mean:.3f}", f"{sigma:.3f}", f"{min(values):.3f}"]
+                fallbacks += sum(fallback for _, fallback in samples.values())
+            rows.append(row + [str(fallbacks)])
+    return rows
+
+
+def least(samples):
+    """The (sample, figure) of least rejection; the lowest sample number on a tie."""
+    if not samples:
+        raise SweepError("no samples to judge")
+    return min(((number, value) for number, (value, _) in samples.items()), key=lambda entry: (entry[1], entry[0]))
+
+
+def rejection_record(out, generator, netlists, corners=REJECTION_CORNERS, modes=REJECTION_MODES, count=REJECTION_SAMPLES):
+    """Lines of the record and of its tt curves from the run folders under out."""
+    runs = {bench: rejection_runs(out, bench, corners, modes, count) for bench in REJECTION}
+    rows = rejection_rows(runs, corners, modes)
+    total = sum(len(samples) for cases in runs.values() for samples in cases.values())
+    fallbacks = sum(int(row[-1]) for row in rows)
+    worst = []
+    for bench, name in REJECTION.items():
+        value, corner, lp = min((value, corner, lp) for (corner, lp), samples in runs[bench].items() for value, _ in samples.values())
+        worst.append(f"least {name} {value:.2f} at {corner}, lp = {lp}")
+    lines = [generator,
+             f"{count} mismatch samples of each bench at every corner in both modes on {netlists}, {total} runs, "
+             f"{'; '.join(worst)}; {fallbacks} of {total} runs reached their operating point by ngspice's transient fallback",
+             ",".join(REJECTION_HEADER)]
+    lines += [",".join(row) for row in rows]
+
+    # CURVES AT TT
+    shown, curves = [], []
+    for bench in REJECTION:
+        for lp in modes:
+            number, value = least(runs[bench][("tt", lp)])
+            frequency, rejection_db = rejection_curve(Path(out) / "spec" / bench / f"tt_lp_{lp:.1f}_sample_{number}", bench, value)
+            shown.append(f"{bench} lp = {lp} sample {number}")
+            curves += [f"{bench},{lp},{number},{hz:.6g},{db:.4f}" for hz, db in zip(frequency, rejection_db)]
+    curves = [generator, f"tt on {netlists}, each bench and mode's sample of least rejection at 10 kHz of {count}: "
+                         f"{', '.join(shown)}", ",".join(CURVES_HEADER)] + curves
+    return lines, curves
+
+
+def rejection(args):
+    out = Path(args.work) / "rejection"
+    extra = ["--at", "lp=" + ",".join(str(lp) for lp in REJECTION_MODES), "--samples", str(REJECTION_SAMPLES),
+             "-j", str(args.jobs)] + ["--schematic"] * args.schematic
+
+    # signoff sim runs a bench that no row names as a row of its own, and --samples N draws it
+    # from the kit's mismatch models with seeds 1 to N, so the benches need no row here.
+    start = time.monotonic()
+    command, code, output = simulate(CONFIG, list(REJECTION), ",".join(REJECTION_CORNERS), out, extra)
+    minutes = (time.monotonic() - start) / 60
+    if code != 0:
+        raise SweepError(f"{command} exited with {code}:\n{output}")
+    generator = f"Generated by bench/sweeps.py rejection (make rejection{' SCHEMATIC=1' * args.schematic}): {command}"
+    netlists = "the schematics (--schematic)" if args.schematic else "the extracted cells"
+    lines, curves = rejection_record(out, generator, netlists)
+    Path(args.curves).write_text("\n".join(curves) + "\n")
+    print(f"sweeps rejection: simulated in {minutes:.1f} min")
+    return lines, 0
+
+
 def main(argv=None):
     main_parser = argparse.ArgumentParser(description=__doc__)
-    main_parser.add_argument("sweep", choices=["crossings", "offset", "margins"])
+    main_parser.add_argument("sweep", choices=["crossings", "offset", "margins", "rejection"])
     main_parser.add_argument("--out", required=True, help="result file")
+    main_parser.add_argument("--curves", help="rejection: curves at tt")
+    main_parser.add_argument("--schematic", action="store_true", help="rejection: the schematics in place of the extracted cells")
     main_parser.add_argument("--work", default="build/sweeps", help="run folders")
-    main_parser.add_argument("--jobs", type=int, default=4, help="crossing cases run at once, one thread each")
+    main_parser.add_argument("--jobs", type=int, default=4, help="crossing cases or rejection runs at once, one thread each")
     args = main_parser.parse_args(argv)
+    if args.sweep == "rejection" and not args.curves:
+        main_parser.error("rejection needs --curves")
     try:
-        lines, failed = {"crossings": crossings, "offset": offset, "margins": margins}[args.sweep](args)
+        lines, failed = {"crossings": crossings, "offset": offset, "margins": margins, "rejection": rejection}[args.sweep](args)
     except SweepError as error:
         print(f"sweeps {args.sweep}: {error}", file=sys.stderr)
         return 1

@@ -411,6 +411,50 @@ These figures come from the transistor runs in run A, on the extracted cells at 
 
 The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The THD rises by about 45 dB a decade of frequency, because the loop gain that suppresses the distortion falls by 20 dB a decade at each harmonic. On the model it agrees with the transistors within 4.2 dB at 100 kHz, but lies 15 to 31 dB below them at 1 and 10 kHz (doc/thd.csv). Each run's source lies at least 18 dB below its output. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
 
+Supply and common-mode rejection
+--------------------------------
+
+The psrr and cmrr benches place the amplifier in the function bench's gain -1 network (50 kOhm input and feedback resistors, 5 pF per side) and sweep one AC source from 100 Hz to 10 MHz. We take both figures as plain ratios at the differential output that the converter samples:
+
+- PSRR is the ripple on VDD over the differential output ripple that it causes. In lp = 1 the lp pin follows VDD, so it carries the ripple too.
+- CMRR is the common-mode signal on both sources over the differential output that it causes.
+
+The closed-loop gain is 1 in magnitude at 10 kHz, so there both ratios equal the figures referred to the network's input. The network's resistors match, so the conversion seen is the amplifier's own. A run without mismatch has two matched sides and shows only the numerical floor, so the figures are taken over 30 mismatch samples of the kit's statistical models at every corner in both modes, 600 runs in all (doc/rejection.csv). The samples use seeds 1 to 30, so every corner and mode sees the same 30 dies. The specification gives no supply-ripple or common-mode figure for the converter, so no row judges these figures.
+
+They come from the schematics of the four leaf cells, not from their extractions. layout/aru_bias.py does not draw the low-power switch of the aru_bias schematic yet, and ``make gds`` stops in it, so there is no current extraction to simulate. The record was made by ``make rejection SCHEMATIC=1`` on 2026-12-25, whose 600 runs took 2.4 minutes on three cores. Every run reached its operating point by Newton or stepping. "Worst" is the least rejection of the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 16 26
+
+   * - Figure at 10 kHz
+     - Mean at tt
+     - Sigma at tt
+     - Worst at tt
+     - Worst over the corners
+   * - PSRR, lp = 0
+     - 94.8 dB
+     - 6.8 dB
+     - 85.4 dB
+     - 82.1 dB (ff_hot)
+   * - PSRR, lp = 1
+     - 85.6 dB
+     - 6.3 dB
+     - 75.4 dB
+     - 71.0 dB (ss_cold)
+   * - CMRR, lp = 0
+     - 107.3 dB
+     - 7.4 dB
+     - 96.1 dB
+     - 94.5 dB (ss_cold)
+   * - CMRR, lp = 1
+     - 100.0 dB
+     - 5.4 dB
+     - 88.1 dB
+     - 83.1 dB (ss_cold)
+
+Both figures stay flat at low frequency and then fall (the rejection plot below, at tt, each curve from the sample of least rejection at 10 kHz). In lp = 0 the PSRR is 3 dB down near 50 kHz and 60 dB at 1 MHz. In lp = 1 it is 3 dB down near 3 kHz, more than a decade lower, and 41 dB at 1 MHz, so ripple on VDD matters most in the low-power mode.
+
 Model
 -----
 
@@ -433,7 +477,7 @@ xschem/arudriver.sym places the amplifier in an xschem schematic, and its netlis
 Plots
 -----
 
-The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``) and from the committed records of ``make margins`` and ``make offset300``. Each plot names the run and the files that it read.
+The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``) and from the committed records of ``make margins``, ``make offset300`` and ``make rejection``. Each plot names the run and the files that it read.
 
 .. image:: datasheet/loop_gain.png
 
@@ -446,6 +490,8 @@ The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of t
 .. image:: datasheet/margins.png
 
 .. image:: datasheet/offset.png
+
+.. image:: datasheet/rejection.png
 
 .. image:: datasheet/wakeup.png
 

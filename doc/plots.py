@@ -15,13 +15,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasureError, final_value, read_wrdata  # noqa: E402
-from sweeps import SweepError, figures  # noqa: E402
+from sweeps import CURVES_HEADER, REJECTION, REJECTION_HEADER, REJECTION_MODES, REJECTION_POINT, SweepError, figures  # noqa: E402
 
-PLOTS = ["loop_gain", "loop_load", "noise", "settle", "margins", "offset", "wakeup", "layout"]
+PLOTS = ["loop_gain", "loop_load", "noise", "settle", "margins", "offset", "rejection", "wakeup", "layout"]
 MAX_PNG_BYTES = 150_000
 MARGIN_AGREEMENT = 0.5     # deg, data file against the run's figure
 FIGURE_AGREEMENT = 1e-4    # relative, data file against the six digits that command.log prints
 NOISE_AGREEMENT = 0.5      # dB, spectrum against the decade run at the same frequency
+REJECTION_AGREEMENT = 0.002  # dB, tt curves against the rounded worst of the record
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100
 
 # Bench timing, as drawn in bench/settle.sp and bench/wakeup.sp
@@ -122,6 +123,61 @@ def read_offset(path):
     if len(offsets) < 2:
         raise PlotError(f"{path}: at least two samples needed for a sigma")
     return source, np.array(offsets)
+
+
+def read_rejection(path):
+    """The sample count and, by (corner, lp), the mean, sigma and worst of each 10 kHz figure of a rejection record."""
+    source, summary, rows = read_record(path, REJECTION_HEADER)
+    stated = re.match(r"(\d+) mismatch samples", summary)
+    if not stated:
+        raise PlotError(f"{path}: summary line gives no sample count")
+    cases = {}
+    for line, fields in rows:
+        where = f"{path}: line {line}"
+        corner, lp = fields[0], fields[1]
+        if not re.fullmatch(r"[a-z0-9_]+", corner):
+            raise PlotError(f"{where}: corner {corner!r}")
+        if lp not in [str(mode) for mode in REJECTION_MODES]:
+            raise PlotError(f"{where}: lp {lp!r}")
+        if (corner, int(lp)) in cases:
+            raise PlotError(f"{where}: {corner} at lp = {lp} given twice")
+        values = [number(field, where) for field in fields[2:-1]]
+        cases[(corner, int(lp))] = {name: tuple(values[3 * index:3 * index + 3]) for index, name in enumerate(REJECTION.values())}
+    return source, int(stated.group(1)), cases
+
+
+def read_rejection_curves(path):
+    """The tt curves of a rejection record by (bench, lp): sample number, frequency and rejection in dB."""
+    source, summary, rows = read_record(path, CURVES_HEADER)
+    points = {}
+    for line, (bench, lp, sample, frequency, rejection_db) in rows:
+        where = f"{path}: line {line}"
+        if bench not in REJECTION or lp not in [str(mode) for mode in REJECTION_MODES]:
+            raise PlotError(f"{where}: {bench} at lp = {lp!r} is no curve of the sweep")
+        if not sample.isdigit():
+            raise PlotError(f"{where}: sample {sample!r}")
+        points.setdefault((bench, int(lp)), []).append((int(sample), number(frequency, where), number(rejection_db, where)))
+    curves = {}
+    for bench in REJECTION:
+        for lp in REJECTION_MODES:
+            entries = points.get((bench, lp), [])
+            if len(entries) < 2:
+                raise PlotError(f"{path}: {len(entries)} points of {bench} at lp = {lp}, at least 2 expected")
+            samples = {sample for sample, _, _ in entries}
+            if len(samples) != 1:
+                raise PlotError(f"{path}: {bench} at lp = {lp} mixes samples {', '.join(map(str, sorted(samples)))}")
+            frequency = np.array([entry[1] for entry in entries])
+            if not (np.diff(frequency) > 0).all() or frequency[0] <= 0:
+                raise PlotError(f"{path}: {bench} at lp = {lp} needs positive, rising frequencies")
+            curves[(bench, lp)] = (samples.pop(), frequency, np.array([entry[2] for entry in entries]))
+    return source, summary, curves
+
+
+def at_point(frequency, values, target, where):
+    match = np.flatnonzero(np.isclose(frequency, target, rtol=1e-6))
+    if len(match) != 1:
+        raise PlotError(f"{where}: no point at {target:g} Hz")
+    return float(values[match[0]])
 
 
 def limit(row, bound, files=LIMIT_FILES):
@@ -507,6 +563,43 @@ def plot_offset(args, path):
     save(canvas, path)
 
 
+# REJECTION
+
+def plot_rejection(args, path):
+    source, count, cases = read_rejection(args.rejection)
+    curves_source, summary, curves = read_rejection_curves(args.rejection_curves)
+    netlists = re.match(r"tt on (.+?), each ", summary)
+    if not netlists:
+        raise PlotError(f"{args.rejection_curves}: summary line names no netlists")
+    netlists = netlists.group(1)
+    if curves_source != source:
+        raise PlotError(f"{relative(args.rejection_curves)} and {relative(args.rejection)} name different runs")
+    if not all(("tt", lp) in cases for lp in REJECTION_MODES):
+        raise PlotError(f"{args.rejection}: no tt row for every mode")
+
+    canvas, axes = figure(2)
+    for axis, (bench, name) in zip(axes[:, 0], REJECTION.items()):
+        for lp in REJECTION_MODES:
+            sample, frequency, rejection_db = curves[(bench, lp)]
+
+            # The curves must be the samples whose 10 kHz figure is the record's worst at tt.
+            drawn = at_point(frequency, rejection_db, REJECTION_POINT, f"{args.rejection_curves}: {bench} at lp = {lp}")
+            worst = cases[("tt", lp)][name][2]
+            if abs(drawn - worst) > REJECTION_AGREEMENT:
+                raise PlotError(f"{args.rejection_curves}: {bench} at lp = {lp} gives {drawn:.3f} dB at 10 kHz, "
+                                f"{args.rejection} worst at tt {worst:.3f} dB")
+            line, = axis.semilogx(frequency, rejection_db, label=f"lp = {lp}, sample {sample}, {drawn:.1f} dB at 10 kHz")
+            axis.plot([REJECTION_POINT], [drawn], marker="o", markersize=4, color=line.get_color())
+        axis.set_ylabel(f"{bench.upper()} (dB)")
+        axis.legend(fontsize=7, loc="lower left")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[1, 0].set_xlabel("frequency (Hz)")
+    axes[0, 0].set_title(f"Differential rejection at tt, gain -1, 5 pF per side, least of {count} samples at 10 kHz", fontsize=9)
+    footnote(canvas, [f"Run: {source}", f"Read: {relative(args.rejection)}, {relative(args.rejection_curves)}",
+                      f"Netlists: {netlists}"])
+    save(canvas, path)
+
+
 # WAKE-UP
 
 def plot_wakeup(args, path):
@@ -566,7 +659,7 @@ def plot_layout(args, path):
 # COMMAND LINE
 
 DRAW = {"loop_gain": plot_loop_gain, "loop_load": plot_loop_load, "noise": plot_noise, "settle": plot_settle, "margins": plot_margins,
-        "offset": plot_offset, "wakeup": plot_wakeup, "layout": plot_layout}
+        "offset": plot_offset, "rejection": plot_rejection, "wakeup": plot_wakeup, "layout": plot_layout}
 FROM_RUNS = {"loop_gain", "loop_load", "noise", "settle", "wakeup"}
 
 
@@ -578,6 +671,8 @@ def main(argv=None):
     main_parser.add_argument("--command", help="the command that made --runs, printed on the plots")
     main_parser.add_argument("--margins", default=str(ROOT / "doc" / "margins.csv"))
     main_parser.add_argument("--offset", default=str(ROOT / "doc" / "offset300.csv"))
+    main_parser.add_argument("--rejection", default=str(ROOT / "doc" / "rejection.csv"))
+    main_parser.add_argument("--rejection-curves", default=str(ROOT / "doc" / "rejection_tt.csv"))
     main_parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "arudriver.gds"))
     main_parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet"))
     args = main_parser.parse_args(argv)

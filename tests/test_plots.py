@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 from plots import (MAX_PNG_BYTES, PlotError, limit, main, margin_from_data, noisiest, phase_margin, printed,  # noqa: E402
-                   read_loop_gain, read_margins, read_noise, read_offset, row_values, worst_phase_margin)
+                   read_loop_gain, read_margins, read_noise, read_offset, read_rejection, read_rejection_curves, row_values,
+                   worst_phase_margin)
 
 CASES = ROOT / "tests" / "cases" / "plots"
 RUNS = CASES / "runs"
@@ -83,6 +84,72 @@ def test_offset_rejects_garbled(tmp_path, old, new, match):
 def test_offset_rejects_missing(tmp_path):
     with pytest.raises(PlotError, match="no such file"):
         read_offset(tmp_path / "offset300.csv")
+
+
+def test_rejection_read_back():
+    source, count, cases = read_rejection(CASES / "rejection.csv")
+    assert source.startswith("bench/sweeps.py rejection (make rejection SCHEMATIC=1): signoff sim")
+    assert count == 3
+    assert list(cases) == [("tt", 0), ("tt", 1), ("ss_cold", 0), ("ss_cold", 1)]
+    assert cases[("tt", 1)] == {"psrr_10k_db": (77.917, 2.268, 75.5), "cmrr_10k_db": (89.667, 1.528, 88.0)}
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("3 mismatch samples", "Three mismatch samples", "no sample count"),
+    ("tt,1,77.917", "tt,2,77.917", "lp '2'"),
+    ("ss_cold,0,", "tt,0,", "tt at lp = 0 given twice"),
+    ("tt,1,77.917", "tt,1,x", "'x' is not a number"),
+    ("corner,lp", "lp,corner", "header"),
+])
+def test_rejection_rejects_garbled(tmp_path, old, new, match):
+    with pytest.raises(PlotError, match=match):
+        read_rejection(garbled(tmp_path, CASES / "rejection.csv", old, new))
+
+
+def test_rejection_curves_read_back():
+    source, summary, curves = read_rejection_curves(CASES / "rejection_tt.csv")
+    assert source == read_rejection(CASES / "rejection.csv")[0]
+    assert summary.startswith("tt on the schematics (--schematic)")
+    sample, frequency, rejection_db = curves[("cmrr", 0)]
+    assert sample == 3
+    assert list(frequency) == [100, 1e3, 1e4, 1e5, 1e6, 1e7]
+    assert rejection_db[2] == 96.0
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("psrr,1,2,1000,", "psrr,1,3,1000,", "psrr at lp = 1 mixes samples 2, 3"),
+    ("cmrr,1,2,1e+06,", "cmrr,1,2,1e+08,", "cmrr at lp = 1 needs positive, rising"),
+    ("cmrr,0,3,", "noise,0,3,", "noise at lp = '0' is no curve"),
+    ("psrr,0,2,100,", "psrr,0,two,100,", "sample 'two'"),
+    ("psrr,0,2,100,85.2000", "psrr,0,2,100,inf", "not finite"),
+])
+def test_rejection_curves_reject_garbled(tmp_path, old, new, match):
+    with pytest.raises(PlotError, match=match):
+        read_rejection_curves(garbled(tmp_path, CASES / "rejection_tt.csv", old, new))
+
+
+def test_rejection_curves_need_every_curve(tmp_path):
+    text = (CASES / "rejection_tt.csv").read_text()
+    kept = [line for line in text.splitlines() if not line.startswith("psrr,1,")]
+    (tmp_path / "rejection_tt.csv").write_text("\n".join(kept) + "\n")
+    with pytest.raises(PlotError, match="0 points of psrr at lp = 1"):
+        read_rejection_curves(tmp_path / "rejection_tt.csv")
+
+
+@pytest.mark.parametrize("name, old, new, match", [
+    ("rejection.csv", "tt,1,77.917,2.268,75.500", "tt,1,77.917,2.268,75.400", "psrr at lp = 1 gives 75.500 dB at 10 kHz"),
+    ("rejection.csv", "--samples 3 -j 3", "--samples 4 -j 3", "name different runs"),
+    ("rejection_tt.csv", "cmrr,0,3,10000,96.0000", "cmrr,0,3,20000,96.0000", "cmrr at lp = 0: no point at 10000 Hz"),
+    ("rejection_tt.csv", "tt on the schematics", "at tt the schematics", "names no netlists"),
+])
+def test_rejection_plot_refuses_records_that_disagree(tmp_path, capsys, name, old, new, match):
+    for other in ("rejection.csv", "rejection_tt.csv"):
+        shutil.copy(CASES / other, tmp_path)
+    garbled(tmp_path, CASES / name, old, new)
+    assert main(["rejection", "--rejection", str(tmp_path / "rejection.csv"), "--rejection-curves", str(tmp_path / "rejection_tt.csv"),
+                 "--out", str(tmp_path / "out")]) == 1
+    assert match in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 # RUN FOLDERS
@@ -303,9 +370,11 @@ def test_limits_reject_missing_and_garbled(tmp_path):
 # COMMAND LINE
 
 def test_plots_drawn_from_the_cases(tmp_path):
-    assert main(["margins", "offset", "loop_gain", "loop_load", "noise", "--margins", str(CASES / "margins.csv"), "--offset", str(CASES / "offset.csv"),
+    assert main(["margins", "offset", "rejection", "loop_gain", "loop_load", "noise", "--margins", str(CASES / "margins.csv"),
+                 "--offset", str(CASES / "offset.csv"), "--rejection", str(CASES / "rejection.csv"),
+                 "--rejection-curves", str(CASES / "rejection_tt.csv"),
                  "--runs", str(RUNS), "--command", "signoff sim test", "--out", str(tmp_path)]) == 0
-    for name in ("margins", "offset", "loop_gain", "loop_load", "noise"):
+    for name in ("margins", "offset", "rejection", "loop_gain", "loop_load", "noise"):
         size = (tmp_path / f"{name}.png").stat().st_size
         assert 0 < size < MAX_PNG_BYTES
 

@@ -120,6 +120,7 @@ The long sweeps outside CI run on the extracted cells and are recorded under doc
 
 - `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench. The worst phase margin is 83.7 deg and the worst gain margin 14.5 dB, both at ff_hot and 85 C.
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt. The offset sigma is 1.31 mV and the worst output CM error 8.95 mV.
+- `make rejection` (doc/rejection.csv, and doc/rejection_tt.csv for the plot): PSRR and CMRR at 10 kHz in the gain -1 network, 30 mismatch samples at each of the five corners in both modes, 600 runs. Unlike the others it ran on the schematics (`make rejection SCHEMATIC=1`, 2.4 minutes), because layout/aru_bias.py does not draw the low-power switch yet. The least PSRR is 82.1 dB (lp = 0, ff_hot) and 71.0 dB (lp = 1, ss_cold), the least CMRR 94.5 dB and 83.1 dB (both ss_cold). The specification sets no limit on either.
 - `make crossings` (doc/crossings.txt): the crossings above, 16 cases.
 - `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm. 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23 to 24 %, the model slower) and the sampling capacitor at tt and ss_cold (18.1 and 16.2 %).
 - `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor. On the transistors the worst is -140.4, -118.9 and -72.6 dB, all at ss_cold. The model agrees within 4.2 dB at 100 kHz and is 15 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
@@ -214,7 +215,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make wire-loads` | extracts the leaf cells and the top cell and rewrites the top-level wire loads of spice/arudriver.spice (layout/wire_loads.py) |
 | `make rules` | our own check of LU.b and the wide-metal spacing rules on every drawn cell |
 | `make plots` | the PNG of each drawn cell in doc/ |
-| `make datasheet-plots` | runs ac, settle, wakeup, model and output_noise at every corner into build/datasheet, then draws the datasheet plots into doc/datasheet/ from that run and from doc/margins.csv and doc/offset300.csv |
+| `make datasheet-plots` | runs ac, settle, wakeup, model and output_noise at every corner into build/datasheet, then draws the datasheet plots into doc/datasheet/ from that run and from doc/margins.csv, doc/offset300.csv, doc/rejection.csv and doc/rejection_tt.csv |
 | `make sim BENCH=ac CORNER=ss_cold` | one bench at one corner |
 | `make blocks CORNER=tt` | the bias, the fold with the CMFB, and one class-AB side, each in a bench of its own |
 | `make model` | compiles model/arudriver.va with OpenVAF into build/arudriver.osdi |
@@ -223,6 +224,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make crossings` | each block's shortest bench at the crossings of the ranges (bench/crossings.toml), written to doc/crossings.txt |
 | `make margins` | phase and gain margin in 5 C steps from -40 to 85 C at every corner, written to doc/margins.csv |
 | `make offset300` | 300 mismatch samples of the offset bench at tt, written to doc/offset300.csv |
+| `make rejection` | PSRR and CMRR over 30 mismatch samples at every corner in both modes, written to doc/rejection.csv with the tt curves in doc/rejection_tt.csv; `SCHEMATIC=1` runs the schematics |
 | `make thd` | THD at 1, 10 and 100 kHz in the function bench's gain -1 network, transistors and fitted model at every corner, each beside its source's own THD, written to doc/thd.csv |
 | `make model-check` | settling of the transistors against the fitted model at every corner on steps, loads and a SAR sampling capacitor that the fit does not use, written to doc/model_check.txt |
 | `make signoff` | `signoff run signoff/arudriver.toml` alone |
@@ -236,7 +238,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
 | build/lef/ | the top cell's LEF abstract (arudriver.lef), written by `make gds` from its GDS and port labels with layout/lef.py |
 | model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py), the records of make thd and make model-check (records.py) and the user deck example.sp |
-| bench/ | ngspice decks, one per row, and the decks that only the model bench runs (cm_follow.sp, input.sp), the output noise deck, the measurement code for settling, start-up, wake-up, gain error and THD, the stress run, and the long sweeps with the configurations of the crossings and the records |
+| bench/ | ngspice decks, one per row, and the decks that only the model bench runs (cm_follow.sp, input.sp), the output noise deck, the PSRR and CMRR decks that no row judges (psrr.sp, cmrr.sp), the measurement code for settling, start-up, wake-up, gain error and THD, the stress run, and the long sweeps with the configurations of the crossings and the records |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
 | signoff/ | the configurations (the whole amplifier, and one a drawn cell), the copies of the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code and of the symbol, their inputs in tests/cases/, and the planted faults in tests/faults/ |

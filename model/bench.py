@@ -45,6 +45,7 @@ BAND = 0.0005
 # Loads of the model's loop-gain rows, none of which the fit uses
 CHECK_LOADS = (2e-12, 10e-12, 20e-12, 50e-12)
 LOAD_LINE = ".param cload=5p"
+FIT_SWEEP = ("ac dec 40 1 1g", "ac dec 40 1m 1g")
 
 # Only the phase margin and unity-gain frequency are compared. At a light load the model's
 # phase may never reach -180 degrees below 1 GHz, where the gain-margin measures find nothing.
@@ -369,7 +370,9 @@ def fit_model(folder, header, netlist, vdd, lp=False):
     def transistor(text, source):
         return transistor_text(text, header, netlist, source, lp)
 
-    ac = AC_DECK.read_text()
+    # The fit takes the DC gain from the first point, which must lie below the dominant pole. At
+    # ff_hot in lp the loop gain reaches 125 dB and that pole sits near 1 Hz, so these records start at 1 mHz.
+    ac = substitute(AC_DECK.read_text(), FIT_SWEEP[0], FIT_SWEEP[1], AC_DECK)
     for cload in fit.FIT_LOADS:
         record = f"loop_{fit.load_name(cload)}.txt"
         run(folder, f"loop_{fit.load_name(cload)}", transistor(loaded(ac, cload, record), AC_DECK), [record])

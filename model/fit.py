@@ -73,13 +73,15 @@ def complex_loop(mag_db, phase_deg):
 
 
 def margins(freq, loop):
-    """Unity-gain frequency and phase margin of a loop gain whose phase starts near 0."""
+    """Unity-gain frequency and phase margin. The phase at the crossing is taken between -360 and 0 deg,
+    since a loop whose DC gain is negative starts near -180 deg and np.angle may put that at +180."""
     mag_db = 20 * np.log10(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     ugb = log_crossing(freq, mag_db, 0, rising=False)
     if ugb is None:
         raise FitError("loop gain never falls through 0 dB")
-    return ugb, 180 + float(np.interp(math.log10(ugb), np.log10(freq), phase))
+    crossing_phase = float(np.interp(math.log10(ugb), np.log10(freq), phase))
+    return ugb, 180 + (crossing_phase + 360) % 360 - 360
 
 
 # SMALL-SIGNAL MODEL
@@ -127,12 +129,19 @@ def fit_loop(records, fixed):
     """records: {load: (freq, mag_db, phase_deg)}. fixed holds gm2, go and the schematic values."""
     if len(records) < 2:
         raise FitError("the loop fit needs records at two loads")
+    # A loop whose phase starts near -180 deg has a negative DC gain: the first-stage conductance is
+    # negative, as the transistors' is at ff_hot in lp, and g1 takes that sign.
     prepared = []
+    signs = []
     for cload, (freq, mag_db, phase_deg) in sorted(records.items()):
         if len(freq) < 8 or freq[0] <= 0:
             raise FitError(f"loop record at {cload * 1e12:.3g} pF too short or without a positive frequency axis")
-        if abs(phase_deg[0]) > 45:
-            raise FitError(f"loop phase already {phase_deg[0]:.1f} deg at {freq[0]:.3g} Hz")
+        if abs(phase_deg[0]) <= 45:
+            signs.append(1.0)
+        elif abs(abs(phase_deg[0]) - 180) <= 45:
+            signs.append(-1.0)
+        else:
+            raise FitError(f"loop phase {phase_deg[0]:.1f} deg at {freq[0]:.3g} Hz, neither near 0 nor near -180 deg")
         loop = complex_loop(mag_db, phase_deg)
         ugb, pm = margins(freq, loop)
         keep = (freq >= BAND[0] * ugb) & (freq <= BAND[1] * ugb)
@@ -166,13 +175,15 @@ def fit_loop(records, fixed):
     p = parameters(solution.x)
     cload, freq, _, ugb, pm, _ = prepared[0]
     freq_all, mag_all, _ = records[cload]
+    if len(set(signs)) != 1:
+        raise FitError("the loop records disagree on the sign of the DC gain")
     target = 10 ** (mag_all[0] / 20)
     g1 = 1e-9
     for _ in range(60):
         p["g1"] = g1
         got = abs(loop_gain(freq_all[:1], cload, p))[0]
         g1 *= got / target
-    result["g1"] = g1
+    result["g1"] = signs[0] * g1
     result["gain_db"] = float(20 * math.log10(abs(loop_gain([1e-3], cload, p))[0]))
     result["measured_ugb"] = ugb
     result["measured_pm"] = pm

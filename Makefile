@@ -127,13 +127,21 @@ rules: gds
 
 # TESTS AND THE WHOLE SIGN-OFF
 # Every configuration must end SIGNOFF PASS or SIGNOFF OPEN; the pending list is printed either way.
+# The models configuration takes most of the time, so the others run beside it, one after another, and
+# every log is printed once all have ended.
 test: setup gds
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
-	@mkdir -p build; status=0; \
+	@mkdir -p build/test; rm -f build/test/*.log; status=0; \
+	( for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1; \
+	done ) & others=$$!; \
+	signoff run $(CONFIG) > build/test/$$(basename $(CONFIG) .toml).log 2>&1; \
+	wait $$others; \
 	for config in $(CONFIGS); do \
-		signoff run $$config 2>&1 | tee build/last-signoff.log; \
-		verdict=$$(tail -n 1 build/last-signoff.log); \
+		log=build/test/$$(basename $$config .toml).log; \
+		cat $$log; \
+		verdict=$$(tail -n 1 $$log); \
 		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict"; status=1 ;; esac; \
 	done; \
 	echo; echo "PENDING (signoff/pending)"; cat signoff/pending; \

@@ -18,22 +18,23 @@ CLM voutm 0 5p
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
 
-* LOOP-GAIN PROBE
-* Tian's probe on the CM control net: VPR in series from the CMFB output, IPR into it.
-* The wrapper keeps the instance names of arudriver, so bench/operating_point.inc applies.
-.subckt probed_arudriver vinp vinm voutp voutm vref vdd vss pd
 * LOW-POWER MODE
-* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp.
+* lp is a parameter: lp times VDD through 1 kOhm, so that it follows the supply ramp. It stays
+* outside the wrapper, where a .param of the same name would hide the one that signoff restates.
 .param lp = 0
 ELP lpsrc 0 vdd 0 {lp}
 RLP lpsrc lp 1k
 
+* LOOP-GAIN PROBE
+* Tian's probe on the CM control net: VPR in series from the CMFB output, IPR into it.
+* The wrapper keeps the instance names of arudriver, so bench/operating_point.inc applies.
+.subckt probed_arudriver vinp vinm voutp voutm vref vdd vss pd lp
 XCORE vinp vinm voutp voutm vref vdd vss cmc cmc_in pd lp arudriver_cmsplit
 VPR cmc cmc_in dc 0 ac 1
 IPR 0 cmc dc 0 ac 0
 .ends
 
-XDUT vinp vinm voutp voutm vref vdd 0 pd probed_arudriver
+XDUT vinp vinm voutp voutm vref vdd 0 pd lp probed_arudriver
 .include bench/operating_point.inc
 
 .option method=gear reltol=1e-4

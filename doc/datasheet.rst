@@ -24,7 +24,7 @@ A PMOS input pair folds into an NMOS cascode. Each side ends in a translinear cl
       |                 ^ vbp vcp vbn vcn
       |      +----------+-------------+
       |      | aru_bias               |  bias lines to every block
-      |      | beta multiplier, start-up
+      |      | beta multiplier, start-up, lp switch
       |      +------------------------+
       |      +------------------------+
       +------| aru_cmfb               |<----- voutp, voutm
@@ -56,7 +56,10 @@ Ports
      - 3.0 to 3.6 V.
    * - pd
      - in
-     - Power-down, active high, a static level from 0 V to VDD. In power-down every branch is off and the outputs float.
+     - Power-down, active high, a static level from 0 V to VDD. In power-down every branch is off and the outputs float, whatever lp is.
+   * - lp
+     - in
+     - Low-power mode, active high, a static level from 0 V to VDD. Every current falls to about 0.31 of its normal value (Low-power mode below).
 
 Operating conditions
 --------------------
@@ -470,7 +473,7 @@ It has no mismatch, no supply rejection and no start-up or wake-up timing. model
 Views for integration
 ---------------------
 
-``make gds`` writes a LEF abstract of the top cell, build/lef/arudriver.lef, from its GDS (layout/lef.py). It is a CLASS BLOCK macro of 328.98 by 284.72 um with each port as a pin on the metal where the top cell labels it: vdd and vss on TopMetal2, every other port on Metal4, inside the outline. All other drawn metal from Metal1 to TopMetal2 is an obstruction. The obstructions follow the drawn metal, so the gaps over the amplifier on Metal5 and TopMetal1 are open to a router; keep switching lines out of them over the input pair and the output stages. signoff's lef check in ``signoff run signoff/arudriver_top.toml`` holds the LEF to the layout (size, 8 pins on their own nets, no metal outside a pin or an obstruction).
+``make gds`` writes a LEF abstract of the top cell, build/lef/arudriver.lef, from its GDS (layout/lef.py). It is a CLASS BLOCK macro of 331.04 by 284.72 um with each port as a pin on the metal where the top cell labels it: vdd and vss on TopMetal2, every other port on Metal4, inside the outline. All other drawn metal from Metal1 to TopMetal2 is an obstruction. The obstructions follow the drawn metal, so the gaps over the amplifier on Metal5 and TopMetal1 are open to a router; keep switching lines out of them over the input pair and the output stages. signoff's lef check in ``signoff run signoff/arudriver_top.toml`` holds the LEF to the layout (size, 9 pins on their own nets, no metal outside a pin or an obstruction).
 
 xschem/arudriver.sym places the amplifier in an xschem schematic, and its netlist carries the hand-written SPICE of the amplifier. The README says how to set up xschem for it. tests/test_symbol.py netlists the gain -1 schematic xschem/arudriver_gain_minus_one.sch and simulates it at tt on the schematic netlists, where it gives a gain of -0.99997.
 

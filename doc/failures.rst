@@ -100,6 +100,10 @@ Operating point by transient fallback
    We replaced the inductors with series sources that break the loop for AC only, so every bench now has resistive feedback at DC and the fallback ends on a true DC solution. The benches also include node guesses (bench/operating_point.inc), given relative to VDD for the nodes that hang from it. The startup bench includes none, because it starts from rest on purpose.
    At ss_cold, and in a few cmloop and offset runs at sf_hot and fs_cold, Newton's method still fails from these guesses, and the fallback is used. Its end point matched, to 0.1 mV on the bias and tail nodes that we compared, the end of a 40 us supply-ramp transient of the same settle deck (hand run at ss_cold). The startup bench reaches the same state from a ramp at every corner.
 
+lp hidden inside the cmloop wrapper
+   The lp rows of the CM loop read exactly the normal figures, 76.15 deg at tt and 74.03 deg at ff_hot and -40 C (``make test`` of 2026-12-25, commit 56ee75d). The lp block had gone into the deck's probed_arudriver wrapper, where its ``.param lp = 0`` hid the value that signoff restates after the deck, so every lp run of the bench ran at lp = 0, and so did the model bench's CM fit in lp.
+   lp is now a port of the wrapper and its source stands outside it. At lp = 1 the CM loop crosses at 0.98 MHz with 75.8 deg at tt, against 1.96 MHz and 76.2 deg at lp = 0 (``signoff sim signoff/arudriver.toml cmloop --corner tt,ff_hot --at lp=0,1``).
+
 Parameter read inside .control
    The settle deck's stop time was first computed in its .control block from ``$&lp``, and every run failed with "&lp: no such variable", because a .param is not a vector there before the first analysis (``signoff sim signoff/arudriver.toml settle --corner tt,ss_cold --schematic --at lp=0,1``).
    The settle and wakeup decks now have a top-level ``.tran`` whose stop time is a braced expression of lp, and run it with ``run`` in the control block.

@@ -22,7 +22,7 @@ Everything in the specification is built. The four leaf cells and the top cell a
    |      +----------+-------------+                                 |  |
    |      | aru_bias               |  bias lines to every block       |  |
    |      | beta multiplier,       |                                 |  |
-   |      | start-up               |                                 |  |
+   |      | start-up, lp switch    |                                 |  |
    |      +------------------------+                                 |  |
    |      +------------------------+                                 |  |
    +------| aru_cmfb               |<--------------------------------+  |
@@ -37,9 +37,10 @@ Everything in the specification is built. The four leaf cells and the top cell a
 | voutp, voutm | out | differential output, 5 pF per side |
 | vref | in | output common-mode reference, 1.5 V |
 | vdd, vss | supply | 3.0 to 3.6 V |
-| pd | in | power-down, active high, a static level from 0 V to VDD; in power-down every branch is off and the outputs float |
+| pd | in | power-down, active high, a static level from 0 V to VDD; in power-down every branch is off and the outputs float, whatever lp is |
+| lp | in | low-power mode, active high, a static level from 0 V to VDD; every current falls to about 0.31 of its normal value |
 
-pd is a static level, so the IP has no logic: there is no RTL, no OpenROAD flow and no logic fault.
+pd and lp are static levels, so the IP has no logic: there is no RTL, no OpenROAD flow and no logic fault.
 
 ## Results
 
@@ -172,13 +173,13 @@ The Miller caps, the snubbers and the sense network take their schematic values.
 
 Every comparison row is met at every corner (Results above). Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 15 to 31 dB optimistic at 1 and 10 kHz and within 4.2 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no start-up or wake-up timing: use the transistor netlist for those.
 
-To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd NAME` with `.model NAME arudriver ...`. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
+To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd lp NAME` with `.model NAME arudriver ...`. The model does not read lp: a card holds one mode, and the card for lp comes from the model bench at lp = 1 (`signoff sim signoff/arudriver.toml model --corner C --at lp=1`). Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
 
 ## Views for integration
 
-`make gds` writes the LEF abstract build/lef/arudriver.lef from the top cell's GDS (layout/lef.py), which is built and not committed. Its size is 328.98 by 284.72 um, each port is a pin on the metal where the top cell labels it (vdd and vss on TopMetal2, the others on Metal4), and every other drawn metal is an obstruction, so the gaps over the amplifier on Metal5 and TopMetal1 stay open to a router. signoff's lef check judges it in `signoff run signoff/arudriver_top.toml`.
+`make gds` writes the LEF abstract build/lef/arudriver.lef from the top cell's GDS (layout/lef.py), which is built and not committed. Its size is 331.04 by 284.72 um, each of the nine ports is a pin on the metal where the top cell labels it (vdd and vss on TopMetal2, the others on Metal4), and every other drawn metal is an obstruction, so the gaps over the amplifier on Metal5 and TopMetal1 stay open to a router. signoff's lef check judges it in `signoff run signoff/arudriver_top.toml`.
 
-xschem/arudriver.sym places arudriver in an xschem schematic as an X instance of the subcircuit arudriver, with vinp, vinm, vref and pd on the left, voutp and voutm on the right, vdd on top and vss below. To use it, start xschem with the kit's xschemrc and add the repository's xschem folder to the library path through XSCHEM_USER_LIBRARY_PATH, which that xschemrc reads. The netlist then carries the .include lines of the four leaf cells and the text of spice/arudriver.spice, read from the repository at netlist time, so it simulates without edits once the kit's models are loaded. The text is written in place of an .include line because xschem orders the instance's pins by the .subckt line that it finds there. ngspice loads the models through the kit's libs.tech/ngspice/.spiceinit, which must be in the folder where ngspice runs (xschem's simulations/ folder) with PDK=ihp-sg13g2 set. xschem/arudriver_gain_minus_one.sch is the function bench's gain -1 network at tt on the hand-written netlists (not the extractions), and it prints the gain from the source's differential voltage to the differential output over the third period. tests/test_symbol.py netlists it in batch mode, runs it in ngspice and requires a gain of -1 within 1 %. Run with `pytest -s`, it printed gain = -0.99997 and output_amplitude = 0.999977 (V) and took about 6 s.
+xschem/arudriver.sym places arudriver in an xschem schematic as an X instance of the subcircuit arudriver, with vinp, vinm, vref, pd and lp on the left, voutp and voutm on the right, vdd on top and vss below. To use it, start xschem with the kit's xschemrc and add the repository's xschem folder to the library path through XSCHEM_USER_LIBRARY_PATH, which that xschemrc reads. The netlist then carries the .include lines of the four leaf cells and the text of spice/arudriver.spice, read from the repository at netlist time, so it simulates without edits once the kit's models are loaded. The text is written in place of an .include line because xschem orders the instance's pins by the .subckt line that it finds there. ngspice loads the models through the kit's libs.tech/ngspice/.spiceinit, which must be in the folder where ngspice runs (xschem's simulations/ folder) with PDK=ihp-sg13g2 set. xschem/arudriver_gain_minus_one.sch is the function bench's gain -1 network at tt on the hand-written netlists (not the extractions), and it prints the gain from the source's differential voltage to the differential output over the third period. tests/test_symbol.py netlists it in batch mode, runs it in ngspice and requires a gain of -1 within 1 %. Run with `pytest -s`, it printed gain = -0.99997 and output_amplitude = 0.999977 (V) and took about 6 s.
 
 ```
 export PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD/xschem

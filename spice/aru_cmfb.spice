@@ -12,7 +12,7 @@ XCBM voutm sense cap_cmim w=17u l=17u
 * make up the difference with the outputs at vref.
 XMET etail vbp vdd vdd sg13_hv_pmos w=114.4u l=2u ng=8    ; 14.3 uA
 * The degeneration is not switched in lp. The pair's gm falls with the bias there, but so do
-* the fold's and the output stages', and the CM margin stays above 74 deg at lp = 1.
+* the fold's and the output stages', and the CM margin stays above 73 deg at lp = 1.
 XRDS etail es vss rppd w=1u l=19u                         ; 5 kOhm degeneration
 XRDR etail er vss rppd w=1u l=19u
 XMES cmc sense es es sg13_hv_pmos w=48u l=1u ng=4        ; 48 um2, for the output CM of each die

@@ -31,7 +31,9 @@ XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
 .control
 set num_threads=1
 save voutp voutm
-tran 10n 25u 0 10n uic
+* The figures are DC levels averaged over the last 5 us, so a 50 ns step serves: over 30 samples at
+* sf_hot they matched those of a 10 ns step within 1 nV, in half the time.
+tran 50n 25u 0 50n uic
 let diff = v(voutp) - v(voutm)
 let ocm = (v(voutp) + v(voutm)) / 2
 meas tran vdiff avg diff from=20u to=25u

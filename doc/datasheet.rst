@@ -1,12 +1,12 @@
 arudriver datasheet
 ===================
 
-arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2, built from sg13_hv MOS only. It drives the 10-bit SAR converter of a low-power microcontroller with up to 20 pF per side, from a 3.0 to 3.6 V supply over -40 to 85 C. Its differential phase margin stays above 80 degrees at every corner and temperature. That margin is set by ratios of devices and of rppd resistors, not by bias current, and the whole amplifier draws 97 uA at 3.3 V.
+arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2, built from sg13_hv MOS only. It drives the 10-bit SAR converter of a low-power microcontroller with up to 20 pF per side, from a 3.0 to 3.6 V supply over -40 to 85 C. Its differential phase margin stays above 80 degrees at every corner and temperature. That margin is set by ratios of devices and of rppd resistors, not by bias current, and the whole amplifier draws 97 uA at 3.3 V, or 30 uA in its low-power mode.
 
 Design
 ------
 
-A PMOS input pair folds into an NMOS cascode. Each side ends in a translinear class-AB output stage whose quiescent current is a geometric multiple of the bias current, with cap_cmim Miller compensation into the cascode sources and a series RC snubber at each output gate. The common-mode loop senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair, so its unity-gain frequency scales with the differential one. A constant-gm beta multiplier of about 2 uA on rppd, with a start-up circuit, biases every block.
+A PMOS input pair folds into an NMOS cascode. Each side ends in a translinear class-AB output stage whose quiescent current is a geometric multiple of the bias current, with cap_cmim Miller compensation into the cascode sources and a series RC snubber at each output gate. The common-mode loop senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair, so its unity-gain frequency scales with the differential one. A constant-gm beta multiplier of about 2 uA on rppd, with a start-up circuit, biases every block. In the low-power mode a switch adds rppd segments to its resistor, and every current follows the bias down.
 
 .. code-block:: text
 
@@ -111,14 +111,14 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
    * - DC differential gain
      - at least 70 dB
      - 109.1 dB
-     - 107.3 dB
+     - 107.2 dB
      - sf_hot
      - extracted cells
      - A
    * - Unity-gain bandwidth, 5 pF per side
      - at least 3 MHz
-     - 5.34 MHz
-     - 4.31 MHz
+     - 5.32 MHz
+     - 4.29 MHz
      - sf_hot
      - extracted cells
      - A
@@ -138,7 +138,7 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - B
    * - Common-mode loop phase margin, 5 pF per side
      - at least 55 deg
-     - 76.1 deg
+     - 76.2 deg
      - 74.0 deg
      - ff_hot, -40 C
      - extracted cells
@@ -173,37 +173,37 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - A
    * - Output common mode against the 1.5 V reference
      - at most 10 mV
-     - 0.09 mV
-     - 1.55 mV
+     - 0.10 mV
+     - 1.56 mV
      - fs_cold
      - extracted cells
      - A
    * - Input offset sigma, untrimmed, 30 mismatch samples
      - at most 3 mV
-     - 1.50 mV
-     - 1.52 mV
+     - 1.19 mV
+     - 1.21 mV
      - sf_hot
      - extracted cells
      - A
    * - Power at 3.3 V and 27 C
      - at most 0.56 mW
-     - 0.320 mW
+     - 0.319 mW
      -
      - tt only
      - extracted cells
      - A
    * - Bias and output common mode settled after the supply ramp, worst of four cases
      - at most 20 us
-     - 1.31 us
-     - 1.82 us
+     - 1.09 us
+     - 1.78 us
      - ss_cold
      - extracted cells
      - A
    * - Power-down released to output settled to 0.05 %, worst of two cases
      - at most 10 us
-     - 1.85 us
-     - 2.36 us
-     - ss_cold
+     - 0.60 us
+     - 0.79 us
+     - sf_hot
      - extracted cells
      - A
    * - Model settling time against the transistors
@@ -215,15 +215,15 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - A
    * - Differential THD at 10 kHz and 2 Vpp (stretch)
      - at most -80 dB
-     - -145.4 dB
-     - -136.2 dB
+     - -145.3 dB
+     - -136.0 dB
      - ss_cold
      - model
      - A
    * - Input-referred noise density at 100 kHz (stretch)
      - at most 40 nV/rtHz
      - 33.3 nV/rtHz
-     - 38.9 nV/rtHz
+     - 39.0 nV/rtHz
      - sf_hot
      - extracted cells
      - A
@@ -243,29 +243,29 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - B
    * - Quiescent current of one output stage in the amplifier (own row)
      - 14.5 to 38.8 uA
-     - 24.2 uA
-     - 16.6 uA / 33.3 uA
+     - 24.1 uA
+     - 16.5 uA / 33.2 uA
      - ss_cold / ff_hot
      - extracted cells
      - A
    * - Supply current with pd high (own row)
      - at most 1000 nA
-     - 0.48 nA
-     - 3.98 nA
+     - 0.52 nA
+     - 4.04 nA
      - ff_hot
      - extracted cells
      - A
    * - Output common mode error of each of 30 mismatch samples (own row)
      - at most 10 mV
-     - 6.8 mV
-     - 8.0 mV
-     - fs_cold
+     - 5.9 mV
+     - 7.2 mV
+     - sf_hot
      - extracted cells
      - A
    * - Differential THD of the transistors at 10 kHz and 2 Vpp (own stretch row)
      - at most -80 dB
-     - -127.0 dB
-     - -118.7 dB
+     - -126.9 dB
+     - -118.9 dB
      - ss_cold
      - extracted cells
      - A
@@ -285,14 +285,14 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - A
    * - Model phase margin against the transistors at 2, 10, 20 and 50 pF per side (own rows)
      - at most 3 deg
-     - 0.69 deg
+     - 0.65 deg
      - 1.16 deg
      - 2 pF, fs_cold
      - model against extracted cells
      - A
    * - Model unity-gain frequency against the transistors at 2, 10, 20 and 50 pF per side (own rows)
      - at most 5 %
-     - 1.75 %
+     - 1.68 %
      - 2.21 %
      - 50 pF, fs_cold
      - model against extracted cells
@@ -306,36 +306,36 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - A
    * - Model CM phase margin against the transistors' (own row)
      - at most 5 deg
-     - 1.8 deg
+     - 1.9 deg
      - 3.6 deg
      - ff_hot
      - model against extracted cells
      - A
    * - Fold transconductance, aru_fold
      - at least 50 uS
-     - 84.5 uS
-     - 75.3 uS
+     - 84.2 uS
+     - 75.0 uS
      - sf_hot
      - extracted aru_fold
      - C
    * - Quiescent current of one output stage, aru_classab
      - 5 to 100 uA
-     - 24.7 uA
-     - 16.9 uA / 33.9 uA
+     - 24.6 uA
+     - 16.8 uA / 33.8 uA
      - ss_cold / ff_hot
      - extracted aru_classab
      - C
    * - CM transconductance, aru_cmfb
      - at least 15 uS
      - 32.8 uS
-     - 29.7 uS
+     - 29.6 uS
      - sf_hot
      - extracted aru_cmfb
      - C
    * - Bias supply current after a ramp, aru_bias
      - 4 to 18 uA
-     - 7.90 uA
-     - 5.67 uA / 10.56 uA
+     - 7.87 uA
+     - 5.65 uA / 10.52 uA
      - ss_cold / ff_hot
      - extracted aru_bias
      - C
@@ -345,6 +345,138 @@ The start-up row takes the worst of four cases at each corner: a 10 us supply ra
 The model's own rows take the worst of their loads or frequencies at each corner, and the tt column gives the worst of them at tt. The THD on the model lies between -154 and -136 dB, 17 to 25 dB below the transistors' -130 to -119 dB at each corner. The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so design with the transistors' figure.
 
 In run A, a few open-loop AC runs reached their operating point only through ngspice's transient fallback (ac at fs_cold, at -40 C and at -40 C with 20 pF, noise at fs_cold, cmloop at sf_hot and 27 C, swing at tt and fs_cold, and the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold), and in run B the ac run at fs_cold and -40 C. The cause is the kit's rhigh model; the operating_point row of signoff/pending gives the evidence. Their figures lie in line with the neighbouring runs that converged by stepping (doc/margins.csv marks them in the 5 C sweep).
+
+Low-power mode
+--------------
+
+With lp high the beta multiplier's resistor grows from R1 to 3.17 R1 (RL, thirteen rppd segments of R1's size interleaved with R1's six), and every current follows the bias down to about 0.31 of its normal value. gm falls to about a third, so the phase margin is held by the same ratios, while everything that slews is about three times slower. The bias starts and wakes on R1 alone at the normal current and takes RL about 1.5 to 2 us later, once the switch's gate has charged from the bias. pd overrides lp. The lp rows are our own and run the normal rows' benches at lp = 1 at every corner (the lp offset at tt and sf_hot only), in run A of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 15 11 15 14
+
+   * - Figure, 5 pF per side
+     - Normal, tt
+     - Normal, worst
+     - lp, tt
+     - lp, worst
+     - lp limit
+   * - Supply current at rest, gain -1 network
+     - 96.6 uA
+     - 67.0 to 131.9 uA
+     - 30.1 uA
+     - 0.321 of normal (fs_cold)
+     - at most 0.35 of normal
+   * - Power at 3.3 V and 27 C
+     - 0.319 mW
+     -
+     - 0.099 mW
+     -
+     - at most 0.12 mW
+   * - Unity-gain bandwidth
+     - 5.32 MHz
+     - 4.29 MHz (sf_hot)
+     - 1.83 MHz
+     - 1.46 MHz (sf_hot)
+     - at least 1 MHz
+   * - Differential phase margin, -40, 27 and 85 C
+     - 85.0 deg
+     - 83.7 deg (ff_hot, 85 C)
+     - 86.6 deg
+     - 85.7 deg (ff_hot, 85 C)
+     - at least 55 deg
+   * - Differential phase margin, whole amplifier extracted flat (run B)
+     - 85.0 deg
+     - 83.7 deg (ff_hot, 85 C)
+     - 86.6 deg
+     - 85.7 deg (ff_hot, 85 C)
+     - at least 55 deg
+   * - Gain margin
+     - 15.9 dB
+     - 14.5 dB (ff_hot, 85 C)
+     - 14.8 dB
+     - 13.0 dB (ff_hot, 85 C)
+     - at least 10 dB
+   * - Common-mode loop phase margin
+     - 76.2 deg
+     - 74.0 deg (ff_hot, -40 C)
+     - 75.8 deg
+     - 73.7 deg (ff_hot, -40 C)
+     - at least 55 deg
+   * - 1 V differential step settled to 0.05 %
+     - 0.41 us
+     - 0.59 us (ss_cold)
+     - 1.38 us
+     - 2.01 us (ss_cold)
+     - at most 3 us
+   * - Loop gain drop at the swing ends
+     - 2.2 dB
+     - 3.0 dB (ff_hot)
+     - 2.0 dB
+     - 4.6 dB (ff_hot)
+     - at most 6 dB
+   * - Gain error, gain -1, 10 kHz, 2 Vpp
+     - 0.0023 %
+     - 0.0032 % (sf_hot)
+     - 0.012 %
+     - 0.021 % (sf_hot)
+     - at most 0.1 %
+   * - Differential THD of the transistors, same conditions
+     - -126.9 dB
+     - -118.9 dB (ss_cold)
+     - -92.7 dB
+     - -86.8 dB (ss_cold)
+     -
+   * - Input offset sigma, 30 mismatch samples
+     - 1.19 mV
+     - 1.21 mV (sf_hot)
+     - 1.30 mV
+     - 1.32 mV (sf_hot)
+     - at most 3 mV
+   * - Start-up, worst of four cases
+     - 1.09 us
+     - 1.78 us (ss_cold)
+     - 2.78 us
+     - 4.68 us (ss_cold)
+     - at most 20 us
+   * - Wake-up, worst of two cases
+     - 0.60 us
+     - 0.79 us (sf_hot)
+     - 2.56 us
+     - 2.90 us (ss_cold)
+     - at most 10 us
+   * - Supply current with pd high
+     - 0.52 nA
+     - 4.04 nA (ff_hot)
+     - 0.51 nA
+     - 4.04 nA (ff_hot)
+     - at most 1000 nA
+   * - lp toggled each way with 1 V held at the output, back within 0.05 %
+     -
+     -
+     - 3.07 us
+     - 3.66 us (ss_cold)
+     - at most 10 us
+   * - Output CM after each lp edge, against vref
+     -
+     -
+     - 0.45 mV
+     - 1.56 mV (fs_cold)
+     - at most 10 mV
+   * - Model settling against the transistors, each mode's own fit
+     - 3.5 %
+     - 4.4 % (ff_hot)
+     - 4.8 %
+     - 5.6 % (ff_hot)
+     - at most 15 %
+   * - lp switch on-resistance over R1, normal mode
+     - 0.36 %
+     - 0.40 % (ss_cold)
+     -
+     -
+     - at most 1 %
+
+In lp the start-up and wake-up checks expect the low-power supply current (37 uA at tt in the gain -1 network, within 60 %), and the settle deck's edges come at 30 and 40 us. The mode change raises lp at 25 us and drops it at 40 us while the gain -1 network holds -1 V at the output. The edge into lp takes the longer, since the bias moves only once the switch's gate has charged, and each edge must end with the supply current of the mode that it went to. The CMFB degeneration and the gate snubbers are not switched with lp, and the margins above are taken with them fixed. Distortion in lp is 30 to 35 dB higher than in the normal mode, because the loop gain at 10 kHz falls with the unity-gain frequency, but the gain error stays within 0.021 %.
 
 Loads, noise and large signal
 -----------------------------
@@ -360,20 +492,20 @@ These figures come from the transistor runs in run A, on the extracted cells at 
      - Range over the corners
      - Run
    * - Loop gain, 5 pF per side: phase margin, unity-gain frequency
-     - 85.0 deg, 5.34 MHz
-     - 83.7 to 86.1 deg, 4.31 to 6.77 MHz
+     - 85.0 deg, 5.32 MHz
+     - 83.7 to 86.1 deg, 4.29 to 6.75 MHz
      - ac bench
    * - Loop gain, 20 pF per side
-     - 74.6 deg, 5.40 MHz
-     - 71.1 to 77.5 deg, 4.35 to 6.87 MHz
+     - 74.6 deg, 5.39 MHz
+     - 71.1 to 77.5 deg, 4.34 to 6.85 MHz
      - ac bench at 20 pF
    * - Loop gain, 50 pF per side (not rated)
-     - 57.2 deg, 5.06 MHz
-     - 51.5 to 62.1 deg, 4.13 to 6.34 MHz
+     - 57.2 deg, 5.05 MHz
+     - 51.5 to 62.1 deg, 4.12 to 6.32 MHz
      - model bench
    * - Differential slew rate, 2 V step in unity feedback
-     - 3.36 V/us
-     - 2.16 (ss_cold) to 5.02 V/us (ff_hot)
+     - 3.35 V/us
+     - 2.15 (ss_cold) to 5.00 V/us (ff_hot)
      - model bench
    * - Largest source current, one output held at 0.35 V
      - 6.35 mA
@@ -397,11 +529,11 @@ These figures come from the transistor runs in run A, on the extracted cells at 
      - model bench
    * - Input-referred noise density at 100 kHz
      - 33.3 nV/rtHz
-     - 27.1 (fs_cold) to 38.9 nV/rtHz (sf_hot)
+     - 27.2 (fs_cold) to 39.0 nV/rtHz (sf_hot)
      - model bench
    * - Input-referred noise density at 1 MHz
-     - 31.6 nV/rtHz
-     - 25.7 (fs_cold) to 37.1 nV/rtHz (sf_hot)
+     - 31.7 nV/rtHz
+     - 25.8 (fs_cold) to 37.2 nV/rtHz (sf_hot)
      - model bench
    * - Differential output noise of the gain -1 network, 1 Hz to 100 MHz
      - 218 uV rms
@@ -468,7 +600,7 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 - The settle bench's 1 V step agrees within 4.4 %. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23 to 24 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.1 % at tt, 16.2 % at ss_cold).
 - Its THD is 15 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.2 dB at 100 kHz.
 
-It has no mismatch, no supply rejection and no start-up or wake-up timing. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
+It has no mismatch, no supply rejection and no start-up or wake-up timing. It carries lp on its pin list but does not read it: a card holds one mode, and the model bench at lp = 1 fits the card for the low-power mode. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
 Views for integration
 ---------------------

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,10 @@ FUNCTION_TRAN = "tran 50n 600u 0 50n uic"
 MODEL_FUNCTION_TRAN = "tran 5n 600u 0 5n uic"
 
 
+# Two runs at a time: the bench's own runs are independent, and signoff starts several benches at once.
+RUNS_AT_ONCE = 2
+
+
 class BenchError(Exception):
     pass
 
@@ -107,6 +112,13 @@ def run(folder, name, text, outputs):
     for output in outputs:
         if not (folder / output).is_file():
             raise BenchError(f"{name}: no {output} written, see {log}")
+
+
+def run_all(folder, runs):
+    """Independent runs, RUNS_AT_ONCE at a time, each ngspice on one thread. The first failure stops the bench."""
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        for future in [pool.submit(run, folder, name, text, outputs) for name, text, outputs in runs]:
+            future.result()
 
 
 # TRANSISTOR DECKS
@@ -373,17 +385,20 @@ def fit_model(folder, header, netlist, vdd, lp=False):
     # The fit takes the DC gain from the first point, which must lie below the dominant pole. At
     # ff_hot in lp the loop gain reaches 125 dB and that pole sits near 1 Hz, so these records start at 1 mHz.
     ac = substitute(AC_DECK.read_text(), FIT_SWEEP[0], FIT_SWEEP[1], AC_DECK)
-    for cload in fit.FIT_LOADS:
-        record = f"loop_{fit.load_name(cload)}.txt"
-        run(folder, f"loop_{fit.load_name(cload)}", transistor(loaded(ac, cload, record), AC_DECK), [record])
-    run(folder, "step", transistor(settle_text(fit.STEP, "step.txt"), SETTLE_DECK), ["step.txt"])
-    run(folder, "stage", stage_deck(header, netlist, vdd, lp), ["stage.txt", "stage_open.txt", "stage_loaded.txt"])
-    run(folder, "limit", limit_deck(header, netlist, vdd, lp), ["limit.txt"])
-    run(folder, "pair", pair_deck(header, netlist, vdd, lp), ["pair.txt"])
-    run(folder, "sweep", sweep_deck(header, netlist, vdd, lp), ["sweep.txt"])
-    run(folder, "cm_loop", transistor(cm_loop_text(), CMLOOP_DECK), ["cm_loop.txt"])
-    run(folder, "noise_fit", transistor(noise_text(NOISE_FIT, "noise_fit.txt"), NOISE_DECK), ["noise_fit.txt"])
-    run(folder, "input", transistor(INPUT_DECK.read_text(), INPUT_DECK), ["input_dm.txt", "input_cm.txt"])
+    runs = [(f"loop_{fit.load_name(cload)}",
+             transistor(loaded(ac, cload, f"loop_{fit.load_name(cload)}.txt"), AC_DECK),
+             [f"loop_{fit.load_name(cload)}.txt"]) for cload in fit.FIT_LOADS]
+    runs += [
+        ("step", transistor(settle_text(fit.STEP, "step.txt"), SETTLE_DECK), ["step.txt"]),
+        ("stage", stage_deck(header, netlist, vdd, lp), ["stage.txt", "stage_open.txt", "stage_loaded.txt"]),
+        ("limit", limit_deck(header, netlist, vdd, lp), ["limit.txt"]),
+        ("pair", pair_deck(header, netlist, vdd, lp), ["pair.txt"]),
+        ("sweep", sweep_deck(header, netlist, vdd, lp), ["sweep.txt"]),
+        ("cm_loop", transistor(cm_loop_text(), CMLOOP_DECK), ["cm_loop.txt"]),
+        ("noise_fit", transistor(noise_text(NOISE_FIT, "noise_fit.txt"), NOISE_DECK), ["noise_fit.txt"]),
+        ("input", transistor(INPUT_DECK.read_text(), INPUT_DECK), ["input_dm.txt", "input_cm.txt"]),
+    ]
+    run_all(folder, runs)
     return fit.fit(folder, vdd, lp)
 
 
@@ -426,9 +441,9 @@ def compare(folder, header, netlist, osdi, parameters, lp=False):
     figures = {}
 
     # SETTLING ON THE SETTLE BENCH'S OWN STEP
-    run(folder, "settle", transistor(settle_text(SETTLE_STEP, "settle.txt"), SETTLE_DECK), ["settle.txt"])
-    run(folder, "model_settle", model(settle_text(SETTLE_STEP, "model_settle.txt"), SETTLE_DECK),
-        ["model_settle.txt"])
+    run_all(folder, [("settle", transistor(settle_text(SETTLE_STEP, "settle.txt"), SETTLE_DECK), ["settle.txt"]),
+                     ("model_settle", model(settle_text(SETTLE_STEP, "model_settle.txt"), SETTLE_DECK),
+                      ["model_settle.txt"])])
     transistor_time = settle_time(folder / "settle.txt", lp)
     model_time = settle_time(folder / "model_settle.txt", lp)
     figures["settle_error_pct"] = abs(model_time - transistor_time) / transistor_time * 100

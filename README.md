@@ -1,8 +1,8 @@
 # arudriver
 
-arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current.
+arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current. A low-power mode, lp, switches more rppd into the beta multiplier and cuts every current to about 0.31.
 
-Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin is in place. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. The datasheet is doc/datasheet.rst. signoff/pending holds one row, operating_point, whose reason starts with 'tool:' (the section below the results says what it is).
+Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin and the low-power mode are in place, the mode with rows of our own at every corner. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. For a chip integrator there are a LEF abstract and an xschem symbol, and PSRR and CMRR are recorded over mismatch in both modes. The datasheet is doc/datasheet.rst. signoff/pending holds one row, operating_point, whose reason starts with 'tool:' (the section below the results says what it is).
 
 ## Block diagram
 
@@ -42,39 +42,71 @@ Everything in the specification is built. The four leaf cells and the top cell a
 
 pd and lp are static levels, so the IP has no logic: there is no RTL, no OpenROAD flow and no logic fault.
 
+## Low-power mode
+
+With lp high every current of the amplifier falls to about 0.31 of its normal value: 30.1 uA instead of 96.6 uA at tt, 0.099 mW at 3.3 V. The beta multiplier's resistor grows from R1 to R1 + RL, and every mirrored current and the class-AB quiescent current follow the bias. MP1 runs in moderate inversion, so the current does not fall as one over the resistance. RL is 169 um of rppd, thirteen segments of R1's own 0.5 by 13 um interleaved with R1's six in one row, which makes 3.17 R1. gm falls to about a third, so the unity-gain frequency, the output stage and the cascode pole pair move down together and the phase margin is held by the same ratios. Everything that slews is about three times slower.
+
+A PMOS switch of 40 by 0.5 um shorts RL in the normal mode. Its on-resistance is 0.35 to 0.40 % of R1 over the corners, read as the ratio of the voltages across the two. Its gate, lpg, is held low while lp is low and in power-down. With lp high it is charged from a copy of the bias current once vbp is down, so the bias starts and wakes at the normal current on R1 alone and takes RL about 1.5 to 2 us later. Without that, MN5 would pull vbp's 2 pF down from VDD at the low-power current alone, and wake-up would take most of its 10 us. The CMFB degeneration, the gate snubbers and the start-up pull-up are not switched. Their ratios move, but the margins below hold with them fixed. The start-up's hold-down MS2 is gated by vcn instead of vbn, because at the low-power current vbn left it too weak at the cold corners and the start-up fed the bias (doc/failures.rst).
+
+Every lp row is a normal row's bench run at lp = 1, with lp driven as lp times VDD through 1 kOhm. The rows are our own, in signoff/arudriver.toml, and run at every corner. The start-up and wake-up checks then expect 37 uA, the low-power supply current at tt in the gain -1 network, with the normal rows' 60 % tolerance. The settle deck's edges come at 30 and 40 us instead of 12 and 17 us, after the longer start-up. A stuck switch would pass most lp rows on the normal current, so lp_supply_ratio holds the low-power current to at most 0.35 of the normal one at every corner, and the fault lp_switch_on_inverter (the switch's gate on the lp inverter's output) must fail it.
+
+Both modes, from `make test` of 2026-12-25 (11:00 to 11:31 UTC) on commit 56ee75d, on the extracted leaf cells with the top-level wire loads. "Worst" is over the five corners, and over -40, 27 and 85 C for the margins.
+
+| Figure, 5 pF per side | Normal, tt | Normal, worst | lp, tt | lp, worst | lp row, limit |
+|---|---|---|---|---|---|
+| Supply current at rest in the gain -1 network | 96.6 uA | 66.99 to 131.9 uA | 30.1 uA | | lp_power, 0.12 mW at tt (0.099 mW) |
+| Low-power over normal supply current | | | 0.311 | 0.321 (fs_cold) | lp_supply_ratio, at most 0.35 |
+| Unity-gain bandwidth | 5.32 MHz | 4.29 MHz (sf_hot) | 1.83 MHz | 1.46 MHz (sf_hot) | lp_unity_gain_bandwidth, at least 1 MHz |
+| Differential phase margin | 85.0 deg | 83.7 deg (ff_hot, 85 C) | 86.6 deg | 85.7 deg (ff_hot, 85 C) | lp_phase_margin, at least 55 deg |
+| Gain margin | 15.9 dB | 14.5 dB (ff_hot, 85 C) | 14.8 dB | 13.0 dB (ff_hot, 85 C) | lp_gain_margin, at least 10 dB |
+| CM loop phase margin | 76.2 deg | 74.0 deg (ff_hot, -40 C) | 75.8 deg | 73.7 deg (ff_hot, -40 C) | lp_common_mode_phase_margin, at least 55 deg |
+| 1 V step settled to 0.05 % | 0.41 us | 0.59 us (ss_cold) | 1.38 us | 2.01 us (ss_cold) | lp_settling, at most 3 us |
+| Loop gain drop at the swing ends | 2.2 dB | 3.0 dB (ff_hot) | 2.0 dB | 4.6 dB (ff_hot) | lp_output_swing, at most 6 dB |
+| Gain error, gain -1, 10 kHz, 2 Vpp | 0.0023 % | 0.0032 % (sf_hot) | 0.012 % | 0.021 % (sf_hot) | lp_function, at most 0.1 % |
+| Offset sigma, 30 mismatch samples | 1.19 mV | 1.21 mV (sf_hot) | 1.30 mV | 1.32 mV (sf_hot) | lp_offset, at most 3 mV |
+| Start-up, worst of four cases | 1.09 us | 1.78 us (ss_cold) | 2.78 us | 4.68 us (ss_cold) | lp_startup, at most 20 us |
+| Wake-up, worst of two cases | 0.60 us | 0.79 us (sf_hot) | 2.56 us | 2.90 us (ss_cold) | lp_wakeup, at most 10 us |
+| Supply current with pd high | 0.52 nA | 4.04 nA (ff_hot) | 0.51 nA | 4.04 nA (ff_hot) | lp_power_down_current, at most 1000 nA |
+| Mode change, lp toggled each way, back within 0.05 % | | | 3.07 us | 3.66 us (ss_cold) | mode_change, at most 10 us |
+| Output CM after each lp edge, against vref | | | 0.45 mV | 1.56 mV (fs_cold) | mode_change_common_mode, at most 10 mV |
+| Model settling against the transistors | 3.5 % | 4.4 % (ff_hot) | 4.8 % | 5.6 % (ff_hot) | lp_model_agreement, at most 15 % |
+| Transistors' THD, gain -1, 10 kHz, 2 Vpp | -126.9 dB | -118.9 dB (ss_cold) | -92.7 dB | -86.8 dB (ss_cold) | none |
+
+The lp switch's on-resistance row, lp_switch_resistance (at most 1 % of R1), reads 0.36 % at tt and 0.40 % at ss_cold. The mode change holds a 1 V differential output in the gain -1 network while lp rises at 25 us and falls at 40 us, each edge 5 ns through 1 kOhm, and each edge must end with the output back at -1 V, its CM within 10 mV of vref and the supply current at that of the mode it went to. The edge into lp takes the longer, since the bias moves only once lpg has charged. The lp offset row runs at tt and sf_hot only, to keep CI under 30 minutes: at all five corners it lay between 1.26 and 1.32 mV in the same run. The top configuration also holds the lp phase margin on the flat extraction, 86.6 deg at tt and 85.7 deg worst (ff_hot, 85 C).
+
 ## Results
 
 From `make test` of 2026-12-25 (07:12 to 07:30 UTC) on commit 69e9faa, in which `signoff run` ended SIGNOFF PASS on every configuration. The electrical rows come from `signoff run signoff/arudriver.toml`, on the extracted layouts of the four leaf cells (aru_bias, aru_fold, aru_classab, aru_cmfb, capacitance only) with the top-level wire loads of spice/arudriver.spice; none comes from the schematic alone. The model rows compare the fitted model with those same extracted cells at each corner, or are read on the model. "Worst" is the worst of the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), and of -40, 27 and 85 C for the margins; tt is at 27 C. The rows after the noise row are the project's own.
 
 | Row | Limit | tt | Worst | Where | From |
 |---|---|---|---|---|---|
-| DC differential gain | at least 70 dB | 109.1 dB | 107.3 dB | sf_hot | extracted leaf cells |
-| Unity-gain bandwidth, 5 pF per side | at least 3 MHz | 5.34 MHz | 4.31 MHz | sf_hot | extracted leaf cells |
+| DC differential gain | at least 70 dB | 109.1 dB | 107.2 dB | sf_hot | extracted leaf cells |
+| Unity-gain bandwidth, 5 pF per side | at least 3 MHz | 5.32 MHz | 4.29 MHz | sf_hot | extracted leaf cells |
 | Differential phase margin | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C | extracted leaf cells |
-| Common-mode loop phase margin | at least 55 deg | 76.1 deg | 74.0 deg | ff_hot, -40 C | extracted leaf cells |
+| Common-mode loop phase margin | at least 55 deg | 76.2 deg | 74.0 deg | ff_hot, -40 C | extracted leaf cells |
 | 1 V step in unity feedback, settled to 0.05 % | at most 1.5 us | 0.41 us | 0.59 us | ss_cold | extracted leaf cells |
 | Loop gain drop at the swing ends (0.35 V, VDD - 0.35 V) | at most 6 dB | 2.2 dB | 3.0 dB | ff_hot | extracted leaf cells |
 | Gain error, gain -1, 10 kHz, 2 Vpp (typical row) | at most 0.1 % | 0.0023 % | | tt only | extracted leaf cells |
 | Gain error, gain -1, 10 kHz, 2 Vpp (every corner) | at most 0.1 % | 0.0023 % | 0.0032 % | sf_hot | extracted leaf cells |
-| Output common mode against vref | at most 10 mV | 0.09 mV | 1.55 mV | fs_cold | extracted leaf cells |
-| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.50 mV | 1.52 mV | sf_hot | extracted leaf cells |
-| Power at 3.3 V, 27 C | at most 0.56 mW | 0.320 mW | | tt only | extracted leaf cells |
-| Start-up (worst of four cases) | at most 20 us | 1.31 us | 1.82 us | ss_cold | extracted leaf cells |
-| Wake-up from power-down (worst of two cases) | at most 10 us | 1.85 us | 2.36 us | ss_cold | extracted leaf cells |
+| Output common mode against vref | at most 10 mV | 0.10 mV | 1.56 mV | fs_cold | extracted leaf cells |
+| Input offset sigma, 30 mismatch samples | at most 3 mV | 1.19 mV | 1.21 mV | sf_hot | extracted leaf cells |
+| Power at 3.3 V, 27 C | at most 0.56 mW | 0.319 mW | | tt only | extracted leaf cells |
+| Start-up (worst of four cases) | at most 20 us | 1.09 us | 1.78 us | ss_cold | extracted leaf cells |
+| Wake-up from power-down (worst of two cases) | at most 10 us | 0.60 us | 0.79 us | sf_hot | extracted leaf cells |
 | Model settling time against the transistors | at most 15 % | 3.5 % | 4.4 % | ff_hot | model against extracted leaf cells |
-| THD, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -145.4 dB | -136.2 dB | ss_cold | model |
-| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 33.3 nV/rtHz | 38.9 nV/rtHz | sf_hot | extracted leaf cells |
+| THD, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -145.3 dB | -136.0 dB | ss_cold | model |
+| Input-referred noise at 100 kHz (stretch) | at most 40 nV/rtHz | 33.3 nV/rtHz | 39.0 nV/rtHz | sf_hot | extracted leaf cells |
 | Gain margin | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C | extracted leaf cells |
-| Class-AB quiescent current, one side | 0.6 to 1.6 times tt (14.5 to 38.8 uA) | 24.2 uA | 16.6 and 33.3 uA | ss_cold, ff_hot | extracted leaf cells |
-| Supply current with pd high | at most 1000 nA | 0.48 nA | 3.98 nA | ff_hot | extracted leaf cells |
-| Output CM error of each mismatch sample | at most 10 mV | 6.8 mV | 8.0 mV | fs_cold | extracted leaf cells |
-| THD of the transistors, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -127.0 dB | -118.7 dB | ss_cold | extracted leaf cells |
+| Class-AB quiescent current, one side | 0.6 to 1.6 times tt (14.5 to 38.8 uA) | 24.1 uA | 16.5 and 33.2 uA | ss_cold, ff_hot | extracted leaf cells |
+| Supply current with pd high | at most 1000 nA | 0.52 nA | 4.04 nA | ff_hot | extracted leaf cells |
+| Output CM error of each mismatch sample | at most 10 mV | 5.9 mV | 7.2 mV | sf_hot | extracted leaf cells |
+| THD of the transistors, 10 kHz, 2 Vpp (stretch) | at most -80 dB | -126.9 dB | -118.9 dB | ss_cold | extracted leaf cells |
 | Phase margin, 20 pF per side | at least 55 deg | 74.6 deg | 71.1 deg | fs_cold, 85 C | extracted leaf cells |
 | Gain margin, 20 pF per side | at least 10 dB | 14.9 dB | 12.8 dB | ff_hot, 85 C | extracted leaf cells |
-| Model phase margin against the transistors at 2, 10, 20 and 50 pF per side | at most 3 deg | 0.69 deg | 1.16 deg | 2 pF, fs_cold | model against extracted leaf cells |
-| Model unity-gain frequency against the transistors at the same loads | at most 5 % | 1.75 % | 2.21 % | 50 pF, fs_cold | model against extracted leaf cells |
+| Model phase margin against the transistors at 2, 10, 20 and 50 pF per side | at most 3 deg | 0.65 deg | 1.16 deg | 2 pF, fs_cold | model against extracted leaf cells |
+| Model unity-gain frequency against the transistors at the same loads | at most 5 % | 1.68 % | 2.21 % | 50 pF, fs_cold | model against extracted leaf cells |
 | Model input-referred noise against .noise at 1 kHz, 100 kHz and 1 MHz | at most 1 dB | 0.54 dB | 0.59 dB | 1 MHz, fs_cold | model against extracted leaf cells |
-| Model CM phase margin against the transistors' | at most 5 deg | 1.8 deg | 3.6 deg | ff_hot | model against extracted leaf cells |
+| Model CM phase margin against the transistors' | at most 5 deg | 1.9 deg | 3.6 deg | ff_hot | model against extracted leaf cells |
 
 The start-up row takes the worst of four cases at each corner: a 10 us supply ramp from rest, a 10 ms ramp, both outputs held at VDD through the ramp and released 10 us after it, and the beta multiplier held at zero current and released likewise. The wake-up row takes the worst of two cases with a 1 V differential input in the gain -1 network: outputs held at 0 V, and outputs held at VDD, each released as pd falls with a 5 ns edge through 1 kOhm. Each case of either row must also end with the output common mode within 10 mV of vref, the supply current within 60 % of 107 uA and the expected differential output, otherwise it fails.
 
@@ -84,19 +116,19 @@ The leaf cells pass their own configurations, each with DRC, LVS, extraction and
 
 | Cell | Row | Limit | tt | Range over the corners | Size |
 |---|---|---|---|---|---|
-| aru_fold | fold transconductance | at least 50 uS | 84.5 uS | 75.3 (sf_hot) to 96.2 uS (fs_cold) | 69.5 by 109.0 um |
-| aru_classab | output quiescent current | 5 to 100 uA | 24.7 uA | 16.9 (ss_cold) to 33.9 uA (ff_hot) | 99.7 by 82.9 um |
-| aru_cmfb | CM transconductance | at least 15 uS | 32.8 uS | 29.7 (sf_hot) to 36.6 uS (fs_cold) | 73.8 by 141.5 um |
-| aru_bias | supply current after a ramp | 4 to 18 uA | 7.90 uA | 5.67 (ss_cold) to 10.56 uA (ff_hot) | 96.8 by 83.5 um |
+| aru_fold | fold transconductance | at least 50 uS | 84.2 uS | 75.0 (sf_hot) to 95.9 uS (fs_cold) | 69.5 by 109.0 um |
+| aru_classab | output quiescent current | 5 to 100 uA | 24.6 uA | 16.8 (ss_cold) to 33.8 uA (ff_hot) | 99.7 by 82.9 um |
+| aru_cmfb | CM transconductance | at least 15 uS | 32.8 uS | 29.6 (sf_hot) to 36.5 uS (fs_cold) | 73.8 by 141.5 um |
+| aru_bias | supply current after a ramp | 4 to 18 uA | 7.87 uA | 5.65 (ss_cold) to 10.52 uA (ff_hot) | 101.8 by 126.0 um |
 
-The top cell, arudriver, is 329 by 285 um. The fold stands in the middle with the two output stages mirrored about it, the CMFB below the fold and the bias below the p side. Signals run on Metal3 and Metal4 in the two channels, with vdd and vss on TopMetal2, and every p and m wire pair has equal length. Its configuration, signoff/arudriver_top.toml, simulates the flat extraction, the wiring between the cells included. `signoff run signoff/arudriver_top.toml` in the same `make test` ended SIGNOFF PASS:
+The top cell, arudriver, is 331 by 285 um. The fold stands in the middle with the two output stages mirrored about it, the CMFB below the fold and the bias below the p side. Signals run on Metal3 and Metal4 in the two channels, with vdd and vss on TopMetal2, and every p and m wire pair has equal length. Its configuration, signoff/arudriver_top.toml, simulates the flat extraction, the wiring between the cells included. `signoff run signoff/arudriver_top.toml` in the same `make test` ended SIGNOFF PASS:
 
 | Row | Limit | tt, 27 C | Worst | Where | From |
 |---|---|---|---|---|---|
 | Differential phase margin, flat extraction | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C | flat top |
 | Gain margin, flat extraction | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C | flat top |
 
-The wire loads of spice/arudriver.spice are that extraction's capacitance on each net between the cells, less the leaf extractions' (`make wire-loads`), from 2.6 fF on each CM control half to 41 fF on vbp.
+The wire loads of spice/arudriver.spice are that extraction's capacitance on each net between the cells, less the leaf extractions' (`make wire-loads`), from 2.6 fF on each CM control half to 40 fF on vbp.
 
 ### Release runs
 
@@ -166,6 +198,7 @@ The Miller caps, the snubbers and the sense network take their schematic values.
 | Comparison, model against transistors in the same run | Row |
 |---|---|
 | settling of the settle bench's 1 V step | model_agreement (the specification's), within 15 % |
+| the same at lp = 1, on a card fitted at lp = 1 | lp_model_agreement, within 15 % |
 | phase margin and unity-gain frequency of the ac bench at 2, 10, 20 and 50 pF per side | model_phase_margin_*, within 3 deg, and model_unity_gain_*, within 5 % |
 | input-referred noise at 1 kHz, 100 kHz and 1 MHz | model_noise_*, within 1 dB |
 | CM phase margin, both read from the output CM following an AC vref (bench/cm_follow.sp) | model_cm_phase_margin, within 5 deg |

@@ -89,7 +89,7 @@ The kit rates the VGS of sg13_hv devices to 3.3 V at L of 0.6 um and more (NMOS)
 Electrical characteristics
 --------------------------
 
-Every figure below is from one ``make test`` of 2026-12-25 (07:12 to 07:30 UTC) on commit 69e9faa, in which ``signoff run`` ended SIGNOFF PASS on every configuration. The Run column names the configuration that made the figure:
+Every figure below is from one ``.ci/run`` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clone of commit 73143f9, whose ``make test`` ended SIGNOFF PASS on every configuration. The Run column names the configuration that made the figure:
 
 - A: ``signoff run signoff/arudriver.toml``, the models configuration, on the extracted layouts of the four leaf cells (capacitance only) with the top-level wire loads of spice/arudriver.spice. The model rows fit the model at each corner from transistor runs on those same extractions and judge it against them.
 - B: ``signoff run signoff/arudriver_top.toml``, on the whole amplifier extracted flat, the wiring between the cells included.
@@ -344,7 +344,7 @@ The start-up row takes the worst of four cases at each corner: a 10 us supply ra
 
 The model's own rows take the worst of their loads or frequencies at each corner, and the tt column gives the worst of them at tt. The THD on the model lies between -154 and -136 dB, 17 to 25 dB below the transistors' -130 to -119 dB at each corner. The model carries the input pair's fitted shape and the output stage's cubic term, and neither accounts for the transistors' distortion, so design with the transistors' figure.
 
-In run A, a few open-loop AC runs reached their operating point only through ngspice's transient fallback (ac at fs_cold, at -40 C and at -40 C with 20 pF, noise at fs_cold, cmloop at sf_hot and 27 C, swing at tt and fs_cold, and the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold), and in run B the ac run at fs_cold and -40 C. The cause is the kit's rhigh model; the operating_point row of signoff/pending gives the evidence. Their figures lie in line with the neighbouring runs that converged by stepping (doc/margins.csv marks them in the 5 C sweep).
+In run A, a few open-loop AC runs reached their operating point only through ngspice's transient fallback (ac at fs_cold, at -40 C and at -40 C with 20 pF, ac at sf_hot and 27 C with 5 and 20 pF, noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and fs_cold in both modes, and the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1), and in run B the ac runs at fs_cold and -40 C and at sf_hot and 27 C with lp = 1. The cause is the kit's rhigh model; the operating_point row of signoff/pending gives the evidence. Their figures lie in line with the neighbouring runs that converged by stepping (doc/margins.csv marks them in the 5 C sweep).
 
 Low-power mode
 --------------
@@ -597,7 +597,7 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 
 - Phase margin and unity-gain frequency at 2, 10, 20 and 50 pF per side agree within 1.2 deg and 2.3 % at every corner.
 - Input-referred noise agrees within 0.6 dB at 1 kHz, 100 kHz and 1 MHz, and the CM phase margin within 3.6 deg.
-- The settle bench's 1 V step agrees within 4.4 %. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23 to 24 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.1 % at tt, 16.2 % at ss_cold).
+- The settle bench's 1 V step agrees within 4.4 %, and within 5.6 % in the low-power mode on a card fitted at lp = 1. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23 to 24 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.1 % at tt, 16.2 % at ss_cold).
 - Its THD is 15 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.2 dB at 100 kHz.
 
 It has no mismatch, no supply rejection and no start-up or wake-up timing. It carries lp on its pin list but does not read it: a card holds one mode, and the model bench at lp = 1 fits the card for the low-power mode. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.

@@ -277,7 +277,7 @@ The finished design was read on a clean clone with its run folders, and the mode
      - Four times R1 does not give a quarter of every current in the low-power mode.
      - serious
      - RL is 169 um of rppd in thirteen of R1's segments, interleaved with R1's six, so lp gives 3.17 R1 and 0.31 of the supply current. The switch's gate is charged from the bias once vbp is down, so the bias starts and wakes on R1 alone. The start-up's MS2 moved to vcn, the degeneration and snubbers stay fixed.
-     - Own rows lp_supply_ratio (0.321 worst, fs_cold), lp_settling (2.01 us, ss_cold), lp_wakeup (2.90 us, ss_cold), lp_startup (4.68 us, ss_cold), lp_common_mode_phase_margin (73.7 deg, ff_hot, -40 C) and lp_switch_resistance (0.40 %, ss_cold).
+     - Own rows lp_supply_ratio (0.321 worst, fs_cold), lp_settling (2.01 us, ss_cold), lp_wakeup (2.90 us, ss_cold), lp_startup (4.68 us, ss_cold), lp_common_mode_phase_margin (73.7 deg, ff_hot, -40 C) and lp_switch_resistance (0.40 %, ss_cold), in the ``.ci/run`` of 2026-12-25 on commit 73143f9.
    * - P3
      - A bare integrator cannot model the CM loop within 5 deg.
      - serious
@@ -287,7 +287,7 @@ The finished design was read on a clean clone with its run folders, and the mode
      - The normal benches at lp = 1 would fail a working low-power mode and pass a broken one.
      - serious
      - In a run at lp = 1 the start-up and wake-up checks expect 37 uA, the lp figure at tt, within the same 60 %, and the settle deck's edges come at 30 and 40 us. lp_supply_ratio holds the lp current to 0.35 of the normal one at every corner.
-     - lp_supply_ratio, and the fault lp_switch_on_inverter (the switch's gate on the lp inverter's output), which that row catches.
+     - lp_supply_ratio, and the fault lp_switch_on_inverter (the switch's gate on the lp inverter's output), which that row caught in the same run.
 
 The operating_point 'tool:' row was checked and stands. The ac deck at fs_cold with every rhigh replaced by an ideal resistor converged by dynamic gmin stepping, and its margins moved by 0.1 deg and 0.1 dB.
 

@@ -50,7 +50,7 @@ A PMOS switch of 40 by 0.5 um shorts RL in the normal mode. Its on-resistance is
 
 Every lp row is a normal row's bench run at lp = 1, with lp driven as lp times VDD through 1 kOhm. The rows are our own, in signoff/arudriver.toml, and run at every corner. The start-up and wake-up checks then expect 37 uA, the low-power supply current at tt in the gain -1 network, with the normal rows' 60 % tolerance. The settle deck's edges come at 30 and 40 us instead of 12 and 17 us, after the longer start-up. A stuck switch would pass most lp rows on the normal current, so lp_supply_ratio holds the low-power current to at most 0.35 of the normal one at every corner, and the fault lp_switch_on_inverter (the switch's gate on the lp inverter's output) must fail it.
 
-Both modes, from `make test` of 2026-12-25 (11:00 to 11:31 UTC) on commit 56ee75d, on the extracted leaf cells with the top-level wire loads. "Worst" is over the five corners, and over -40, 27 and 85 C for the margins.
+Both modes, from the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clone of commit 73143f9, on the extracted leaf cells with the top-level wire loads. "Worst" is over the five corners, and over -40, 27 and 85 C for the margins.
 
 | Figure, 5 pF per side | Normal, tt | Normal, worst | lp, tt | lp, worst | lp row, limit |
 |---|---|---|---|---|---|
@@ -72,11 +72,11 @@ Both modes, from `make test` of 2026-12-25 (11:00 to 11:31 UTC) on commit 56ee75
 | Model settling against the transistors | 3.5 % | 4.4 % (ff_hot) | 4.8 % | 5.6 % (ff_hot) | lp_model_agreement, at most 15 % |
 | Transistors' THD, gain -1, 10 kHz, 2 Vpp | -126.9 dB | -118.9 dB (ss_cold) | -92.7 dB | -86.8 dB (ss_cold) | none |
 
-The lp switch's on-resistance row, lp_switch_resistance (at most 1 % of R1), reads 0.36 % at tt and 0.40 % at ss_cold. The mode change holds a 1 V differential output in the gain -1 network while lp rises at 25 us and falls at 40 us, each edge 5 ns through 1 kOhm, and each edge must end with the output back at -1 V, its CM within 10 mV of vref and the supply current at that of the mode it went to. The edge into lp takes the longer, since the bias moves only once lpg has charged. The lp offset row runs at tt and sf_hot only, to keep CI under 30 minutes: at all five corners it lay between 1.26 and 1.32 mV in the same run. The top configuration also holds the lp phase margin on the flat extraction, 86.6 deg at tt and 85.7 deg worst (ff_hot, 85 C).
+The lp switch's on-resistance row, lp_switch_resistance (at most 1 % of R1), reads 0.36 % at tt and 0.40 % at ss_cold. The mode change holds a 1 V differential output in the gain -1 network while lp rises at 25 us and falls at 40 us, each edge 5 ns through 1 kOhm, and each edge must end with the output back at -1 V, its CM within 10 mV of vref and the supply current at that of the mode it went to. The edge into lp takes the longer, since the bias moves only once lpg has charged. The lp offset row runs at tt and sf_hot only, to keep CI under 30 minutes: at all five corners it lay between 1.26 and 1.32 mV in `make test` of commit 56ee75d, which ran it there. The top configuration also holds the lp phase margin on the flat extraction, 86.6 deg at tt and 85.7 deg worst (ff_hot, 85 C).
 
 ## Results
 
-From `make test` of 2026-12-25 (07:12 to 07:30 UTC) on commit 69e9faa, in which `signoff run` ended SIGNOFF PASS on every configuration. The electrical rows come from `signoff run signoff/arudriver.toml`, on the extracted layouts of the four leaf cells (aru_bias, aru_fold, aru_classab, aru_cmfb, capacitance only) with the top-level wire loads of spice/arudriver.spice; none comes from the schematic alone. The model rows compare the fitted model with those same extracted cells at each corner, or are read on the model. "Worst" is the worst of the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), and of -40, 27 and 85 C for the margins; tt is at 27 C. The rows after the noise row are the project's own.
+From the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clone of commit 73143f9, whose `make test` ended SIGNOFF PASS on every configuration. The electrical rows come from `signoff run signoff/arudriver.toml`, on the extracted layouts of the four leaf cells (aru_bias, aru_fold, aru_classab, aru_cmfb, capacitance only) with the top-level wire loads of spice/arudriver.spice; none comes from the schematic alone. The model rows compare the fitted model with those same extracted cells at each corner, or are read on the model. "Worst" is the worst of the five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), and of -40, 27 and 85 C for the margins; tt is at 27 C. The rows after the noise row are the project's own. The low-power rows are in the Low-power mode section above.
 
 | Row | Limit | tt | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -127,14 +127,15 @@ The top cell, arudriver, is 331 by 285 um. The fold stands in the middle with th
 |---|---|---|---|---|---|
 | Differential phase margin, flat extraction | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C | flat top |
 | Gain margin, flat extraction | at least 10 dB | 15.9 dB | 14.5 dB | ff_hot, 85 C | flat top |
+| Differential phase margin at lp = 1, flat extraction | at least 55 deg | 86.6 deg | 85.7 deg | ff_hot, 85 C | flat top |
 
 The wire loads of spice/arudriver.spice are that extraction's capacitance on each net between the cells, less the leaf extractions' (`make wire-loads`), from 2.6 fF on each CM control half to 40 fF on vbp.
 
 ### Release runs
 
-`signoff run --release` applies the release bars, under which nothing may be open. Each configuration was run both ways:
+`signoff run --release` applies the release bars, under which nothing may be open. It was last run on commit 0f2e655, before the low-power mode, and ended SIGNOFF PASS on all six configurations (2026-12-25, 07:44 to 07:57 UTC). It has not been run again since lp was added. In the `.ci/run` above, `signoff run` ended SIGNOFF PASS on every configuration:
 
-| Configuration | `signoff run` (in `make test`, 07:12 to 07:30 UTC, commit 69e9faa) | `signoff run --release` (07:44 to 07:57 UTC, commit 0f2e655) |
+| Configuration | `signoff run` (`.ci/run`, commit 73143f9) | `signoff run --release` (commit 0f2e655, before lp) |
 |---|---|---|
 | signoff/aru_bias.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_classab.toml | SIGNOFF PASS | SIGNOFF PASS |
@@ -143,7 +144,18 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 | signoff/arudriver_top.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/arudriver.toml | SIGNOFF PASS | SIGNOFF PASS |
 
-Both were run on 2026-12-25. Commit 0f2e655 changes only documents against 69e9faa. The release runs of the two amplifier configurations print the same transient-fallback notes as the normal runs (the Operating point section below); signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
+The runs of the two amplifier configurations print transient-fallback notes (the Operating point section below). signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
+
+### Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds`, and each must fail the row named. In the `.ci/run` above every one was caught:
+
+| Fault | The slip | Caught by |
+|---|---|---|
+| small_miller_cap | Miller caps drawn 9 um square instead of 29 um | phase_margin, 25.6 deg at ff_hot and 85 C |
+| large_snubber_cap | gate snubber caps drawn at the Miller caps' size | model_unity_gain_50p, 24.5 to 35.8 % over the corners |
+| lp_switch_on_inverter | the lp switch's gate on the lp inverter's output | lp_supply_ratio, 3.12 to 3.24 over the corners |
+| pair_well_on_vdd (signoff/aru_fold.toml) | the input pair's n-well tied to vdd instead of the tail | LVS of aru_fold |
 
 ### Sweeps and records
 
@@ -160,7 +172,7 @@ The long sweeps outside CI run on the extracted cells and are recorded under doc
 
 ### Operating point
 
-A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `make test` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C, and swing at tt and at fs_cold in the models configuration, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold, and ac at fs_cold and -40 C in the top configuration; in `make margins`, 9 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
+A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `.ci/run` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF) and at sf_hot and 27 C (5 and 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and at fs_cold in both modes, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1, and in the top configuration ac at fs_cold and -40 C and at sf_hot and 27 C with lp = 1. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
 
 Everything not met or not built is listed in signoff/pending, which the tests print. The design review table is doc/design_review.rst, the failures met while building are in doc/failures.rst, the recorded attempts are in doc/attempts/, and the peak device voltages are in doc/stress.txt.
 

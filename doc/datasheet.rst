@@ -544,7 +544,7 @@ These figures come from the transistor runs in run A, on the extracted cells at 
      - worst -140.4, -118.9 and -72.6 dB (ss_cold)
      - ``make thd``
 
-The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The THD rises by about 45 dB a decade of frequency, because the loop gain that suppresses the distortion falls by 20 dB a decade at each harmonic. On the model it agrees with the transistors within 4.2 dB at 100 kHz, but lies 15 to 31 dB below them at 1 and 10 kHz (doc/thd.csv). Each run's source lies at least 18 dB below its output. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
+The records of ``make thd`` and ``make model-check`` were made in the normal mode before the low-power mode was added, and have not been repeated since. The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The THD rises by about 45 dB a decade of frequency, because the loop gain that suppresses the distortion falls by 20 dB a decade at each harmonic. On the model it agrees with the transistors within 4.2 dB at 100 kHz, but lies 15 to 31 dB below them at 1 and 10 kHz (doc/thd.csv). Each run's source lies at least 18 dB below its output. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
 
 Supply and common-mode rejection
 --------------------------------
@@ -556,7 +556,7 @@ The psrr and cmrr benches place the amplifier in the function bench's gain -1 ne
 
 The closed-loop gain is 1 in magnitude at 10 kHz, so there both ratios equal the figures referred to the network's input. The network's resistors match, so the conversion seen is the amplifier's own. A run without mismatch has two matched sides and shows only the numerical floor, so the figures are taken over 30 mismatch samples of the kit's statistical models at every corner in both modes, 600 runs in all (doc/rejection.csv). The samples use seeds 1 to 30, so every corner and mode sees the same 30 dies. The specification gives no supply-ripple or common-mode figure for the converter, so no row judges these figures.
 
-They come from the schematics of the four leaf cells, not from their extractions. layout/aru_bias.py does not draw the low-power switch of the aru_bias schematic yet, and ``make gds`` stops in it, so there is no current extraction to simulate. The record was made by ``make rejection SCHEMATIC=1`` on 2026-12-25, whose 600 runs took 2.4 minutes on three cores. Every run reached its operating point by Newton or stepping. "Worst" is the least rejection of the 30 samples.
+They come from the extracted leaf cells with the top-level wire loads, as run A does. The record was made by ``make rejection`` on 2026-12-25 (12:09 to 12:15 UTC, commit 68f0526), whose 600 runs took 6.0 minutes on three cores. 14 runs, all at fs_cold, reached their operating point only through ngspice's transient fallback, and the record counts them at each corner. "Worst" is the least rejection of the 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -568,27 +568,27 @@ They come from the schematics of the four leaf cells, not from their extractions
      - Worst at tt
      - Worst over the corners
    * - PSRR, lp = 0
-     - 94.8 dB
-     - 6.8 dB
-     - 85.4 dB
-     - 82.1 dB (ff_hot)
+     - 95.0 dB
+     - 5.6 dB
+     - 84.8 dB
+     - 82.5 dB (ff_hot)
    * - PSRR, lp = 1
-     - 85.6 dB
-     - 6.3 dB
-     - 75.4 dB
-     - 71.0 dB (ss_cold)
+     - 85.7 dB
+     - 6.8 dB
+     - 77.5 dB
+     - 73.8 dB (ss_cold)
    * - CMRR, lp = 0
-     - 107.3 dB
-     - 7.4 dB
-     - 96.1 dB
-     - 94.5 dB (ss_cold)
+     - 103.9 dB
+     - 2.3 dB
+     - 98.3 dB
+     - 96.1 dB (ss_cold)
    * - CMRR, lp = 1
-     - 100.0 dB
-     - 5.4 dB
-     - 88.1 dB
-     - 83.1 dB (ss_cold)
+     - 95.9 dB
+     - 5.6 dB
+     - 87.0 dB
+     - 83.0 dB (ss_cold)
 
-Both figures stay flat at low frequency and then fall (the rejection plot below, at tt, each curve from the sample of least rejection at 10 kHz). In lp = 0 the PSRR is 3 dB down near 50 kHz and 60 dB at 1 MHz. In lp = 1 it is 3 dB down near 3 kHz, more than a decade lower, and 41 dB at 1 MHz, so ripple on VDD matters most in the low-power mode.
+Both figures stay flat at low frequency and then fall (the rejection plot below, at tt, each curve from the sample of least rejection at 10 kHz). In lp = 0 the PSRR is 3 dB down near 200 kHz and 67 dB at 1 MHz. In lp = 1 it is 3 dB down near 4.5 kHz, more than a decade lower, and 43 dB at 1 MHz, so ripple on VDD matters most in the low-power mode.
 
 Model
 -----
@@ -612,7 +612,7 @@ xschem/arudriver.sym places the amplifier in an xschem schematic, and its netlis
 Plots
 -----
 
-The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``) and from the committed records of ``make margins``, ``make offset300`` and ``make rejection``. Each plot names the run and the files that it read.
+The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``, run on 2026-12-25 from 12:37 to 12:55 UTC on commit 42d7473, whose circuits and benches are those of the commit that carries the plots) and from the committed records of ``make margins``, ``make offset300`` and ``make rejection``. Each plot names the run and the files that it read.
 
 .. image:: datasheet/loop_gain.png
 

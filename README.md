@@ -163,16 +163,18 @@ The same blocks were also run once at the crossings of the specification's range
 
 The long sweeps outside CI run on the extracted cells and are recorded under doc/ with the command that made them:
 
-- `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench. The worst phase margin is 83.7 deg and the worst gain margin 14.5 dB, both at ff_hot and 85 C.
-- `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt. The offset sigma is 1.31 mV and the worst output CM error 8.95 mV.
-- `make rejection` (doc/rejection.csv, and doc/rejection_tt.csv for the plot): PSRR and CMRR at 10 kHz in the gain -1 network, 30 mismatch samples at each of the five corners in both modes, 600 runs. Unlike the others it ran on the schematics (`make rejection SCHEMATIC=1`, 2.4 minutes), because layout/aru_bias.py does not draw the low-power switch yet. The least PSRR is 82.1 dB (lp = 0, ff_hot) and 71.0 dB (lp = 1, ss_cold), the least CMRR 94.5 dB and 83.1 dB (both ss_cold). The specification sets no limit on either.
+- `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench in the normal mode (12:15 to 12:17 UTC, commit 68f0526). The worst phase margin is 83.7 deg and the worst gain margin 14.5 dB, both at ff_hot and 85 C.
+- `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt in the normal mode (12:17 to 12:22 UTC, commit 68f0526). The offset sigma is 1.26 mV and the worst output CM error 8.29 mV.
+- `make rejection` (doc/rejection.csv, and doc/rejection_tt.csv for the plot): PSRR and CMRR at 10 kHz in the gain -1 network, 30 mismatch samples at each of the five corners in both modes, 600 runs on the extracted cells (12:09 to 12:15 UTC, commit 68f0526). The least PSRR is 82.5 dB (lp = 0, ff_hot) and 73.8 dB (lp = 1, ss_cold), the least CMRR 96.1 dB and 83.0 dB (both ss_cold). 14 runs at fs_cold reached their operating point through the transient fallback. The specification sets no limit on either, since it gives no supply ripple or common-mode disturbance at the converter.
 - `make crossings` (doc/crossings.txt): the crossings above, 16 cases.
 - `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm. 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23 to 24 %, the model slower) and the sampling capacitor at tt and ss_cold (18.1 and 16.2 %).
 - `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor. On the transistors the worst is -140.4, -118.9 and -72.6 dB, all at ss_cold. The model agrees within 4.2 dB at 100 kHz and is 15 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
 
+`make crossings`, `make model-check` and `make thd` were last run before the low-power mode was added, in the normal mode, and have not been run again since. Their records describe the amplifier as it was then, with the same fold, output stages and CMFB and the bias before its low-power switch.
+
 ### Operating point
 
-A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `.ci/run` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF) and at sf_hot and 27 C (5 and 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and at fs_cold in both modes, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1, and in the top configuration ac at fs_cold and -40 C and at sf_hot and 27 C with lp = 1. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
+A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `.ci/run` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF) and at sf_hot and 27 C (5 and 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and at fs_cold in both modes, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1, and in the top configuration ac at fs_cold and -40 C and at sf_hot and 27 C with lp = 1; in `make margins`, 11 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
 
 Everything not met or not built is listed in signoff/pending, which the tests print. The design review table is doc/design_review.rst, the failures met while building are in doc/failures.rst, the recorded attempts are in doc/attempts/, and the peak device voltages are in doc/stress.txt.
 

@@ -540,11 +540,11 @@ These figures come from the transistor runs in run A, on the extracted cells at 
      - 185 (ss_cold) to 253 uV rms (ff_hot)
      - output_noise bench
    * - THD of the transistors, gain -1, 2 Vpp, at 1, 10 and 100 kHz
-     - -148.4, -127.4 and -82.3 dB
-     - worst -140.4, -118.9 and -72.6 dB (ss_cold)
+     - -148.2, -127.2 and -82.2 dB
+     - worst -140.3, -118.8 and -72.5 dB (ss_cold)
      - ``make thd``
 
-The records of ``make thd`` and ``make model-check`` were made in the normal mode before the low-power mode was added, and have not been repeated since. The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The THD rises by about 45 dB a decade of frequency, because the loop gain that suppresses the distortion falls by 20 dB a decade at each harmonic. On the model it agrees with the transistors within 4.2 dB at 100 kHz, but lies 15 to 31 dB below them at 1 and 10 kHz (doc/thd.csv). Each run's source lies at least 18 dB below its output. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
+The records of ``make thd`` (13:44 to 14:27 UTC) and ``make model-check`` (13:35 to 13:44 UTC) were made on 2026-12-25 on commit 8d09562, in the normal mode. The 1/f corner of the input-referred noise lies near 20 kHz at every corner. The THD rises by about 45 dB a decade of frequency, because the loop gain that suppresses the distortion falls by 20 dB a decade at each harmonic. On the model it agrees with the transistors within 4.1 dB at 100 kHz, but lies 16 to 31 dB below them at 1 and 10 kHz (doc/thd.csv). Each run's source lies at least 18 dB below its output. The output noise bench integrates the differential output noise of the function bench's gain -1 network at rest, its 50 kOhm resistors included, over two decades beyond its closed-loop bandwidth (``signoff sim signoff/arudriver.toml output_noise``, in the datasheet run below). The 50 pF loop is shown because a converter's routing can reach it, but at ff_hot its phase margin falls to 51.5 deg, so loads above 20 pF per side are not rated.
 
 Supply and common-mode rejection
 --------------------------------
@@ -597,8 +597,8 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 
 - Phase margin and unity-gain frequency at 2, 10, 20 and 50 pF per side agree within 1.2 deg and 2.3 % at every corner.
 - Input-referred noise agrees within 0.6 dB at 1 kHz, 100 kHz and 1 MHz, and the CM phase margin within 3.6 deg.
-- The settle bench's 1 V step agrees within 4.4 %, and within 5.6 % in the low-power mode on a card fitted at lp = 1. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23 to 24 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.1 % at tt, 16.2 % at ss_cold).
-- Its THD is 15 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.2 dB at 100 kHz.
+- The settle bench's 1 V step agrees within 4.4 %, and within 5.6 % in the low-power mode on a card fitted at lp = 1. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23.0 to 24.2 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.2 % at tt, 17.0 % at ss_cold).
+- Its THD is 16 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.1 dB at 100 kHz.
 
 It has no mismatch, no supply rejection and no start-up or wake-up timing. It carries lp on its pin list but does not read it: a card holds one mode, and the model bench at lp = 1 fits the card for the low-power mode. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 

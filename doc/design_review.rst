@@ -39,7 +39,7 @@ Findings of the plan review
      - Fold headroom was checked only at ss_cold.
      - serious
      - Fold stacks sized at ff_hot (long-L sinks, wide cascodes).
-     - output_swing row (worst 3.99 dB at ff_hot) and dc_gain row at every corner. The crossing runs on the extracted cells (``make crossings``, doc/crossings.txt, 2026-12-25) met every row in all 16 cases.
+     - output_swing row (worst 3.99 dB at ff_hot) and dc_gain row at every corner. The crossing runs on the extracted cells (``make crossings``, doc/crossings.txt, 2026-12-25, commit 8d09562) met every row in all 16 cases.
    * - R6
      - Devices can see the full 3.6 V across their gates.
      - serious
@@ -252,12 +252,12 @@ The finished design was read on a clean clone with its run folders, and the mode
      - The model's THD was 11 to 13 dB more optimistic than the transistors'.
      - serious
      - The pair's transfer is fitted to a shaped tanh from its DC sweep through the fold. It came out close to a tanh (shape 1.15 to 1.22), so the pair does not set the transistors' distortion and the model's THD stays optimistic. The transistors' THD is now printed at every corner and recorded at 1, 10 and 100 kHz.
-     - Own stretch row function_distortion on the transistors, worst -118.7 dB at ss_cold, beside the model's distortion row (worst -136.2 dB at ss_cold). ``make thd``, doc/thd.csv.
+     - Own stretch row function_distortion on the transistors, worst -118.9 dB at ss_cold, beside the model's distortion row (worst -136.0 dB at ss_cold), in the .ci/run of commit 8d09562. ``make thd``, doc/thd.csv.
    * - M3
      - The settling agreement was judged on the step that slew and jump were fitted on.
      - serious
      - Slew and the step at full steering come from a 2 V step, and the jump is now the tail's charge, which grows with the step. The settle bench's 1 V step is only judged.
-     - model_agreement row, worst 4.4 % at ff_hot. ``make model-check`` (doc/model_check.txt): 30 of 35 cases within 15 %, the misses being the 1 V step at 50 pF (23 to 24 % at tt, ff_hot and sf_hot) and the SAR capacitor's kick-back (18.1 % at tt and 16.2 % at ss_cold).
+     - model_agreement row, worst 4.4 % at ff_hot. ``make model-check`` (doc/model_check.txt): 30 of 35 cases within 15 %, the misses being the 1 V step at 50 pF (23.0 to 24.2 % at tt, ff_hot and sf_hot) and the SAR capacitor's kick-back (18.2 % at tt and 17.0 % at ss_cold), 2026-12-25, commit 8d09562.
    * - M4
      - The model had no noise, no output current limit and no input capacitance, and its CM loop ran at a fixed quarter of the differential bandwidth.
      - moderate

@@ -133,9 +133,9 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 
 ### Release runs
 
-`signoff run --release` applies the release bars, under which nothing may be open. It was last run on commit 0f2e655, before the low-power mode, and ended SIGNOFF PASS on all six configurations (2026-12-25, 07:44 to 07:57 UTC). It has not been run again since lp was added. In the `.ci/run` above, `signoff run` ended SIGNOFF PASS on every configuration:
+`signoff run --release` applies the release bars, under which nothing may be open, and compares the locked files with ../shared/lock where that exists. It was last run on commit 8d09562, with the low-power mode, and ended SIGNOFF PASS on all six configurations (2026-12-25, 13:15 to 13:32 UTC); the earlier release run, on commit 0f2e655 before lp, had also passed. In the `.ci/run` above, `signoff run` ended SIGNOFF PASS on every configuration:
 
-| Configuration | `signoff run` (`.ci/run`, commit 73143f9) | `signoff run --release` (commit 0f2e655, before lp) |
+| Configuration | `signoff run` (`.ci/run`, commit 73143f9) | `signoff run --release` (commit 8d09562) |
 |---|---|---|
 | signoff/aru_bias.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_classab.toml | SIGNOFF PASS | SIGNOFF PASS |
@@ -159,18 +159,18 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 ### Sweeps and records
 
-The same blocks were also run once at the crossings of the specification's ranges (ss at 3.0 V and -40 C, ff at 3.0 V and 85 C, ss transistors with bcs passives, ff transistors with wcs passives), on the extracted cells, together with the startup bench. All 16 cases met their rows (`make crossings`, doc/crossings.txt).
+The same blocks were also run once at the crossings of the specification's ranges (ss at 3.0 V and -40 C, ff at 3.0 V and 85 C, ss transistors with bcs passives, ff transistors with wcs passives), on the extracted cells, together with the startup bench, in the normal mode. All 16 cases met their rows (`make crossings`, doc/crossings.txt, 2026-12-25 13:35 to 13:41 UTC, commit 8d09562).
 
 The long sweeps outside CI run on the extracted cells and are recorded under doc/ with the command that made them:
 
 - `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench in the normal mode (12:15 to 12:17 UTC, commit 68f0526). The worst phase margin is 83.7 deg and the worst gain margin 14.5 dB, both at ff_hot and 85 C.
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt in the normal mode (12:17 to 12:22 UTC, commit 68f0526). The offset sigma is 1.26 mV and the worst output CM error 8.29 mV.
 - `make rejection` (doc/rejection.csv, and doc/rejection_tt.csv for the plot): PSRR and CMRR at 10 kHz in the gain -1 network, 30 mismatch samples at each of the five corners in both modes, 600 runs on the extracted cells (12:09 to 12:15 UTC, commit 68f0526). The least PSRR is 82.5 dB (lp = 0, ff_hot) and 73.8 dB (lp = 1, ss_cold), the least CMRR 96.1 dB and 83.0 dB (both ss_cold). 14 runs at fs_cold reached their operating point through the transient fallback. The specification sets no limit on either, since it gives no supply ripple or common-mode disturbance at the converter.
-- `make crossings` (doc/crossings.txt): the crossings above, 16 cases.
-- `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm. 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23 to 24 %, the model slower) and the sampling capacitor at tt and ss_cold (18.1 and 16.2 %).
-- `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor. On the transistors the worst is -140.4, -118.9 and -72.6 dB, all at ss_cold. The model agrees within 4.2 dB at 100 kHz and is 15 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
+- `make crossings` (doc/crossings.txt): the crossings above, 16 cases (13:35 to 13:41 UTC, commit 8d09562).
+- `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm, in the normal mode (13:35 to 13:44 UTC, commit 8d09562). 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23.0 to 24.2 %, the model slower) and the sampling capacitor at tt and ss_cold (18.2 and 17.0 %).
+- `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor, in the normal mode (13:44 to 14:27 UTC, commit 8d09562). On the transistors the worst is -140.3, -118.8 and -72.5 dB, all at ss_cold. The model agrees within 4.1 dB at 100 kHz and is 16 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
 
-`make crossings`, `make model-check` and `make thd` were last run before the low-power mode was added, in the normal mode, and have not been run again since. Their records describe the amplifier as it was then, with the same fold, output stages and CMFB and the bias before its low-power switch.
+`make crossings`, `make model-check` and `make thd` run in the normal mode only; the low-power mode's own rows are in the models configuration. They were run again on commit 8d09562, with the low-power mode built and lp held low.
 
 ### Operating point
 
@@ -218,7 +218,7 @@ The Miller caps, the snubbers and the sense network take their schematic values.
 | CM phase margin, both read from the output CM following an AC vref (bench/cm_follow.sp) | model_cm_phase_margin, within 5 deg |
 | THD in the function bench, on the model | distortion (the specification's stretch row) |
 
-Every comparison row is met at every corner (Results above). Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 15 to 31 dB optimistic at 1 and 10 kHz and within 4.2 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no start-up or wake-up timing: use the transistor netlist for those.
+Every comparison row is met at every corner (Results above). Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 16 to 31 dB optimistic at 1 and 10 kHz and within 4.1 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no start-up or wake-up timing: use the transistor netlist for those.
 
 To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd lp NAME` with `.model NAME arudriver ...`. The model does not read lp: a card holds one mode, and the card for lp comes from the model bench at lp = 1 (`signoff sim signoff/arudriver.toml model --corner C --at lp=1`). Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
 

@@ -46,7 +46,9 @@ BAND = 0.0005
 # Loads of the model's loop-gain rows, none of which the fit uses
 CHECK_LOADS = (2e-12, 10e-12, 20e-12, 50e-12)
 LOAD_LINE = ".param cload=5p"
-FIT_SWEEP = ("ac dec 40 1 1g", "ac dec 40 1m 1g")
+# The ac bench's sweep, and the fit's, which starts three decades lower
+AC_SWEEP = "ac dec 40 1 1g"
+FIT_SWEEP = "ac dec 40 1m 1g"
 
 # Only the phase margin and unity-gain frequency are compared. At a light load the model's
 # phase may never reach -180 degrees below 1 GHz, where the gain-margin measures find nothing.
@@ -115,7 +117,8 @@ def run(folder, name, text, outputs):
 
 
 def run_all(folder, runs):
-    """Independent runs, RUNS_AT_ONCE at a time, each ngspice on one thread. The first failure stops the bench."""
+    """Independent runs, RUNS_AT_ONCE at a time, each ngspice on one thread. If any fails, the bench stops
+    with the first failed run in list order, once the others have ended."""
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         for future in [pool.submit(run, folder, name, text, outputs) for name, text, outputs in runs]:
             future.result()
@@ -384,7 +387,7 @@ def fit_model(folder, header, netlist, vdd, lp=False):
 
     # The fit takes the DC gain from the first point, which must lie below the dominant pole. At
     # ff_hot in lp the loop gain reaches 125 dB and that pole sits near 1 Hz, so these records start at 1 mHz.
-    ac = substitute(AC_DECK.read_text(), FIT_SWEEP[0], FIT_SWEEP[1], AC_DECK)
+    ac = substitute(AC_DECK.read_text(), AC_SWEEP, FIT_SWEEP, AC_DECK)
     runs = [(f"loop_{fit.load_name(cload)}",
              transistor(loaded(ac, cload, f"loop_{fit.load_name(cload)}.txt"), AC_DECK),
              [f"loop_{fit.load_name(cload)}.txt"]) for cload in fit.FIT_LOADS]

@@ -148,6 +148,8 @@ def fit_loop(records, fixed):
         if np.count_nonzero(keep) < 8:
             raise FitError(f"loop record at {cload * 1e12:.3g} pF has too few points around {ugb:.3g} Hz")
         prepared.append((cload, freq[keep], loop[keep], ugb, pm, float(mag_db[0])))
+    if len(set(signs)) != 1:
+        raise FitError("the loop records disagree on the sign of the DC gain")
 
     def parameters(values):
         p = dict(fixed)
@@ -175,8 +177,6 @@ def fit_loop(records, fixed):
     p = parameters(solution.x)
     cload, freq, _, ugb, pm, _ = prepared[0]
     freq_all, mag_all, _ = records[cload]
-    if len(set(signs)) != 1:
-        raise FitError("the loop records disagree on the sign of the DC gain")
     target = 10 ** (mag_all[0] / 20)
     g1 = 1e-9
     for _ in range(60):

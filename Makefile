@@ -12,7 +12,7 @@ PACKAGES := numpy scipy==1.17.1 pytest psutil klayout==0.30.12 matplotlib==3.11.
 STAMP := $(VENV)/.done-$(shell echo '$(PACKAGES)' | md5sum | cut -c1-8)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins rejection thd model-check rules test signoff clean
+.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins acquisition rejection thd model-check rules test signoff clean
 
 all: test
 
@@ -102,6 +102,10 @@ offset300: gds
 
 margins: gds
 	$(PYTHON) bench/sweeps.py margins --out doc/margins.csv
+
+# Acquisition of arudriver_pga at every gain, corner and mode; CI holds gains 1 and 8 at the slow corners and tt.
+acquisition: gds
+	$(PYTHON) bench/sweeps.py acquisition --jobs 3 --out doc/acquisition.csv
 
 # PSRR and CMRR, 30 mismatch samples at every corner in both modes, and the tt curves for the datasheet plot.
 # SCHEMATIC=1 runs the schematics and draws nothing, for a time when a drawn cell lags its schematic.

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from sweeps import (SweepError, figures, least, operating_point, rejection_curve, rejection_record,  # noqa: E402
+from sweeps import (SweepError, acquisition_rows, figures, least, operating_point, rejection_curve, rejection_record,  # noqa: E402
                     rejection_rows, rejection_runs, spread, worst_margins)
 
 REJECTION = Path(__file__).resolve().parent / "cases" / "rejection"
@@ -145,3 +145,31 @@ def test_rejection_record_matches_the_plot_cases():
     assert "least psrr_10k_db 75.50 at tt, lp = 1; least cmrr_10k_db 88.00 at tt, lp = 1; 1 of 12 runs" in lines[1]
     assert lines[3:] == ["tt,0,90.000,5.000,85.000,100.333,4.509,96.000,0", "tt,1,77.917,2.268,75.500,89.667,1.528,88.000,1"]
     assert curves == (REJECTION.parent / "plots" / "rejection_tt.csv").read_text().splitlines()
+
+
+def acquisition_case(out, corner, gain, lp, text):
+    folder = out / "spec" / "pga_acquire" / f"{corner}_gain_{float(gain)}_lp_{float(lp)}"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_acquisition_rows_in_case_order(tmp_path):
+    acquisition_case(tmp_path, "ss_cold", 8, 1, "tracking_us = 2.86\nchannel_us = 8.45\n")
+    acquisition_case(tmp_path, "tt", 8, 1, "Note: Transient op started\ntracking_us = 2.46\nchannel_us = 6.56\n")
+    acquisition_case(tmp_path, "tt", 1, 0, "tracking_us = 0.18\nchannel_us = 0.75\n")
+    with pytest.raises(SweepError, match="not a case"):
+        acquisition_rows(tmp_path, ["tt"], [1, 8], [0, 1])
+    shutil.rmtree(tmp_path / "spec" / "pga_acquire" / "ss_cold_gain_8.0_lp_1.0")
+    with pytest.raises(SweepError, match="missing"):
+        acquisition_rows(tmp_path, ["tt"], [1, 8], [0, 1])
+    acquisition_case(tmp_path, "tt", 1, 1, "tracking_us = 0.64\nchannel_us = 2.67\n")
+    acquisition_case(tmp_path, "tt", 8, 0, "tracking_us = 0.63\nchannel_us = 2.03\n")
+    rows = acquisition_rows(tmp_path, ["tt"], [1, 8], [0, 1])
+    assert rows == [("tt", 0, 1, 0.18, 0.75, "dc"), ("tt", 0, 8, 0.63, 2.03, "dc"),
+                    ("tt", 1, 1, 0.64, 2.67, "dc"), ("tt", 1, 8, 2.46, 6.56, "fallback")]
+
+
+def test_acquisition_rows_reject_a_garbled_log(tmp_path):
+    acquisition_case(tmp_path, "tt", 1, 0, "tracking_us = 0.18\nchannel_us = failed\n")
+    with pytest.raises(SweepError, match="not a number"):
+        acquisition_rows(tmp_path, ["tt"], [1], [0])

@@ -1,0 +1,66 @@
+arudriver_pga loop gain at one gain
+
+.include spice/arudriver.spice
+.include spice/arudriver_pga.spice
+
+* SUPPLY, REFERENCE AND SOURCE AT 1.5 V
+VDD vdd 0 {vdd}
+VREF vref 0 1.5
+VSRC src 0 1.5
+RSP src ainp 50
+RSM src ainm 50
+
+* LOOP BROKEN BETWEEN THE AMPLIFIER OUTPUTS AND THE STRING ENDS
+* The sources keep the loop closed at DC. The string ending at endp is the one that joins voutp.
+VBP endp voutp dc 0 ac 0.5
+VBM endm voutm dc 0 ac -0.5
+
+* LOAD
+.param cload=5p
+CLP voutp 0 {cload}
+CLM voutm 0 {cload}
+
+* POWER-DOWN HELD LOW
+VPD pdsrc 0 0
+RPD pdsrc pd 1k
+
+* LOW-POWER MODE
+.param lp = 0
+ELP lpsrc 0 vdd 0 {lp}
+RLP lpsrc lp 1k
+
+* GAIN BITS
+.param gain = 1
+.param g0level = {(gain == 2 || gain == 8) ? 1 : 0}
+.param g1level = {(gain >= 4) ? 1 : 0}
+EG0 g0src 0 vdd 0 {g0level}
+RG0 g0src g0 1k
+EG1 g1src 0 vdd 0 {g1level}
+RG1 g1src g1 1k
+
+XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 endp endm arudriver_pga_split
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save voutp voutm endp endm
+ac dec 40 1 1g
+let loop = -(v(voutp) - v(voutm)) / (v(endp) - v(endm))
+let mag = db(loop)
+let phase = 180 / pi * cph(loop)
+wrdata loop_gain.txt mag phase
+meas ac gain_db find mag at=10
+meas ac ugb find frequency when mag=0 fall=1
+meas ac phase_ugb find phase when mag=0 fall=1
+let pm = 180 + phase_ugb
+
+* GAIN MARGIN
+meas ac f180 find frequency when phase=-180 cross=1
+meas ac mag180 find mag at=f180
+let gm = -mag180
+let ugb_mhz_value = ugb / 1e6
+echo "ugb_mhz = $&ugb_mhz_value"
+echo "pm_deg = $&pm"
+echo "gm_db = $&gm"
+.endc
+.end

@@ -50,6 +50,7 @@ plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_classab.gds doc/aru_classab.png
 	$(PYTHON) layout/cell.py build/gds/aru_bias.gds doc/aru_bias.png
 	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
+	$(PYTHON) layout/cell.py build/gds/aru_gain.gds doc/aru_gain.png
 	$(PYTHON) layout/cell.py build/gds/arudriver.gds doc/arudriver.png
 
 # DATASHEET PLOTS

@@ -579,5 +579,26 @@ def capacitor_row(cell, left, bottom, capacitors, tracks=None):
     return outer
 
 
+# LINK RESISTANCE
+# The kit's high-end corner values from its Magic extraction rules, so that a printed link is an upper bound.
+SHEET_OHMS = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103}
+VIA_OHMS = {"Via1": 20.0, "Via2": 20.0}
+
+
+def link_ohms(wires=(), vias=()):
+    """Resistance of a link drawn as wires in series, each (layer, length, width) in um, and via arrays in series,
+    each (layer, count)."""
+    total = 0.0
+    for layer, length, width in wires:
+        if length < 0 or width <= 0:
+            raise ValueError(f"{layer} wire of {length} by {width} um")
+        total += SHEET_OHMS[layer] * length / width
+    for layer, count in vias:
+        if count < 1:
+            raise ValueError(f"{layer} array of {count} vias")
+        total += VIA_OHMS[layer] / count
+    return total
+
+
 if __name__ == "__main__":
     snapshot(*sys.argv[1:3])

@@ -188,3 +188,7 @@ Two drawings at once
 Bias tap beside a fold run
    Once the bias gained its low-power parts, ``make gds`` stopped in layout/arudriver.py with 'vbp and vbn come closer than 0.21 um on layer 30'. The taller bias had moved the top tap of its vbp riser to 0.08 um from the Metal3 run of the fold's vbn tap, and the two runs overlap between the vbn and vbp columns.
    The top cell now takes vbp from a lower tap of its riser in the bias, clear of every fold run, and passes drc and lvs (``signoff run signoff/arudriver_top.toml``).
+
+Via1 arrays of more than three rows
+   The first drawing of aru_gain failed V1.b1 at 480 places (``signoff run signoff/aru_gain.toml --only drc,lvs``). The landings of the pins and outputs carried seven rows of Via1 at the 0.22 um space, and an array of more than three rows and columns needs 0.29 um in one direction.
+   Every via array of the strings now keeps 0.29 um between its columns, and the cell passes drc.

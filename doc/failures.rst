@@ -192,3 +192,7 @@ Bias tap beside a fold run
 Via1 arrays of more than three rows
    The first drawing of aru_gain failed V1.b1 at 480 places (``signoff run signoff/aru_gain.toml --only drc,lvs``). The landings of the pins and outputs carried seven rows of Via1 at the 0.22 um space, and an array of more than three rows and columns needs 0.29 um in one direction.
    Every via array of the strings now keeps 0.29 um between its columns, and the cell passes drc.
+
+Tap gates' n-wells face to face
+   With a well of its own for each channel's NMOS and PMOS gates, the PMOS wells of two neighbouring channels stood less than 0.62 um apart and failed NW.b and NBL.b (``signoff run signoff/aru_gain.toml --only drc,lvs``). Two wells of 15 um do not fit in the 29 um between two channels' tap tracks.
+   The gates of two neighbouring channels now share one well, NMOS and PMOS in turn from one space between channels to the next, and the cell passes drc.

@@ -5,8 +5,8 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from cell import (METAL1, METAL2, METAL3, PITCH, TRACK, WELL_MARGIN, Cell, Track, link_ohms, read_passives,  # noqa: E402
-                  um, unit)
+from cell import (METAL1, METAL2, METAL3, PITCH, TRACK, WELL_MARGIN, Cell, Track, link_ohms, part, put,  # noqa: E402
+                  read_passives, um, unit, well)
 
 SPICE = os.path.join(ROOT, "spice/aru_gain.spice")
 GDS = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/gds/aru_gain.gds")
@@ -21,8 +21,8 @@ PAD = 1.2            # Metal1 at each head, and the link over it: three rows of 
 PIN = 3.0            # a pin's Metal1 beyond its head's pad, all of it under vias
 CLEARANCE = 0.5      # Metal2 link to the nearest tap track
 TIE_CLEARANCE = 1.0  # resistor implants to the tie ring
-ARRAY_GAP = 2.0      # string ring to the NMOS ring
-GROUP_GAP = 3.0      # NMOS ring to the n-well, for NBL.c
+GATE_GAP = 3.0       # string ring to the tap gates' rings
+GROUP_GAP = 3.0      # n-well to a ptap ring, for NBL.c
 
 gain = Cell("aru_gain", SPICE)
 element = read_passives(SPICE)
@@ -200,7 +200,7 @@ def channel_top(number):
 
 
 slots = {}
-tap_nets = set()
+tap_channel = {}
 for side, (units, nodes) in strings.items():
     for index in tapped[side]:
         number, between_rows = channel(index - 1)
@@ -220,7 +220,7 @@ for side, (units, nodes) in strings.items():
             for level in (band, y):
                 gain.box(VIA2, x - VIA / 2, level - VIA / 2, x + VIA / 2, level + VIA / 2)
         gain.tracks.append(Track(nodes[index], y, [x]))
-        tap_nets.add(nodes[index])
+        tap_channel[nodes[index]] = number
 
 # STRING RING
 # Both heads of every dummy go to the ring, so that LVS drops the dummies.
@@ -235,29 +235,50 @@ for row in range(rows):
             near = pad(row, col, top)
             gain.box(METAL1, edge, near[1], near[2] if col == 0 else near[0], near[3])
 
-# TAP GATES AND DECODER
-# NMOS under the strings, then PMOS, each row with its gate tracks; the string ring joins the NMOS ring at vss.
-def row_of(devices):
-    return [unit(one) for one in devices]
-
-
+# TAP GATES
+# The gates stand right of the strings, beside their tap tracks, in one well between each pair of channels. Even
+# channels put their NMOS above their tracks and their PMOS below them, odd channels the other way round, so that
+# every well holds one kind.
 def gate_nets(units):
-    return list(dict.fromkeys(one.gate for one in units))
+    return [net for net in dict.fromkeys(one.gate for one in units) if net]
 
 
 mos = list(gain.devices.values())
-tap_nmos = row_of(one for one in mos if one.name.startswith("XT") and one.model == "sg13_hv_nmos")
-tap_pmos = row_of(one for one in mos if one.name.startswith("XT") and one.model == "sg13_hv_pmos")
-logic_nmos = row_of(one for one in mos if not one.name.startswith("XT") and one.model == "sg13_hv_nmos")
-logic_pmos = row_of(one for one in mos if not one.name.startswith("XT") and one.model == "sg13_hv_pmos")
-outer = gain.group(string_ring[1] - ARRAY_GAP, logic_nmos, tap_nmos, "ptap", "vss",
-                   upper_gates=gate_nets(logic_nmos), lower_gates=gate_nets(tap_nmos))
-gain.box(METAL1, -1.0, outer[3] - 0.5, 1.0, string_ring[1] + 0.5)
-gain.group(outer[1] - WELL_MARGIN - GROUP_GAP, tap_pmos, logic_pmos, "ntap", "vdd",
-           upper_gates=gate_nets(tap_pmos), lower_gates=gate_nets(logic_pmos))
+gates = {}
+for one in mos:
+    for net in (one.drain, one.source):
+        if net in tap_channel:
+            number = tap_channel[net]
+            gates.setdefault(number if (one.model == "sg13_hv_nmos") == (number % 2 == 0) else number + 1, []).append(one)
+for space, devices in sorted(gates.items()):
+    tie, net = ("ptap", "vss") if space % 2 == 0 else ("ntap", "vdd")
+    row = [unit(devices[0], dummy=True)] + [unit(one) for one in devices] + [unit(devices[0], dummy=True)]
+    piece = part(gain, f"aru_gain_gates_{space}")
+    outer = well(piece, 0, row, tie, net, gate_nets(row))
+    height = outer[3] - outer[1]
+    margin = WELL_MARGIN if tie == "ntap" else 0
+    if space == 0:
+        y = channel_top(0) + CLEARANCE + margin
+    elif space > rows:
+        y = channel_top(rows) - gap - CLEARANCE - margin - height
+    else:
+        y = (channel_top(space) + channel_top(space - 1) - gap - height) / 2
+    put(gain, piece, string_ring[2] + GATE_GAP, y)
 
-# The pins and outputs are labelled on their own pads.
+# DECODER
+# NMOS under the strings, then PMOS; the string ring joins the NMOS ring at vss.
+tap_gates = {one.name for devices in gates.values() for one in devices}
+logic = {model: [unit(one) for one in mos if one.model == model and one.name not in tap_gates]
+         for model in ("sg13_hv_nmos", "sg13_hv_pmos")}
+top = min(outer[1] for outer, _ in gain.rings) - WELL_MARGIN - GROUP_GAP
+outer = well(gain, top, logic["sg13_hv_nmos"], "ptap", "vss", gate_nets(logic["sg13_hv_nmos"]))
+gain.box(METAL1, -1.0, outer[3] - 0.5, 1.0, string_ring[1] + 0.5)
+well(gain, outer[1] - WELL_MARGIN - GROUP_GAP, logic["sg13_hv_pmos"], "ntap", "vdd", gate_nets(logic["sg13_hv_pmos"]))
+
+# Every net of the tap gates has its riser on the right, clear of the strings. The pins and outputs are labelled on
+# their own pads.
+beside_taps = {track.net for track in gain.tracks if track.xs and min(track.xs) > string_ring[2]} | set(tap_channel)
 gain.ports = [net for net in gain.ports if net not in pins]
-gain.finish(GDS, right=lambda net: net in tap_nets)
+gain.finish(GDS, right=lambda net: net in beside_taps)
 box = gain.top.dbbox()
 print(f"size = {box.width():.1f} by {box.height():.1f} um")

@@ -398,6 +398,15 @@ def beside(cell, pieces, top, gap):
     return (min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes), max(box[3] for box in boxes))
 
 
+
+def put(cell, piece, x, y):
+    """Places a drawn part with the lower left corner of its rings at x, y, and hands its tracks and rings over to cell."""
+    dx = x - min(outer[0] for outer, _ in piece.rings)
+    dy = y - min(outer[1] for outer, _ in piece.rings)
+    cell.top.insert(pya.CellInstArray(piece.top.cell_index(), pya.Trans(um(dx), um(dy))))
+    cell.tracks += [Track(track.net, track.y + dy, [each + dx for each in track.xs]) for track in piece.tracks]
+    cell.rings += [((outer[0] + dx, outer[1] + dy, outer[2] + dx, outer[3] + dy), net) for outer, net in piece.rings]
+
 # ONE ROW SHARED OUT AMONG WELLS
 
 WELL_GAP = 3.0       # NWell to NWell of different nets, for NW.b1 and for NBL.c on the ntap1's nBuLay

@@ -398,6 +398,15 @@ def beside(cell, pieces, top, gap):
     return (min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes), max(box[3] for box in boxes))
 
 
+
+def put(cell, piece, x, y):
+    """Places a drawn part with the lower left corner of its rings at x, y, and hands its tracks and rings over to cell."""
+    dx = x - min(outer[0] for outer, _ in piece.rings)
+    dy = y - min(outer[1] for outer, _ in piece.rings)
+    cell.top.insert(pya.CellInstArray(piece.top.cell_index(), pya.Trans(um(dx), um(dy))))
+    cell.tracks += [Track(track.net, track.y + dy, [each + dx for each in track.xs]) for track in piece.tracks]
+    cell.rings += [((outer[0] + dx, outer[1] + dy, outer[2] + dx, outer[3] + dy), net) for outer, net in piece.rings]
+
 # ONE ROW SHARED OUT AMONG WELLS
 
 WELL_GAP = 3.0       # NWell to NWell of different nets, for NW.b1 and for NBL.c on the ntap1's nBuLay
@@ -577,6 +586,27 @@ def capacitor_row(cell, left, bottom, capacitors, tracks=None):
     outer = (left, min(track.y for track in tracks.values()) - CAP_PITCH, x - PLATE_GAP, bottom + height)
     cell.rings.append((outer, None))
     return outer
+
+
+# LINK RESISTANCE
+# The kit's high-end corner values from its Magic extraction rules, so that a printed link is an upper bound.
+SHEET_OHMS = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103}
+VIA_OHMS = {"Via1": 20.0, "Via2": 20.0}
+
+
+def link_ohms(wires=(), vias=()):
+    """Resistance of a link drawn as wires in series, each (layer, length, width) in um, and via arrays in series,
+    each (layer, count)."""
+    total = 0.0
+    for layer, length, width in wires:
+        if length < 0 or width <= 0:
+            raise ValueError(f"{layer} wire of {length} by {width} um")
+        total += SHEET_OHMS[layer] * length / width
+    for layer, count in vias:
+        if count < 1:
+            raise ValueError(f"{layer} array of {count} vias")
+        total += VIA_OHMS[layer] / count
+    return total
 
 
 if __name__ == "__main__":

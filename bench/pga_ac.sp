@@ -55,9 +55,13 @@ meas ac phase_ugb find phase when mag=0 fall=1
 let pm = 180 + phase_ugb
 
 * GAIN MARGIN
-meas ac f180 find frequency when phase=-180 cross=1
-meas ac mag180 find mag at=f180
-let gm = -mag180
+* The least attenuation wherever the phase lies beyond -180 degrees, or at 1 GHz where it never
+* gets there: with the lead capacitors the phase of the higher gains stays above -180 degrees to
+* the top of the sweep, and a crossing measure would find nothing.
+let beyond = phase le -180
+let top = mag[length(mag) - 1]
+let candidates = beyond * mag + (1 - beyond) * top
+let gm = -vecmax(candidates)
 let ugb_mhz_value = ugb / 1e6
 echo "ugb_mhz = $&ugb_mhz_value"
 echo "pm_deg = $&pm"

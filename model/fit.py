@@ -397,6 +397,105 @@ def fit_inputs(freq, c_differential_mode, c_common_mode, at=100e3):
     return {"cin": cm, "cdiff": max(0.5 * (dm - cm), 0.0)}
 
 
+# BIAS DYNAMICS
+# The bias block alone (bench/bias_modes.sp), read on copies of the devices that its lines drive:
+# pd falls at 10 us, then lp rises at 25 us and falls at 40 us; a second run wakes into lp.
+BIAS_WAKE = 10e-6
+BIAS_INTO_LP = 25e-6
+BIAS_OUT_OF_LP = 40e-6
+BIAS_LEVEL_SPAN = 1e-6      # the stretch before an edge that gives the level there
+
+
+def level_before(time, values, edge, span=BIAS_LEVEL_SPAN):
+    keep = (time >= edge - span) & (time < edge)
+    if np.count_nonzero(keep) < 4:
+        raise FitError(f"bias record has too few points before {edge * 1e6:.4g} us")
+    return float(values[keep].mean())
+
+
+def first_after(time, progress, start, level):
+    keep = time >= start
+    instant = crossing(time[keep], progress[keep], level, rising=True)
+    if instant is None:
+        raise FitError(f"bias never passes {level:.0%} of its move after {start * 1e6:.4g} us")
+    return instant - start
+
+
+def bias_share(source, sink, source_normal, sink_normal):
+    """Bias current in normal-mode units, the lesser of the two copies' currents over their normal values,
+    because the amplifier runs only once both its sources and its sinks do."""
+    return np.minimum(source / source_normal, sink / sink_normal)
+
+
+def fit_bias(time, source, sink, wake_time, wake_source, wake_sink):
+    """Time constants of the model's bias state. Each edge of the first run gives two marks of a delayed
+    exponential, and the wake into lp gives the switch gate's head start."""
+    source_normal = level_before(time, source, BIAS_INTO_LP)
+    sink_normal = level_before(time, sink, BIAS_INTO_LP)
+    if not source_normal > 0 or not sink_normal > 0:
+        raise FitError(f"bias copies carry {source_normal:.3g} and {sink_normal:.3g} A in the normal mode")
+    share = bias_share(source, sink, source_normal, sink_normal)
+    for copy, normal in ((source, source_normal), (sink, sink_normal)):
+        if abs(level_before(time, copy, BIAS_WAKE)) > 0.01 * normal:
+            raise FitError("bias runs in power-down")
+    ratio = level_before(time, share, BIAS_OUT_OF_LP)
+    if not 0.05 < ratio < 0.9:
+        raise FitError(f"lp leaves the bias at {ratio:.3g} of its normal current")
+    if abs(float(share[-1]) - 1) > 0.02:
+        raise FitError(f"bias ends at {float(share[-1]):.3g} of its normal current after lp falls")
+
+    # wake-up: 10 and 90 % of the way up
+    t10 = first_after(time, share, BIAS_WAKE, 0.1)
+    t90 = first_after(time, share, BIAS_WAKE, 0.9)
+    wake_tau = max((t90 - t10) / math.log(9), 1e-9)
+    wake_delay = max(t10 - wake_tau * math.log(10 / 9), 1e-9)
+
+    # start-up surge: an exponential of the same peak and the same area above the normal bias
+    awake = (time >= BIAS_WAKE) & (time < BIAS_INTO_LP)
+    surge_gain = max(float(share[awake].max()) - 1, 0.0)
+    surge_area = float(np.trapezoid(np.clip(share[awake] - 1, 0, None), time[awake]))
+    surge_tau = surge_area / surge_gain if surge_gain > 0.01 else 1e-9
+    if surge_gain <= 0.01:
+        surge_gain, surge_area = 0.0, 0.0
+
+    # into lp: the gate charges for lp_delay, then the bias falls; 50 and 90 % of the way down
+    falling = (1 - share) / (1 - ratio)
+    t50 = first_after(time, falling, BIAS_INTO_LP, 0.5)
+    t90 = first_after(time, falling, BIAS_INTO_LP, 0.9)
+    mode_fall_tau = max((t90 - t50) / math.log(5), 1e-9)
+    lp_delay = t50 - math.log(2) * mode_fall_tau
+    if not lp_delay > 0:
+        raise FitError("bias falls into lp without the switch gate's delay")
+
+    # out of lp: no delay, one time constant for the 50 and 90 % marks
+    rising = (share - ratio) / (1 - ratio)
+    t50 = first_after(time, rising, BIAS_OUT_OF_LP, 0.5)
+    t90 = first_after(time, rising, BIAS_OUT_OF_LP, 0.9)
+    mode_rise_tau = (math.log(2) * t50 + math.log(10) * t90) / (math.log(2) ** 2 + math.log(10) ** 2)
+
+    # Woken into lp, the bias runs at the normal current until the switch opens, and the gate charges
+    # as fast as the bias runs. What the surge does not explain of its early opening is the gate's
+    # head start, charged in power-down.
+    wake_share = bias_share(wake_source, wake_sink, source_normal, sink_normal)
+    if abs(float(wake_share[-1]) - ratio) > 0.2 * ratio:
+        raise FitError(f"bias woken into lp ends at {float(wake_share[-1]):.3g}, {ratio:.3g} expected")
+    up = BIAS_WAKE + first_after(wake_time, wake_share, BIAS_WAKE, 0.9)
+    falling = (1 - wake_share) / (1 - ratio)
+    t50 = up - BIAS_WAKE + first_after(wake_time, falling, up, 0.5)
+    charging = t50 - wake_delay - math.log(2) * mode_fall_tau + surge_area
+    head_start = min(max(2 - math.exp(charging * math.log(2) / lp_delay), 0.0), 0.95)
+
+    return {"wake_delay": wake_delay, "wake_tau": wake_tau, "surge_gain": surge_gain, "surge_tau": surge_tau,
+            "lp_delay": lp_delay, "lp_head_start": head_start,
+            "mode_fall_tau": mode_fall_tau, "mode_rise_tau": mode_rise_tau, "lp_ratio": ratio}
+
+
+def fit_bias_records(folder):
+    time, (source, sink) = read(folder, "bias_modes.txt", 2)
+    wake_time, (wake_source, wake_sink) = read(folder, "bias_lp_wake.txt", 2)
+    return fit_bias(time, source, sink, wake_time, wake_source, wake_sink)
+
+
 # ALL RECORDS
 
 def read(folder, name, count, minimum=16):
@@ -459,8 +558,26 @@ MODEL_PARAMETERS = ("gm1", "slew_rate", "pair_shape", "cin", "cdiff", "gmc", "cs
                     "noise_corner", "idd")
 
 
+# Every fitted parameter has an lp twin on the card; the schematic values serve both modes.
+LP_PARAMETERS = tuple(name for name in MODEL_PARAMETERS if name not in SCHEMATIC)
+BIAS_PARAMETERS = ("wake_delay", "wake_tau", "surge_gain", "surge_tau", "lp_delay", "lp_head_start", "mode_fall_tau", "mode_rise_tau",
+                   "lp_ratio")
+
+
+def both_modes(normal, low, bias):
+    """One parameter set for the card: the normal fit, the lp fit's values as twins and the bias dynamics."""
+    parameters = dict(normal)
+    parameters.update({f"{name}_lp": low[name] for name in LP_PARAMETERS})
+    parameters.update({name: bias[name] for name in BIAS_PARAMETERS})
+    return parameters
+
+
 def model_card(name, parameters):
-    values = " ".join(f"{key}={parameters[key]:.6g}" for key in MODEL_PARAMETERS)
+    keys = [*MODEL_PARAMETERS, *(f"{key}_lp" for key in LP_PARAMETERS), *BIAS_PARAMETERS]
+    values = " ".join(f"{key}={parameters[key]:.6g}" for key in keys if key in parameters)
+    missing = [key for key in MODEL_PARAMETERS if key not in parameters]
+    if missing:
+        raise FitError(f"no value for {', '.join(missing)}")
     return f".model {name} arudriver {values}"
 
 

@@ -363,3 +363,102 @@ def test_undefined_value_fails(tmp_path):
     write_wrdata(tmp_path / "loop_5p.txt", freq, mag, phase)
     with pytest.raises(FitError, match="non-finite"):
         fit.fit(tmp_path, VDD)
+
+
+# BIAS DYNAMICS
+
+WAKE_DELAY = 0.3e-6
+WAKE_TAU = 20e-9
+LP_DELAY = 2.4e-6
+FALL_TAU = 0.2e-6
+RISE_TAU = 0.3e-6
+RATIO = 0.3
+HEAD_START = 0.4
+SOURCE = 40e-6
+SINK = 10e-6
+
+
+def rise(t, start, tau):
+    return np.where(t > start, 1 - np.exp(-np.clip(t - start, 0, None) / tau), 0.0)
+
+
+def bias_records(lag=0.0, surge=0.0, surge_tau=80e-9, wake_tau=WAKE_TAU):
+    """The bias block's two runs as the model's equations give them; lag delays the sink copy's wake,
+    and surge adds a start-up surge of that height above the normal bias."""
+    time = np.arange(0, 55e-6, 5e-9)
+
+    def awake(start):
+        return rise(time, start, wake_tau) * (1 + surge * np.exp(-np.clip(time - start, 0, None) / surge_tau))
+
+    share = awake(fit.BIAS_WAKE + WAKE_DELAY) - (1 - RATIO) * rise(time, fit.BIAS_INTO_LP + LP_DELAY, FALL_TAU)
+    share = np.where(time > fit.BIAS_OUT_OF_LP, RATIO + (1 - RATIO) * rise(time, fit.BIAS_OUT_OF_LP, RISE_TAU), share)
+    lagging = np.where(time < fit.BIAS_INTO_LP, awake(fit.BIAS_WAKE + WAKE_DELAY + lag), share)
+
+    wake_time = np.arange(0, 25e-6, 5e-9)
+    charging = LP_DELAY / math.log(2) * math.log(2 - HEAD_START)
+    wake_share = (rise(wake_time, fit.BIAS_WAKE + WAKE_DELAY, WAKE_TAU)
+                  - (1 - RATIO) * rise(wake_time, fit.BIAS_WAKE + WAKE_DELAY + charging, FALL_TAU))
+    return time, SOURCE * share, SINK * lagging, wake_time, SOURCE * wake_share, SINK * wake_share
+
+
+def test_bias_reads_back_every_time_constant():
+    result = fit.fit_bias(*bias_records())
+    assert result["wake_delay"] == pytest.approx(WAKE_DELAY, rel=0.05)
+    assert result["wake_tau"] == pytest.approx(WAKE_TAU, rel=0.1)
+    assert result["lp_delay"] == pytest.approx(LP_DELAY, rel=0.02)
+    assert result["mode_fall_tau"] == pytest.approx(FALL_TAU, rel=0.05)
+    assert result["mode_rise_tau"] == pytest.approx(RISE_TAU, rel=0.05)
+    assert result["lp_ratio"] == pytest.approx(RATIO, rel=0.01)
+    assert result["lp_head_start"] == pytest.approx(HEAD_START, abs=0.05)
+
+
+def test_bias_waits_for_the_later_copy():
+    # The amplifier runs once both copies do, so a sink that wakes 0.2 us later sets the delay.
+    result = fit.fit_bias(*bias_records(lag=0.2e-6))
+    assert result["wake_delay"] == pytest.approx(WAKE_DELAY + 0.2e-6, rel=0.05)
+
+
+def test_bias_that_lp_does_not_move_fails():
+    time, source, sink, wake_time, wake_source, wake_sink = bias_records()
+    flat = np.where(time > fit.BIAS_WAKE + 1e-6, SOURCE, source)
+    with pytest.raises(FitError, match="lp leaves the bias"):
+        fit.fit_bias(time, flat, np.where(time > fit.BIAS_WAKE + 1e-6, SINK, sink), wake_time, wake_source, wake_sink)
+
+
+def test_bias_running_in_power_down_fails():
+    time, source, sink, *wake = bias_records()
+    with pytest.raises(FitError, match="power-down"):
+        fit.fit_bias(time, source + 0.1 * SOURCE, sink, *wake)
+
+
+def test_bias_records_missing_or_garbled_fail(tmp_path):
+    time, source, sink, wake_time, wake_source, wake_sink = bias_records()
+    write_wrdata(tmp_path / "bias_modes.txt", time, source, sink)
+    with pytest.raises(FitError, match="bias_lp_wake.txt"):
+        fit.fit_bias_records(tmp_path)
+    shutil.copy(CASES / "model_loop_garbled.txt", tmp_path / "bias_lp_wake.txt")
+    with pytest.raises(FitError, match="bias_lp_wake.txt"):
+        fit.fit_bias_records(tmp_path)
+    write_wrdata(tmp_path / "bias_lp_wake.txt", wake_time, wake_source, wake_sink)
+    assert fit.fit_bias_records(tmp_path)["lp_ratio"] == pytest.approx(RATIO, rel=0.01)
+
+
+def test_card_holds_both_modes_and_the_bias():
+    normal = dict(TRUE, slew_rate=SLEW, pair_shape=1.1, cin=2e-14, cdiff=8e-14, ctail=1e-13, isource=5e-3,
+                  isink=4e-3, stage_cubic=0, swing_low=1e-3, swing_high=1e-3, noise_white=3e-8, noise_corner=2e4,
+                  idd=97e-6)
+    low = {name: value * 0.3 for name, value in normal.items()}
+    bias = fit.fit_bias(*bias_records())
+    card = fit.model_card("amp", fit.both_modes(normal, low, bias))
+    assert f" gm1={TRUE['gm1']:.6g} " in card
+    assert f" gm1_lp={0.3 * TRUE['gm1']:.6g} " in card
+    assert " cc_lp=" not in card
+    assert all(f" {name}=" in card for name in fit.BIAS_PARAMETERS)
+
+
+def test_bias_reads_back_the_start_up_surge():
+    # The bias steps up within a nanosecond here, so that the peak is the surge's own.
+    result = fit.fit_bias(*bias_records(surge=3, wake_tau=1e-9))
+    assert result["surge_gain"] == pytest.approx(3, rel=0.1)
+    assert result["surge_tau"] == pytest.approx(80e-9, rel=0.15)
+    assert fit.fit_bias(*bias_records())["surge_gain"] == 0

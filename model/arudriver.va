@@ -3,8 +3,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// lp is on the pin list so that the model takes arudriver's place in a netlist, but nothing here
-// reads it. A card holds one mode, as fitted by the model bench at lp = 0 or at lp = 1.
+// A card holds both modes, fitted at one corner. Each fitted parameter has an lp twin, and an
+// internal bias state moves every one of them between the two as the transistors' bias moves.
 module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     inout vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp;
     electrical vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp;
@@ -12,6 +12,9 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     electrical xp, xm;          // first-stage nodes, the output gates
     electrical sp, sm;          // gate snubber midpoints
     electrical sense, mirror;   // CM sense and the cmc mirror
+    electrical wake, awake;     // start-up delay and the share of the bias that runs
+    electrical lag;             // awake, lagging by surge_tau
+    electrical lpgate, mode;    // lp switch gate and the bias current in normal-mode units
 
     // INPUT PAIR
     parameter real gm1 = 83e-6 from (0:inf);            // transconductance of one pair device, S
@@ -60,15 +63,68 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     parameter real vos = 0;                             // input offset, V
     parameter real idd = 97.7e-6 from [0:inf);          // supply current at rest, A
     parameter real idd_pd = 1e-9 from [0:inf);          // supply current with pd high, A
-    parameter real pd_width = 0.05 from (0:inf);        // pd threshold width, V
+    parameter real pd_width = 0.05 from (0:inf);        // pd and lp threshold width, V
+
+    // BIAS DYNAMICS, FROM THE BIAS BLOCK'S OWN RECORD
+    parameter real wake_delay = 0.4e-6 from (0:inf);    // pd falling to the bias starting, s
+    parameter real wake_tau = 20e-9 from (0:inf);       // s
+    parameter real surge_gain = 0 from [0:inf);         // start-up surge's peak above the normal bias
+    parameter real surge_tau = 0.1e-6 from (0:inf);     // s
+    parameter real lp_delay = 2.4e-6 from (0:inf);      // lp rising to the switch opening, full bias, s
+    parameter real lp_head_start = 0 from [0:1);        // switch gate's share charged by the start-up surge
+    parameter real mode_fall_tau = 0.15e-6 from (0:inf); // bias falling into lp, s
+    parameter real mode_rise_tau = 0.3e-6 from (0:inf); // bias rising out of lp, s
+    parameter real lp_ratio = 0.28 from (0:1);          // lp bias current over the normal one
+
+    // LOW-POWER TWINS
+    // Fitted at lp = 1 at the same corner as the rest. One that is not given takes its normal value.
+    parameter real gm1_lp = 28e-6 from (0:inf);
+    parameter real slew_rate_lp = 1e6 from (0:inf);
+    parameter real pair_shape_lp = 1 from (0:inf);
+    parameter real cin_lp = 0.1e-12 from [0:inf);
+    parameter real cdiff_lp = 0.1e-12 from [0:inf);
+    parameter real gmc_lp = 100e-6 from (0:inf);
+    parameter real cs_lp = 1e-12 from (0:inf);
+    parameter real g1_lp = 1e-10;
+    parameter real c1_lp = 0.2e-12 from (0:inf);
+    parameter real ctail_lp = 0.1e-12 from [0:inf);
+    parameter real gm2_lp = 180e-6 from (0:inf);
+    parameter real go_lp = 2e-6 from [0:inf);
+    parameter real co_lp = 0.2e-12 from [0:inf);
+    parameter real isource_lp = 1e-3 from (0:inf);
+    parameter real isink_lp = 1e-3 from (0:inf);
+    parameter real stage_cubic_lp = 0 from [0:inf);
+    parameter real swing_low_lp = 1.4e-3 from [0:inf);
+    parameter real swing_high_lp = 1.3e-3 from [0:inf);
+    parameter real cm_gm_lp = 7e-6 from (0:inf);
+    parameter real cm_pole_lp = 4e6 from (0:inf);
+    parameter real noise_white_lp = 50e-9 from [0:inf);
+    parameter real noise_corner_lp = 10e3 from [0:inf);
+    parameter real idd_lp = 30e-6 from [0:inf);
 
     real itail, gscale, ibias, glimit, enable, arg, vid, x, iin, u;
     real error, inoise, low, high, io_p, io_m, isrc_p, isrc_m, qtail;
+    real tref, reset_tau, lp_on, started, excess, boost, running, switched, target, settle_tau, weight, share;
+    real gm1_now, slew_now, shape_now, cin_now, cdiff_now, gmc_now, cs_now, g1_now, c1_now, ctail_now;
+    real gm2_now, go_now, co_now, isource_now, isink_now, cubic_now, swing_low_now, swing_high_now;
+    real cm_gm_now, cm_pole_now, white_now, corner_now, idd_now;
 
     analog function real smooth_clip;
         input value, lower, upper;
         real value, lower, upper;
         smooth_clip = lower + (upper - lower) * 0.5 * (1 + tanh((2 * value - upper - lower) / (upper - lower)));
+    endfunction
+
+    analog function real logistic;
+        input value;
+        real value;
+        logistic = 1 / (1 + exp(-min(max(value, -50), 50)));
+    endfunction
+
+    analog function real between;
+        input low, normal, weight;
+        real low, normal, weight;
+        between = low + weight * (normal - low);
     endfunction
 
     analog function real softplus;
@@ -78,48 +134,117 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     endfunction
 
     analog begin
-        itail = slew_rate * cc;
         gscale = 1e-3;
         ibias = 1e-9;
         glimit = 10e-3;
+        tref = 1e-6;
+        reset_tau = 10e-9;
 
-        // POWER-DOWN
+        // POWER-DOWN AND MODE PINS
         arg = (V(pd, vss) - 0.5 * V(vdd, vss)) / pd_width;
         arg = min(max(arg, -50), 50);
         enable = 1 / (1 + exp(arg));
+        lp_on = logistic((V(lp, vss) - 0.5 * V(vdd, vss)) / pd_width);
+
+        // BIAS START-UP
+        // wake charges towards 2 and starts the bias as it passes 1, after wake_delay; pd clears it.
+        I(wake) <+ gscale * tref * (ddt(V(wake)) - enable * (2 - V(wake)) * `M_LN2 / wake_delay
+                                    + (1 - enable) * V(wake) / reset_tau);
+        started = enable * logistic((V(wake) - 1) / 0.02);
+        I(awake) <+ gscale * tref * (ddt(V(awake)) - (started - V(awake)) / wake_tau);
+
+        // START-UP SURGE
+        // The start-up pull-down drives the bias lines past their rest, so every current overshoots
+        // and dies away. The surge raises the tail and the CMFB tail, and the pair's gm1 with the tail
+        // by the power law that links the two modes' fits. The output stage keeps its gm2, since a
+        // local loop five times faster only stalls the solver. The excess is held near and above 0 by a smooth limit, so that pd rising
+        // shows none. The limit's corner is 0.01 wide, since a sharper one stalls the solver where
+        // the surge begins, and it is shifted to give exactly 0 at rest.
+        I(lag) <+ gscale * tref * (ddt(V(lag)) - (V(awake) - V(lag)) / surge_tau);
+        excess = V(awake) - V(lag);
+        excess = 0.5 * (excess + sqrt(excess * excess + 1e-4)) - 0.005;
+        boost = 1 + surge_gain * excess;
+        running = V(awake);
+
+        // LP SWITCH GATE
+        // As on the transistors, the gate charges from the running bias while lp is high, and lp low
+        // clears it. In power-down it waits at lp_head_start, the charge that the start-up surge gives it.
+        I(lpgate) <+ gscale * tref * (ddt(V(lpgate))
+                                      - lp_on * enable * running * boost * V(mode) * (2 - V(lpgate)) * `M_LN2 / lp_delay
+                                      + (1 - lp_on) * V(lpgate) / reset_tau
+                                      + lp_on * (1 - enable) * (V(lpgate) - lp_head_start) / reset_tau);
+        switched = logistic((V(lpgate) - 1) / 0.005);
+
+        // BIAS CURRENT
+        // The mode node follows the switch with the bias block's own time constants, and every
+        // fitted parameter lies between its two values by the same share.
+        target = 1 - switched * (1 - lp_ratio);
+        settle_tau = mode_rise_tau + (mode_fall_tau - mode_rise_tau) * logistic((V(mode) - target) / 0.01);
+        I(mode) <+ gscale * tref * (ddt(V(mode)) - (target - V(mode)) / settle_tau);
+        // The share is held above 0 by a smooth limit, since a hard one has no derivative where the
+        // mode node starts from 0 in a run with uic.
+        weight = (V(mode) - lp_ratio) / (1 - lp_ratio);
+        weight = 0.5 * (weight + sqrt(weight * weight + 1e-12));
+        share = running * between(lp_ratio, 1, weight);
+
+        gm1_now = between($param_given(gm1_lp) ? gm1_lp : gm1, gm1, weight);
+        slew_now = between($param_given(slew_rate_lp) ? slew_rate_lp : slew_rate, slew_rate, weight);
+        shape_now = between($param_given(pair_shape_lp) ? pair_shape_lp : pair_shape, pair_shape, weight);
+        cin_now = between($param_given(cin_lp) ? cin_lp : cin, cin, weight);
+        cdiff_now = between($param_given(cdiff_lp) ? cdiff_lp : cdiff, cdiff, weight);
+        gmc_now = between($param_given(gmc_lp) ? gmc_lp : gmc, gmc, weight);
+        cs_now = between($param_given(cs_lp) ? cs_lp : cs, cs, weight);
+        g1_now = between($param_given(g1_lp) ? g1_lp : g1, g1, weight);
+        c1_now = between($param_given(c1_lp) ? c1_lp : c1, c1, weight);
+        ctail_now = between($param_given(ctail_lp) ? ctail_lp : ctail, ctail, weight);
+        gm2_now = between($param_given(gm2_lp) ? gm2_lp : gm2, gm2, weight);
+        go_now = between($param_given(go_lp) ? go_lp : go, go, weight);
+        co_now = between($param_given(co_lp) ? co_lp : co, co, weight);
+        isource_now = between($param_given(isource_lp) ? isource_lp : isource, isource, weight);
+        isink_now = between($param_given(isink_lp) ? isink_lp : isink, isink, weight);
+        cubic_now = between($param_given(stage_cubic_lp) ? stage_cubic_lp : stage_cubic, stage_cubic, weight);
+        swing_low_now = between($param_given(swing_low_lp) ? swing_low_lp : swing_low, swing_low, weight);
+        swing_high_now = between($param_given(swing_high_lp) ? swing_high_lp : swing_high, swing_high, weight);
+        cm_gm_now = between($param_given(cm_gm_lp) ? cm_gm_lp : cm_gm, cm_gm, weight);
+        cm_pole_now = between($param_given(cm_pole_lp) ? cm_pole_lp : cm_pole, cm_pole, weight);
+        white_now = between($param_given(noise_white_lp) ? noise_white_lp : noise_white, noise_white, weight);
+        corner_now = between($param_given(noise_corner_lp) ? noise_corner_lp : noise_corner, noise_corner, weight);
+        idd_now = between($param_given(idd_lp) ? idd_lp : idd, idd, weight);
+        itail = slew_now * cc;
 
         // INPUT PAIR INTO THE CASCODE SOURCES
         // Each side receives half the pair's differential current, limited by the tail. The shape
         // term bends the tanh towards the pair's own curvature without moving its slope at rest.
         vid = V(vinp, vinm) - vos;
-        x = gm1 * vid / itail;
-        iin = enable * 0.5 * itail * tanh(x * (1 + (pair_shape - 1) * x * x / (1 + x * x)));
-        u = iin / (0.5 * itail);
+        x = gm1_now * pow(boost, ln(gm1 / ($param_given(gm1_lp) ? gm1_lp : gm1)) / ln(1 / lp_ratio)) * vid
+            / (itail * boost);
+        iin = running * 0.5 * itail * boost * tanh(x * (1 + (shape_now - 1) * x * x / (1 + x * x)));
+        u = iin / (0.5 * itail * boost);
         I(cp) <+ iin;
         I(cm) <+ -iin;
-        I(vinp, vss) <+ ddt(cin * V(vinp, vss));
-        I(vinm, vss) <+ ddt(cin * V(vinm, vss));
-        I(vinp, vinm) <+ ddt(cdiff * V(vinp, vinm));
+        I(vinp, vss) <+ ddt(cin_now * V(vinp, vss));
+        I(vinm, vss) <+ ddt(cin_now * V(vinm, vss));
+        I(vinp, vinm) <+ ddt(cdiff_now * V(vinp, vinm));
 
         // NOISE
         // Current noise at the cascode sources takes the signal's own path. Each side carries
         // half the signal current but its own noise, so the differential input sees noise_white
         // with gm1 / sqrt(2) per side, and the 1/f part below noise_corner.
-        inoise = noise_white * gm1 / sqrt(2);
-        I(cp) <+ white_noise(enable * inoise * inoise, "white");
-        I(cm) <+ white_noise(enable * inoise * inoise, "white");
-        I(cp) <+ flicker_noise(enable * inoise * inoise * noise_corner, 1, "flicker");
-        I(cm) <+ flicker_noise(enable * inoise * inoise * noise_corner, 1, "flicker");
+        inoise = white_now * gm1_now / sqrt(2);
+        I(cp) <+ white_noise(running * inoise * inoise, "white");
+        I(cm) <+ white_noise(running * inoise * inoise, "white");
+        I(cp) <+ flicker_noise(running * inoise * inoise * corner_now, 1, "flicker");
+        I(cm) <+ flicker_noise(running * inoise * inoise * corner_now, 1, "flicker");
 
         // CASCODES
-        I(cp) <+ gmc * V(cp) + ddt(cs * V(cp));
-        I(cm) <+ gmc * V(cm) + ddt(cs * V(cm));
-        I(xp) <+ -gmc * V(cp);
-        I(xm) <+ -gmc * V(cm);
+        I(cp) <+ gmc_now * V(cp) + ddt(cs_now * V(cp));
+        I(cm) <+ gmc_now * V(cm) + ddt(cs_now * V(cm));
+        I(xp) <+ -gmc_now * V(cp);
+        I(xm) <+ -gmc_now * V(cm);
 
         // FIRST STAGE WITH ITS SNUBBERS
-        I(xp) <+ g1 * V(xp) + ddt(c1 * V(xp)) - stage_cubic * pow(V(voutp, vref), 3);
-        I(xm) <+ g1 * V(xm) + ddt(c1 * V(xm)) - stage_cubic * pow(V(voutm, vref), 3);
+        I(xp) <+ g1_now * V(xp) + ddt(c1_now * V(xp)) - cubic_now * pow(V(voutp, vref), 3);
+        I(xm) <+ g1_now * V(xm) + ddt(c1_now * V(xm)) - cubic_now * pow(V(voutm, vref), 3);
         I(xp, sp) <+ V(xp, sp) / rsnub;
         I(xm, sm) <+ V(xm, sm) / rsnub;
         I(sp) <+ ddt(csnub * V(sp));
@@ -129,7 +254,7 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
         // Once one input device is off, the tail follows the other gate, by half the input
         // step, and its charge goes through the conducting device into the fold. The Miller cap
         // carries it to the output as a step that grows with the input step.
-        qtail = ctail * 0.5 * vid * pow(abs(u), steer_order);
+        qtail = ctail_now * 0.5 * vid * pow(abs(u), steer_order);
         I(cp) <+ ddt(qtail);
         I(cm) <+ -ddt(qtail);
 
@@ -140,37 +265,42 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
         // OUTPUT STAGE
         // A transconductance into the output node, so the deck's own load sets the output pole.
         // Sourced current comes from vdd and sunk current goes to vss; with pd high both stop.
-        io_p = enable * smooth_clip(-gm2 * V(xp), -isink, isource);
-        io_m = enable * smooth_clip(-gm2 * V(xm), -isink, isource);
-        isrc_p = 0.5 * (io_p + sqrt(io_p * io_p + enable * enable * ibias * ibias));
-        isrc_m = 0.5 * (io_m + sqrt(io_m * io_m + enable * enable * ibias * ibias));
+        io_p = running * smooth_clip(-gm2_now * V(xp), -isink_now, isource_now);
+        io_m = running * smooth_clip(-gm2_now * V(xm), -isink_now, isource_now);
+        isrc_p = 0.5 * (io_p + sqrt(io_p * io_p + (running * running + 1e-6) * ibias * ibias));
+        isrc_m = 0.5 * (io_m + sqrt(io_m * io_m + (running * running + 1e-6) * ibias * ibias));
         I(vdd, voutp) <+ isrc_p;
         I(voutp, vss) <+ isrc_p - io_p;
         I(vdd, voutm) <+ isrc_m;
         I(voutm, vss) <+ isrc_m - io_m;
-        I(voutp, vref) <+ enable * go * V(voutp, vref);
-        I(voutm, vref) <+ enable * go * V(voutm, vref);
-        I(voutp, vss) <+ ddt(co * V(voutp, vss)) + 1e-12 * V(voutp, vss);
-        I(voutm, vss) <+ ddt(co * V(voutm, vss)) + 1e-12 * V(voutm, vss);
+        I(voutp, vref) <+ running * go_now * V(voutp, vref);
+        I(voutm, vref) <+ running * go_now * V(voutm, vref);
+        // co moves with the mode, so its charge is taken against vref, where the output rests, to keep
+        // the current that its change adds small. vref is as quiet a return as vss.
+        I(voutp, vref) <+ ddt(co_now * V(voutp, vref));
+        I(voutm, vref) <+ ddt(co_now * V(voutm, vref));
+        I(voutp, vss) <+ 1e-12 * V(voutp, vss);
+        I(voutm, vss) <+ 1e-12 * V(voutm, vss);
 
         // SWING LIMITS
         // The output devices leave saturation near each rail; a steep conductance stands for them.
-        low = swing_low;
-        high = V(vdd, vss) - swing_high;
-        I(voutp, vss) <+ enable * glimit * swing_width * (softplus((V(voutp, vss) - high) / swing_width) - softplus((low - V(voutp, vss)) / swing_width));
-        I(voutm, vss) <+ enable * glimit * swing_width * (softplus((V(voutm, vss) - high) / swing_width) - softplus((low - V(voutm, vss)) / swing_width));
+        low = swing_low_now;
+        high = V(vdd, vss) - swing_high_now;
+        I(voutp, vss) <+ running * glimit * swing_width * (softplus((V(voutp, vss) - high) / swing_width) - softplus((low - V(voutp, vss)) / swing_width));
+        I(voutm, vss) <+ running * glimit * swing_width * (softplus((V(voutm, vss) - high) / swing_width) - softplus((low - V(voutm, vss)) / swing_width));
 
         // CM SENSE AND LOOP
-        // The error pair's current passes the cmc mirror pole and is injected into both cascode sources.
+        // The error pair's current passes the cmc mirror pole and is injected into both cascode
+        // sources. Its limit is the CMFB tail, which moves with the bias.
         I(voutp, sense) <+ V(voutp, sense) / rsense + ddt(csense * V(voutp, sense));
         I(voutm, sense) <+ V(voutm, sense) / rsense + ddt(csense * V(voutm, sense));
         I(sense, vss) <+ ddt(cgate * V(sense, vss));
-        error = enable * cm_limit * tanh(cm_gm * V(sense, vref) / cm_limit);
-        I(mirror) <+ gscale * (V(mirror) + ddt(V(mirror)) / (`M_TWO_PI * cm_pole)) - error;
+        error = share * boost * cm_limit * tanh(cm_gm_now * V(sense, vref) / (share * boost * cm_limit + 1e-15));
+        I(mirror) <+ gscale * (V(mirror) + ddt(V(mirror)) / (`M_TWO_PI * cm_pole_now)) - error;
         I(cp) <+ -gscale * V(mirror);
         I(cm) <+ -gscale * V(mirror);
 
         // SUPPLY
-        I(vdd, vss) <+ enable * idd + (1 - enable) * idd_pd;
+        I(vdd, vss) <+ running * boost * idd_now + (1 - running) * idd_pd;
     end
 endmodule

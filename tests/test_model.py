@@ -27,13 +27,14 @@ def operating_point(osdi, folder, pd, vos):
 VDD vdd 0 3.3
 VREF vref 0 1.5
 VPD pd 0 {pd}
+VLP lp 0 0
 RSP voutm vinp 50
 RSM voutp vinm 50
 CLP voutp 0 5p
 CLM voutm 0 5p
 RLP voutp 0 1g
 RLM voutm 0 1g
-NDUT vinp vinm voutp voutm vref vdd 0 pd amp
+NDUT vinp vinm voutp voutm vref vdd 0 pd lp amp
 
 .control
 pre_osdi {osdi}

@@ -26,6 +26,9 @@ NOISE_DECK = ROOT / "bench" / "noise.sp"
 CMLOOP_DECK = ROOT / "bench" / "cmloop.sp"
 FOLLOW_DECK = ROOT / "bench" / "cm_follow.sp"
 INPUT_DECK = ROOT / "bench" / "input.sp"
+BIAS_DECK = ROOT / "bench" / "bias_modes.sp"
+WAKEUP_DECK = ROOT / "bench" / "wakeup.sp"
+MODE_DECK = ROOT / "bench" / "mode.sp"
 MODEL_SOURCE = ROOT / "model" / "arudriver.va"
 
 TOP_INCLUDE = ".include spice/arudriver.spice"
@@ -65,6 +68,24 @@ NOISE_POINTS = {"1k": 1e3, "100k": 100e3, "1meg": 1e6}
 FUNCTION_TRAN = "tran 50n 600u 0 50n uic"
 MODEL_FUNCTION_TRAN = "tran 5n 600u 0 5n uic"
 
+# Wake-up and mode change, measured as the wakeup and mode benches' post lines measure them
+WAKE_START = 10e-6
+WAKE_HELD = -1.0
+WAKE_CASES = ("low", "high")
+LP_EDGE_IN = 25e-6
+LP_EDGE_OUT = 40e-6
+MODE_WINDOW = 15e-6
+NORMAL_CURRENT = 107e-6
+LP_CURRENT = 37e-6
+CURRENT_TOLERANCE = 0.6
+OUTPUT_CM_TOLERANCE = 0.010
+VDIFF_TOLERANCE = 0.02
+POWERED_DOWN = 2e-6
+DOWN_CURRENT = 1e-6
+
+# Fit records of each mode go in a folder of their own, since their files share names.
+MODE_FOLDERS = {False: "normal", True: "lp"}
+
 
 # Two runs at a time: the bench's own runs are independent, and signoff starts several benches at once.
 RUNS_AT_ONCE = 2
@@ -99,8 +120,11 @@ def substitute(text, old, new, source):
 
 
 def run(folder, name, text, outputs):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
+    """One ngspice run. name may lead with a subfolder of folder, where the run then takes place."""
+    deck = Path(folder) / f"{name}.sp"
+    log = deck.with_suffix(".log")
+    folder = deck.parent
+    folder.mkdir(parents=True, exist_ok=True)
     deck.write_text(text)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
@@ -380,8 +404,8 @@ def compile_model(folder):
     return osdi
 
 
-def fit_model(folder, header, netlist, vdd, lp=False):
-    """Runs the transistor records that the fit needs in folder and returns the fitted parameters."""
+def mode_runs(header, netlist, vdd, lp):
+    """The transistor records that the fit of one mode needs, each in that mode's folder."""
     def transistor(text, source):
         return transistor_text(text, header, netlist, source, lp)
 
@@ -401,8 +425,21 @@ def fit_model(folder, header, netlist, vdd, lp=False):
         ("noise_fit", transistor(noise_text(NOISE_FIT, "noise_fit.txt"), NOISE_DECK), ["noise_fit.txt"]),
         ("input", transistor(INPUT_DECK.read_text(), INPUT_DECK), ["input_dm.txt", "input_cm.txt"]),
     ]
+    return [(f"{MODE_FOLDERS[lp]}/{name}", text, outputs) for name, text, outputs in runs]
+
+
+def fit_model(folder, header, netlist, vdd):
+    """Runs the transistor records of both modes and of the bias block in folder, and returns one
+    parameter set that holds both modes."""
+    # The longest runs go first, so that two at a time finish close together.
+    runs = mode_runs(header, netlist, vdd, True) + mode_runs(header, netlist, vdd, False)
+    runs.sort(key=lambda entry: not entry[0].endswith("/step"))
+    runs.append(("bias_modes", transistor_text(BIAS_DECK.read_text(), header, netlist, BIAS_DECK),
+                 ["bias_modes.txt", "bias_lp_wake.txt"]))
     run_all(folder, runs)
-    return fit.fit(folder, vdd, lp)
+    normal = fit.fit(Path(folder) / MODE_FOLDERS[False], vdd, False)
+    low = fit.fit(Path(folder) / MODE_FOLDERS[True], vdd, True)
+    return fit.both_modes(normal, low, fit.fit_bias_records(folder))
 
 
 # COMPARISONS
@@ -434,6 +471,97 @@ def noise_at(path):
     return values
 
 
+def error_pct(model, transistors):
+    if not transistors > 0:
+        raise BenchError(f"transistor time {transistors:.3g} s is not positive")
+    return abs(model - transistors) / transistors * 100
+
+
+def wakeup_text(prefix):
+    text = WAKEUP_DECK.read_text()
+    for case in WAKE_CASES:
+        text = substitute(text, f"wrdata wakeup_{case}.txt", f"wrdata {prefix}_{case}.txt", WAKEUP_DECK)
+    return text
+
+
+def mode_text(record):
+    return substitute(MODE_DECK.read_text(), "wrdata mode.txt", f"wrdata {record}", MODE_DECK)
+
+
+def wakeup_times(folder, prefix, lp):
+    """Settling time after pd falls in each held case, judged as the wakeup bench judges it."""
+    times = {}
+    for case in WAKE_CASES:
+        time, (ocm, vdiff, current, _) = measure.read_wrdata(folder / f"{prefix}_{case}.txt", 4)
+        times[case], _ = measure.wakeup_time(
+            time, ocm, vdiff, current, WAKE_START, VREF, OUTPUT_CM_TOLERANCE, WAKE_HELD, VDIFF_TOLERANCE,
+            LP_CURRENT if lp else NORMAL_CURRENT, CURRENT_TOLERANCE, BAND, SETTLE_STEP, POWERED_DOWN, DOWN_CURRENT)
+    return times
+
+
+def mode_times(path):
+    """Recovery after the lp edge into the mode and after the edge out of it, judged as the mode bench judges them."""
+    time, (ocm, vdiff, current) = measure.read_wrdata(path, 3)
+    times = {}
+    for label, edge, current_after in (("in", LP_EDGE_IN, LP_CURRENT), ("out", LP_EDGE_OUT, NORMAL_CURRENT)):
+        times[label], _ = measure.mode_change(time, ocm, vdiff, current, [edge], MODE_WINDOW, WAKE_HELD, SETTLE_STEP,
+                                              BAND, VREF, OUTPUT_CM_TOLERANCE, [current_after], CURRENT_TOLERANCE)
+    return times
+
+
+def compare_modes(folder, header, netlist, osdi, parameters):
+    """Settling in lp, wake-up in both modes and the mode change, on the transistors and on the model."""
+    def transistor(text, source, lp=False):
+        return transistor_text(text, header, netlist, source, lp)
+
+    def model(text, source, lp=False):
+        return model_text(text, header, osdi, parameters, source, lp)
+
+    run_all(folder, [
+        ("lp_settle", transistor(settle_text(SETTLE_STEP, "lp_settle.txt"), SETTLE_DECK, True), ["lp_settle.txt"]),
+        ("transistor_mode", transistor(mode_text("transistor_mode.txt"), MODE_DECK), ["transistor_mode.txt"]),
+        ("transistor_wakeup", transistor(wakeup_text("transistor_wakeup"), WAKEUP_DECK),
+         [f"transistor_wakeup_{case}.txt" for case in WAKE_CASES]),
+        ("transistor_lp_wakeup", transistor(wakeup_text("transistor_lp_wakeup"), WAKEUP_DECK, True),
+         [f"transistor_lp_wakeup_{case}.txt" for case in WAKE_CASES]),
+        ("lp_model_settle", model(settle_text(SETTLE_STEP, "lp_model_settle.txt"), SETTLE_DECK, True),
+         ["lp_model_settle.txt"]),
+        ("model_mode", model(mode_text("model_mode.txt"), MODE_DECK), ["model_mode.txt"]),
+        ("model_wakeup", model(wakeup_text("model_wakeup"), WAKEUP_DECK),
+         [f"model_wakeup_{case}.txt" for case in WAKE_CASES]),
+        ("model_lp_wakeup", model(wakeup_text("model_lp_wakeup"), WAKEUP_DECK, True),
+         [f"model_lp_wakeup_{case}.txt" for case in WAKE_CASES]),
+    ])
+    figures = {}
+
+    # SETTLING IN LP
+    transistor_time = settle_time(folder / "lp_settle.txt", True)
+    model_time = settle_time(folder / "lp_model_settle.txt", True)
+    figures["lp_settle_error_pct"] = error_pct(model_time, transistor_time)
+    figures["transistor_lp_settle_us"] = transistor_time * 1e6
+    figures["model_lp_settle_us"] = model_time * 1e6
+
+    # WAKE-UP, THE WORSE OF THE TWO HELD CASES
+    for label, lp in (("wakeup", False), ("lp_wakeup", True)):
+        worst = {}
+        for kind in ("transistor", "model"):
+            times = wakeup_times(folder, f"{kind}_{label}", lp)
+            for case, value in times.items():
+                figures[f"{kind}_{label}_{case}_us"] = value * 1e6
+            worst[kind] = max(times.values())
+            figures[f"{kind}_{label}_us"] = worst[kind] * 1e6
+        figures[f"{label}_error_pct"] = error_pct(worst["model"], worst["transistor"])
+
+    # MODE CHANGE, EACH EDGE ON ITS OWN
+    transistor_times = mode_times(folder / "transistor_mode.txt")
+    model_times = mode_times(folder / "model_mode.txt")
+    for label in ("in", "out"):
+        figures[f"transistor_mode_{label}_us"] = transistor_times[label] * 1e6
+        figures[f"model_mode_{label}_us"] = model_times[label] * 1e6
+        figures[f"mode_{label}_error_pct"] = error_pct(model_times[label], transistor_times[label])
+    return figures
+
+
 def compare(folder, header, netlist, osdi, parameters, lp=False):
     def transistor(text, source):
         return transistor_text(text, header, netlist, source, lp)
@@ -449,7 +577,7 @@ def compare(folder, header, netlist, osdi, parameters, lp=False):
                       ["model_settle.txt"])])
     transistor_time = settle_time(folder / "settle.txt", lp)
     model_time = settle_time(folder / "model_settle.txt", lp)
-    figures["settle_error_pct"] = abs(model_time - transistor_time) / transistor_time * 100
+    figures["settle_error_pct"] = error_pct(model_time, transistor_time)
     figures["transistor_settle_us"] = transistor_time * 1e6
     figures["model_settle_us"] = model_time * 1e6
 
@@ -499,9 +627,12 @@ def compare(folder, header, netlist, osdi, parameters, lp=False):
 def main():
     try:
         folder, header, netlist, vdd, lp = environment()
-        parameters = fit_model(folder, header, netlist, vdd, lp)
+        if lp:
+            raise BenchError("the bench fits and compares both modes in one run at lp = 0")
+        parameters = fit_model(folder, header, netlist, vdd)
         osdi = compile_model(folder)
-        figures = compare(folder, header, netlist, osdi, parameters, lp)
+        figures = compare(folder, header, netlist, osdi, parameters)
+        figures.update(compare_modes(folder, header, netlist, osdi, parameters))
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

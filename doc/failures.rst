@@ -142,6 +142,22 @@ Loop fit at ff_hot in lp
    The model bench stopped at ff_hot with lp = 1, "loop phase already -125.2 deg at 1 Hz" (``signoff run signoff/arudriver.toml``, row lp_model_agreement). The transistors' loop gain there is 125 to 130 dB, against 101 dB at tt in lp, and its phase is -180 deg below 0.1 Hz, so the first-stage conductance is slightly negative and its pole lies near 0.3 Hz. Above 1 Hz the loop is an ordinary integrator, and every closed-loop row at ff_hot in lp is met. We have not traced which device makes the conductance negative.
    The fit's loop records now start at 1 mHz, a record whose phase starts near -180 deg gives g1 a negative sign, and the phase margin is read between -360 and 0 deg at the crossing. The model's g1 accepts either sign.
 
+Model bias at a hard limit
+   Once the model carried a bias state, its operating point came out NaN in the unity-feedback deck of tests/test_model.py. The state starts from 0 in the first iteration, where min and max of two equal values and the square root in the output stage's source current have no derivative.
+   The limits are now smooth, with a floor of a thousandth of ibias under the square root and the mode share held above 0 by a soft maximum.
+
+Capacitance that moves with the mode
+   With each fitted capacitance written as its value between the modes times ddt of its voltage, OpenVAF made implicit equations of the derivatives, and the wakeup and mode decks stopped with 'timestep too small' at the pd and lp edges (model alone on the decks, tt card).
+   Each is now the derivative of its charge. The output capacitance co takes its charge against vref, where the output rests, so that its change with the mode adds only a small current.
+
+Model waking without the start-up surge
+   With the bias delay fitted to the bias record and nothing else, the model woke in 0.87 us where the transistors wake in 0.60 us (``signoff sim signoff/arudriver.toml model --corner tt``, model_wakeup 43.9 %). The bias copies of the bias record surge to 5.9 times their rest current for about 0.1 us after the start-up, and the transistors slew and settle on that surge.
+   The model now carries the surge, fitted as an exponential of the record's peak and area. It raises the tail and CMFB tail currents and the pair's gm1, by the power law that links gm1 to the bias in the two modes' fits. Scaling gm2 too stalled the solver. At tt the model now wakes in 0.50 us, 17 % early (same command), because the transistors' output waits about 0.05 us longer than the bias copies and then settles through a CM overshoot to 2.3 V that the model does not make.
+
+Slow lp switch in the model
+   The model's lp wake-up and mode change came out 15 % and 10 % slow at tt, with the supply current falling over 1.5 us where the transistors' falls in 0.3 us (model alone on the wakeup and mode decks, tt card). The switch followed the gate node through a logistic 0.05 wide, and the gate charges from the bias that the switch lowers, so it took a microsecond to cross.
+   The switch is now 0.005 wide, as abrupt as the fit assumes. The lp wake-up came to 7.9 % and the edge into lp to 4.4 % (``signoff sim signoff/arudriver.toml model --corner tt``).
+
 Layout
 ------
 

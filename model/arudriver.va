@@ -147,7 +147,7 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
         lp_on = logistic((V(lp, vss) - 0.5 * V(vdd, vss)) / pd_width);
 
         // BIAS START-UP
-        // wake charges towards 2 and starts the bias as it passes 1, after wake_delay; pd clears it.
+        // wake charges towards 2 and starts the bias as it passes 1, after wake_delay. pd clears it.
         I(wake) <+ gscale * tref * (ddt(V(wake)) - enable * (2 - V(wake)) * `M_LN2 / wake_delay
                                     + (1 - enable) * V(wake) / reset_tau);
         started = enable * logistic((V(wake) - 1) / 0.02);

@@ -231,13 +231,21 @@ def mode_change(time, ocm, vdiff, current, edges, window, held, step, band, vref
 
 # FUNCTION
 
-def function_errors(time, source, vdiff, ocm, freq, periods, vref):
-    source_amplitude = abs(fundamental(time, source, freq, periods))
-    if source_amplitude < MIN_SOURCE_V:
-        raise MeasureError(f"source fundamental {source_amplitude * 1e3:.3g} mV, at least {MIN_SOURCE_V * 1e3:.3g} mV needed")
-    output_amplitude = abs(fundamental(time, vdiff, freq, periods))
+def function_errors(time, source, vdiff, ocm, freq, periods, vref, gain=None):
+    """Gain error in % of the magnitude against gain's, or against 1 with no gain. A given gain's sign must hold too."""
+    source_fundamental = fundamental(time, source, freq, periods)
+    if abs(source_fundamental) < MIN_SOURCE_V:
+        raise MeasureError(f"source fundamental {abs(source_fundamental) * 1e3:.3g} mV, at least {MIN_SOURCE_V * 1e3:.3g} mV needed")
+    ratio = fundamental(time, vdiff, freq, periods) / source_fundamental
     (uniform_ocm,) = uniform_window(time, [ocm], last_periods(time, freq, periods), periods)
-    gain_error = abs(output_amplitude / source_amplitude - 1) * 100
+    if gain is None:
+        gain_error = abs(abs(ratio) - 1) * 100
+    elif gain == 0:
+        raise MeasureError("an expected gain of 0")
+    elif (ratio / gain).real <= 0:
+        raise MeasureError(f"output against source at {math.degrees(np.angle(ratio)):.1f} deg, not of the sign of the gain {gain:g}")
+    else:
+        gain_error = abs(abs(ratio) / abs(gain) - 1) * 100
     ocm_error = abs(float(uniform_ocm.mean()) - vref) * 1000
     return gain_error, ocm_error
 
@@ -335,7 +343,7 @@ def run_mode(args):
 
 def run_function(args):
     time, (source, vdiff, ocm) = read_wrdata(data_file(args, "function.txt"), 3)
-    gain_error, ocm_error = function_errors(time, source, vdiff, ocm, args.freq, args.periods, args.vref)
+    gain_error, ocm_error = function_errors(time, source, vdiff, ocm, args.freq, args.periods, args.vref, args.gain)
     thd = harmonic_distortion(time, vdiff, args.freq, args.periods, args.harmonics)
     return {"gain_error_pct": gain_error, "ocm_error_mv": ocm_error, "thd_db": thd}
 
@@ -427,6 +435,7 @@ def parser():
     function.add_argument("--freq", type=positive(float), default=10e3)
     function.add_argument("--periods", type=positive(int), default=4, help="whole periods at the end of the record")
     function.add_argument("--vref", type=positive(float), default=1.5)
+    function.add_argument("--gain", type=float, help="expected closed-loop gain with its sign; without it, the magnitude is held to 1 and the sign is not checked")
     function.add_argument("--harmonics", type=positive(int), default=9, help="highest harmonic in the THD of the differential output")
     function.set_defaults(run=run_function)
 

@@ -476,3 +476,41 @@ def test_function_cli_fails_on_bad_record(tmp_path, case):
     assert run.returncode == 1
     assert run.stdout == ""
     assert ("not numeric" if case == "garbled" else "fundamental") in run.stderr
+
+
+# FUNCTION WITH AN EXPECTED GAIN
+
+@pytest.mark.parametrize("gain", [8.0, -8.0])
+def test_function_expected_gain(gain):
+    time, source, _, ocm = function_record()
+    phase = 2 * np.pi * FREQ * time
+    vdiff = gain * 0.999 * np.sin(phase - math.radians(20.0))
+    gain_error, _ = function_errors(time, source, vdiff, ocm, FREQ, 4, VREF, gain)
+    assert gain_error == pytest.approx(0.1, abs=0.001)
+
+
+def test_function_expected_gain_catches_a_gain_of_four():
+    time, source, vdiff, ocm = function_record(gain=4.0)
+    gain_error, _ = function_errors(time, source, vdiff, ocm, FREQ, 4, VREF, 8.0)
+    assert gain_error == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gain", [8.0, -8.0])
+def test_function_expected_gain_rejects_the_wrong_sign(gain):
+    time, source, _, ocm = function_record()
+    vdiff = -gain * np.sin(2 * np.pi * FREQ * time)
+    with pytest.raises(MeasureError, match="sign"):
+        function_errors(time, source, vdiff, ocm, FREQ, 4, VREF, gain)
+
+
+def test_function_cli_takes_the_gain(tmp_path):
+    time, source, _, ocm = function_record(uneven=True)
+    write_wrdata(tmp_path / "pga.txt", time, source, 2.002 * source, ocm)
+    run = run_cli("function", "--gain", "2", "--file", "pga.txt", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["gain_error_pct"] == pytest.approx(0.1, abs=0.001)
+
+    run = run_cli("function", "--gain", "-2", "--file", "pga.txt", folder=tmp_path)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "sign" in run.stderr

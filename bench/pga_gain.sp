@@ -12,7 +12,8 @@ VREF vref 0 1.5
 * HELD LEVELS
 * Sixteen holds: the output level flips every hold, g0 every two, g1 every four and the
 * source CM after eight, so each gain is held at +0.5 V and -0.5 V differential output at
-* 0.5 V and then at 1.5 V source CM. The loop settles slowest at gain 8 and in lp.
+* 0.5 V and then at 1.5 V source CM. The loop settles slowest at gain 8 and in lp: at ss_cold
+* the output came within 10 uV in 6 us and 13 us, before the last quarter of a hold that is read.
 .param hold = {lp > 0.5 ? 24u : 10u}
 .param lead = {lp > 0.5 ? 20u : 10u}
 .param edge = 5n

@@ -40,6 +40,11 @@ Start-up pull-up took over the low-power bias
    With RL of 120 um or more in series with R1, su rose to 0.60 V at ss_cold and fs_cold, so MS1 fed the beta multiplier and the bias current stopped falling with the resistance (hand sweep of the added rppd on the bias cell alone, schematic, five corners). MS2's gate was on vbn, which at the low-power current left it too weak to sink the 0.5 uA pull-up at the cold corners.
    MS2's gate is now on vcn, which stands 0.25 V above a Vgs and rises only once the bias runs. su stays within 3 mV of VSS at every corner and both modes in the same sweep.
 
+Gain error of arudriver_pga in lp at 3.0 V
+   The row lp_pga_gain_error read 0.105 % in sample 5 at sf_hot and 0.091 % in the same sample at ss_cold, against 0.063 % and 0.061 % for the worst sample in the normal mode (``signoff sim signoff/arudriver.toml pga_gain --samples 30``). Both corners run at 3.0 V, and ff_hot and fs_cold at 3.6 V stay at 0.067 % and 0.065 %.
+   Mismatch gives that sample -0.060 % at gain 8 in both modes. In lp the amplifier's gain between the two held levels, read from its own input pins, falls to 84.6 dB at gain 8 with the summing node at 1.5 V (source CM 1.5 V) and 94.3 dB at 0.6 V, where the ac bench finds 95.5 dB of loop gain at rest, so 101.5 dB open loop, at sf_hot in lp. That adds -0.045 % at gain 8 and 1.5 V source CM. A hand run of the same sample with reltol = 1e-6 gave the same figures to four digits.
+   No fix is in the sources yet. The row is missed until the amplifier's large-signal gain in lp holds near the small-signal figure at 3.0 V and 1.5 V input CM.
+
 Benches and measurements
 ------------------------
 
@@ -111,6 +116,10 @@ Parameter read inside .control
 A figure across reset
    The power deck's lp_ratio divided the second run's current by a vector of the first run, and ngspice reported the expression invalid, because ``reset`` and the next ``tran`` start a new plot in which the first run's vectors are not found.
    The normal-mode current is now kept in a control variable with ``set``.
+
+A parameter read inside .control
+   The first pga_gain deck stopped with 'TSTOP is invalid'. Its control block read the hold time as ``$&hold``, which names a vector, and no vector hold existed, so the stop time was empty.
+   The deck now hands its parameters to the control block with ``.csparam``.
 
 Model
 -----

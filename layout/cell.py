@@ -590,8 +590,9 @@ def capacitor_row(cell, left, bottom, capacitors, tracks=None):
 
 # LINK RESISTANCE
 # The kit's high-end corner values from its Magic extraction rules, so that a printed link is an upper bound.
-SHEET_OHMS = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103}
-VIA_OHMS = {"Via1": 20.0, "Via2": 20.0}
+SHEET_OHMS = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103,
+              "TopMetal1": 0.021, "TopMetal2": 0.015}
+VIA_OHMS = {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0, "TopVia2": 2.2}
 
 
 def link_ohms(wires=(), vias=()):

@@ -29,15 +29,18 @@ tables: setup
 
 # LAYOUT
 # Each layout/aru_*.py script draws one leaf cell into build/gds/. The top cell places those drawings, so it
-# comes after them, with the netlist that its LVS reads and its LEF abstract (build/lef/arudriver.lef).
+# comes after them, and the macro arudriver_pga places the top cell and aru_gain. Then come the netlists that
+# their LVS reads and their LEF abstracts (build/lef/arudriver.lef, build/lef/arudriver_pga.lef).
 gds: setup
 	@mkdir -p build/gds
 	for script in $(wildcard layout/aru_*.py); do \
 		$(PYTHON) $$script || exit 1; \
 	done
 	$(PYTHON) layout/arudriver.py
+	$(PYTHON) layout/arudriver_pga.py
 	$(PYTHON) layout/lvs_netlist.py
 	$(PYTHON) layout/lef.py
+	$(PYTHON) layout/lef.py --cell arudriver_pga
 
 # The top-level wire loads of spice/arudriver.spice, from the flat extraction of the top cell less its leaf cells'.
 wire-loads: gds
@@ -52,6 +55,7 @@ plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
 	$(PYTHON) layout/cell.py build/gds/aru_gain.gds doc/aru_gain.png
 	$(PYTHON) layout/cell.py build/gds/arudriver.gds doc/arudriver.png
+	$(PYTHON) layout/cell.py build/gds/arudriver_pga.gds doc/arudriver_pga.png
 
 # DATASHEET PLOTS
 # Drawn from one run of the benches below and from the records of make margins, make offset300 and make rejection.

@@ -118,10 +118,13 @@ def write_lef(cell, ports):
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cell", default="arudriver")
-    parser.add_argument("--gds", type=Path, default=ROOT / "build/gds/arudriver.gds")
-    parser.add_argument("--spice", type=Path, default=ROOT / "spice/arudriver.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/lef/arudriver.lef")
+    parser.add_argument("--gds", type=Path, help="default build/gds/CELL.gds")
+    parser.add_argument("--spice", type=Path, help="default spice/CELL.spice")
+    parser.add_argument("--out", type=Path, help="default build/lef/CELL.lef")
     options = parser.parse_args(arguments)
+    options.gds = options.gds or ROOT / f"build/gds/{options.cell}.gds"
+    options.spice = options.spice or ROOT / f"spice/{options.cell}.spice"
+    options.out = options.out or ROOT / f"build/lef/{options.cell}.lef"
 
     # A LEF left from an earlier build would pass for this one, so it goes before anything is read.
     options.out.unlink(missing_ok=True)

@@ -196,3 +196,7 @@ Via1 arrays of more than three rows
 Tap gates' n-wells face to face
    With a well of its own for each channel's NMOS and PMOS gates, the PMOS wells of two neighbouring channels stood less than 0.62 um apart and failed NW.b and NBL.b (``signoff run signoff/aru_gain.toml --only drc,lvs``). Two wells of 15 um do not fit in the 29 um between two channels' tap tracks.
    The gates of two neighbouring channels now share one well, NMOS and PMOS in turn from one space between channels to the next, and the cell passes drc.
+
+Output plates of the macro wider than 30 um
+   The first drawing of arudriver_pga failed Slt.c.TM1 at two places and M2.f at two places (``signoff run signoff/arudriver_pga.toml --only drc,lvs,lef``). Each output's TopMetal1 plate was 36.5 um wide over the gap and 48.8 um tall along the strings, and TopMetal1 wider than 30 um needs slits. The Metal2 carried on below each string end was 15.5 um wide and stood 0.24 um above the decoder's first Metal2 track, where a line wider than 5 um over a run of more than 10 um needs 0.6 um.
+   The plates are now 28.5 um and 28 um wide, and the Metal2 stops 0.6 um above the track. The links rose from 0.348 to 0.378 Ohm, and the macro passes drc.

@@ -42,11 +42,14 @@ gds: setup
 	$(PYTHON) layout/lef.py
 	$(PYTHON) layout/lef.py --cell arudriver_pga
 
-# The top-level wire loads of spice/arudriver.spice, from the flat extraction of the top cell less its leaf cells'.
+# The top-level wire loads of spice/arudriver.spice, from the flat extraction of the top cell less its leaf cells',
+# and those of spice/arudriver_pga.spice, from the flat extraction of the macro less the top cell's and aru_gain's.
 wire-loads: gds
-	signoff extract $(CONFIG) aru_bias aru_fold aru_classab aru_cmfb
+	signoff extract $(CONFIG) aru_bias aru_fold aru_classab aru_cmfb aru_gain
 	signoff extract signoff/arudriver_top.toml arudriver
+	signoff extract signoff/arudriver_pga.toml arudriver_pga
 	$(PYTHON) layout/wire_loads.py
+	$(PYTHON) layout/wire_loads.py --top arudriver_pga --split arudriver_pga_split
 
 plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_fold.gds doc/aru_fold.png

@@ -69,21 +69,21 @@ def net_totals(path, name):
     return ports, totals
 
 
-def wire_loads(netlist, extracted):
-    """{net of arudriver_cmsplit: farads} of the top-level wiring: the flat extraction's capacitance on each net
-    between the cells, less the leaf extractions' capacitance on the ports that the net joins."""
+def wire_loads(netlist, extracted, top="arudriver", split=CORE):
+    """{net of the split cell: farads} of the top-level wiring: the flat extraction's capacitance on each net
+    between the cells, less the extractions of the cells placed in it on the ports that the net joins."""
     found = subcircuits(netlist)
-    if "arudriver" not in found or CORE not in found:
-        raise WireLoadError(f"{netlist}: arudriver or {CORE} is missing")
-    top_ports, top_elements = found["arudriver"]
-    core_ports, core_elements = found[CORE]
-    core = next((words for words in top_elements if words[-1].lower() == CORE), None)
+    if top not in found or split not in found:
+        raise WireLoadError(f"{netlist}: {top} or {split} is missing")
+    top_ports, top_elements = found[top]
+    core_ports, core_elements = found[split]
+    core = next((words for words in top_elements if words[-1].lower() == split), None)
     if core is None:
-        raise WireLoadError(f"{netlist}: arudriver has no {CORE}")
+        raise WireLoadError(f"{netlist}: {top} has no {split}")
     outer = dict(zip(core_ports, core[1:-1]))
     flat = lambda net: outer.get(net) or f"{core[0].lower()}_{net}"
 
-    _, top_totals = net_totals(Path(extracted) / "arudriver.spice", "arudriver")
+    _, top_totals = net_totals(Path(extracted) / f"{top}.spice", top)
     leaves = {}
     for words in core_elements:
         if words[0][0].lower() != "x":
@@ -116,7 +116,7 @@ def wire_loads(netlist, extracted):
     return loads
 
 
-def write(netlist, loads):
+def write(netlist, loads, top="arudriver"):
     text = Path(netlist).read_text()
     lines = text.splitlines()
     try:
@@ -126,19 +126,22 @@ def write(netlist, loads):
     end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
     if end is None:
         raise WireLoadError(f"{netlist}: the wire loads end in no .ends")
-    block = [HEADING, "* Written by layout/wire_loads.py from the flat extraction of the top cell, less that of its leaf cells."]
+    block = [HEADING, f"* Written by layout/wire_loads.py from the flat extraction of {top}, less those of the cells placed in it."]
     block += [f"Cw_{net} {net} vss {value * 1e15:.1f}f" for net, value in sorted(loads.items())]
     Path(netlist).write_text("\n".join(lines[:start] + block + lines[end:]) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=ROOT / "spice/arudriver.spice")
+    parser.add_argument("--top", default="arudriver")
+    parser.add_argument("--split", default=CORE, help="the cell under the top that places the others")
+    parser.add_argument("--netlist", help="default spice/TOP.spice")
     parser.add_argument("--extracted", default=ROOT / "build/extracted")
     args = parser.parse_args(argv)
+    netlist = args.netlist or ROOT / f"spice/{args.top}.spice"
     try:
-        loads = wire_loads(args.netlist, args.extracted)
-        write(args.netlist, loads)
+        loads = wire_loads(netlist, args.extracted, args.top.lower(), args.split.lower())
+        write(netlist, loads, args.top)
     except WireLoadError as error:
         print(f"wire_loads: {error}", file=sys.stderr)
         return 1

@@ -7,4 +7,20 @@ XCORE ainp ainm voutp voutm vref vdd vss pd lp g0 g1 voutp voutm arudriver_pga_s
 .subckt arudriver_pga_split ainp ainm voutp voutm vref vdd vss pd lp g0 g1 endp endm
 XAMP vinp vinm voutp voutm vref vdd vss pd lp arudriver
 XGAIN ainp ainm endp endm vinp vinm vdd vss g0 g1 aru_gain
+
+* TOP-LEVEL WIRE LOADS
+* Written by layout/wire_loads.py from the flat extraction of arudriver_pga, less those of the cells placed in it.
+Cw_ainm ainm vss 0.0f
+Cw_ainp ainp vss 0.0f
+Cw_endm endm vss 37.7f
+Cw_endp endp vss 43.5f
+Cw_g0 g0 vss 1.2f
+Cw_g1 g1 vss 0.7f
+Cw_lp lp vss 2.0f
+Cw_pd pd vss 5.0f
+Cw_vinm vinm vss 34.3f
+Cw_vinp vinp vss 33.9f
+Cw_voutm voutm vss 37.7f
+Cw_voutp voutp vss 43.5f
+Cw_vref vref vss 0.0f
 .ends

@@ -72,3 +72,42 @@ def test_netlist_without_its_section_fails(case):
 
 def test_empty_folder_fails(tmp_path):
     assert main(["--netlist", str(CASE / "netlist.spice"), "--extracted", str(tmp_path)]) == 1
+
+
+# THE MACRO
+# arudriver_pga places the flat top and aru_gain in its split cell, whose string ends are joined to the outputs.
+MACRO = ROOT / "tests" / "cases" / "wire_loads_pga"
+
+
+def test_macro_loads_less_both_placed_cells():
+    loads = wire_loads(MACRO / "netlist.spice", MACRO, top="arudriver_pga", split="arudriver_pga_split")
+    assert loads["vinp"] == pytest.approx(3.2e-15)
+    assert loads["vinm"] == pytest.approx(3.2e-15)
+    assert loads["ainp"] == pytest.approx(0, abs=1e-21)
+
+
+def test_macro_string_end_shares_the_output_load():
+    loads = wire_loads(MACRO / "netlist.spice", MACRO, top="arudriver_pga", split="arudriver_pga_split")
+    assert loads["voutp"] == pytest.approx(2e-15)
+    assert loads["endp"] == pytest.approx(2e-15)
+    assert loads["voutm"] == pytest.approx(2.1e-15)
+    assert loads["endm"] == pytest.approx(2.1e-15)
+
+
+def test_macro_block_names_its_top(tmp_path):
+    folder = tmp_path / "macro"
+    shutil.copytree(MACRO, folder)
+    netlist = folder / "netlist.spice"
+    assert main(["--top", "arudriver_pga", "--split", "arudriver_pga_split", "--netlist", str(netlist),
+                 "--extracted", str(folder)]) == 0
+    text = netlist.read_text()
+    assert "flat extraction of arudriver_pga" in text
+    assert "Cw_endm endm vss 2.1f" in text
+
+
+def test_macro_without_the_amplifier_extraction_fails(tmp_path):
+    folder = tmp_path / "macro"
+    shutil.copytree(MACRO, folder)
+    (folder / "arudriver.spice").unlink()
+    with pytest.raises(WireLoadError, match="arudriver.spice"):
+        wire_loads(folder / "netlist.spice", folder, top="arudriver_pga", split="arudriver_pga_split")

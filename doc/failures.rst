@@ -40,6 +40,10 @@ Start-up pull-up took over the low-power bias
    With RL of 120 um or more in series with R1, su rose to 0.60 V at ss_cold and fs_cold, so MS1 fed the beta multiplier and the bias current stopped falling with the resistance (hand sweep of the added rppd on the bias cell alone, schematic, five corners). MS2's gate was on vbn, which at the low-power current left it too weak to sink the 0.5 uA pull-up at the cold corners.
    MS2's gate is now on vcn, which stands 0.25 V above a Vgs and rises only once the bias runs. su stays within 3 mV of VSS at every corner and both modes in the same sweep.
 
+Overshoot of the drawn macro at gain 1
+   The flat arudriver_pga overshot a 200 mV output step at gain 1 by 5.2 % (ss_cold) to 11.7 % (ff_hot), against 5 % (``signoff run signoff/arudriver_pga.toml``, row overshoot_gain1). At gain 8 it did not overshoot. At tt the schematic gave 1.8 %, the leaf extractions without the macro's wiring 7.6 % (``signoff sim signoff/arudriver.toml pga_step --corner tt --at gain=1``), and the same with aru_gain's schematic in place of its extraction 1.6 %. The top-level wiring adds 0.6 % (8.1 % flat at tt).
+   The cause is the strings' own capacitance, about 2.6 pF a string in aru_gain's extraction against the 1.7 pF of the budget, which delays the feedback through Rf. The phase margin at gain 1 is 59.9 deg at tt (``signoff sim signoff/arudriver.toml pga_ac --corner tt --at gain=1``), and 5 % needs roughly 65 deg. The row stands in signoff/pending until the gain network or the compensation changes, because no change to the macro's wiring reaches it.
+
 Benches and measurements
 ------------------------
 

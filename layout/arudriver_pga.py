@@ -217,7 +217,8 @@ for net, side in (("voutp", -1), ("voutm", 1)):
     vias += [(name, count) for name, count in cuts.items()]
 
     # TopMetal1 plate
-    input_x, input_foot = xamp.label(f"vin{net[4]}")[1], xamp.piece(METAL4, *xamp.label(f"vin{net[4]}")[1:]).bottom
+    _, input_x, input_y = xamp.label(f"vin{net[4]}")
+    input_foot = xamp.piece(METAL4, input_x, input_y).bottom
     beside = input_x + side * INPUT_CLEARANCE
     foot = input_foot - FOOT_CLEARANCE
     band_top, band_foot = near.top, near.top - BAND

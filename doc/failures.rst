@@ -44,6 +44,9 @@ Gain error of arudriver_pga in lp at 3.0 V
    The row lp_pga_gain_error read 0.105 % in sample 5 at sf_hot and 0.091 % in the same sample at ss_cold, against 0.063 % and 0.061 % for the worst sample in the normal mode (``signoff sim signoff/arudriver.toml pga_gain --samples 30``). Both corners run at 3.0 V, and ff_hot and fs_cold at 3.6 V stay at 0.067 % and 0.065 %.
    Mismatch gives that sample -0.060 % at gain 8 in both modes. In lp the amplifier's gain between the two held levels, read from its own input pins, falls to 84.6 dB at gain 8 with the summing node at 1.5 V (source CM 1.5 V) and 94.3 dB at 0.6 V, where the ac bench finds 95.5 dB of loop gain at rest, so 101.5 dB open loop, at sf_hot in lp. That adds -0.045 % at gain 8 and 1.5 V source CM. A hand run of the same sample with reltol = 1e-6 gave the same figures to four digits.
    No fix is in the sources yet. The row is missed until the amplifier's large-signal gain in lp holds near the small-signal figure at 3.0 V and 1.5 V input CM.
+Overshoot of the drawn macro at gain 1
+   The flat arudriver_pga overshot a 200 mV output step at gain 1 by 5.2 % (ss_cold) to 11.7 % (ff_hot), against 5 % (``signoff run signoff/arudriver_pga.toml``, row overshoot_gain1). At gain 8 it did not overshoot. At tt the schematic gave 1.8 %, the leaf extractions without the macro's wiring 7.6 % (``signoff sim signoff/arudriver.toml pga_step --corner tt --at gain=1``), and the same with aru_gain's schematic in place of its extraction 1.6 %. The top-level wiring adds 0.6 % (8.1 % flat at tt).
+   The cause is the strings' own capacitance, about 2.6 pF a string in aru_gain's extraction against the 1.7 pF of the budget, which delays the feedback through Rf. The phase margin at gain 1 is 59.9 deg at tt (``signoff sim signoff/arudriver.toml pga_ac --corner tt --at gain=1``), and 5 % needs roughly 65 deg. The row stands in signoff/pending until the gain network or the compensation changes, because no change to the macro's wiring reaches it.
 
 Benches and measurements
 ------------------------
@@ -221,3 +224,7 @@ Via1 arrays of more than three rows
 Tap gates' n-wells face to face
    With a well of its own for each channel's NMOS and PMOS gates, the PMOS wells of two neighbouring channels stood less than 0.62 um apart and failed NW.b and NBL.b (``signoff run signoff/aru_gain.toml --only drc,lvs``). Two wells of 15 um do not fit in the 29 um between two channels' tap tracks.
    The gates of two neighbouring channels now share one well, NMOS and PMOS in turn from one space between channels to the next, and the cell passes drc.
+
+Output plates of the macro wider than 30 um
+   The first drawing of arudriver_pga failed Slt.c.TM1 at two places and M2.f at two places (``signoff run signoff/arudriver_pga.toml --only drc,lvs,lef``). Each output's TopMetal1 plate was 36.5 um wide over the gap and 48.8 um tall along the strings, and TopMetal1 wider than 30 um needs slits. The Metal2 carried on below each string end was 15.5 um wide and stood 0.24 um above the decoder's first Metal2 track, where a line wider than 5 um over a run of more than 10 um needs 0.6 um.
+   The plates are now 28.5 um and 28 um wide, and the Metal2 stops 0.6 um above the track. The links rose from 0.348 to 0.378 Ohm, and the macro passes drc.

@@ -63,9 +63,10 @@ plots: gds
 # DATASHEET PLOTS
 # Drawn from one run of the benches below and from the records of make margins, make offset300 and make rejection.
 # The ac, settle and wakeup folders give the loop gain, settling and wake-up plots, and the model bench's folders give
-# the noise and loop-load plots. output_noise runs with them for the datasheet's output noise figure.
+# the noise and loop-load plots, and pga_acquire's the acquisition plot. output_noise runs with them for the datasheet's
+# output noise figure.
 DATASHEET_RUN := build/datasheet
-DATASHEET_SIM := signoff sim $(CONFIG) ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out $(DATASHEET_RUN)
+DATASHEET_SIM := signoff sim $(CONFIG) ac settle wakeup model output_noise pga_acquire --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out $(DATASHEET_RUN)
 
 datasheet-plots: setup gds
 	$(DATASHEET_SIM)

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasureError, final_value, read_wrdata  # noqa: E402
 from sweeps import CURVES_HEADER, REJECTION, REJECTION_HEADER, REJECTION_MODES, REJECTION_POINT, SweepError, figures  # noqa: E402
 
-PLOTS = ["loop_gain", "loop_load", "noise", "settle", "margins", "offset", "rejection", "wakeup", "layout"]
+PLOTS = ["loop_gain", "loop_load", "noise", "settle", "margins", "offset", "rejection", "wakeup", "acquisition", "layout"]
 MAX_PNG_BYTES = 150_000
 MARGIN_AGREEMENT = 0.5     # deg, data file against the run's figure
 FIGURE_AGREEMENT = 1e-4    # relative, data file against the six digits that command.log prints
@@ -32,6 +32,13 @@ SETTLE_SHOWN = 1.6e-6
 SETTLE_BAND = 0.0005       # of the 1 V step
 WAKEUP_RELEASE = 10e-6
 WAKEUP_SHOWN = (-1e-6, 6e-6)
+
+# Acquisition timing, as drawn in bench/pga_acquire.sp at lp = 0
+ACQUIRE_CLOSE = 1e-6       # switch closes on the opposite code
+ACQUIRE_TRACK = 3e-6       # tracking window
+ACQUIRE_CHANNEL = 5e-6     # each channel-change window
+ACQUIRE_FINAL = 300e-9     # settled value: mean over the window's last stretch, ending 20 ns before it
+ACQUIRE_BAND = 0.98e-3     # V, half an LSB of 2 V at 10 bits
 
 # Model bench records, as model/bench.py names them
 NOISE_POINTS = {"1k": 1e3, "100k": 100e3, "1meg": 1e6}
@@ -631,6 +638,52 @@ def plot_wakeup(args, path):
     save(canvas, path)
 
 
+# ACQUISITION ON THE SAMPLING NETWORK
+
+def acquisition_trace(path, close, window):
+    """Time after the switch closes and the sampled voltage's error to its settled value, over one window."""
+    time, (sampled,) = wrdata(path, 1)
+    end = close + window - 20e-9
+    keep = (time >= close) & (time <= end)
+    last = (time >= end - ACQUIRE_FINAL) & (time <= end)
+    if np.count_nonzero(keep) < 16 or np.count_nonzero(last) < 4:
+        raise PlotError(f"{path}: too few points between {close * 1e6:g} and {end * 1e6:g} us")
+    final = float(np.mean(sampled[last]))
+    return time[keep] - close, sampled[keep] - final
+
+
+def plot_acquisition(args, path):
+    cases = (("tracking", ACQUIRE_CLOSE, ACQUIRE_TRACK, "-"),
+             ("channel change", ACQUIRE_CLOSE + ACQUIRE_TRACK + ACQUIRE_CHANNEL, ACQUIRE_CHANNEL, "--"))
+    rows = {(case, gain): row_values(args.runs, f"acquisition_{'tracking' if case == 'tracking' else 'channel'}_g{gain}")
+            for case, *_ in cases for gain in (1, 8)}
+    canvas, axes = figure(2, HEIGHT * 1.1)
+    folders = []
+    for gain, color in ((1, "C0"), (8, "C1")):
+        folder = bench_folder(args.runs, "pga_acquire", f"ss_cold_gain_{float(gain)}")
+        folders.append(folder)
+        for (case, close, window, style), axis in zip(cases, axes[:, 0]):
+            times = rows[case, gain].get("ss_cold")
+            if not times:
+                raise PlotError(f"{args.runs}/spec/values.csv: no {case} figure at gain {gain} and ss_cold")
+            after, error = acquisition_trace(folder / "acquire.txt", close, window)
+            axis.plot(after * 1e6, error * 1e3, color=color, linestyle=style, linewidth=0.9,
+                      label=f"gain {gain}, {max(times):.2f} us")
+    band = ACQUIRE_BAND * 1e3
+    for (case, _, window, _), axis in zip(cases, axes[:, 0]):
+        axis.axhspan(-band, band, color="grey", alpha=0.25, label="0.5 LSB")
+        axis.set_ylim(-8 * band, 8 * band)
+        axis.set_xlim(0, 3.5)
+        axis.set_ylabel("sampled error (mV)", fontsize=8)
+        axis.set_title(f"{case}, ss_cold, normal mode", fontsize=8)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7)
+    axes[1, 0].set_xlabel("time after the sampling switch closes (us)")
+    footnote(canvas, run_note(args.command, folders) +
+             ["5 pF cap_cmim per side through a CMOS switch, 5 pF routing load. Times: signoff's acquisition rows of the run."])
+    save(canvas, path)
+
+
 # TOP CELL
 
 def plot_layout(args, path):
@@ -659,8 +712,9 @@ def plot_layout(args, path):
 # COMMAND LINE
 
 DRAW = {"loop_gain": plot_loop_gain, "loop_load": plot_loop_load, "noise": plot_noise, "settle": plot_settle, "margins": plot_margins,
-        "offset": plot_offset, "rejection": plot_rejection, "wakeup": plot_wakeup, "layout": plot_layout}
-FROM_RUNS = {"loop_gain", "loop_load", "noise", "settle", "wakeup"}
+        "offset": plot_offset, "rejection": plot_rejection, "wakeup": plot_wakeup, "acquisition": plot_acquisition,
+        "layout": plot_layout}
+FROM_RUNS = {"loop_gain", "loop_load", "noise", "settle", "wakeup", "acquisition"}
 
 
 def main(argv=None):

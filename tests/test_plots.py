@@ -397,3 +397,26 @@ def test_layout_asked_for_and_missing(tmp_path, capsys):
     assert main(["layout", "--gds", str(tmp_path / "arudriver.gds"), "--out", str(tmp_path)]) == 1
     assert "not drawn yet" in capsys.readouterr().err
     assert not (tmp_path / "layout.png").exists()
+
+
+def test_acquisition_trace_known_answer(tmp_path):
+    from plots import acquisition_trace
+    time = np.arange(0, 10e-6, 5e-9)
+    settled = np.where(time < 1e-6, -1.0, 1.0 - 2.0 * np.exp(-(time - 1e-6) / 50e-9))
+    path = tmp_path / "acquire.txt"
+    np.savetxt(path, np.column_stack([time, settled]))
+    after, error = acquisition_trace(path, 1e-6, 3e-6)
+    assert after[0] == pytest.approx(0, abs=1e-12)
+    assert error[0] == pytest.approx(-2.0, rel=1e-3)
+    assert abs(error[-1]) < 1e-9
+    assert error[np.searchsorted(after, 100e-9)] == pytest.approx(-2.0 * np.exp(-2), rel=1e-2)
+
+
+def test_acquisition_trace_refuses_short_and_missing(tmp_path):
+    from plots import acquisition_trace
+    path = tmp_path / "acquire.txt"
+    np.savetxt(path, np.column_stack([np.linspace(0, 1.5e-6, 16), np.zeros(16)]))
+    with pytest.raises(PlotError, match="too few points"):
+        acquisition_trace(path, 1e-6, 3e-6)
+    with pytest.raises(PlotError):
+        acquisition_trace(tmp_path / "none.txt", 1e-6, 3e-6)

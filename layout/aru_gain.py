@@ -5,8 +5,8 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from cell import (METAL1, METAL2, METAL3, PITCH, TRACK, WELL_MARGIN, Cell, Track, link_ohms, part, put,  # noqa: E402
-                  read_passives, um, unit, well)
+from cell import (CAP_PITCH, METAL1, METAL2, METAL3, METAL5, PITCH, PLATE, PLATE_GAP, PLATE_TRACKS, TOP_METAL1,  # noqa: E402
+                  TRACK, WELL_MARGIN, Cell, Track, capacitor, link_ohms, part, put, read_passives, stack, um, unit, well)
 
 SPICE = os.path.join(ROOT, "spice/aru_gain.spice")
 GDS = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/gds/aru_gain.gds")
@@ -23,9 +23,11 @@ CLEARANCE = 0.5      # Metal2 link to the nearest tap track
 TIE_CLEARANCE = 1.0  # resistor implants to the tie ring
 GATE_GAP = 3.0       # string ring to the tap gates' rings
 GROUP_GAP = 3.0      # n-well to a ptap ring, for NBL.c
+LEAD_GAP = 1.0       # string ring to the lead caps' plates
 
 gain = Cell("aru_gain", SPICE)
-element = read_passives(SPICE)
+passives = read_passives(SPICE)
+element = {name: one for name, one in passives.items() if one.model != "cap_cmim"}
 layer = gain.layout.layer
 
 
@@ -274,6 +276,42 @@ top = min(outer[1] for outer, _ in gain.rings) - WELL_MARGIN - GROUP_GAP
 outer = well(gain, top, logic["sg13_hv_nmos"], "ptap", "vss", gate_nets(logic["sg13_hv_nmos"]))
 gain.box(METAL1, -1.0, outer[3] - 0.5, 1.0, string_ring[1] + 0.5)
 well(gain, outer[1] - WELL_MARGIN - GROUP_GAP, logic["sg13_hv_pmos"], "ntap", "vdd", gate_nets(logic["sg13_hv_pmos"]))
+
+# LEAD CAPS
+# Side by side right of the strings, under the tap gates. Each bottom plate is tabbed down to a Metal3 wire that runs
+# straight from its string's output end along the last row's pads, and each top plate up to a Metal2 track that its
+# summing node's riser joins. The string whose end lies further left takes the left cap.
+outputs = {}
+for side, (units, nodes) in strings.items():
+    row, col = column(side, count - 1)
+    x0, y0, x1, y1 = pad(row, col, False)
+    outputs[nodes[-1]] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    summing = {net for one in mos for net in (one.drain, one.source) if {one.drain, one.source} & set(nodes[1:-1])}
+    leads = [one for one in passives.values() if one.model == "cap_cmim" and one.minus == nodes[-1]]
+    if len(leads) != 1 or {leads[0].plus} != summing - set(nodes):
+        raise ValueError(f"the string ending on {nodes[-1]} has no lead cap to its summing node")
+leads = sorted((one for one in passives.values() if one.model == "cap_cmim"), key=lambda one: outputs[one.minus][0])
+if len(leads) != len(outputs) or len({(one.width, one.length) for one in leads}) != 1:
+    raise ValueError("the lead caps are not one equal pair")
+
+x = string_ring[2] + LEAD_GAP
+plate_bottom = max(y for _, y in outputs.values()) + PLATE_TRACKS
+for index, one in enumerate(leads):
+    mim = capacitor(gain, one, x + PLATE, plate_bottom + PLATE)
+    centre = (mim[0] + mim[2]) / 2
+    end_x, end_y = outputs[one.minus]
+    stack(gain, end_x, end_y, "Metal1", "Metal3")
+    gain.box(METAL3, end_x, end_y - TRACK / 2, centre, end_y + TRACK / 2)
+    stack(gain, centre, end_y, "Metal3", "Metal5")
+    gain.box(METAL5, centre - 0.5, end_y - 0.4, centre + 0.5, mim[1] + 1.0)
+    track_y = mim[3] + PLATE + PLATE_TRACKS + CAP_PITCH * index
+    gain.box(TOP_METAL1, centre - 0.82, mim[3] - 1.0, centre + 0.82, track_y + 0.82)
+    stack(gain, centre, track_y, "Metal2", "TopMetal1")
+    gain.tracks.append(Track(one.plus, track_y, [centre]))
+    x = mim[2] + PLATE + PLATE_GAP
+# The pair's extent counts as a ring, so that finish() keeps the risers outside it.
+gain.rings.append(((string_ring[2] + LEAD_GAP, min(y for _, y in outputs.values()) - 0.5, x - PLATE_GAP,
+                    track_y + 1.0), None))
 
 # Every net of the tap gates has its riser on the right, clear of the strings. The pins and outputs are labelled on
 # their own pads.

@@ -276,7 +276,7 @@ for net in ("vinp", "vinm"):
     land(net, METAL4, input_x, input_y)
 if abs(lengths["vinp"] - lengths["vinm"]) > 1e-3:
     raise ValueError(f"vinp is {lengths['vinp']:.3f} um and vinm {lengths['vinm']:.3f} um")
-print(f"summing nodes = {lengths['vinp']:.1f} and {lengths['vinm']:.1f} um")
+print(f"summing nodes = {lengths['vinp']:.2f} and {lengths['vinm']:.2f} um")
 
 
 # SUPPLIES ON TOPMETAL2

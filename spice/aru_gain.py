@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes spice/aru_gain.spice: the two rppd strings typed out unit by unit around the hand-written gates."""
+"""Writes spice/aru_gain.spice: the two rppd strings typed out unit by unit around the hand-written gates and caps."""
 
 import argparse
 import sys
@@ -14,8 +14,8 @@ UNIT = "rppd w=7u l=26u"                # about 975 Ohm and 182 um2
 SIDES = (("p", "ainp", "voutm", "vinp"), ("m", "ainm", "voutp", "vinm"))
 
 HEAD = """\
-* Written by spice/aru_gain.py, which types out the 180 unit lines; the gates and the decoder
-* below are hand-written in that script. Edit the script and run it again, not this file.
+* Written by spice/aru_gain.py, which types out the 180 unit lines; the gates, the lead caps and the
+* decoder below are hand-written in that script. Edit the script and run it again, not this file.
 .subckt aru_gain ainp ainm voutp voutm vinp vinm vdd vss g0 g1
 """
 
@@ -23,6 +23,15 @@ GATES = """
 * TAP GATES
 * Each gate carries only the charge of the amplifier input, never the signal current, so its
 * on-resistance stays out of the gain. The off gates see any tap voltage from 0 V to VDD: rated lengths.
+"""
+
+LEAD = """
+* LEAD CAPS
+* The string's own capacitance delays the feedback through Rf enough to ring at gain 1. Each cap gives
+* its summing node a direct path from the output at high frequency. It only bridges Rf, so the DC gain
+* stays the strings' ratio. 10.8 by 43.2 um, about 700 fF, is the shape that fits beside the tap gates.
+XCFP vinp voutm cap_cmim w=10.8u l=43.2u
+XCFM vinm voutp cap_cmim w=10.8u l=43.2u
 """
 
 DECODER = """
@@ -82,6 +91,7 @@ def netlist():
     text += GATES
     for side, _, _, amplifier_input in SIDES:
         text += "\n".join(gate_lines(side, amplifier_input)) + "\n"
+    text += LEAD
     nors = "\n".join(line for gain in TAPS for line in nor_lines(gain))
     inverters = "\n".join(line for gain in TAPS for line in inverter_lines(gain))
     return text + DECODER.format(nors=nors, inverters=inverters)

@@ -42,6 +42,8 @@ XLPM dn vbn 0 0 sg13_hv_nmos w=20u l=4u ng=2
 VMNS held dn 0
 
 * LOADS ON THE CASCODE GATES
+* VDCN reads the NMOS cascode copies. vcn comes up last, once vbp has fallen, and the fold
+* passes no current to the output stage until it does.
 XLCP dcp vcp scp vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XLCM dcp vcp scp vdd sg13_hv_pmos w=20u l=0.5u ng=2
 VSCP vdd scp 0.3
@@ -51,7 +53,7 @@ XLNM dcn vcn scn 0 sg13_hv_nmos w=12u l=0.6u ng=2
 XLDC dcn vcn scn 0 sg13_hv_nmos w=16.8u l=0.6u ng=2
 XLRC dcn vcn scn 0 sg13_hv_nmos w=16.8u l=0.6u ng=2
 VSCN scn 0 0.3
-VDCN dcn held 0
+VDCN held dcn 0
 
 * TOP-LEVEL WIRE LOADS OF THE BIAS LINES
 Cw_vbn vbn 0 33.7f
@@ -61,13 +63,14 @@ Cw_vcp vcp 0 10.3f
 
 .control
 set num_threads=1
-save vdd i(vmp) i(vmns)
+save vdd i(vmp) i(vmns) i(vdcn)
 
 * POWER-DOWN RELEASED, THEN LP EACH WAY
 tran 5n 55u 0 5n uic
 let source = i(vmp)
 let sink = i(vmns)
-wrdata bias_modes.txt source sink
+let cascode = i(vdcn)
+wrdata bias_modes.txt source sink cascode
 
 * POWER-DOWN RELEASED INTO LP
 alterparam lp_start = 1

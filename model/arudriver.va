@@ -13,8 +13,9 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     electrical sp, sm;          // gate snubber midpoints
     electrical sense, mirror;   // CM sense and the cmc mirror
     electrical wake, awake;     // start-up delay and the share of the bias that runs
-    electrical lag;             // awake, lagging by surge_tau
+    electrical surging, lag;    // the surge's start, and that lagging by surge_tau
     electrical lpgate, mode;    // lp switch gate and the bias current in normal-mode units
+    electrical cascode;         // share of the fold's current that its NMOS cascodes pass
 
     // INPUT PAIR
     parameter real gm1 = 83e-6 from (0:inf);            // transconductance of one pair device, S
@@ -70,11 +71,14 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     parameter real wake_tau = 20e-9 from (0:inf);       // s
     parameter real surge_gain = 0 from [0:inf);         // start-up surge's peak above the normal bias
     parameter real surge_tau = 0.1e-6 from (0:inf);     // s
+    parameter real surge_delay = 0 from [0:inf);        // pd falling to the surge, s; with the bias below wake_delay
     parameter real lp_delay = 2.4e-6 from (0:inf);      // lp rising to the switch opening, full bias, s
     parameter real lp_head_start = 0 from [0:1);        // switch gate's share charged by the start-up surge
     parameter real mode_fall_tau = 0.15e-6 from (0:inf); // bias falling into lp, s
     parameter real mode_rise_tau = 0.3e-6 from (0:inf); // bias rising out of lp, s
     parameter real lp_ratio = 0.28 from (0:1);          // lp bias current over the normal one
+    parameter real cascode_delay = 0 from [0:inf);      // pd falling to the cascode gate rising, s; with the bias below wake_delay
+    parameter real cascode_tau = 20e-9 from (0:inf);    // s
 
     // LOW-POWER TWINS
     // Fitted at lp = 1 at the same corner as the rest. One that is not given takes its normal value.
@@ -104,7 +108,7 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
 
     real itail, gscale, ibias, glimit, enable, arg, vid, x, iin, u;
     real error, inoise, low, high, io_p, io_m, isrc_p, isrc_m, qtail;
-    real tref, reset_tau, lp_on, started, excess, boost, running, switched, target, settle_tau, weight, share;
+    real tref, reset_tau, lp_on, started, surge_start, opening, opened, excess, boost, running, switched, target, settle_tau, weight, share;
     real gm1_now, slew_now, shape_now, cin_now, cdiff_now, gmc_now, cs_now, g1_now, c1_now, ctail_now;
     real gm2_now, go_now, co_now, isource_now, isink_now, cubic_now, swing_low_now, swing_high_now;
     real cm_gm_now, cm_pole_now, white_now, corner_now, idd_now;
@@ -159,12 +163,23 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
         // by the power law that links the two modes' fits. The output stage keeps its gm2, since a
         // local loop five times faster only stalls the solver. The excess is held near and above 0 by a smooth limit, so that pd rising
         // shows none. The limit's corner is 0.01 wide, since a sharper one stalls the solver where
-        // the surge begins, and it is shifted to give exactly 0 at rest.
-        I(lag) <+ gscale * tref * (ddt(V(lag)) - (V(awake) - V(lag)) / surge_tau);
-        excess = V(awake) - V(lag);
+        // the surge begins, and it is shifted to give exactly 0 at rest. The source copies conduct only
+        // as vbp falls, so the surge starts surge_delay after pd, as wake passes the level it reaches then.
+        surge_start = 2 * (1 - pow(2, -max(surge_delay, wake_delay) / wake_delay));
+        I(surging) <+ gscale * tref * (ddt(V(surging))
+                                       - (enable * logistic((V(wake) - surge_start) / 0.005) - V(surging)) / wake_tau);
+        I(lag) <+ gscale * tref * (ddt(V(lag)) - (V(surging) - V(lag)) / surge_tau);
+        excess = V(surging) - V(lag);
         excess = 0.5 * (excess + sqrt(excess * excess + 1e-4)) - 0.005;
         boost = 1 + surge_gain * excess;
         running = V(awake);
+
+        // CASCODE GATE
+        // vcn rises only once vbp has fallen, and until then the fold passes nothing to the output
+        // stage. The cascodes open as wake passes the level that it reaches at cascode_delay.
+        opening = 2 * (1 - pow(2, -max(cascode_delay, wake_delay) / wake_delay));
+        opened = enable * logistic((V(wake) - opening) / 0.005);
+        I(cascode) <+ gscale * tref * (ddt(V(cascode)) - (opened - V(cascode)) / cascode_tau);
 
         // LP SWITCH GATE
         // As on the transistors, the gate charges from the running bias while lp is high, and lp low
@@ -239,8 +254,8 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
         // CASCODES
         I(cp) <+ gmc_now * V(cp) + ddt(cs_now * V(cp));
         I(cm) <+ gmc_now * V(cm) + ddt(cs_now * V(cm));
-        I(xp) <+ -gmc_now * V(cp);
-        I(xm) <+ -gmc_now * V(cm);
+        I(xp) <+ -gmc_now * V(cascode) * V(cp);
+        I(xm) <+ -gmc_now * V(cascode) * V(cm);
 
         // FIRST STAGE WITH ITS SNUBBERS
         I(xp) <+ g1_now * V(xp) + ddt(c1_now * V(xp)) - cubic_now * pow(V(voutp, vref), 3);

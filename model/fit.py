@@ -427,6 +427,19 @@ def bias_share(source, sink, source_normal, sink_normal):
     return np.minimum(source / source_normal, sink / sink_normal)
 
 
+def last_rise(time, progress, start, end, level):
+    """Time after start of the last upward crossing of level before the peak between start and end, so
+    that a glitch at the pd edge is passed over."""
+    keep = (time >= start) & (time < end)
+    time, progress = time[keep], progress[keep]
+    peak = int(np.argmax(progress))
+    below = np.flatnonzero(progress[:peak + 1] < level)
+    if progress[peak] < level or not len(below):
+        raise FitError(f"bias record never rises through {level:.3g} of its rest current after {start * 1e6:.4g} us")
+    k = below[-1]
+    return float(time[k] + (level - progress[k]) * (time[k + 1] - time[k]) / (progress[k + 1] - progress[k])) - start
+
+
 def fit_bias(time, source, sink, wake_time, wake_source, wake_sink):
     """Time constants of the model's bias state. Each edge of the first run gives two marks of a delayed
     exponential, and the wake into lp gives the switch gate's head start."""
@@ -450,13 +463,17 @@ def fit_bias(time, source, sink, wake_time, wake_source, wake_sink):
     wake_tau = max((t90 - t10) / math.log(9), 1e-9)
     wake_delay = max(t10 - wake_tau * math.log(10 / 9), 1e-9)
 
-    # start-up surge: an exponential of the same peak and the same area above the normal bias
+    # start-up surge: an exponential of the same peak and the same area above the normal bias, starting
+    # where the record passes half its peak on the way up
     awake = (time >= BIAS_WAKE) & (time < BIAS_INTO_LP)
     surge_gain = max(float(share[awake].max()) - 1, 0.0)
     surge_area = float(np.trapezoid(np.clip(share[awake] - 1, 0, None), time[awake]))
     surge_tau = surge_area / surge_gain if surge_gain > 0.01 else 1e-9
+    surge_delay = wake_delay
     if surge_gain <= 0.01:
         surge_gain, surge_area = 0.0, 0.0
+    else:
+        surge_delay = max(last_rise(time, share, BIAS_WAKE, BIAS_INTO_LP, 1 + surge_gain / 2), wake_delay)
 
     # into lp: the gate charges for lp_delay, then the bias falls; 50 and 90 % of the way down
     falling = (1 - share) / (1 - ratio)
@@ -486,14 +503,33 @@ def fit_bias(time, source, sink, wake_time, wake_source, wake_sink):
     head_start = min(max(2 - math.exp(charging * math.log(2) / lp_delay), 0.0), 0.95)
 
     return {"wake_delay": wake_delay, "wake_tau": wake_tau, "surge_gain": surge_gain, "surge_tau": surge_tau,
+            "surge_delay": surge_delay,
             "lp_delay": lp_delay, "lp_head_start": head_start,
             "mode_fall_tau": mode_fall_tau, "mode_rise_tau": mode_rise_tau, "lp_ratio": ratio}
 
 
+def fit_cascode(time, cascode, wake_delay):
+    """Delay and time constant of the NMOS cascode gate, which comes up after the bias. The copies sit
+    on a fixed source, so they overshoot far past their rest current, and only the start of the rise,
+    10 and 50 % of the rest current, is read."""
+    normal = level_before(time, cascode, BIAS_INTO_LP)
+    if not normal > 0:
+        raise FitError(f"cascode copies carry {normal:.3g} A in the normal mode")
+    if abs(level_before(time, cascode, BIAS_WAKE)) > 0.01 * normal:
+        raise FitError("cascode copies conduct in power-down")
+    t10 = last_rise(time, cascode / normal, BIAS_WAKE, BIAS_INTO_LP, 0.1)
+    t50 = last_rise(time, cascode / normal, BIAS_WAKE, BIAS_INTO_LP, 0.5)
+    cascode_tau = max((t50 - t10) / math.log(1.8), 1e-9)
+    cascode_delay = max(t10 - cascode_tau * math.log(10 / 9), wake_delay)
+    return {"cascode_delay": cascode_delay, "cascode_tau": cascode_tau}
+
+
 def fit_bias_records(folder):
-    time, (source, sink) = read(folder, "bias_modes.txt", 2)
+    time, (source, sink, cascode) = read(folder, "bias_modes.txt", 3)
     wake_time, (wake_source, wake_sink) = read(folder, "bias_lp_wake.txt", 2)
-    return fit_bias(time, source, sink, wake_time, wake_source, wake_sink)
+    bias = fit_bias(time, source, sink, wake_time, wake_source, wake_sink)
+    bias.update(fit_cascode(time, cascode, bias["wake_delay"]))
+    return bias
 
 
 # ALL RECORDS
@@ -561,7 +597,7 @@ MODEL_PARAMETERS = ("gm1", "slew_rate", "pair_shape", "cin", "cdiff", "gmc", "cs
 # Every fitted parameter has an lp twin on the card; the schematic values serve both modes.
 LP_PARAMETERS = tuple(name for name in MODEL_PARAMETERS if name not in SCHEMATIC)
 BIAS_PARAMETERS = ("wake_delay", "wake_tau", "surge_gain", "surge_tau", "lp_delay", "lp_head_start", "mode_fall_tau", "mode_rise_tau",
-                   "lp_ratio")
+                   "lp_ratio", "surge_delay", "cascode_delay", "cascode_tau")
 
 
 def both_modes(normal, low, bias):

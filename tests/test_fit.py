@@ -376,6 +376,8 @@ RATIO = 0.3
 HEAD_START = 0.4
 SOURCE = 40e-6
 SINK = 10e-6
+CASCODE = 4e-6
+CASCODE_LAG = 70e-9
 
 
 def rise(t, start, tau):
@@ -431,16 +433,57 @@ def test_bias_running_in_power_down_fails():
         fit.fit_bias(time, source + 0.1 * SOURCE, sink, *wake)
 
 
+def cascode_record(time, overshoot=0.0):
+    """The cascode copies, opening CASCODE_LAG after the bias with a 5 ns rise, and an overshoot of that
+    height above their rest current that dies away in 0.1 us."""
+    start = fit.BIAS_WAKE + WAKE_DELAY + CASCODE_LAG
+    return CASCODE * rise(time, start, 5e-9) * (1 + overshoot * np.exp(-np.clip(time - start, 0, None) / 0.1e-6))
+
+
+@pytest.mark.parametrize("overshoot", [0, 100])
+def test_cascode_reads_back_its_delay(overshoot):
+    time = bias_records()[0]
+    result = fit.fit_cascode(time, cascode_record(time, overshoot), WAKE_DELAY)
+    assert result["cascode_delay"] == pytest.approx(WAKE_DELAY + CASCODE_LAG, abs=5e-9)
+    assert result["cascode_tau"] < 10e-9
+
+
+def test_cascode_passes_over_a_glitch_at_the_pd_edge():
+    time = bias_records()[0]
+    glitch = np.where((time > fit.BIAS_WAKE) & (time < fit.BIAS_WAKE + 20e-9), 0.2 * CASCODE, 0.0)
+    result = fit.fit_cascode(time, cascode_record(time, 100) + glitch, WAKE_DELAY)
+    assert result["cascode_delay"] == pytest.approx(WAKE_DELAY + CASCODE_LAG, abs=5e-9)
+
+
+def test_cascode_never_before_the_bias():
+    time = bias_records()[0]
+    result = fit.fit_cascode(time, cascode_record(time), WAKE_DELAY + 0.2e-6)
+    assert result["cascode_delay"] == WAKE_DELAY + 0.2e-6
+
+
+def test_cascode_conducting_in_power_down_or_never_fails():
+    time = bias_records()[0]
+    with pytest.raises(FitError, match="power-down"):
+        fit.fit_cascode(time, cascode_record(time) + 0.1 * CASCODE, WAKE_DELAY)
+    with pytest.raises(FitError, match="normal mode"):
+        fit.fit_cascode(time, 0 * time, WAKE_DELAY)
+
+
 def test_bias_records_missing_or_garbled_fail(tmp_path):
     time, source, sink, wake_time, wake_source, wake_sink = bias_records()
     write_wrdata(tmp_path / "bias_modes.txt", time, source, sink)
+    with pytest.raises(FitError, match="bias_modes.txt"):
+        fit.fit_bias_records(tmp_path)
+    write_wrdata(tmp_path / "bias_modes.txt", time, source, sink, cascode_record(time))
     with pytest.raises(FitError, match="bias_lp_wake.txt"):
         fit.fit_bias_records(tmp_path)
     shutil.copy(CASES / "model_loop_garbled.txt", tmp_path / "bias_lp_wake.txt")
     with pytest.raises(FitError, match="bias_lp_wake.txt"):
         fit.fit_bias_records(tmp_path)
     write_wrdata(tmp_path / "bias_lp_wake.txt", wake_time, wake_source, wake_sink)
-    assert fit.fit_bias_records(tmp_path)["lp_ratio"] == pytest.approx(RATIO, rel=0.01)
+    bias = fit.fit_bias_records(tmp_path)
+    assert bias["lp_ratio"] == pytest.approx(RATIO, rel=0.01)
+    assert bias["cascode_delay"] == pytest.approx(WAKE_DELAY + CASCODE_LAG, abs=5e-9)
 
 
 def test_card_holds_both_modes_and_the_bias():
@@ -448,7 +491,9 @@ def test_card_holds_both_modes_and_the_bias():
                   isink=4e-3, stage_cubic=0, swing_low=1e-3, swing_high=1e-3, noise_white=3e-8, noise_corner=2e4,
                   idd=97e-6)
     low = {name: value * 0.3 for name, value in normal.items()}
-    bias = fit.fit_bias(*bias_records())
+    records = bias_records()
+    bias = fit.fit_bias(*records)
+    bias.update(fit.fit_cascode(records[0], cascode_record(records[0]), bias["wake_delay"]))
     card = fit.model_card("amp", fit.both_modes(normal, low, bias))
     assert f" gm1={TRUE['gm1']:.6g} " in card
     assert f" gm1_lp={0.3 * TRUE['gm1']:.6g} " in card

@@ -130,3 +130,41 @@ def test_surge_raises_the_supply_current_after_a_wake_up(osdi, tmp_path):
     # A surge of 3 times the 100 uA rest current must add at least half of its height.
     plain = bias_run(osdi, tmp_path)["peak"]
     assert bias_run(osdi, tmp_path, surge_gain=3)["peak"] > plain + 150e-6
+
+
+def wake_run(osdi, folder, cascode_delay):
+    deck = folder / "wake.sp"
+    deck.write_text(f"""arudriver model's differential output after a wake-up, with an offset to move it
+
+.model amp arudriver vos=0.1 idd=100u idd_pd=2n wake_delay=0.3u wake_tau=10n cascode_delay={cascode_delay}
++ cascode_tau=5n
+VDD vdd 0 3.3
+VREF vref 0 1.5
+VPD pd 0 pwl(0 3.3 1u 3.3 1.005u 0)
+VLP lp 0 0
+RSP voutm vinp 50
+RSM voutp vinm 50
+CLP voutp 0 5p
+CLM voutm 0 5p
+NDUT vinp vinm voutp voutm vref vdd 0 pd lp amp
+
+.control
+pre_osdi {osdi}
+tran 1n 3u 0 1n uic
+let vod = v(voutp) - v(voutm)
+meas tran moved when vod=-0.01 fall=1
+echo "moved = $&moved"
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0 and "failed" not in run.stdout, run.stdout + run.stderr
+    return float(re.search(r"^moved = (\S+)$", run.stdout, re.MULTILINE).group(1))
+
+
+def test_outputs_wait_for_the_cascodes(osdi, tmp_path):
+    # The CM loop reaches the output stage only through the cascodes, so the outputs leave 0 V
+    # later by the cascodes' extra delay.
+    with_bias = wake_run(osdi, tmp_path, 0)
+    later = wake_run(osdi, tmp_path, 0.5e-6)
+    assert later - with_bias == pytest.approx(0.2e-6, abs=30e-9)

@@ -384,13 +384,14 @@ def rise(t, start, tau):
     return np.where(t > start, 1 - np.exp(-np.clip(t - start, 0, None) / tau), 0.0)
 
 
-def bias_records(lag=0.0, surge=0.0, surge_tau=80e-9, wake_tau=WAKE_TAU):
+def bias_records(lag=0.0, surge=0.0, surge_tau=80e-9, wake_tau=WAKE_TAU, surge_lag=0.0):
     """The bias block's two runs as the model's equations give them; lag delays the sink copy's wake,
-    and surge adds a start-up surge of that height above the normal bias."""
+    and surge adds a start-up surge of that height above the normal bias, surge_lag after the wake."""
     time = np.arange(0, 55e-6, 5e-9)
 
     def awake(start):
-        return rise(time, start, wake_tau) * (1 + surge * np.exp(-np.clip(time - start, 0, None) / surge_tau))
+        surging = rise(time, start + surge_lag, 1e-9) * np.exp(-np.clip(time - start - surge_lag, 0, None) / surge_tau)
+        return rise(time, start, wake_tau) * (1 + surge * surging)
 
     share = awake(fit.BIAS_WAKE + WAKE_DELAY) - (1 - RATIO) * rise(time, fit.BIAS_INTO_LP + LP_DELAY, FALL_TAU)
     share = np.where(time > fit.BIAS_OUT_OF_LP, RATIO + (1 - RATIO) * rise(time, fit.BIAS_OUT_OF_LP, RISE_TAU), share)
@@ -507,3 +508,11 @@ def test_bias_reads_back_the_start_up_surge():
     assert result["surge_gain"] == pytest.approx(3, rel=0.1)
     assert result["surge_tau"] == pytest.approx(80e-9, rel=0.15)
     assert fit.fit_bias(*bias_records())["surge_gain"] == 0
+
+
+def test_bias_starts_the_surge_where_the_record_does():
+    result = fit.fit_bias(*bias_records(surge=3, wake_tau=1e-9, surge_lag=50e-9))
+    assert result["surge_delay"] == pytest.approx(WAKE_DELAY + 50e-9, abs=5e-9)
+    assert result["surge_tau"] == pytest.approx(80e-9, rel=0.15)
+    plain = fit.fit_bias(*bias_records())
+    assert plain["surge_delay"] == plain["wake_delay"]

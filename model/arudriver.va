@@ -108,7 +108,7 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
 
     real itail, gscale, ibias, glimit, enable, arg, vid, x, iin, u;
     real error, inoise, low, high, io_p, io_m, isrc_p, isrc_m, qtail;
-    real tref, reset_tau, lp_on, started, surge_start, opening, opened, excess, boost, running, switched, target, settle_tau, weight, share;
+    real tref, reset_tau, lp_on, started, surge_start, opening, opened, passing, excess, boost, running, switched, target, settle_tau, weight, share;
     real gm1_now, slew_now, shape_now, cin_now, cdiff_now, gmc_now, cs_now, g1_now, c1_now, ctail_now;
     real gm2_now, go_now, co_now, isource_now, isink_now, cubic_now, swing_low_now, swing_high_now;
     real cm_gm_now, cm_pole_now, white_now, corner_now, idd_now;
@@ -180,6 +180,9 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
         opening = 2 * (1 - pow(2, -max(cascode_delay, wake_delay) / wake_delay));
         opened = enable * logistic((V(wake) - opening) / 0.005);
         I(cascode) <+ gscale * tref * (ddt(V(cascode)) - (opened - V(cascode)) / cascode_tau);
+        // Read into a variable first. With V(cascode) written into the two contributions below, the
+        // compiled model's AC response lost its symmetry between the two sides at rest.
+        passing = V(cascode);
 
         // LP SWITCH GATE
         // As on the transistors, the gate charges from the running bias while lp is high, and lp low
@@ -254,8 +257,8 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
         // CASCODES
         I(cp) <+ gmc_now * V(cp) + ddt(cs_now * V(cp));
         I(cm) <+ gmc_now * V(cm) + ddt(cs_now * V(cm));
-        I(xp) <+ -gmc_now * V(cascode) * V(cp);
-        I(xm) <+ -gmc_now * V(cascode) * V(cm);
+        I(xp) <+ -gmc_now * passing * V(cp);
+        I(xm) <+ -gmc_now * passing * V(cm);
 
         // FIRST STAGE WITH ITS SNUBBERS
         I(xp) <+ g1_now * V(xp) + ddt(c1_now * V(xp)) - cubic_now * pow(V(voutp, vref), 3);

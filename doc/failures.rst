@@ -166,6 +166,14 @@ Model waking without the start-up surge
    With the bias delay fitted to the bias record and nothing else, the model woke in 0.87 us where the transistors wake in 0.60 us (``signoff sim signoff/arudriver.toml model --corner tt``, model_wakeup 43.9 %). The bias copies of the bias record surge to 5.9 times their rest current for about 0.1 us after the start-up, and the transistors slew and settle on that surge.
    The model now carries the surge, fitted as an exponential of the record's peak and area. It raises the tail and CMFB tail currents and the pair's gm1, by the power law that links gm1 to the bias in the two modes' fits. Scaling gm2 too stalled the solver. At tt the model now wakes in 0.50 us, 17 % early (same command), because the transistors' output waits about 0.05 us longer than the bias copies and then settles through a CM overshoot to 2.3 V that the model does not make.
 
+Model waking before its cascodes
+   With the surge, the model still woke 0.08 to 0.14 us early, 22.0 % at fs_cold (``signoff sim signoff/arudriver.toml model``, each corner). A transistor run of the wakeup deck at tt with the bias lines saved showed vcn, the NMOS cascode gate, reaching 1 V only 0.36 us after pd fell, because MP4 feeds it from vbp, which falls slowly. Until then the fold passes nothing to the class-AB gates, and the outputs stay put. The bias record's vcn copies open 0.07 us after its bias copies.
+   bench/bias_modes.sp now records the vcn copies, and the model opens its cascodes and starts its surge when that record shows them. The model now wakes late at the slow corners, 15.3 % at ss_cold and 14.9 % at sf_hot on commit 7baa792, and the row stays pending (Model wake-up, attempts 1 to 3).
+
+Node voltage in a product in the compiled model
+   Gating the fold's current into the first stage as -gmc_now * V(cascode) * V(cp) moved the model's 2 pF phase margin at tt from 86.39 to 86.53 deg, and an AC run showed xm no longer equal to -xp, although the cascode state is exactly 1 at rest and carries no AC (``signoff sim signoff/arudriver.toml model --corner tt``). The same product with V(awake), or with the state first read into a variable, gave 86.39 deg.
+   The model reads the state into a variable first, as it already did for the bias.
+
 Slow lp switch in the model
    The model's lp wake-up and mode change came out 15 % and 10 % slow at tt, with the supply current falling over 1.5 us where the transistors' falls in 0.3 us (model alone on the wakeup and mode decks, tt card). The switch followed the gate node through a logistic 0.05 wide, and the gate charges from the bias that the switch lowers, so it took a microsecond to cross.
    The switch is now 0.005 wide, as abrupt as the fit assumes. The lp wake-up came to 7.9 % and the edge into lp to 4.4 % (``signoff sim signoff/arudriver.toml model --corner tt``).

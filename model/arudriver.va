@@ -71,13 +71,13 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     parameter real wake_tau = 20e-9 from (0:inf);       // s
     parameter real surge_gain = 0 from [0:inf);         // start-up surge's peak above the normal bias
     parameter real surge_tau = 0.1e-6 from (0:inf);     // s
-    parameter real surge_delay = 0 from [0:inf);        // pd falling to the surge, s; with the bias below wake_delay
+    parameter real surge_delay = 0 from [0:inf);        // pd falling to the surge, s; below wake_delay it starts with the bias
     parameter real lp_delay = 2.4e-6 from (0:inf);      // lp rising to the switch opening, full bias, s
     parameter real lp_head_start = 0 from [0:1);        // switch gate's share charged by the start-up surge
     parameter real mode_fall_tau = 0.15e-6 from (0:inf); // bias falling into lp, s
     parameter real mode_rise_tau = 0.3e-6 from (0:inf); // bias rising out of lp, s
     parameter real lp_ratio = 0.28 from (0:1);          // lp bias current over the normal one
-    parameter real cascode_delay = 0 from [0:inf);      // pd falling to the cascode gate rising, s; with the bias below wake_delay
+    parameter real cascode_delay = 0 from [0:inf);      // pd falling to the cascodes opening, s; below wake_delay they open with the bias
     parameter real cascode_tau = 20e-9 from (0:inf);    // s
 
     // LOW-POWER TWINS

@@ -12,7 +12,7 @@ PACKAGES := numpy scipy==1.17.1 pytest psutil klayout==0.30.12 matplotlib==3.11.
 STAMP := $(VENV)/.done-$(shell echo '$(PACKAGES)' | md5sum | cut -c1-8)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins acquisition rejection thd model-check rules test signoff clean
+.PHONY: all setup tables cells gds wire-loads plots datasheet-plots sim function blocks model example stress crossings offset300 margins acquisition rejection thd model-check rules test signoff clean
 
 all: test
 
@@ -31,11 +31,15 @@ tables: setup
 # Each layout/aru_*.py script draws one leaf cell into build/gds/. The top cell places those drawings, so it
 # comes after them, and the macro arudriver_pga places the top cell and aru_gain. Then come the netlists that
 # their LVS reads and their LEF abstracts (build/lef/arudriver.lef, build/lef/arudriver_pga.lef).
-gds: setup
+# A leaf cell's own configuration needs only make cells, which its layout faults use: the tops place the leaf
+# cells as drawn, and a faulty leaf can leave a top wire on another net's metal, which the top scripts refuse.
+cells: setup
 	@mkdir -p build/gds
 	for script in $(wildcard layout/aru_*.py); do \
 		$(PYTHON) $$script || exit 1; \
 	done
+
+gds: cells
 	$(PYTHON) layout/arudriver.py
 	$(PYTHON) layout/arudriver_pga.py
 	$(PYTHON) layout/lvs_netlist.py

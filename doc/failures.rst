@@ -238,3 +238,7 @@ Tap gates' n-wells face to face
 Output plates of the macro wider than 30 um
    The first drawing of arudriver_pga failed Slt.c.TM1 at two places and M2.f at two places (``signoff run signoff/arudriver_pga.toml --only drc,lvs,lef``). Each output's TopMetal1 plate was 36.5 um wide over the gap and 48.8 um tall along the strings, and TopMetal1 wider than 30 um needs slits. The Metal2 carried on below each string end was 15.5 um wide and stood 0.24 um above the decoder's first Metal2 track, where a line wider than 5 um over a run of more than 10 um needs 0.6 um.
    The plates are now 28.5 um and 28 um wide, and the Metal2 stops 0.6 um above the track. The links rose from 0.348 to 0.378 Ohm, and the macro passes drc.
+
+A leaf's layout fault stopped at the macro
+   With arudriver_pga drawn, the fault pair_well_on_vdd of aru_fold's configuration was no longer caught: its build, ``make gds``, stopped in layout/arudriver_pga.py with "voutp on layer 50 meets a drawn cell's metal", and signoff counts a failed build as no catch (``make test`` of 2026-12-25, 20:13 UTC). The faulty fold moved one of arudriver's Metal4 detours into the place of the macro's output pad, and the macro script refuses any top wire on another net's metal.
+   A leaf cell's own configuration needs only its own drawing, so ``make cells`` now draws the leaf cells alone and that fault's build uses it. The macro's check stays as it is.

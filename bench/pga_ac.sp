@@ -56,7 +56,7 @@ let pm = 180 + phase_ugb
 
 * GAIN MARGIN
 * The least attenuation wherever the phase lies beyond -180 degrees, or at 1 GHz where it never
-* gets there: with the lead capacitors the phase of the higher gains stays above -180 degrees to
+* gets there: with the phase-lead capacitors the phase of the higher gains stays above -180 degrees to
 * the top of the sweep, and a crossing measure would find nothing.
 let beyond = phase le -180
 let top = mag[length(mag) - 1]

@@ -590,6 +590,50 @@ They come from the extracted leaf cells with the top-level wire loads, as run A 
 
 Both figures stay flat at low frequency and then fall (the rejection plot below, at tt, each curve from the sample of least rejection at 10 kHz). In lp = 0 the PSRR is 3 dB down near 200 kHz and 67 dB at 1 MHz. In lp = 1 it is 3 dB down near 4.5 kHz, more than a decade lower, and 43 dB at 1 MHz, so ripple on VDD matters most in the low-power mode.
 
+Macro with the gain network
+---------------------------
+
+arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two strings of 90 rppd units of 7 by 26 um, with taps for the gains 1, 2, 4 and 8, a transmission gate of sg13_hv devices from each tap to the amplifier input, a static decoder and a 700 fF phase-lead capacitor from each string's output end to its summing node. g1 and g0 select the gain as static levels from 0 V to VDD. The gain is positive from ainp - ainm to voutp - voutm. Each pin must stay within 0 V and VDD at full scale, so the source CM must be at least 0.5/G V, and below 0 V the off gates' junctions and a pad's clamp would conduct. The macro is 462.4 by 558.0 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 20 20 26
+
+   * - g1 g0
+     - Gain
+     - Tap
+     - Rin per pin
+     - Rf per side
+     - Feedback factor
+   * - 00
+     - 1
+     - 45
+     - 43.9 kOhm
+     - 43.9 kOhm
+     - 1/2
+   * - 01
+     - 2
+     - 30
+     - 29.3 kOhm
+     - 58.5 kOhm
+     - 1/3
+   * - 10
+     - 4
+     - 18
+     - 17.6 kOhm
+     - 70.2 kOhm
+     - 1/5
+   * - 11
+     - 8
+     - 10
+     - 9.8 kOhm
+     - 78.0 kOhm
+     - 1/9
+
+Rin and Rf are those of the 975 Ohm unit at tt. rppd moves by plus or minus 10 % at the res corners, alike in every unit, so the gain does not. A source resistance Rs on each pin adds a gain error of about Rs / Rin, which a user adds to the figures below, because the gain rows read the pins. The largest resistance that the layout adds outside the units is 0.38 Ohm, on each of the macro's TopMetal1 output plates, printed by layout/arudriver_pga.py. The string's own pin and output links are 0.25 to 0.28 Ohm and the links between rows 0.13 Ohm (layout/aru_gain.py).
+
+@@DSPGA@@
+
 Model
 -----
 
@@ -597,10 +641,10 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 
 - Phase margin and unity-gain frequency at 2, 10, 20 and 50 pF per side agree within 1.2 deg and 2.3 % at every corner.
 - Input-referred noise agrees within 0.6 dB at 1 kHz, 100 kHz and 1 MHz, and the CM phase margin within 3.6 deg.
-- The settle bench's 1 V step agrees within 4.4 %, and within 5.6 % in the low-power mode on a card fitted at lp = 1. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23.0 to 24.2 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.2 % at tt, 17.0 % at ss_cold).
+- The settle bench's 1 V step agrees within 4.4 %, and within 5.6 % in the low-power mode on the same card. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23.0 to 24.2 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.2 % at tt, 17.0 % at ss_cold).
 - Its THD is 16 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.1 dB at 100 kHz.
 
-It has no mismatch, no supply rejection and no start-up or wake-up timing. It carries lp on its pin list but does not read it: a card holds one mode, and the model bench at lp = 1 fits the card for the low-power mode. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
+It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: @@DSMODEL@@ It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
 Views for integration
 ---------------------

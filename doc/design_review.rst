@@ -292,3 +292,58 @@ The finished design was read on a clean clone with its run folders, and the mode
 The operating_point 'tool:' row was checked and stands. The ac deck at fs_cold with every rhigh replaced by an ideal resistor converged by dynamic gmin stepping, and its margins moved by 0.1 deg and 0.1 dB.
 
 The amplifier itself was also held at 20 pF per side, so that the datasheet can rate loads up to 20 pF: own rows phase_margin_20p, worst 71.1 deg at fs_cold and 85 C, and gain_margin_20p, worst 12.8 dB at ff_hot and 85 C, at every corner and at -40, 27 and 85 C.
+
+Review of the model's modes and of the plan for the macro
+---------------------------------------------------------
+
+The model was rerun from a clean clone against the transistors' wake-up and mode change, and the plan for arudriver_pga was reviewed by hand calculation with a few short runs on the schematic. The later rows of this table are findings met while building the macro. Unless a row names another run, the figures are from @@RUN@@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M5
+     - The model had an lp pin that nothing read, and pd enabled it at once, where the transistors wake in 0.6 to 0.8 us (2.6 to 2.9 us in lp) and change mode in up to 3.7 us.
+     - serious
+     - One card holds both modes, fitted in one run of the model bench. A continuous-time bias state follows pd and lp with the time constants of the bias block's own record (bench/bias_modes.sp), and every current-dependent parameter moves with it between its normal and lp value.
+     - Own rows model_wakeup, lp_model_wakeup, model_mode_change_in and model_mode_change_out, each within 15 % at every corner: @@M5@@
+   * - Q1
+     - The gain budget took the loop gain at DC for a row judged at 10 kHz, and 78 um2 units left a gain sigma of 0.043 %.
+     - serious
+     - Units of 7 by 26 um (182 um2). The DC rows judge every mismatch sample in both modes, and the 10 kHz row holds the normal mode on the nominal string.
+     - Own rows pga_gain_error and lp_pga_gain_error (30 samples) and pga_function (each gain): @@Q1@@
+   * - Q2
+     - 1200 function transients for the gain rows would have taken about 31 minutes of CI.
+     - serious
+     - One transient of held DC levels per sample covers the four gains at both source CMs (16 levels, 10 us holds, 24 us in lp), about 8 s of CPU a sample, at tt and the two 3.0 V corners.
+     - The CI time that .ci/run prints: @@Q2@@
+   * - Q4
+     - A link between units that the layout adds is seen by no check, and 10 Ohm is 0.1 % of Rin at gain 8.
+     - serious
+     - Consecutive units are neighbours and every link within a row is part of its unit. The pin and output links are wide Metal1 with 98 Via1, and the macro's output wires TopMetal1 plates. The layout scripts print each added link's resistance from its squares and vias.
+     - tests/test_aru_gain.py and tests/test_arudriver_pga.py hold each printed link under 0.5 Ohm: 0.25 to 0.28 Ohm in aru_gain, 0.13 Ohm between rows, @@Q4@@ Ohm for the macro's output plates.
+   * - Q5
+     - With the source CM at 0 V, a full-scale input drives a pin to -0.5 V.
+     - serious
+     - Every pin stays within 0 V and VDD at full scale, so the gain rows run at source CM 0.5 and 1.5 V, with the kit's diodevdd_2kv and diodevss_2kv at each pin.
+     - pga_gain prints the pin range of every run, 0.2505 to 1.7501 V.
+   * - Q6
+     - The first acquisition case, the cap at vref with the input already at full scale, recovered 5 to 20 times inside its planned row and rated nothing.
+     - serious
+     - Two cases, tracking (the cap holding the opposite full-scale code) and channel change (the input stepping from minus to plus full scale as the switch closes), with rows at gains 1 and 8 in both modes and ``make acquisition`` for gains 2 and 4.
+     - Own rows acquisition_* and lp_acquisition_* at tt, ss_cold and sf_hot: @@Q6@@
+   * - B1
+     - On aru_gain's extraction the strings carry about 2.6 pF each, against 1.7 pF in the budget. At gain 1 the phase margin fell from 64.6 to 56.6 deg (ff_hot, 85 C) and the drawn macro overshot a 200 mV step by up to 11.7 %.
+     - serious
+     - A 700 fF cap_cmim from each string's output end to its summing node gives the loop a direct path at high frequency. It bridges Rf only, so the DC gain is still the strings'.
+     - Own rows pga_phase_margin and pga_gain_margin at every gain, corner and temperature, and overshoot_gain1 and overshoot_gain8 on the flat macro: @@B1@@
+   * - B2
+     - In lp at 3.0 V the DC gain error reached 0.105 % in one of 30 samples at sf_hot, gain 8, source CM 1.5 V.
+     - moderate
+     - @@B2@@
+     - lp_pga_gain_error, 30 samples at tt, ss_cold and sf_hot: @@B2C@@

@@ -48,7 +48,7 @@ Gain error of arudriver_pga in lp at 3.0 V
 Overshoot of the drawn macro at gain 1
    The flat arudriver_pga overshot a 200 mV output step at gain 1 by 5.2 % (ss_cold) to 11.7 % (ff_hot), against 5 % (``signoff run signoff/arudriver_pga.toml``, row overshoot_gain1). At gain 8 it did not overshoot. At tt the schematic gave 1.8 %, the leaf extractions without the macro's wiring 7.6 % (``signoff sim signoff/arudriver.toml pga_step --corner tt --at gain=1``), and the same with aru_gain's schematic in place of its extraction 1.6 %. The top-level wiring adds 0.6 % (8.1 % flat at tt).
    The cause is the strings' own capacitance, about 2.6 pF a string in aru_gain's extraction against the 1.7 pF of the budget, which delays the feedback through Rf. The phase margin at gain 1 was 59.9 deg at tt (``signoff sim signoff/arudriver.toml pga_ac --corner tt --at gain=1``), and 5 % needs roughly 65 deg. No change to the macro's wiring reaches it.
-   aru_gain now carries a lead cap on each side, a cap_cmim of about 700 fF (10.8 by 43.2 um) from the string's output end to the summing node on the same side. At high frequency it feeds the output straight to the summing node, past the delay of the string. It only bridges Rf, so the DC gain is still the strings' ratio. The pair stands beside the tap gates. With it the flat macro overshoots at gain 1 by 2.98 % at ff_hot, 2.81 % at fs_cold, 1.70 % at tt, 0.95 % at sf_hot and 0.87 % at ss_cold, and at gain 8 not at all (``signoff run signoff/arudriver_pga.toml``). The phase margin at gain 1 rose to 76.4 deg at tt and 73.6 deg at its worst, ff_hot at 85 C (``signoff sim signoff/arudriver.toml pga_ac --corner ff_hot,fs_cold,sf_hot --at gain=1``, and the same bench at tt and ss_cold).
+   aru_gain now carries a phase-lead cap on each side, a cap_cmim of about 700 fF (10.8 by 43.2 um) from the string's output end to the summing node on the same side. At high frequency it feeds the output straight to the summing node, past the delay of the string. It only bridges Rf, so the DC gain is still the strings' ratio. The pair stands beside the tap gates. With it the flat macro overshoots at gain 1 by 2.98 % at ff_hot, 2.81 % at fs_cold, 1.70 % at tt, 0.95 % at sf_hot and 0.87 % at ss_cold, and at gain 8 not at all (``signoff run signoff/arudriver_pga.toml``). The phase margin at gain 1 rose to 76.4 deg at tt and 73.6 deg at its worst, ff_hot at 85 C (``signoff sim signoff/arudriver.toml pga_ac --corner ff_hot,fs_cold,sf_hot --at gain=1``, and the same bench at tt and ss_cold).
 
 Benches and measurements
 ------------------------

@@ -23,7 +23,7 @@ CLEARANCE = 0.5      # Metal2 link to the nearest tap track
 TIE_CLEARANCE = 1.0  # resistor implants to the tie ring
 GATE_GAP = 3.0       # string ring to the tap gates' rings
 GROUP_GAP = 3.0      # n-well to a ptap ring, for NBL.c
-LEAD_GAP = 1.0       # string ring to the lead caps' plates
+LEAD_GAP = 1.0       # string ring to the phase-lead caps' plates
 
 gain = Cell("aru_gain", SPICE)
 passives = read_passives(SPICE)
@@ -277,7 +277,7 @@ outer = well(gain, top, logic["sg13_hv_nmos"], "ptap", "vss", gate_nets(logic["s
 gain.box(METAL1, -1.0, outer[3] - 0.5, 1.0, string_ring[1] + 0.5)
 well(gain, outer[1] - WELL_MARGIN - GROUP_GAP, logic["sg13_hv_pmos"], "ntap", "vdd", gate_nets(logic["sg13_hv_pmos"]))
 
-# LEAD CAPS
+# PHASE-LEAD CAPS
 # Side by side right of the strings, under the tap gates. Each bottom plate is tabbed down to a Metal3 wire that runs
 # straight from its string's output end along the last row's pads, and each top plate up to a Metal2 track that its
 # summing node's riser joins. The string whose end lies further left takes the left cap.
@@ -289,10 +289,10 @@ for side, (units, nodes) in strings.items():
     summing = {net for one in mos for net in (one.drain, one.source) if {one.drain, one.source} & set(nodes[1:-1])}
     leads = [one for one in passives.values() if one.model == "cap_cmim" and one.minus == nodes[-1]]
     if len(leads) != 1 or {leads[0].plus} != summing - set(nodes):
-        raise ValueError(f"the string ending on {nodes[-1]} has no lead cap to its summing node")
+        raise ValueError(f"the string ending on {nodes[-1]} has no phase-lead cap to its summing node")
 leads = sorted((one for one in passives.values() if one.model == "cap_cmim"), key=lambda one: outputs[one.minus][0])
 if len(leads) != len(outputs) or len({(one.width, one.length) for one in leads}) != 1:
-    raise ValueError("the lead caps are not one equal pair")
+    raise ValueError("the phase-lead caps are not one equal pair")
 
 x = string_ring[2] + LEAD_GAP
 plate_bottom = max(y for _, y in outputs.values()) + PLATE_TRACKS

@@ -1,4 +1,4 @@
-* Written by spice/aru_gain.py, which types out the 180 unit lines; the gates, the lead caps and the
+* Written by spice/aru_gain.py, which types out the 180 unit lines; the gates, the phase-lead caps and the
 * decoder below are hand-written in that script. Edit the script and run it again, not this file.
 .subckt aru_gain ainp ainm voutp voutm vinp vinm vdd vss g0 g1
 
@@ -206,7 +206,7 @@ XTM4P m18 en4b vinm vdd sg13_hv_pmos w=4u l=0.5u
 XTM8N m10 en8 vinm vss sg13_hv_nmos w=2u l=0.6u
 XTM8P m10 en8b vinm vdd sg13_hv_pmos w=4u l=0.5u
 
-* LEAD CAPS
+* PHASE-LEAD CAPS
 * The string's own capacitance delays the feedback through Rf enough to ring at gain 1. Each cap gives
 * its summing node a direct path from the output at high frequency. It only bridges Rf, so the DC gain
 * stays the strings' ratio. 10.8 by 43.2 um, about 700 fF, is the shape that fits beside the tap gates.

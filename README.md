@@ -2,7 +2,7 @@
 
 arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current. A low-power mode, lp, switches more rppd into the beta multiplier and cuts every current to about 0.31.
 
-Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin and the low-power mode are in place, the mode with rows of our own at every corner. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. For a chip integrator there are a LEF abstract and an xschem symbol, and PSRR and CMRR are recorded over mismatch in both modes. The datasheet is doc/datasheet.rst. signoff/pending holds one row, operating_point, whose reason starts with 'tool:' (the section below the results says what it is).
+Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin and the low-power mode are in place, the mode with rows of our own at every corner. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. For a chip integrator there are a LEF abstract and an xschem symbol, and PSRR and CMRR are recorded over mismatch in both modes. The model reads pd and lp, so one card holds both modes and wakes and changes mode in time. Beyond the specification, arudriver_pga places the amplifier with its gain network aru_gain on chip (gains 1, 2, 4 and 8 from two pins) and is judged on the converter's switched sampling capacitor; both new cells are drawn. The datasheet is doc/datasheet.rst. signoff/pending holds @@PENDING@@.
 
 ## Block diagram
 
@@ -73,6 +73,52 @@ Both modes, from the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clo
 | Transistors' THD, gain -1, 10 kHz, 2 Vpp | -126.9 dB | -118.9 dB (ss_cold) | -92.7 dB | -86.8 dB (ss_cold) | none |
 
 The lp switch's on-resistance row, lp_switch_resistance (at most 1 % of R1), reads 0.36 % at tt and 0.40 % at ss_cold. The mode change holds a 1 V differential output in the gain -1 network while lp rises at 25 us and falls at 40 us, each edge 5 ns through 1 kOhm, and each edge must end with the output back at -1 V, its CM within 10 mV of vref and the supply current at that of the mode it went to. The edge into lp takes the longer, since the bias moves only once lpg has charged. The lp offset row runs at tt and sf_hot only, to keep CI under 30 minutes: at all five corners it lay between 1.26 and 1.32 mV in `make test` of commit 56ee75d, which ran it there. The top configuration also holds the lp phase margin on the flat extraction, 86.6 deg at tt and 85.7 deg worst (ff_hot, 85 C).
+
+## The macro with its gain network
+
+arudriver_pga is arudriver with its feedback network on chip, as a microcontroller's integrated amplifier carries it, so that the converter's designer picks a gain from two register bits and designs no resistors. aru_gain holds two strings of 90 equal rppd units (7 by 26 um, about 975 Ohm). Each string runs from its input pin to the opposite output, and a tap k units from the input gives Rin = k Ru and Rf = (90 - k) Ru. The tap reaches the amplifier input through a CMOS transmission gate of sg13_hv devices, which carries only the charge of the input capacitance, so its on-resistance stays out of the gain. A static decoder at VDD level turns exactly one gate per side on. A 700 fF cap_cmim from each string's output end to the summing node on its side gives the loop a direct path at high frequency, which the strings' own capacitance (about 2.6 pF a string, extracted) would otherwise delay at gain 1.
+
+```
+ ainp --[ string p: 90 rppd units, taps at 45 30 18 10 ]-- voutm
+                     |  tap gates (one on), 700 fF from voutm
+                     +---------------------> vinp  arudriver  voutp, voutm
+                     +---------------------> vinm
+                     |  tap gates (one on), 700 fF from voutp
+ ainm --[ string m: 90 rppd units, taps at 45 30 18 10 ]-- voutp
+ g1 g0 --> decoder (sg13_hv static CMOS) --> one tap gate per side on
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| ainp, ainm | in | differential input, each pin within 0 V and VDD at full scale; the gain is positive from ainp - ainm to voutp - voutm |
+| voutp, voutm | out | differential output into the converter's sampling network |
+| vref | in | output common-mode reference, 1.5 V |
+| vdd, vss | supply | 3.0 to 3.6 V |
+| pd, lp | in | power-down and low-power mode, as on arudriver |
+| g0, g1 | in | gain select, static levels from 0 V to VDD |
+
+| g1 g0 | Gain | Tap (units from the input) | Rin | Rf |
+|---|---|---|---|---|
+| 00 | 1 | 45 | 43.9 kOhm | 43.9 kOhm |
+| 01 | 2 | 30 | 29.3 kOhm | 58.5 kOhm |
+| 10 | 4 | 18 | 17.6 kOhm | 70.2 kOhm |
+| 11 | 8 | 10 | 9.8 kOhm | 78.0 kOhm |
+
+Rin is what the source sees on each pin, so a source resistance Rs adds a gain error of Rs / Rin. The pin and output links of the strings are wide Metal1 with 98 Via1 each, 0.25 to 0.28 Ohm, and the macro's own output wires are TopMetal1 plates of about 0.38 Ohm (printed by the layout scripts and held under 0.5 Ohm by tests/test_aru_gain.py and tests/test_arudriver_pga.py), because neither LVS nor the capacitance-only extraction sees them.
+
+Both cells are drawn. aru_gain (310.1 by 268.3 um, layout/aru_gain.py) stacks the two strings in six rows of 15 p and 15 m units, interleaved unit by unit with a dummy at each row end, and each string turns at a row end into the row below in the same column, so every link inside a row is the same piece of its unit. The tap gates stand beside the strings, the phase-lead caps under them and the decoder below. The script reads the unit size and every tap node from spice/aru_gain.spice, which spice/aru_gain.py types out unit by unit. arudriver_pga (462.4 by 558.0 um, layout/arudriver_pga.py) places aru_gain mirrored above the amplifier with its string ends between the amplifier's output columns. The macro's top-level wire loads in spice/arudriver_pga.spice come from its flat extraction less those of arudriver and aru_gain (`make wire-loads`). `make gds` writes the macro's LEF abstract to build/lef/arudriver_pga.lef.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/arudriver.toml | models | aru_gain is a leaf cell with its layout; the macro's rows below run on the leaf extractions with the macro's wire loads |
+| signoff/aru_gain.toml | analog | aru_gain alone: drc, lvs, and each tap's divider ratio within 0.02 % of k/90 with its gate on and the others off (tap_ratio) |
+| signoff/arudriver_pga.toml | analog | the flat macro: drc, lvs, lef, and the overshoot of a 200 mV output step at gains 1 and 8 (overshoot_gain1, overshoot_gain8) |
+
+The two configurations without a locked limits file of their own include the project's five corners from signoff/common/corners.toml.
+
+The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. The figures are from @@CIRUN@@.
+
+@@PGATABLE@@
 
 ## Results
 
@@ -156,6 +202,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | large_snubber_cap | gate snubber caps drawn at the Miller caps' size | model_unity_gain_50p, 24.5 to 35.8 % over the corners |
 | lp_switch_on_inverter | the lp switch's gate on the lp inverter's output | lp_supply_ratio, 3.12 to 3.24 over the corners |
 | pair_well_on_vdd (signoff/aru_fold.toml) | the input pair's n-well tied to vdd instead of the tail | LVS of aru_fold |
+| gain4_tap_off_by_one (signoff/aru_gain.toml) | the gain-4 tap drawn 19 units from the input instead of 18, on both strings, in the netlist and the drawing alike | tap_ratio, @@FAULTGAIN@@ |
 
 ### Sweeps and records
 
@@ -189,7 +236,8 @@ model/arudriver.va is a continuous-time Verilog-A model with the ports of arudri
 - the CM sense network of the schematic (200 kOhm and 0.43 pF a side, and the error pair's gate), and the CM loop as the error pair's current through the cmc mirror pole into both cascode sources;
 - the capacitance of each input to vss and between the inputs;
 - white and 1/f input-referred noise, which ngspice's .noise sees;
-- pd, the input offset vos as a parameter, and the supply current at rest and in power-down.
+- pd, the input offset vos as a parameter, and the supply current at rest and in power-down;
+- pd and lp read through a continuous-time bias state, which follows them with the delays and time constants of the bias block's own record, and every fitted parameter moves with it between its normal and its lp value, so one card holds both modes and wake-up and a mode change take time as on the transistors.
 
 It has no cross, timer, transition, idtmod or absdelay.
 
@@ -206,25 +254,31 @@ The model bench (`signoff sim signoff/arudriver.toml model --corner C`, model/be
 | .noise of the noise bench, 13 Hz to 5 MHz, away from the judged decades | noise_white, noise_corner |
 | AC input current, driven differentially and in common | cin, cdiff |
 | DC transfer of the whole amplifier in unity feedback | swing_low, swing_high, idd |
+| each of the above again at lp = 1 | the _lp twin of every parameter above |
+| the bias block alone, loaded with copies of the devices on its lines, through pd falling, both lp edges and a wake-up straight into lp (bench/bias_modes.sp) | wake_delay, wake_tau, surge_gain, surge_tau, surge_delay, lp_delay, lp_head_start, mode_fall_tau, mode_rise_tau, lp_ratio, cascode_delay, cascode_tau |
 
 The Miller caps, the snubbers and the sense network take their schematic values.
 
 | Comparison, model against transistors in the same run | Row |
 |---|---|
 | settling of the settle bench's 1 V step | model_agreement (the specification's), within 15 % |
-| the same at lp = 1, on a card fitted at lp = 1 | lp_model_agreement, within 15 % |
+| the same at lp = 1, on the same card | lp_model_agreement, within 15 % |
+| wake-up of the wakeup bench in both modes | model_wakeup and lp_model_wakeup, within 15 % |
+| lp toggled each way in the mode bench | model_mode_change_in and model_mode_change_out, within 15 % |
 | phase margin and unity-gain frequency of the ac bench at 2, 10, 20 and 50 pF per side | model_phase_margin_*, within 3 deg, and model_unity_gain_*, within 5 % |
 | input-referred noise at 1 kHz, 100 kHz and 1 MHz | model_noise_*, within 1 dB |
 | CM phase margin, both read from the output CM following an AC vref (bench/cm_follow.sp) | model_cm_phase_margin, within 5 deg |
 | THD in the function bench, on the model | distortion (the specification's stretch row) |
 
-Every comparison row is met at every corner (Results above). Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 16 to 31 dB optimistic at 1 and 10 kHz and within 4.1 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no start-up or wake-up timing: use the transistor netlist for those.
+Every comparison row is met at every corner (Results above) except model_wakeup at ss_cold, which stands in signoff/pending with its figure after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst). The model wakes 15.3 % late there and 14.9 % at sf_hot, because it lacks the output stage's own start: until the fold's cascodes open both output devices conduct and pull the outputs together, and the transistors then slew out of that state faster than the model does. Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 16 to 31 dB optimistic at 1 and 10 kHz and within 4.1 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no supply-ramp start-up: use the transistor netlist for those.
 
-To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd lp NAME` with `.model NAME arudriver ...`. The model does not read lp: a card holds one mode, and the card for lp comes from the model bench at lp = 1 (`signoff sim signoff/arudriver.toml model --corner C --at lp=1`). Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
+To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd lp NAME` with `.model NAME arudriver ...`. One card serves both modes, and pd and lp are read as levels against VDD / 2. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt card and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it. The model covers arudriver alone; the gain network of arudriver_pga is not in it.
 
 ## Views for integration
 
 `make gds` writes the LEF abstract build/lef/arudriver.lef from the top cell's GDS (layout/lef.py), which is built and not committed. Its size is 331.04 by 284.72 um, each of the nine ports is a pin on the metal where the top cell labels it (vdd and vss on TopMetal2, the others on Metal4), and every other drawn metal is an obstruction, so the gaps over the amplifier on Metal5 and TopMetal1 stay open to a router. signoff's lef check judges it in `signoff run signoff/arudriver_top.toml`.
+
+The macro's abstract, build/lef/arudriver_pga.lef, is written the same way from its GDS (462.4 by 558.0 um, eleven pins) and judged by the lef check of `signoff run signoff/arudriver_pga.toml`. Its pins are where the macro's cells bring the nets: ainp, ainm, g0 and g1 on aru_gain's own pads and risers, pd, lp and vref on the amplifier's Metal4 inside the outline, voutp and voutm on the TopMetal1 output plates, and vdd and vss on TopMetal2. None of them is moved to the outline, so the integrator's router reaches them from above.
 
 xschem/arudriver.sym places arudriver in an xschem schematic as an X instance of the subcircuit arudriver, with vinp, vinm, vref, pd and lp on the left, voutp and voutm on the right, vdd on top and vss below. To use it, start xschem with the kit's xschemrc and add the repository's xschem folder to the library path through XSCHEM_USER_LIBRARY_PATH, which that xschemrc reads. The netlist then carries the .include lines of the four leaf cells and the text of spice/arudriver.spice, read from the repository at netlist time, so it simulates without edits once the kit's models are loaded. The text is written in place of an .include line because xschem orders the instance's pins by the .subckt line that it finds there. ngspice loads the models through the kit's libs.tech/ngspice/.spiceinit, which must be in the folder where ngspice runs (xschem's simulations/ folder) with PDK=ihp-sg13g2 set. xschem/arudriver_gain_minus_one.sch is the function bench's gain -1 network at tt on the hand-written netlists (not the extractions), and it prints the gain from the source's differential voltage to the differential output over the third period. tests/test_symbol.py netlists it in batch mode, runs it in ngspice and requires a gain of -1 within 1 %. Run with `pytest -s`, it printed gain = -0.99997 and output_amplitude = 0.999977 (V) and took about 6 s.
 
@@ -259,8 +313,9 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | Target | What it does |
 |---|---|
 | `make tables` | rebuilds the gm/ID tables in sizing/tables/ from ngspice sweeps |
-| `make gds` | draws every leaf cell into build/gds/ from layout/aru_*.py, then the top cell (layout/arudriver.py) and the netlist that its LVS reads (layout/lvs_netlist.py) |
-| `make wire-loads` | extracts the leaf cells and the top cell and rewrites the top-level wire loads of spice/arudriver.spice (layout/wire_loads.py) |
+| `make cells` | draws every leaf cell into build/gds/ from layout/aru_*.py |
+| `make gds` | the leaf cells, then the top cell (layout/arudriver.py), the macro (layout/arudriver_pga.py), the netlists that their LVS reads (layout/lvs_netlist.py) and both LEF abstracts (layout/lef.py) |
+| `make wire-loads` | extracts the leaf cells, the top cell and the macro and rewrites the top-level wire loads of spice/arudriver.spice and spice/arudriver_pga.spice (layout/wire_loads.py) |
 | `make rules` | our own check of LU.b and the wide-metal spacing rules on every drawn cell |
 | `make plots` | the PNG of each drawn cell in doc/ |
 | `make datasheet-plots` | runs ac, settle, wakeup, model and output_noise at every corner into build/datasheet, then draws the datasheet plots into doc/datasheet/ from that run and from doc/margins.csv, doc/offset300.csv, doc/rejection.csv and doc/rejection_tt.csv |
@@ -271,6 +326,7 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | `make stress` | peak VGS, VDS and VGD of every device in the startup, settle and wakeup benches at lp = 0 and lp = 1 and in the mode bench, at ff_hot and fs_cold, written to doc/stress.txt |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (bench/crossings.toml), written to doc/crossings.txt |
 | `make margins` | phase and gain margin in 5 C steps from -40 to 85 C at every corner, written to doc/margins.csv |
+| `make acquisition` | acquisition of arudriver_pga on the sampling network at gains 1, 2, 4 and 8, both cases, both modes and every corner, written to doc/acquisition.csv |
 | `make offset300` | 300 mismatch samples of the offset bench at tt, written to doc/offset300.csv |
 | `make rejection` | PSRR and CMRR over 30 mismatch samples at every corner in both modes, written to doc/rejection.csv with the tt curves in doc/rejection_tt.csv; `SCHEMATIC=1` runs the schematics |
 | `make thd` | THD at 1, 10 and 100 kHz in the function bench's gain -1 network, transistors and fitted model at every corner, each beside its source's own THD, written to doc/thd.csv |
@@ -281,13 +337,13 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a file, and the top arudriver.spice |
+| spice/ | one hand-written subcircuit a file, the top arudriver.spice and the macro arudriver_pga.spice; aru_gain.spice is typed out by aru_gain.py beside it |
 | xschem/ | the symbol of arudriver and its gain -1 schematic |
-| layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
-| build/lef/ | the top cell's LEF abstract (arudriver.lef), written by `make gds` from its GDS and port labels with layout/lef.py |
+| layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the macro (arudriver_pga.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
+| build/lef/ | the LEF abstracts of the top cell (arudriver.lef) and of the macro (arudriver_pga.lef), written by `make gds` from their GDS and port labels with layout/lef.py |
 | model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py), the records of make thd and make model-check (records.py) and the user deck example.sp |
 | bench/ | ngspice decks, one per row, and the decks that only the model bench runs (cm_follow.sp, input.sp), the output noise deck, the PSRR and CMRR decks that no row judges (psrr.sp, cmrr.sp), the measurement code for settling, start-up, wake-up, gain error and THD, the stress run, and the long sweeps with the configurations of the crossings and the records |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
-| signoff/ | the configurations (the whole amplifier, and one a drawn cell), the copies of the locked limits and the pending list |
+| signoff/ | the configurations (the whole amplifier, and one a drawn cell or top), the copies of the locked limits, the corners of the configurations that have no locked file (common/corners.toml) and the pending list |
 | tests/ | pytest tests of the measurement code and of the symbol, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet (datasheet.rst) with its plots (doc/datasheet/) and their script plots.py, the design review table, failure notes and attempts, stress report, sweep records and cell pictures |

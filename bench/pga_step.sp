@@ -43,7 +43,9 @@ RG1 g1src g1 1k
 
 XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga
 
-.option method=gear reltol=1e-4
+* rshunt puts 1 TOhm from every node to ground. Without it gmin stepping met a singular matrix at the
+* strings' rppd nodes and fell back to a transient operating point for minutes; the figures agree within 0.01 %.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save voutp voutm

@@ -45,7 +45,8 @@ RLP lpsrc lp 1k
 XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga
 
 * rshunt puts 1 TOhm from every node to ground. Without it gmin stepping met a singular matrix at the
-* strings' rppd nodes and fell back to a transient operating point for minutes; the figures agree within 0.01 %.
+* strings' rppd nodes and fell back to a transient operating point for minutes. The phase margin and the
+* acquisition times at ss_cold came out the same within 0.01 % with it.
 .option rshunt=1e12
 
 * The sweep ends more than two decades past the closed-loop bandwidth, so the total is the

@@ -44,7 +44,8 @@ RG1 g1src g1 1k
 XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga
 
 * rshunt puts 1 TOhm from every node to ground. Without it gmin stepping met a singular matrix at the
-* strings' rppd nodes and fell back to a transient operating point for minutes; the figures agree within 0.01 %.
+* strings' rppd nodes and fell back to a transient operating point for minutes. The phase margin and the
+* acquisition times at ss_cold came out the same within 0.01 % with it.
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1

@@ -632,7 +632,108 @@ arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two
 
 Rin and Rf are those of the 975 Ohm unit at tt. rppd moves by plus or minus 10 % at the res corners, alike in every unit, so the gain does not. A source resistance Rs on each pin adds a gain error of about Rs / Rin, which a user adds to the figures below, because the gain rows read the pins. The largest resistance that the layout adds outside the units is 0.38 Ohm, on each of the macro's TopMetal1 output plates, printed by layout/arudriver_pga.py. The string's own pin and output links are 0.25 to 0.28 Ohm and the links between rows 0.13 Ohm (layout/aru_gain.py).
 
-@@DSPGA@@
+The rows below are our own and hold on the extracted leaf cells with the macro's wire loads at every corner, except the DC gain rows (tt, ss_cold and sf_hot, where the loop gain is least) and acquisition (tt and the slow corners). The overshoot rows hold on the flat extraction of the macro. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's pad diodes diodevdd_2kv and diodevss_2kv at each pin, so the pins stayed between 0.25 and 1.75 V in every run. The figures are from the ``.ci/run`` of 2026-12-25 (21:36 UTC) on a clean clone of commit b304e2a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 20 20 14
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+     - Where
+   * - DC gain error, every gain, source CM 0.5 and 1.5 V, 30 mismatch samples
+     - 0.1 %
+     - 0.075 %
+     - 0.076 %
+     - sf_hot
+   * - DC gain error at lp = 1, the same
+     - 0.1 %
+     - 0.088 %
+     - 0.106 % in 1 of 30 samples, missed
+     - sf_hot, gain 8
+   * - Gain error at 10 kHz, 2 Vpp, nominal string, normal mode
+     - 0.1 %
+     - 0.023 % (gain 8)
+     - 0.034 %
+     - sf_hot, gain 8
+   * - THD at 10 kHz, 2 Vpp, gains 1 and 8
+     - -70 dB
+     - -121.8 dB (gain 8)
+     - -113.8 dB
+     - ss_cold, gain 8
+   * - Differential output noise, 1 Hz to 100 MHz
+     - 0.5 mV rms
+     - 0.206, 0.232, 0.274 and 0.348 mV at gains 1, 2, 4 and 8
+     - 0.398 mV
+     - ff_hot, gain 8
+   * - Phase margin, each gain, -40 to 85 C, 5 pF per side
+     - 55 deg
+     - 76.3 deg (gain 1)
+     - 73.6 deg
+     - ff_hot, gain 1, 85 C
+   * - Gain margin, the same
+     - 10 dB
+     - 23.3 dB
+     - 17.9 dB
+     - sf_hot, gain 1, -40 C
+   * - Overshoot of a 200 mV output step, flat macro, gain 1
+     - 5 %
+     - 1.70 %
+     - 2.98 %
+     - ff_hot
+   * - Overshoot of the same step at gain 8
+     - 5 %
+     - 0
+     - 0.000005 %
+     - ss_cold
+
+The DC gain error is the strings' mismatch plus one over the loop gain. In lp at 3.0 V the fold's NMOS sinks sit at the edge of triode (cn near 0.15 V at sf_hot), so the loop gain at gain 8 falls once the output carries signal at 1.5 V source CM, and one sample of 30 reads 0.106 %. That row stands in signoff/pending. At 10 kHz in lp the loop's share at gain 8 grows to 0.14 % at tt and 0.23 % at sf_hot (schematic runs of the design review of the plan for the macro, Q1), which is why only the normal mode has a 10 kHz row.
+
+Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices (about 300 Ohm), with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code, so the output stages' local loop recovers the charge. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes, as when a multiplexer ahead of the macro selects another channel, so the loop settles through its own bandwidth. The table gives the worst of the five corners (``make acquisition``, doc/acquisition.csv, on the content of commit b304e2a), always ss_cold or sf_hot. The sample rate is the one that the acquisition alone allows, one over the time, for a single channel tracked and for a channel change at every sample. The converter's conversion time adds to each period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 13 15 13 15 18 18
+
+   * - Gain
+     - Tracking
+     - Channel change
+     - Tracking, lp
+     - Channel change, lp
+     - Sample rate, normal
+     - Sample rate, lp
+   * - 1
+     - 0.25 us
+     - 1.21 us
+     - 0.76 us
+     - 3.98 us
+     - 3.9 and 0.82 MS/s
+     - 1.3 and 0.25 MS/s
+   * - 2
+     - 0.31 us
+     - 1.30 us
+     - 1.06 us
+     - 4.61 us
+     - 3.2 and 0.77 MS/s
+     - 0.94 and 0.22 MS/s
+   * - 4
+     - 0.39 us
+     - 1.89 us
+     - 1.54 us
+     - 5.97 us
+     - 2.6 and 0.53 MS/s
+     - 0.65 and 0.17 MS/s
+   * - 8
+     - 0.57 us
+     - 2.99 us
+     - 2.33 us
+     - 8.83 us
+     - 1.8 and 0.33 MS/s
+     - 0.43 and 0.11 MS/s
+
+The phase-lead capacitors make tracking at gain 8 faster than at gain 4 at the cold corners (0.09 us at ss_cold), because the summing node then follows the output through them. The acquisition plot below shows both cases at gains 1 and 8 at ss_cold.
 
 Model
 -----
@@ -644,7 +745,7 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 - The settle bench's 1 V step agrees within 4.4 %, and within 5.6 % in the low-power mode on the same card. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23.0 to 24.2 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.2 % at tt, 17.0 % at ss_cold).
 - Its THD is 16 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.1 dB at 100 kHz.
 
-It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: @@DSMODEL@@ It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
+It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: wake-up within 8.9 % at tt and 15.3 % at worst (ss_cold, against 15 %, pending after three recorded attempts), wake-up in lp within 12.2 %, and the mode change within 8.7 % into lp and 9.0 % out of it, in the same ``.ci/run`` of commit b304e2a. It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
 Views for integration
 ---------------------
@@ -656,7 +757,7 @@ xschem/arudriver.sym places the amplifier in an xschem schematic, and its netlis
 Plots
 -----
 
-The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``, run on 2026-12-25 from 12:37 to 12:55 UTC on commit 42d7473, whose circuits and benches are those of the commit that carries the plots) and from the committed records of ``make margins``, ``make offset300`` and ``make rejection``. Each plot names the run and the files that it read.
+The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``, run on 2026-12-25 from 12:37 to 12:55 UTC on commit 42d7473, whose circuits and benches are those of the commit that carries the plots) and from the committed records of ``make margins``, ``make offset300`` and ``make rejection``. Each plot names the run and the files that it read. The acquisition plot was drawn by ``doc/plots.py acquisition`` from the pga_acquire folders of ``signoff run signoff/arudriver.toml`` in the ``.ci/run`` of commit b304e2a; ``make datasheet-plots`` now runs pga_acquire too, but was not run again for this plot. The pictures of the new cells, doc/aru_gain.png and doc/arudriver_pga.png, are drawn by ``make plots``.
 
 .. image:: datasheet/loop_gain.png
 
@@ -673,5 +774,7 @@ The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of t
 .. image:: datasheet/rejection.png
 
 .. image:: datasheet/wakeup.png
+
+.. image:: datasheet/acquisition.png
 
 .. image:: datasheet/layout.png

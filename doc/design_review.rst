@@ -296,7 +296,7 @@ The amplifier itself was also held at 20 pF per side, so that the datasheet can 
 Review of the model's modes and of the plan for the macro
 ---------------------------------------------------------
 
-The model was rerun from a clean clone against the transistors' wake-up and mode change, and the plan for arudriver_pga was reviewed by hand calculation with a few short runs on the schematic. The later rows of this table are findings met while building the macro. Unless a row names another run, the figures are from @@RUN@@.
+The model was rerun from a clean clone against the transistors' wake-up and mode change, and the plan for arudriver_pga was reviewed by hand calculation with a few short runs on the schematic. The later rows of this table are findings met while building the macro. Unless a row names another run, the figures are from the ``.ci/run`` of 2026-12-25 (21:36 UTC) on a clean clone of commit b304e2a, ``signoff run`` of each configuration.
 
 .. list-table::
    :header-rows: 1
@@ -311,22 +311,22 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - The model had an lp pin that nothing read, and pd enabled it at once, where the transistors wake in 0.6 to 0.8 us (2.6 to 2.9 us in lp) and change mode in up to 3.7 us.
      - serious
      - One card holds both modes, fitted in one run of the model bench. A continuous-time bias state follows pd and lp with the time constants of the bias block's own record (bench/bias_modes.sp), and every current-dependent parameter moves with it between its normal and lp value.
-     - Own rows model_wakeup, lp_model_wakeup, model_mode_change_in and model_mode_change_out, each within 15 % at every corner: @@M5@@
+     - Own rows model_wakeup, lp_model_wakeup, model_mode_change_in and model_mode_change_out, each within 15 % at every corner: model_wakeup 8.9 % at tt and 15.3 % at ss_cold, missed there and pending after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst), lp_model_wakeup 12.2 % worst, model_mode_change_in 8.7 % and model_mode_change_out 9.0 % worst. Every earlier model row is still met.
    * - Q1
      - The gain budget took the loop gain at DC for a row judged at 10 kHz, and 78 um2 units left a gain sigma of 0.043 %.
      - serious
      - Units of 7 by 26 um (182 um2). The DC rows judge every mismatch sample in both modes, and the 10 kHz row holds the normal mode on the nominal string.
-     - Own rows pga_gain_error and lp_pga_gain_error (30 samples) and pga_function (each gain): @@Q1@@
+     - Own rows pga_gain_error and lp_pga_gain_error (30 samples) and pga_function (each gain): 0.076 % worst in the normal mode and 0.023 % (tt) to 0.034 % (sf_hot) at 10 kHz. In lp one sample of 30 at sf_hot reads 0.106 %, row B2.
    * - Q2
      - 1200 function transients for the gain rows would have taken about 31 minutes of CI.
      - serious
      - One transient of held DC levels per sample covers the four gains at both source CMs (16 levels, 10 us holds, 24 us in lp), about 8 s of CPU a sample, at tt and the two 3.0 V corners.
-     - The CI time that .ci/run prints: @@Q2@@
+     - The CI time that .ci/run prints: CI_TIME_FILL. The held-level deck takes about 8 s of CPU a sample, 180 runs in all.
    * - Q4
      - A link between units that the layout adds is seen by no check, and 10 Ohm is 0.1 % of Rin at gain 8.
      - serious
      - Consecutive units are neighbours and every link within a row is part of its unit. The pin and output links are wide Metal1 with 98 Via1, and the macro's output wires TopMetal1 plates. The layout scripts print each added link's resistance from its squares and vias.
-     - tests/test_aru_gain.py and tests/test_arudriver_pga.py hold each printed link under 0.5 Ohm: 0.25 to 0.28 Ohm in aru_gain, 0.13 Ohm between rows, @@Q4@@ Ohm for the macro's output plates.
+     - tests/test_aru_gain.py and tests/test_arudriver_pga.py hold each printed link under 0.5 Ohm: 0.25 to 0.28 Ohm in aru_gain, 0.13 Ohm between rows, 0.38 Ohm for the macro's output plates.
    * - Q5
      - With the source CM at 0 V, a full-scale input drives a pin to -0.5 V.
      - serious
@@ -336,14 +336,14 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - The first acquisition case, the cap at vref with the input already at full scale, recovered 5 to 20 times inside its planned row and rated nothing.
      - serious
      - Two cases, tracking (the cap holding the opposite full-scale code) and channel change (the input stepping from minus to plus full scale as the switch closes), with rows at gains 1 and 8 in both modes and ``make acquisition`` for gains 2 and 4.
-     - Own rows acquisition_* and lp_acquisition_* at tt, ss_cold and sf_hot: @@Q6@@
+     - Own rows acquisition_* and lp_acquisition_* at tt, ss_cold and sf_hot: worst 0.25, 0.57, 1.21 and 2.99 us in the normal mode and 0.76, 2.33, 3.98 and 8.83 us in lp against 0.5, 1.2, 1.5, 3.6, 1.5, 4.5, 5 and 11 us; doc/acquisition.csv for gains 2 and 4.
    * - B1
      - On aru_gain's extraction the strings carry about 2.6 pF each, against 1.7 pF in the budget. At gain 1 the phase margin fell from 64.6 to 56.6 deg (ff_hot, 85 C) and the drawn macro overshot a 200 mV step by up to 11.7 %.
      - serious
      - A 700 fF cap_cmim from each string's output end to its summing node gives the loop a direct path at high frequency. It bridges Rf only, so the DC gain is still the strings'.
-     - Own rows pga_phase_margin and pga_gain_margin at every gain, corner and temperature, and overshoot_gain1 and overshoot_gain8 on the flat macro: @@B1@@
+     - Own rows pga_phase_margin and pga_gain_margin at every gain, corner and temperature, and overshoot_gain1 and overshoot_gain8 on the flat macro: phase margin 73.6 deg worst (ff_hot, gain 1, 85 C), gain margin 17.9 dB worst, overshoot at gain 1 2.98 % worst (ff_hot) on the flat macro. Without the caps the flat macro overshot by 11.7 % (doc/attempts/overshoot_gain1-1.rst).
    * - B2
      - In lp at 3.0 V the DC gain error reached 0.105 % in one of 30 samples at sf_hot, gain 8, source CM 1.5 V.
      - moderate
-     - @@B2@@
-     - lp_pga_gain_error, 30 samples at tt, ss_cold and sf_hot: @@B2C@@
+     - None kept yet. The cause is the fold's NMOS sinks at the edge of triode in lp at 3.0 V (cn near 0.15 V). A 6 um MN4 brought the row to 0.065 % but raised the output CM error of the mismatch samples from 7.23 to 9.06 mV, so it was not kept (doc/attempts/lp_pga_gain_error-1.rst).
+     - lp_pga_gain_error, 30 samples at tt, ss_cold and sf_hot: 0.106 % in sample 28 at sf_hot, pending with its figure.

@@ -45,6 +45,7 @@ Gain error of arudriver_pga in lp at 3.0 V
    Mismatch gives that sample -0.060 % at gain 8 in both modes. In lp the amplifier's gain between the two held levels, read from its own input pins, falls to 84.6 dB at gain 8 with the summing node at 1.5 V (source CM 1.5 V) and 94.3 dB at 0.6 V, where the ac bench finds 95.5 dB of loop gain at rest, so 101.5 dB open loop, at sf_hot in lp. That adds -0.045 % at gain 8 and 1.5 V source CM. A hand run of the same sample with reltol = 1e-6 gave the same figures to four digits.
    The cause is the fold's NMOS half. MN4 sets vcn a cascode Vgs plus a margin, and at the lp current MN4 and the cascodes run in weak inversion, where the margin shrinks: cn stood at 0.145 V at sf_hot and 0.103 V at ss_cold in lp, and the fixed sinks and the CM injection devices sat at the edge of triode (gm/gds of 45 and 21 at sf_hot). At 1.5 V source CM the strings draw no standing current, so the NMOS output device takes part of the signal and gn moves by 28 mV between the levels, against 9 mV at 0.5 V source CM, where the PMOS output device carries the strings' current (hand deck of the two held levels with ``op`` on the schematic, every MOS listed).
    No fix is in the sources yet. Lengthening MN4 from 4 um to 6 um, with no change of current, raised cn to 0.195 V at sf_hot in lp and the amplifier's gain between the levels from 87.7 dB to 96.9 dB on the schematic, and the lp row read 0.065 % at worst (sf_hot) on the configured netlists, but output_common_mode_samples rose from 7.23 mV to 9.06 mV (Gain error of arudriver_pga in lp, attempt 1).
+
 Overshoot of the drawn macro at gain 1
    The flat arudriver_pga overshot a 200 mV output step at gain 1 by 5.2 % (ss_cold) to 11.7 % (ff_hot), against 5 % (``signoff run signoff/arudriver_pga.toml``, row overshoot_gain1). At gain 8 it did not overshoot. At tt the schematic gave 1.8 %, the leaf extractions without the macro's wiring 7.6 % (``signoff sim signoff/arudriver.toml pga_step --corner tt --at gain=1``), and the same with aru_gain's schematic in place of its extraction 1.6 %. The top-level wiring adds 0.6 % (8.1 % flat at tt).
    The cause is the strings' own capacitance, about 2.6 pF a string in aru_gain's extraction against the 1.7 pF of the budget, which delays the feedback through Rf. The phase margin at gain 1 was 59.9 deg at tt (``signoff sim signoff/arudriver.toml pga_ac --corner tt --at gain=1``), and 5 % needs roughly 65 deg. No change to the macro's wiring reaches it.
@@ -125,6 +126,17 @@ A figure across reset
 A parameter read inside .control
    The first pga_gain deck stopped with 'TSTOP is invalid'. Its control block read the hold time as ``$&hold``, which names a vector, and no vector hold existed, so the stop time was empty.
    The deck now hands its parameters to the control block with ``.csparam``.
+
+Macro decks stuck in a transient operating point
+   With aru_gain simulated from its extraction, pga_ac took one to four minutes a run, and 5 of its 48 runs at ss_cold reached their operating point only through ngspice's transient fallback, after gmin stepping met a singular matrix at a string node (``make test`` of 2026-12-25, 20:13 UTC). Node guesses for the amplifier inside the macro did not help (``signoff sim signoff/arudriver.toml pga_ac --corner ss_cold``, still the fallback).
+   The macro's decks now carry ``.option rshunt=1e12``. The same ss_cold run reached its operating point without the fallback and ran in 13 s, with the same phase margin within 0.001 deg, and the acquisition run at ss_cold gave the same times, in 56 s for both modes.
+
+Gain margin of a loop whose phase never reaches -180 degrees
+   With the phase-lead caps in place, pga_ac at gains 2, 4 and 8 (ff_hot, 85 C) stopped with "measure f180 out of interval", because the loop's phase stays above -180 degrees up to 1 GHz, and the gain margin that the rows read was never printed.
+   pga_ac now takes the gain margin as the least attenuation wherever the phase lies beyond -180 degrees, or at 1 GHz where it never gets there, so every run prints a figure and a loop that does cross is judged at least as strictly as before.
+
+Acquisition record refused by its own sweep
+   The first ``make acquisition`` stopped with "signoff sim ... exited with 1", because signoff sim judges each acquisition row at every gain and mode that the sweep asks for, and the gain-1 rows then miss at gain 8. The sweep now accepts exit 1 from signoff sim and relies on every run folder holding both figures, which it checks.
 
 Model
 -----

@@ -660,10 +660,13 @@ def plot_acquisition(args, path):
     canvas, axes = figure(2, HEIGHT * 1.1)
     folders = []
     for gain, color in ((1, "C0"), (8, "C1")):
-        folder = bench_folder(args.runs, "pga_acquire", f"ss_cold_gain_{float(gain)}")
+        # signoff run names the folder by the row's gain, signoff sim --at by the swept value
+        named = [f"ss_cold_gain_{gain}", f"ss_cold_gain_{float(gain)}"]
+        found = [name for name in named if (Path(args.runs) / "spec" / "pga_acquire" / name).is_dir()]
+        folder = bench_folder(args.runs, "pga_acquire", found[0] if found else named[0])
         folders.append(folder)
         for (case, close, window, style), axis in zip(cases, axes[:, 0]):
-            times = rows[case, gain].get("ss_cold")
+            times = rows[case, gain].get(f"ss_cold gain={gain}") or rows[case, gain].get("ss_cold")
             if not times:
                 raise PlotError(f"{args.runs}/spec/values.csv: no {case} figure at gain {gain} and ss_cold")
             after, error = acquisition_trace(folder / "acquire.txt", close, window)

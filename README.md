@@ -2,7 +2,7 @@
 
 arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current. A low-power mode, lp, switches more rppd into the beta multiplier and cuts every current to about 0.31.
 
-Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin and the low-power mode are in place, the mode with rows of our own at every corner. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. For a chip integrator there are a LEF abstract and an xschem symbol, and PSRR and CMRR are recorded over mismatch in both modes. The model reads pd and lp, so one card holds both modes and wakes and changes mode in time. Beyond the specification, arudriver_pga places the amplifier with its gain network aru_gain on chip (gains 1, 2, 4 and 8 from two pins) and is judged on the converter's switched sampling capacitor; both new cells are drawn. The datasheet is doc/datasheet.rst. signoff/pending holds @@PENDING@@.
+Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin and the low-power mode are in place, the mode with rows of our own at every corner. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. For a chip integrator there are a LEF abstract and an xschem symbol, and PSRR and CMRR are recorded over mismatch in both modes. The model reads pd and lp, so one card holds both modes and wakes and changes mode in time. Beyond the specification, arudriver_pga places the amplifier with its gain network aru_gain on chip (gains 1, 2, 4 and 8 from two pins) and is judged on the converter's switched sampling capacitor; both new cells are drawn. The datasheet is doc/datasheet.rst. signoff/pending holds three rows: operating_point, whose reason starts with 'tool:' (the section below the results says what it is), and two rows of our own that are still missed, lp_pga_gain_error (one mismatch sample of 30 at sf_hot in lp) and model_wakeup (the model's wake-up at ss_cold), each with its figures and recorded attempts.
 
 ## Block diagram
 
@@ -116,9 +116,30 @@ Both cells are drawn. aru_gain (310.1 by 268.3 um, layout/aru_gain.py) stacks th
 
 The two configurations without a locked limits file of their own include the project's five corners from signoff/common/corners.toml.
 
-The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. The figures are from @@CIRUN@@.
+The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. The figures are from the `.ci/run` of 2026-12-25 (21:36 UTC) on a clean clone of commit b304e2a, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run.
 
-@@PGATABLE@@
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| pga_gain_error: DC gain error, every gain, source CM 0.5 and 1.5 V, each of 30 samples (tt, ss_cold, sf_hot) | at most 0.1 % | 0.075 % | 0.076 % | sf_hot |
+| lp_pga_gain_error: the same at lp = 1 | at most 0.1 % | 0.088 % | 0.106 %, missed in 1 of 30 samples (pending) | sf_hot, gain 8 |
+| pga_function: gain error at 10 kHz, 2 Vpp, nominal string, each gain | at most 0.1 % | 0.023 % | 0.034 % | sf_hot, gain 8 |
+| pga_distortion: THD at 10 kHz, 2 Vpp, gains 1 and 8 | at most -70 dB | -121.8 dB | -113.8 dB | ss_cold, gain 8 |
+| pga_output_noise: differential output noise, 1 Hz to 100 MHz, each gain | at most 0.5 mV rms | 0.348 mV | 0.398 mV | ff_hot, gain 8 |
+| pga_phase_margin: each gain at -40, 27 and 85 C, 5 pF per side | at least 55 deg | 76.3 deg | 73.6 deg | ff_hot, gain 1, 85 C |
+| pga_gain_margin: the same | at least 10 dB | 23.3 dB | 17.9 dB | sf_hot, gain 1, -40 C |
+| acquisition_tracking_g1 (tt, ss_cold, sf_hot) | at most 0.5 us | 0.21 us | 0.25 us | ss_cold |
+| acquisition_tracking_g8 | at most 1.2 us | 0.36 us | 0.57 us | sf_hot |
+| acquisition_channel_g1 | at most 1.5 us | 0.86 us | 1.21 us | ss_cold |
+| acquisition_channel_g8 | at most 3.6 us | 2.35 us | 2.99 us | ss_cold |
+| lp_acquisition_tracking_g1 | at most 1.5 us | 0.61 us | 0.76 us | sf_hot |
+| lp_acquisition_tracking_g8 | at most 4.5 us | 1.78 us | 2.33 us | sf_hot |
+| lp_acquisition_channel_g1 | at most 5 us | 2.69 us | 3.98 us | ss_cold |
+| lp_acquisition_channel_g8 | at most 11 us | 6.88 us | 8.83 us | ss_cold |
+| tap_ratio (signoff/aru_gain.toml): each tap's divider ratio against k/90 | at most 0.02 % | 0.00017 % | 0.00050 % | ff_hot |
+| overshoot_gain1 (signoff/arudriver_pga.toml, flat macro): 200 mV output step | at most 5 % | 1.70 % | 2.98 % | ff_hot |
+| overshoot_gain8 (the same) | at most 5 % | 0 % | 0.000005 % | ss_cold |
+
+The model's own rows on the modes are in the Model section. `make acquisition` (doc/acquisition.csv, 2026-12-25 21:48 to 22:03 UTC on the content of commit b304e2a) records both cases at every gain, corner and mode, gains 2 and 4 included. At the worst corner a channel change takes 1.21, 1.30, 1.89 and 2.99 us in the normal mode at gains 1, 2, 4 and 8 and 3.98, 4.61, 5.97 and 8.83 us in lp, all at ss_cold, and the datasheet turns them into sample rates.
 
 ## Results
 
@@ -179,22 +200,24 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 
 ### Release runs
 
-`signoff run --release` applies the release bars, under which nothing may be open, and compares the locked files with ../shared/lock where that exists. It was last run on commit 8d09562, with the low-power mode, and ended SIGNOFF PASS on all six configurations (2026-12-25, 13:15 to 13:32 UTC); the earlier release run, on commit 0f2e655 before lp, had also passed. In the `.ci/run` above, `signoff run` ended SIGNOFF PASS on every configuration:
+`signoff run --release` applies the release bars, under which nothing may be open, and compares the locked files with ../shared/lock where that exists. It was last run on commit 8d09562, with the low-power mode, and ended SIGNOFF PASS on all six configurations then (2026-12-25, 13:15 to 13:32 UTC). It was not run on the macro, because two rows of our own are open (signoff/pending). In the `.ci/run` of commit b304e2a:
 
-| Configuration | `signoff run` (`.ci/run`, commit 73143f9) | `signoff run --release` (commit 8d09562) |
+| Configuration | `signoff run` (`.ci/run`, commit b304e2a) | `signoff run --release` (commit 8d09562) |
 |---|---|---|
 | signoff/aru_bias.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_classab.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_cmfb.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_fold.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/aru_gain.toml | SIGNOFF PASS | not run |
 | signoff/arudriver_top.toml | SIGNOFF PASS | SIGNOFF PASS |
-| signoff/arudriver.toml | SIGNOFF PASS | SIGNOFF PASS |
+| signoff/arudriver_pga.toml | SIGNOFF PASS | not run |
+| signoff/arudriver.toml | ARU_VERDICT | SIGNOFF PASS |
 
 The runs of the two amplifier configurations print transient-fallback notes (the Operating point section below). signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
 
 ### Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds`, and each must fail the row named. In the `.ci/run` above every one was caught:
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds` (`make cells` for pair_well_on_vdd, whose configuration reads aru_fold alone), and each must fail the row named. In the `.ci/run` of commit b304e2a every one was caught:
 
 | Fault | The slip | Caught by |
 |---|---|---|
@@ -202,7 +225,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | large_snubber_cap | gate snubber caps drawn at the Miller caps' size | model_unity_gain_50p, 24.5 to 35.8 % over the corners |
 | lp_switch_on_inverter | the lp switch's gate on the lp inverter's output | lp_supply_ratio, 3.12 to 3.24 over the corners |
 | pair_well_on_vdd (signoff/aru_fold.toml) | the input pair's n-well tied to vdd instead of the tail | LVS of aru_fold |
-| gain4_tap_off_by_one (signoff/aru_gain.toml) | the gain-4 tap drawn 19 units from the input instead of 18, on both strings, in the netlist and the drawing alike | tap_ratio, @@FAULTGAIN@@ |
+| gain4_tap_off_by_one (signoff/aru_gain.toml) | the gain-4 tap drawn 19 units from the input instead of 18, on both strings, in the netlist and the drawing alike | tap_ratio, 5.56 % at every corner |
 
 ### Sweeps and records
 
@@ -214,14 +237,15 @@ The long sweeps outside CI run on the extracted cells and are recorded under doc
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt in the normal mode (12:17 to 12:22 UTC, commit 68f0526). The offset sigma is 1.26 mV and the worst output CM error 8.29 mV.
 - `make rejection` (doc/rejection.csv, and doc/rejection_tt.csv for the plot): PSRR and CMRR at 10 kHz in the gain -1 network, 30 mismatch samples at each of the five corners in both modes, 600 runs on the extracted cells (12:09 to 12:15 UTC, commit 68f0526). The least PSRR is 82.5 dB (lp = 0, ff_hot) and 73.8 dB (lp = 1, ss_cold), the least CMRR 96.1 dB and 83.0 dB (both ss_cold). 14 runs at fs_cold reached their operating point through the transient fallback. The specification sets no limit on either, since it gives no supply ripple or common-mode disturbance at the converter.
 - `make crossings` (doc/crossings.txt): the crossings above, 16 cases (13:35 to 13:41 UTC, commit 8d09562).
+- `make acquisition` (doc/acquisition.csv): acquisition of arudriver_pga in both cases at gains 1, 2, 4 and 8, every corner and both modes, 80 runs on the extracted cells (21:48 to 22:03 UTC on the content of commit b304e2a). Every run reached its operating point without the transient fallback. The figures are in the section on the macro and in the datasheet.
 - `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm, in the normal mode (13:35 to 13:44 UTC, commit 8d09562). 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23.0 to 24.2 %, the model slower) and the sampling capacitor at tt and ss_cold (18.2 and 17.0 %).
 - `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor, in the normal mode (13:44 to 14:27 UTC, commit 8d09562). On the transistors the worst is -140.3, -118.8 and -72.5 dB, all at ss_cold. The model agrees within 4.1 dB at 100 kHz and is 16 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
 
-`make crossings`, `make model-check` and `make thd` run in the normal mode only; the low-power mode's own rows are in the models configuration. They were run again on commit 8d09562, with the low-power mode built and lp held low.
+`make model-check` and `make thd` were made before the model read pd and lp, and were not run again with its modes; the normal-mode parameters that they use are fitted as before. `make crossings`, `make model-check` and `make thd` run in the normal mode only; the low-power mode's own rows are in the models configuration. They were run again on commit 8d09562, with the low-power mode built and lp held low.
 
 ### Operating point
 
-A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `.ci/run` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF) and at sf_hot and 27 C (5 and 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and at fs_cold in both modes, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1, and in the top configuration ac at fs_cold and -40 C and at sf_hot and 27 C with lp = 1; in `make margins`, 11 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point.
+A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `.ci/run` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF) and at sf_hot and 27 C (5 and 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and at fs_cold in both modes, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1, and in the top configuration ac at fs_cold and -40 C and at sf_hot and 27 C with lp = 1; in `make margins`, 11 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point. The macro's decks (pga_ac, pga_acquire, pga_noise, pga_step) carry `.option rshunt=1e12`, 1 TOhm from every node to ground. Without it their gmin stepping met a singular matrix at the strings' rppd nodes and fell back to a transient operating point; with it none fell back in the `.ci/run` of commit b304e2a, and the phase margin and acquisition times moved by under 0.01 %.
 
 Everything not met or not built is listed in signoff/pending, which the tests print. The design review table is doc/design_review.rst, the failures met while building are in doc/failures.rst, the recorded attempts are in doc/attempts/, and the peak device voltages are in doc/stress.txt.
 

@@ -321,7 +321,7 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - 1200 function transients for the gain rows would have taken about 31 minutes of CI.
      - serious
      - One transient of held DC levels per sample covers the four gains at both source CMs (16 levels, 10 us holds, 24 us in lp), about 8 s of CPU a sample, at tt and the two 3.0 V corners.
-     - The CI time that .ci/run prints: CI_TIME_FILL. The held-level deck takes about 8 s of CPU a sample, 180 runs in all.
+     - The CI time that .ci/run prints: 2156 s in the .ci/run of commit b304e2a, over the 30-minute aim, in a run that shared the machine with a two-job sweep for about 15 of its 36 minutes. The models configuration took 1445 s for its rows and 546 s for its faults. The held-level deck takes about 8 s of CPU a sample, 180 runs in all.
    * - Q4
      - A link between units that the layout adds is seen by no check, and 10 Ohm is 0.1 % of Rin at gain 8.
      - serious

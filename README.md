@@ -211,7 +211,7 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 | signoff/aru_gain.toml | SIGNOFF PASS | not run |
 | signoff/arudriver_top.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/arudriver_pga.toml | SIGNOFF PASS | not run |
-| signoff/arudriver.toml | ARU_VERDICT | SIGNOFF PASS |
+| signoff/arudriver.toml | SIGNOFF OPEN (lp_pga_gain_error and model_wakeup pending) | SIGNOFF PASS |
 
 The runs of the two amplifier configurations print transient-fallback notes (the Operating point section below). signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
 
@@ -332,7 +332,7 @@ make function      # the function bench (gain -1, 10 kHz, 2 Vpp) at tt
 make test          # cells drawn, pytest, own layout rules, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test fails.
+`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test fails. It prints its time last. On a clean clone of commit b304e2a with an empty HOME it passed in 2156 s (2026-12-25, 21:36 to 22:12 UTC), over the 30-minute aim, while a two-job `make acquisition` shared the machine for about 15 minutes of it. The models configuration takes most of it: 1445 s for its rows and 546 s for its faults.
 
 | Target | What it does |
 |---|---|

@@ -2,16 +2,17 @@ arudriver unity-feedback settling
 
 .include spice/arudriver.spice
 
-* SUPPLY FROM REST AND REFERENCE
-VDD vdd 0 pwl(0 0 5u {vdd})
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
 VREF vref 0 1.5
 
 * UNITY FEEDBACK THROUGH FLOATING STEP SOURCES
 * vinp = voutm + VSTP and vinm = voutp + VSTM, so the loop drives voutp - voutm to VSTP - VSTM.
-* At lp = 1 the edges come at 30 and 40 us, after a start-up of up to 20 us, and the record
-* ends 10 us after the second; the post takes the same times (--lp-edges, --lp-window).
-.param edge1 = {12u + lp * 18u}
-.param edge2 = {17u + lp * 23u}
+* The run starts from its operating point, and the edges come at 2 and 7 us, at lp = 1 at 2 and
+* 12 us, with a record that ends 5 and 10 us after the second; the post takes the same times
+* (--edges, --window, --lp-edges, --lp-window).
+.param edge1 = 2u
+.param edge2 = {7u + lp * 5u}
 VSTP vstp voutm pwl(0 -0.25 {edge1} -0.25 {edge1 + 5n} 0.25 {edge2} 0.25 {edge2 + 5n} -0.25)
 VSTM vstm voutp pwl(0 0.25 {edge1} 0.25 {edge1 + 5n} -0.25 {edge2} -0.25 {edge2 + 5n} 0.25)
 RSP vstp vinp 50
@@ -33,7 +34,7 @@ RLP lpsrc lp 1k
 
 XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver
 
-.tran 2n {22u + lp * 28u} 0 2n uic
+.tran 2n {12u + lp * 10u} 0 2n
 
 .control
 set num_threads=1

@@ -59,7 +59,7 @@ wrdata startup_ramp.txt ocm vd idd v(vdd)
 * ramp at fs_cold on the schematic, where the bias starts.
 alterparam ramp = 10m
 reset
-tran 0.25u 10.04m 0 0.25u uic
+tran 1u 10.04m 0 1u uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)

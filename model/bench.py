@@ -87,8 +87,9 @@ DOWN_CURRENT = 1e-6
 MODE_FOLDERS = {False: "normal", True: "lp"}
 
 
-# Two runs at a time: the bench's own runs are independent, and signoff starts several benches at once.
-RUNS_AT_ONCE = 2
+# Three runs at a time: the bench's own runs are independent, and signoff starts several benches at once.
+# The fault that this bench catches runs it alone at two corners at a time, where two left cores idle.
+RUNS_AT_ONCE = 3
 
 
 class BenchError(Exception):
@@ -517,13 +518,14 @@ def compare_modes(folder, header, netlist, osdi, parameters):
     def model(text, source, lp=False):
         return model_text(text, header, osdi, parameters, source, lp)
 
+    # The longest runs go first.
     run_all(folder, [
-        ("lp_settle", transistor(settle_text(SETTLE_STEP, "lp_settle.txt"), SETTLE_DECK, True), ["lp_settle.txt"]),
-        ("transistor_mode", transistor(mode_text("transistor_mode.txt"), MODE_DECK), ["transistor_mode.txt"]),
-        ("transistor_wakeup", transistor(wakeup_text("transistor_wakeup"), WAKEUP_DECK),
-         [f"transistor_wakeup_{case}.txt" for case in WAKE_CASES]),
         ("transistor_lp_wakeup", transistor(wakeup_text("transistor_lp_wakeup"), WAKEUP_DECK, True),
          [f"transistor_lp_wakeup_{case}.txt" for case in WAKE_CASES]),
+        ("transistor_wakeup", transistor(wakeup_text("transistor_wakeup"), WAKEUP_DECK),
+         [f"transistor_wakeup_{case}.txt" for case in WAKE_CASES]),
+        ("transistor_mode", transistor(mode_text("transistor_mode.txt"), MODE_DECK), ["transistor_mode.txt"]),
+        ("lp_settle", transistor(settle_text(SETTLE_STEP, "lp_settle.txt"), SETTLE_DECK, True), ["lp_settle.txt"]),
         ("lp_model_settle", model(settle_text(SETTLE_STEP, "lp_model_settle.txt"), SETTLE_DECK, True),
          ["lp_model_settle.txt"]),
         ("model_mode", model(mode_text("model_mode.txt"), MODE_DECK), ["model_mode.txt"]),

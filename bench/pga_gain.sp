@@ -62,7 +62,9 @@ save ainp ainm voutp voutm
 
 * Only the held levels are read, and each is a DC solution, so the step control may be loose:
 * trtol = 30 halves the run, and the figures move by about 1e-5 of the gain.
-option trtol=30
+* rshunt puts 1 TOhm from every node to ground, as in the other macro decks: without it one mismatch
+* sample at ss_cold in lp lost its step during the supply ramp (timestep too small at a pad diode).
+option trtol=30 rshunt=1e12
 let stop = lead + 16 * hold
 tran 1u $&stop 0 1u uic
 

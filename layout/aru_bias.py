@@ -46,7 +46,7 @@ outer = bias.group(rings[0][1] - 2 * WELL_MARGIN - WELL_GAP, legs, [unit(device[
 mirror = row({"A": "XMN1", "B": "XMN2", "C": "XMN5", "E": "XMN3", "D": "XMN1"}, "DABCECBAD")
 pull_down = replace(device["XMS2"], width=device["XMS2"].width / 2, fingers=2)   # two fingers, the mirror's height
 others = [unit(pull_down, 2)] + [unit(device[name]) for name in
-                                 ("XMS1", "XMN4", "XMDN", "XMQN", "XMQS", "XMQD", "XMLN", "XMLA", "XMLB")]
+                                 ("XMS1", "XMN4", "XMN4L", "XMN4S", "XMDN", "XMQN", "XMQS", "XMQD", "XMLN", "XMLA", "XMLB")]
 outer = bias.group(outer[1] - WELL_MARGIN - WELL_GAP, mirror, others, "ptap", "vss",
                    upper_gates=["vbn"], lower_gates=["su", "vcn", "pd", "lp", "lpb"])
 

@@ -28,10 +28,16 @@ XMN5 vbp vbn vss vss sg13_hv_nmos w=16u l=4u ng=2     ; 2 uA
 XMP5 vbp vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=2     ; source density, 0.125 uA/um
 
 * CASCODE GATES
+* In lp MN4 and the fold's NMOS cascodes run in weak inversion, where vcn's margin over a cascode Vgs
+* shrinks to a few n Ut and the fold's sinks reach the edge of triode at 3.0 V. MN4L then joins MN4 in
+* series, a 6 um device in all, which raises vcn and the sinks' Vds in lp alone; MN4S shorts it while
+* lp is low, so that the normal mode keeps the 4 um device and its headroom at ff_hot.
 XMN3 vcp vbn vss vss sg13_hv_nmos w=8u l=4u           ; 1 uA
 XMP3 vcp vcp vdd vdd sg13_hv_pmos w=2.5u l=4u          ; cascode Vsg plus about 0.25 V
 XMP4 vcn vbp vdd vdd sg13_hv_pmos w=8u l=2u           ; 1 uA
-XMN4 vcn vcn vss vss sg13_hv_nmos w=0.6u l=4u          ; cascode Vgs plus about 0.25 V
+XMN4 vcn vcn vn4 vss sg13_hv_nmos w=0.6u l=4u         ; cascode Vgs plus about 0.25 V
+XMN4L vn4 vcn vss vss sg13_hv_nmos w=0.6u l=2u        ; 2 um more in series while lp is high
+XMN4S vn4 lpb vss vss sg13_hv_nmos w=1u l=0.6u        ; shorts MN4L while lp is low; rated length
 
 * LOW-POWER SWITCH
 * The switch's gate lpg is held low, R1 alone, while lp is low and in power-down. With lp high, MLC

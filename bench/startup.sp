@@ -55,8 +55,10 @@ let idd = -i(vdd)
 wrdata startup_ramp.txt ocm vd idd v(vdd)
 
 * FROM REST, 10 MS RAMP
-* The step is held to 0.25 us, because at 1 us and 0.5 us the solver lost its step near 0.86 V of the
-* ramp at fs_cold on the schematic, where the bias starts.
+* The step is held to 1 us. With an earlier bias on the schematic, 1 us and 0.5 us lost the step near
+* 0.86 V of the ramp at fs_cold, where the bias starts, and 0.25 us was used; today's cells ran at 1 us
+* at every corner in both modes, extracted and at fs_cold and ss_cold on the schematic, with the same
+* start-up times as at 0.25 us (signoff sim signoff/arudriver.toml startup --at lp=0,1).
 alterparam ramp = 10m
 reset
 tran 1u 10.04m 0 1u uic

@@ -476,7 +476,7 @@ With lp high the beta multiplier's resistor grows from R1 to 3.17 R1 (RL, thirte
      -
      - at most 1 %
 
-In lp the start-up and wake-up checks expect the low-power supply current (37 uA at tt in the gain -1 network, within 60 %), and the settle deck's edges come at 30 and 40 us. The mode change raises lp at 25 us and drops it at 40 us while the gain -1 network holds -1 V at the output. The edge into lp takes the longer, since the bias moves only once the switch's gate has charged, and each edge must end with the supply current of the mode that it went to. The CMFB degeneration and the gate snubbers are not switched with lp, and the margins above are taken with them fixed. Distortion in lp is 30 to 35 dB higher than in the normal mode, because the loop gain at 10 kHz falls with the unity-gain frequency, but the gain error stays within 0.021 %.
+In lp the start-up and wake-up checks expect the low-power supply current (37 uA at tt in the gain -1 network, within 60 %), and the settle deck's edges come at 12 and 22 us instead of 5 and 10 us. The mode change raises lp at 25 us and drops it at 40 us while the gain -1 network holds -1 V at the output. The edge into lp takes the longer, since the bias moves only once the switch's gate has charged, and each edge must end with the supply current of the mode that it went to. The CMFB degeneration and the gate snubbers are not switched with lp, and the margins above are taken with them fixed. Distortion in lp is 30 to 35 dB higher than in the normal mode, because the loop gain at 10 kHz falls with the unity-gain frequency, but the gain error stays within 0.021 %.
 
 Loads, noise and large signal
 -----------------------------

@@ -286,7 +286,7 @@ The finished design was read on a clean clone with its run folders, and the mode
    * - P4
      - The normal benches at lp = 1 would fail a working low-power mode and pass a broken one.
      - serious
-     - In a run at lp = 1 the start-up and wake-up checks expect 37 uA, the lp figure at tt, within the same 60 %, and the settle deck's edges come at 30 and 40 us. lp_supply_ratio holds the lp current to 0.35 of the normal one at every corner.
+     - In a run at lp = 1 the start-up and wake-up checks expect 37 uA, the lp figure at tt, within the same 60 %, and the settle deck's edges come at 12 and 22 us instead of 5 and 10 us. lp_supply_ratio holds the lp current to 0.35 of the normal one at every corner.
      - lp_supply_ratio, and the fault lp_switch_on_inverter (the switch's gate on the lp inverter's output), which that row caught in the same run.
 
 The operating_point 'tool:' row was checked and stands. The ac deck at fs_cold with every rhigh replaced by an ideal resistor converged by dynamic gmin stepping, and its margins moved by 0.1 deg and 0.1 dB.

@@ -44,7 +44,12 @@ Gain error of arudriver_pga in lp at 3.0 V
    The row lp_pga_gain_error read 0.105 % in sample 5 at sf_hot and 0.091 % in the same sample at ss_cold, against 0.063 % and 0.061 % for the worst sample in the normal mode (``signoff sim signoff/arudriver.toml pga_gain --samples 30``). Both corners run at 3.0 V, and ff_hot and fs_cold at 3.6 V stay at 0.067 % and 0.065 %.
    Mismatch gives that sample -0.060 % at gain 8 in both modes. In lp the amplifier's gain between the two held levels, read from its own input pins, falls to 84.6 dB at gain 8 with the summing node at 1.5 V (source CM 1.5 V) and 94.3 dB at 0.6 V, where the ac bench finds 95.5 dB of loop gain at rest, so 101.5 dB open loop, at sf_hot in lp. That adds -0.045 % at gain 8 and 1.5 V source CM. A hand run of the same sample with reltol = 1e-6 gave the same figures to four digits.
    The cause is the fold's NMOS half. MN4 sets vcn a cascode Vgs plus a margin, and at the lp current MN4 and the cascodes run in weak inversion, where the margin shrinks: cn stood at 0.145 V at sf_hot and 0.103 V at ss_cold in lp, and the fixed sinks and the CM injection devices sat at the edge of triode (gm/gds of 45 and 21 at sf_hot). At 1.5 V source CM the strings draw no standing current, so the NMOS output device takes part of the signal and gn moves by 28 mV between the levels, against 9 mV at 0.5 V source CM, where the PMOS output device carries the strings' current (hand deck of the two held levels with ``op`` on the schematic, every MOS listed).
-   No fix is in the sources yet. Lengthening MN4 from 4 um to 6 um, with no change of current, raised cn to 0.195 V at sf_hot in lp and the amplifier's gain between the levels from 87.7 dB to 96.9 dB on the schematic, and the lp row read 0.065 % at worst (sf_hot) on the configured netlists, but output_common_mode_samples rose from 7.23 mV to 9.06 mV (Gain error of arudriver_pga in lp, attempt 1).
+   Lengthening MN4 from 4 um to 6 um, with no change of current, raised cn to 0.195 V at sf_hot in lp and the amplifier's gain between the levels from 87.7 dB to 96.9 dB on the schematic, and the lp row read 0.065 % at worst (sf_hot) on the configured netlists, but output_common_mode_samples rose from 7.23 mV to 9.06 mV (Gain error of arudriver_pga in lp, attempt 1).
+   MN4 now gains 2 um in series only while lp is high (MN4L, shorted by MN4S while lp is low), so the normal mode keeps its vcn. The share that lp adds to each sample's gain error fell from 0.052 % at most to 0.010 % at sf_hot, and the row read 0.062 % at worst (ss_cold) on the configured netlists (Gain error of arudriver_pga in lp, attempt 2).
+
+A mismatch sample lost at a pad diode
+   Once the bias gained MN4L and MN4S, sample 2 of pga_gain at ss_cold in lp stopped 1.39 us into the supply ramp with 'timestep too small' at the pad diode on ainp (``signoff sim signoff/arudriver.toml pga_gain --corner ss_cold --samples 30 --at lp=1``). The same run ended with trtol = 7, with a 0.5 us step or with rshunt = 1e12, at the same figure within 0.0003 %, so it was the step control, not the circuit.
+   The deck now carries rshunt = 1e12, as the macro's other decks do, and all 180 runs of both modes at tt, ss_cold and sf_hot ended.
 
 Overshoot of the drawn macro at gain 1
    The flat arudriver_pga overshot a 200 mV output step at gain 1 by 5.2 % (ss_cold) to 11.7 % (ff_hot), against 5 % (``signoff run signoff/arudriver_pga.toml``, row overshoot_gain1). At gain 8 it did not overshoot. At tt the schematic gave 1.8 %, the leaf extractions without the macro's wiring 7.6 % (``signoff sim signoff/arudriver.toml pga_step --corner tt --at gain=1``), and the same with aru_gain's schematic in place of its extraction 1.6 %. The top-level wiring adds 0.6 % (8.1 % flat at tt).

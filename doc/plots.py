@@ -26,7 +26,7 @@ REJECTION_AGREEMENT = 0.002  # dB, tt curves against the rounded worst of the re
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100
 
 # Bench timing, as drawn in bench/settle.sp and bench/wakeup.sp
-SETTLE_EDGES = (2e-6, 7e-6)
+SETTLE_EDGES = (5e-6, 10e-6)
 SETTLE_WINDOW = 4.9e-6     # edge to the next edge or the end
 SETTLE_SHOWN = 1.6e-6
 SETTLE_BAND = 0.0005       # of the 1 V step

@@ -88,7 +88,7 @@ MODE_FOLDERS = {False: "normal", True: "lp"}
 
 
 # Three runs at a time: the bench's own runs are independent, and signoff starts several benches at once.
-# The fault that this bench catches runs it alone at two corners at a time, where two left cores idle.
+# The fault that this bench catches runs it alone, two corners at a time, where two runs each left cores idle.
 RUNS_AT_ONCE = 3
 
 
@@ -429,18 +429,27 @@ def mode_runs(header, netlist, vdd, lp):
     return [(f"{MODE_FOLDERS[lp]}/{name}", text, outputs) for name, text, outputs in runs]
 
 
-def fit_model(folder, header, netlist, vdd):
-    """Runs the transistor records of both modes and of the bias block in folder, and returns one
-    parameter set that holds both modes."""
-    # The longest runs go first, so that two at a time finish close together.
+def fit_runs(header, netlist, vdd):
+    """The transistor records of both modes and of the bias block that the fit reads, the two steps first."""
     runs = mode_runs(header, netlist, vdd, True) + mode_runs(header, netlist, vdd, False)
     runs.sort(key=lambda entry: not entry[0].endswith("/step"))
     runs.append(("bias_modes", transistor_text(BIAS_DECK.read_text(), header, netlist, BIAS_DECK),
                  ["bias_modes.txt", "bias_lp_wake.txt"]))
-    run_all(folder, runs)
+    return runs
+
+
+def fitted(folder, vdd):
+    """One parameter set that holds both modes, from the records of fit_runs in folder."""
     normal = fit.fit(Path(folder) / MODE_FOLDERS[False], vdd, False)
     low = fit.fit(Path(folder) / MODE_FOLDERS[True], vdd, True)
     return fit.both_modes(normal, low, fit.fit_bias_records(folder))
+
+
+def fit_model(folder, header, netlist, vdd):
+    """Runs the transistor records of both modes and of the bias block in folder, and returns one
+    parameter set that holds both modes."""
+    run_all(folder, fit_runs(header, netlist, vdd))
+    return fitted(folder, vdd)
 
 
 # COMPARISONS
@@ -510,22 +519,29 @@ def mode_times(path):
     return times
 
 
-def compare_modes(folder, header, netlist, osdi, parameters):
-    """Settling in lp, wake-up in both modes and the mode change, on the transistors and on the model."""
+def transistor_runs(header, netlist):
+    """The transistors' transient records that the comparisons read. None needs the model, so they
+    run beside the fit's records."""
     def transistor(text, source, lp=False):
         return transistor_text(text, header, netlist, source, lp)
 
-    def model(text, source, lp=False):
-        return model_text(text, header, osdi, parameters, source, lp)
-
-    # The longest runs go first.
-    run_all(folder, [
+    return [
+        ("lp_settle", transistor(settle_text(SETTLE_STEP, "lp_settle.txt"), SETTLE_DECK, True), ["lp_settle.txt"]),
         ("transistor_lp_wakeup", transistor(wakeup_text("transistor_lp_wakeup"), WAKEUP_DECK, True),
          [f"transistor_lp_wakeup_{case}.txt" for case in WAKE_CASES]),
         ("transistor_wakeup", transistor(wakeup_text("transistor_wakeup"), WAKEUP_DECK),
          [f"transistor_wakeup_{case}.txt" for case in WAKE_CASES]),
         ("transistor_mode", transistor(mode_text("transistor_mode.txt"), MODE_DECK), ["transistor_mode.txt"]),
-        ("lp_settle", transistor(settle_text(SETTLE_STEP, "lp_settle.txt"), SETTLE_DECK, True), ["lp_settle.txt"]),
+        ("settle", transistor(settle_text(SETTLE_STEP, "settle.txt"), SETTLE_DECK), ["settle.txt"]),
+    ]
+
+
+def model_runs(header, osdi, parameters):
+    """The model's transient records on the same decks."""
+    def model(text, source, lp=False):
+        return model_text(text, header, osdi, parameters, source, lp)
+
+    return [
         ("lp_model_settle", model(settle_text(SETTLE_STEP, "lp_model_settle.txt"), SETTLE_DECK, True),
          ["lp_model_settle.txt"]),
         ("model_mode", model(mode_text("model_mode.txt"), MODE_DECK), ["model_mode.txt"]),
@@ -533,7 +549,13 @@ def compare_modes(folder, header, netlist, osdi, parameters):
          [f"model_wakeup_{case}.txt" for case in WAKE_CASES]),
         ("model_lp_wakeup", model(wakeup_text("model_lp_wakeup"), WAKEUP_DECK, True),
          [f"model_lp_wakeup_{case}.txt" for case in WAKE_CASES]),
-    ])
+        ("model_settle", model(settle_text(SETTLE_STEP, "model_settle.txt"), SETTLE_DECK), ["model_settle.txt"]),
+    ]
+
+
+def compare_modes(folder):
+    """Settling in lp, wake-up in both modes and the mode change, on the transistors and on the model,
+    from the records of transistor_runs and model_runs."""
     figures = {}
 
     # SETTLING IN LP
@@ -573,10 +595,7 @@ def compare(folder, header, netlist, osdi, parameters, lp=False):
 
     figures = {}
 
-    # SETTLING ON THE SETTLE BENCH'S OWN STEP
-    run_all(folder, [("settle", transistor(settle_text(SETTLE_STEP, "settle.txt"), SETTLE_DECK), ["settle.txt"]),
-                     ("model_settle", model(settle_text(SETTLE_STEP, "model_settle.txt"), SETTLE_DECK),
-                      ["model_settle.txt"])])
+    # SETTLING ON THE SETTLE BENCH'S OWN STEP, FROM THE RECORDS OF transistor_runs AND model_runs
     transistor_time = settle_time(folder / "settle.txt", lp)
     model_time = settle_time(folder / "model_settle.txt", lp)
     figures["settle_error_pct"] = error_pct(model_time, transistor_time)
@@ -631,10 +650,16 @@ def main():
         folder, header, netlist, vdd, lp = environment()
         if lp:
             raise BenchError("the bench fits and compares both modes in one run at lp = 0")
-        parameters = fit_model(folder, header, netlist, vdd)
+        # The two steps of the fit and the transistors' transient records are the long runs, so they go
+        # first and together; the fit's short records fill in beside them.
+        fitting = fit_runs(header, netlist, vdd)
+        steps = [entry for entry in fitting if entry[0].endswith("/step")]
+        run_all(folder, steps + transistor_runs(header, netlist) + [entry for entry in fitting if entry not in steps])
+        parameters = fitted(folder, vdd)
         osdi = compile_model(folder)
+        run_all(folder, model_runs(header, osdi, parameters))
         figures = compare(folder, header, netlist, osdi, parameters)
-        figures.update(compare_modes(folder, header, netlist, osdi, parameters))
+        figures.update(compare_modes(folder))
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

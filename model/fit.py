@@ -13,10 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from measure import MeasureError, read_wrdata  # noqa: E402
 
 # Slew step, another size than the settle bench's 1 V
-EDGES = (2e-6, 7e-6)
+EDGES = (5e-6, 10e-6)
 DIRECTIONS = (1, -1)
 WINDOW = 4.9e-6
-LP_EDGES = (2e-6, 12e-6)    # the settle deck's edges at lp = 1
+LP_EDGES = (12e-6, 22e-6)     # the settle deck's edges at lp = 1
 LP_WINDOW = 9.9e-6
 STEP = 2.0
 INPUT_EDGE = 5e-9

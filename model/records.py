@@ -68,8 +68,8 @@ def distortion(path, freq, periods):
 
 
 # SETTLING CASES
-# The settle bench's edges: + at 2 us, - at 7 us, each judged over 4.9 us.
-EDGES = (2e-6, 7e-6)
+# The settle bench's edges: + at 5 us, - at 10 us, each judged over 4.9 us.
+EDGES = (5e-6, 10e-6)
 DIRECTIONS = (1, -1)
 WINDOW = 4.9e-6
 BAND = 0.0005
@@ -119,14 +119,12 @@ def sar_text(output):
     sampling = f"""{SETTLE_LOADS[1]}
 
 * SAR SAMPLING CAPACITORS
-* Each starts charged to the opposite code, held there by .ic through the operating point, so the
-* switch at 2 us shares a full code of charge with the outputs.
-CSP sarp 0 {SAR_CAPACITOR}
-CSM sarm 0 {SAR_CAPACITOR}
-.ic v(sarp)={low:.6g} v(sarm)={high:.6g}
+* Each starts charged to the opposite code, so the switch at 5 us shares a full code of charge with the outputs.
+CSP sarp 0 {SAR_CAPACITOR} ic={low:.6g}
+CSM sarm 0 {SAR_CAPACITOR} ic={high:.6g}
 SSP voutp sarp sample 0 sampling
 SSM voutm sarm sample 0 sampling
-VSAMPLE sample 0 pwl(0 0 2u 0 2.005u 1)
+VSAMPLE sample 0 pwl(0 0 5u 0 5.005u 1)
 .model sampling sw vt=0.5 vh=0.1 ron={SAR_SWITCH} roff=1e12"""
     text = replace_once(text, SETTLE_LOADS[1], sampling, SETTLE_DECK)
     return replace_once(text, "wrdata settle.txt", f"wrdata {output}", SETTLE_DECK)

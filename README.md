@@ -48,7 +48,7 @@ With lp high every current of the amplifier falls to about 0.31 of its normal va
 
 A PMOS switch of 40 by 0.5 um shorts RL in the normal mode. Its on-resistance is 0.35 to 0.40 % of R1 over the corners, read as the ratio of the voltages across the two. Its gate, lpg, is held low while lp is low and in power-down. With lp high it is charged from a copy of the bias current once vbp is down, so the bias starts and wakes at the normal current on R1 alone and takes RL about 1.5 to 2 us later. Without that, MN5 would pull vbp's 2 pF down from VDD at the low-power current alone, and wake-up would take most of its 10 us. The CMFB degeneration, the gate snubbers and the start-up pull-up are not switched. Their ratios move, but the margins below hold with them fixed. The start-up's hold-down MS2 is gated by vcn instead of vbn, because at the low-power current vbn left it too weak at the cold corners and the start-up fed the bias (doc/failures.rst).
 
-Every lp row is a normal row's bench run at lp = 1, with lp driven as lp times VDD through 1 kOhm. The rows are our own, in signoff/arudriver.toml, and run at every corner. The start-up and wake-up checks then expect 37 uA, the low-power supply current at tt in the gain -1 network, with the normal rows' 60 % tolerance. The settle deck's edges come at 30 and 40 us instead of 12 and 17 us, after the longer start-up. A stuck switch would pass most lp rows on the normal current, so lp_supply_ratio holds the low-power current to at most 0.35 of the normal one at every corner, and the fault lp_switch_on_inverter (the switch's gate on the lp inverter's output) must fail it.
+Every lp row is a normal row's bench run at lp = 1, with lp driven as lp times VDD through 1 kOhm. The rows are our own, in signoff/arudriver.toml, and run at every corner. The start-up and wake-up checks then expect 37 uA, the low-power supply current at tt in the gain -1 network, with the normal rows' 60 % tolerance. The settle deck's edges come at 12 and 22 us instead of 5 and 10 us, after the longer start-up, and the record is 10 us longer. A stuck switch would pass most lp rows on the normal current, so lp_supply_ratio holds the low-power current to at most 0.35 of the normal one at every corner, and the fault lp_switch_on_inverter (the switch's gate on the lp inverter's output) must fail it.
 
 Both modes, from the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clone of commit 73143f9, on the extracted leaf cells with the top-level wire loads. "Worst" is over the five corners, and over -40, 27 and 85 C for the margins.
 

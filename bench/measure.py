@@ -200,6 +200,33 @@ def wakeup_time(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff,
     return (exit_time - start if exit_time is not None else 0.0), down_current
 
 
+# POWER-UP IN EITHER SUPPLY ORDER
+
+def power_up(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff, vdiff_tol,
+             expected_current, current_tol, band, step, held_until=None, held_window=10e-6):
+    """Both supplies ramped in turn, the later one's ramp ending at start. The end state is judged as in
+    wake-up. With held_until, the earlier supply stood alone until then: the mean supply current over the last
+    held_window before it and the peak over the whole stretch before it are returned too."""
+    if not time[0] < start < time[-1]:
+        raise MeasureError(f"start at {start * 1e6:.4g} us is outside the record")
+    held_mean = held_peak = None
+    if held_until is not None:
+        if not time[0] + held_window <= held_until <= start:
+            raise MeasureError(f"held stretch ending at {held_until * 1e6:.4g} us does not fit before {start * 1e6:.4g} us")
+        before = time < held_until
+        window = before & (time >= held_until - held_window)
+        held_mean = float(current[window].mean())
+        held_peak = float(current[before].max())
+
+    final_ocm, final_current, final_vdiff = end_state(time, ocm, vdiff, current, start, vref, ocm_tol,
+                                                      expected_current, current_tol)
+    if abs(final_vdiff - expected_vdiff) > vdiff_tol:
+        raise MeasureError(f"differential output ends at {final_vdiff:.4g} V, {expected_vdiff:.4g} +/- {vdiff_tol:.3g} V expected")
+    after = time >= start
+    exit_time = last_exit(time[after], vdiff[after], final_vdiff, band * step)
+    return (exit_time - start if exit_time is not None else 0.0), held_mean, held_peak
+
+
 # MODE CHANGE
 
 def mode_change(time, ocm, vdiff, current, edges, window, held, step, band, vref, ocm_tol,
@@ -341,6 +368,18 @@ def run_mode(args):
     return {"time_us": elapsed * 1e6, "ocm_error_mv": ocm_error * 1e3}
 
 
+def run_power_up(args):
+    time, (ocm, vdiff, current) = read_wrdata(data_file(args, "power_up.txt"), 3)
+    elapsed, held_mean, held_peak = power_up(
+        time, ocm, vdiff, current, args.start, args.vref, args.ocm_tol, args.vdiff, args.vdiff_tol,
+        args.current, args.current_tol, args.band, args.step, args.held_until)
+    figures = {"time_us": elapsed * 1e6}
+    if args.held_until is not None:
+        figures["held_supply_na"] = held_mean * 1e9
+        figures["held_peak_ua"] = held_peak * 1e6
+    return figures
+
+
 def run_function(args):
     time, (source, vdiff, ocm) = read_wrdata(data_file(args, "function.txt"), 3)
     gain_error, ocm_error = function_errors(time, source, vdiff, ocm, args.freq, args.periods, args.vref, args.gain)
@@ -431,6 +470,19 @@ def parser():
     mode.add_argument("--step", type=positive(float), default=1.0, help="differential output the band refers to, V")
     mode.set_defaults(run=run_mode)
 
+    power = commands.add_parser("power_up", help="end state after both supplies ramp in turn, and the current while one stands alone")
+    power.add_argument("--start", type=float, required=True, help="instant the later supply's ramp ends, s")
+    power.add_argument("--held-until", type=float, help="instant the later supply starts to rise, when the earlier one stood alone before it, s")
+    power.add_argument("--vref", type=positive(float), default=1.5)
+    power.add_argument("--ocm-tol", type=positive(float), default=0.010, help="final output CM against vref, V")
+    power.add_argument("--vdiff", type=float, required=True, help="expected final differential output, V")
+    power.add_argument("--vdiff-tol", type=positive(float), default=0.02, help="final differential output against --vdiff, V")
+    power.add_argument("--current", type=positive(float), required=True, help="operating supply current, A")
+    power.add_argument("--current-tol", type=positive(float), default=0.3, help="final current against --current, fraction")
+    power.add_argument("--band", type=positive(float), default=0.0005, help="settling band, fraction of --step")
+    power.add_argument("--step", type=positive(float), default=1.0, help="differential output step the band refers to, V")
+    power.set_defaults(run=run_power_up)
+
     function = commands.add_parser("function", help="closed-loop gain error, output CM error and THD in function.txt")
     function.add_argument("--freq", type=positive(float), default=10e3)
     function.add_argument("--periods", type=positive(int), default=4, help="whole periods at the end of the record")
@@ -439,7 +491,7 @@ def parser():
     function.add_argument("--harmonics", type=positive(int), default=9, help="highest harmonic in the THD of the differential output")
     function.set_defaults(run=run_function)
 
-    for command in (settle, startup, wakeup, mode, function):
+    for command in (settle, startup, wakeup, mode, power, function):
         command.add_argument("--file", help="data file instead of the default one; a relative path is taken in $SIGNOFF_DIR")
     return main_parser
 

@@ -5,15 +5,16 @@ arudriver_pga gain at 10 kHz
 
 * SUPPLY FROM REST AND REFERENCE
 VDD vdd 0 pwl(0 0 2u {vdd})
+VDDD vddd 0 {vddd}
 VREF vref 0 1.5
 
 * GAIN BITS
 .param gain = 1
 .param g0level = {(gain == 2 || gain == 8) ? 1 : 0}
 .param g1level = {(gain >= 4) ? 1 : 0}
-EG0 g0src 0 vdd 0 {g0level}
+EG0 g0src 0 vddd 0 {g0level}
 RG0 g0src g0 1k
-EG1 g1src 0 vdd 0 {g1level}
+EG1 g1src 0 vddd 0 {g1level}
 RG1 g1src g1 1k
 
 * SOURCE, 2 VPP DIFFERENTIAL AT THE OUTPUT ABOUT 1.5 V, 50 OHM PER SIDE
@@ -40,10 +41,10 @@ RPD pdsrc pd 1k
 
 * LOW-POWER MODE
 .param lp = 0
-ELP lpsrc 0 vdd 0 {lp}
+ELP lpsrc 0 vddd 0 {lp}
 RLP lpsrc lp 1k
 
-XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga
+XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 vddd arudriver_pga
 
 * The post reads the last four periods, and the first 50 us cover start-up and settling.
 .control

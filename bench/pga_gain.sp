@@ -7,6 +7,7 @@ arudriver_pga DC gain at every gain and two source common modes
 * The run starts from rest with uic, so every sample comes up through its own start-up,
 * which the first hold's lead also covers.
 VDD vdd 0 pwl(0 0 2u {vdd})
+VDDD vddd 0 {vddd}
 VREF vref 0 1.5
 
 * HELD LEVELS
@@ -20,8 +21,8 @@ VREF vref 0 1.5
 .csparam hold = {hold}
 .csparam lead = {lead}
 VSIGN sign 0 pulse(1 -1 {lead + hold} {edge} {edge} {hold - edge} {2 * hold})
-VG0 g0src 0 pulse(0 {vdd} {lead + 2 * hold} {edge} {edge} {2 * hold - edge} {4 * hold})
-VG1 g1src 0 pulse(0 {vdd} {lead + 4 * hold} {edge} {edge} {4 * hold - edge} {8 * hold})
+VG0 g0src 0 pulse(0 {vddd} {lead + 2 * hold} {edge} {edge} {2 * hold - edge} {4 * hold})
+VG1 g1src 0 pulse(0 {vddd} {lead + 4 * hold} {edge} {edge} {4 * hold - edge} {8 * hold})
 VCM cm 0 pwl(0 0.5 {lead + 8 * hold} 0.5 {lead + 8 * hold + edge} 1.5)
 RG0 g0src g0 1k
 RG1 g1src g1 1k
@@ -29,8 +30,8 @@ RG1 g1src g1 1k
 * SOURCE, 50 OHM PER SIDE
 * The gain (1 + g0) (1 + 3 g1) sets the differential source to half of full scale at the output.
 * Both sides follow the supply ramp, so that no pin leaves 0 V to VDD at start-up.
-BSP srcp 0 v = v(vdd) / {vdd} * (v(cm) + 0.25 * v(sign) / ((1 + v(g0src) / {vdd}) * (1 + 3 * v(g1src) / {vdd})))
-BSM srcm 0 v = v(vdd) / {vdd} * (v(cm) - 0.25 * v(sign) / ((1 + v(g0src) / {vdd}) * (1 + 3 * v(g1src) / {vdd})))
+BSP srcp 0 v = v(vdd) / {vdd} * (v(cm) + 0.25 * v(sign) / ((1 + v(g0src) / {vddd}) * (1 + 3 * v(g1src) / {vddd})))
+BSM srcm 0 v = v(vdd) / {vdd} * (v(cm) - 0.25 * v(sign) / ((1 + v(g0src) / {vddd}) * (1 + 3 * v(g1src) / {vddd})))
 RSP srcp ainp 50
 RSM srcm ainm 50
 
@@ -51,10 +52,10 @@ RPD pdsrc pd 1k
 
 * LOW-POWER MODE
 .param lp = 0
-ELP lpsrc 0 vdd 0 {lp}
+ELP lpsrc 0 vddd 0 {lp}
 RLP lpsrc lp 1k
 
-XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga
+XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 vddd arudriver_pga
 
 .control
 set num_threads=1

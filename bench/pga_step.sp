@@ -5,6 +5,7 @@ arudriver_pga small step
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
 VREF vref 0 1.5
 
 * SOURCE, MINUS TO PLUS 100 MV AT THE OUTPUTS ABOUT 1.5 V
@@ -29,19 +30,19 @@ RPD pdsrc pd 1k
 
 * LOW-POWER MODE
 .param lp = 0
-ELP lpsrc 0 vdd 0 {lp}
+ELP lpsrc 0 vddd 0 {lp}
 RLP lpsrc lp 1k
 
 * GAIN BITS
 .param gain = 1
 .param g0level = {(gain == 2 || gain == 8) ? 1 : 0}
 .param g1level = {(gain >= 4) ? 1 : 0}
-EG0 g0src 0 vdd 0 {g0level}
+EG0 g0src 0 vddd 0 {g0level}
 RG0 g0src g0 1k
-EG1 g1src 0 vdd 0 {g1level}
+EG1 g1src 0 vddd 0 {g1level}
 RG1 g1src g1 1k
 
-XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga
+XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 vddd arudriver_pga
 
 * rshunt puts 1 TOhm from every node to ground. Without it gmin stepping met a singular matrix at the
 * strings' rppd nodes and fell back to a transient operating point for minutes. The phase margin and the

@@ -1,12 +1,13 @@
-.subckt arudriver_pga ainp ainm voutp voutm vref vdd vss pd lp g0 g1
-XCORE ainp ainm voutp voutm vref vdd vss pd lp g0 g1 voutp voutm arudriver_pga_split
+.subckt arudriver_pga ainp ainm voutp voutm vref vdd vss pd lp g0 g1 vddd
+XCORE ainp ainm voutp voutm vref vdd vss pd lp g0 g1 vddd voutp voutm arudriver_pga_split
 .ends
 
 * The strings' output ends are brought out as their own pins, so that the ac bench can put its
 * loop-gain probe between them and the amplifier outputs. arudriver_pga joins them.
-.subckt arudriver_pga_split ainp ainm voutp voutm vref vdd vss pd lp g0 g1 endp endm
-XAMP vinp vinm voutp voutm vref vdd vss pd lp arudriver
-XGAIN ainp ainm endp endm vinp vinm vdd vss g0 g1 aru_gain
+.subckt arudriver_pga_split ainp ainm voutp voutm vref vdd vss pd lp g0 g1 vddd endp endm
+XCTRL pd lp g0 g1 pd_hv lp_hv g0_hv g1_hv vddd vdd vss aru_ctrl
+XAMP vinp vinm voutp voutm vref vdd vss pd_hv lp_hv arudriver
+XGAIN ainp ainm endp endm vinp vinm vdd vss g0_hv g1_hv aru_gain
 
 * TOP-LEVEL WIRE LOADS
 * Written by layout/wire_loads.py from the flat extraction of arudriver_pga, less those of the cells placed in it.

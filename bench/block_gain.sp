@@ -22,34 +22,39 @@ CINP vinp 0 0.2p
 CINM vinm 0 0.2p
 
 * GAIN CODE
-* g1 g0 steps through 00, 01, 10 and 11 (gains 1, 2, 4 and 8), 2 us each.
-VG0 g0_source 0 pwl(0 0 2u 0 2.005u {vdd} 4u {vdd} 4.005u 0 6u 0 6.005u {vdd})
+* Each ratio is a DC figure, so a DC sweep of the code (0 to 3) gives every gain its own operating point:
+* g1 g0 = 00, 01, 10 and 11, gains 1, 2, 4 and 8.
+VCODE code 0 0
+BG0 g0_source 0 v = {vdd} * ((v(code) > 0.5 && v(code) < 1.5) || v(code) > 2.5 ? 1 : 0)
 RG0 g0_source g0 1k
-VG1 g1_source 0 pwl(0 0 4u 0 4.005u {vdd})
+BG1 g1_source 0 v = {vdd} * (v(code) > 1.5 ? 1 : 0)
 RG1 g1_source g1 1k
 
 XGAIN ainp ainm voutp voutm vinp vinm vdd 0 g0 g1 aru_gain
 
+* The ratios are read to about 1e-6, so the solution is held to that. rshunt is left out: 1 TOhm from every
+* string node moved them by 1e-5.
+.option reltol=1e-6
+
 .control
 set num_threads=1
-save ainp ainm voutp voutm vinp vinm
-tran 10n 8u
+dc VCODE 0 3 1
 
-* STRING ENDS, HELD
-meas tran ainp_v avg v(ainp) from=7.5u to=8u
-meas tran ainm_v avg v(ainm) from=7.5u to=8u
-meas tran voutp_v avg v(voutp) from=7.5u to=8u
-meas tran voutm_v avg v(voutm) from=7.5u to=8u
+* STRING ENDS, AT GAIN 1
+let ainp_v = v(ainp)[0]
+let ainm_v = v(ainm)[0]
+let voutp_v = v(voutp)[0]
+let voutm_v = v(voutm)[0]
 
-* TAP OF EACH CODE, OVER THE LAST 0.5 US OF ITS CODE
-meas tran p45_v avg v(vinp) from=1.5u to=2u
-meas tran m45_v avg v(vinm) from=1.5u to=2u
-meas tran p30_v avg v(vinp) from=3.5u to=4u
-meas tran m30_v avg v(vinm) from=3.5u to=4u
-meas tran p18_v avg v(vinp) from=5.5u to=6u
-meas tran m18_v avg v(vinm) from=5.5u to=6u
-meas tran p10_v avg v(vinp) from=7.5u to=8u
-meas tran m10_v avg v(vinm) from=7.5u to=8u
+* TAP OF EACH CODE
+let p45_v = v(vinp)[0]
+let m45_v = v(vinm)[0]
+let p30_v = v(vinp)[1]
+let m30_v = v(vinm)[1]
+let p18_v = v(vinp)[2]
+let m18_v = v(vinm)[2]
+let p10_v = v(vinp)[3]
+let m10_v = v(vinm)[3]
 
 * ERROR AGAINST K/N
 * Each ratio is taken from the pin, k units of N = 90.

@@ -45,11 +45,11 @@ RLP lpsrc lp 1k
 
 XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga
 
-* The post reads the last four periods, and the first 50 us cover start-up and settling.
+* The post reads the last two periods, and the first 50 us cover start-up and settling.
 .control
 set num_threads=1
 save ainp ainm voutp voutm
-tran 50n 450u 0 50n uic
+tran 50n 250u 0 50n uic
 wrdata pga_function.txt v(ainp)-v(ainm) v(voutp)-v(voutm) (v(voutp)+v(voutm))/2
 .endc
 .end

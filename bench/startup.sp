@@ -48,7 +48,8 @@ set num_threads=1
 save voutp voutm vdd i(vdd)
 
 * FROM REST, 10 US RAMP
-tran 5n 40u 0 5n uic
+* The fast cases take 10 ns steps: at 5 ns every start-up time came out within 0.3 % of these.
+tran 10n 40u 0 10n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)
@@ -71,7 +72,7 @@ wrdata startup_slow.txt ocm vd idd v(vdd)
 alterparam ramp = 10u
 alterparam pull_outputs = 1
 reset
-tran 5n 50u 0 5n uic
+tran 10n 50u 0 10n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)
@@ -81,7 +82,7 @@ wrdata startup_latch.txt ocm vd idd v(vdd)
 alterparam pull_outputs = 0
 alterparam stop_bias = 1
 reset
-tran 5n 50u 0 5n uic
+tran 10n 50u 0 10n uic
 let ocm = (v(voutp) + v(voutm)) / 2
 let vd = v(voutp) - v(voutm)
 let idd = -i(vdd)

@@ -1,0 +1,71 @@
+.subckt aru_ctrl pdc lpc g0c g1c pd lp g0 g1 vddd vdd vss
+
+* CORE-LEVEL INVERTERS
+* Long lv channels, for leakage rather than speed.
+XPDIN pdcb pdc vss vss sg13_lv_nmos w=0.5u l=0.5u
+XPDIP pdcb pdc vddd vddd sg13_lv_pmos w=1u l=0.5u
+XLPIN lpcb lpc vss vss sg13_lv_nmos w=0.5u l=0.5u
+XLPIP lpcb lpc vddd vddd sg13_lv_pmos w=1u l=0.5u
+XG0IN g0cb g0c vss vss sg13_lv_nmos w=0.5u l=0.5u
+XG0IP g0cb g0c vddd vddd sg13_lv_pmos w=1u l=0.5u
+XG1IN g1cb g1c vss vss sg13_lv_nmos w=0.5u l=0.5u
+XG1IP g1cb g1c vddd vddd sg13_lv_pmos w=1u l=0.5u
+
+* SHIFTER PD
+* The pull-downs see 1.08 V of gate drive against a latch PMOS with the full supply on its gate,
+* so the NMOS are wide and the PMOS long and narrow.
+XPDNL pdl pdc vss vss sg13_hv_nmos w=4u l=0.6u
+XPDNH pdh pdcb vss vss sg13_hv_nmos w=4u l=0.6u
+XPDPL pdl pdh vdd vdd sg13_hv_pmos w=0.3u l=2u
+XPDPH pdh pdl vdd vdd sg13_hv_pmos w=0.3u l=2u
+XPDF pdl force vss vss sg13_hv_nmos w=1u l=0.6u   ; safe state pd = 1
+XPDON pd pdl vss vss sg13_hv_nmos w=1u l=0.6u
+XPDOP pd pdl vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* SHIFTER LP
+XLPNL lpl lpc vss vss sg13_hv_nmos w=4u l=0.6u
+XLPNH lph lpcb vss vss sg13_hv_nmos w=4u l=0.6u
+XLPPL lpl lph vdd vdd sg13_hv_pmos w=0.3u l=2u
+XLPPH lph lpl vdd vdd sg13_hv_pmos w=0.3u l=2u
+XLPF lph force vss vss sg13_hv_nmos w=1u l=0.6u   ; safe state lp = 0
+XLPON lp lpl vss vss sg13_hv_nmos w=1u l=0.6u
+XLPOP lp lpl vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* SHIFTER G0
+XG0NL g0l g0c vss vss sg13_hv_nmos w=4u l=0.6u
+XG0NH g0h g0cb vss vss sg13_hv_nmos w=4u l=0.6u
+XG0PL g0l g0h vdd vdd sg13_hv_pmos w=0.3u l=2u
+XG0PH g0h g0l vdd vdd sg13_hv_pmos w=0.3u l=2u
+XG0F g0h force vss vss sg13_hv_nmos w=1u l=0.6u   ; safe state g0 = 0
+XG0ON g0 g0l vss vss sg13_hv_nmos w=1u l=0.6u
+XG0OP g0 g0l vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* SHIFTER G1
+XG1NL g1l g1c vss vss sg13_hv_nmos w=4u l=0.6u
+XG1NH g1h g1cb vss vss sg13_hv_nmos w=4u l=0.6u
+XG1PL g1l g1h vdd vdd sg13_hv_pmos w=0.3u l=2u
+XG1PH g1h g1l vdd vdd sg13_hv_pmos w=0.3u l=2u
+XG1F g1h force vss vss sg13_hv_nmos w=1u l=0.6u   ; safe state g1 = 0
+XG1ON g1 g1l vss vss sg13_hv_nmos w=1u l=0.6u
+XG1OP g1 g1l vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* CORE SUPPLY DETECTOR
+* sense is held high only by the leakage of XDP, whose gate is on its source. The stacked NMOS must leak
+* less than XDP with vddd at 0 V, and a VDD ramp lifts sense through XDC before either leakage matters.
+XDN1 sense vddd dn vss sg13_hv_nmos w=0.3u l=2u   ; stacked for low leakage
+XDN2 dn vddd vss vss sg13_hv_nmos w=0.3u l=2u
+XDP sense vdd vdd vdd sg13_hv_pmos w=2u l=0.5u   ; off, its leakage is the pull-up
+XDC vdd sense cap_cmim w=6u l=6u
+
+* SCHMITT INVERTER
+XSP1 sp sense vdd vdd sg13_hv_pmos w=1u l=0.5u
+XSP2 ready sense sp vdd sg13_hv_pmos w=1u l=0.5u
+XSP3 sp ready vss vdd sg13_hv_pmos w=0.5u l=0.5u
+XSN1 sn sense vss vss sg13_hv_nmos w=0.5u l=0.6u
+XSN2 ready sense sn vss sg13_hv_nmos w=0.5u l=0.6u
+XSN3 sn ready vdd vss sg13_hv_nmos w=0.5u l=0.6u
+
+* FORCE DRIVER
+XFN force ready vss vss sg13_hv_nmos w=1u l=0.6u
+XFP force ready vdd vdd sg13_hv_pmos w=2u l=0.5u
+.ends

@@ -49,7 +49,7 @@ gds: cells
 # The top-level wire loads of spice/arudriver.spice, from the flat extraction of the top cell less its leaf cells',
 # and those of spice/arudriver_pga.spice, from the flat extraction of the macro less the top cell's and aru_gain's.
 wire-loads: gds
-	signoff extract $(CONFIG) aru_bias aru_fold aru_classab aru_cmfb aru_gain
+	signoff extract $(CONFIG) aru_bias aru_fold aru_classab aru_cmfb aru_gain aru_ctrl
 	signoff extract signoff/arudriver_top.toml arudriver
 	signoff extract signoff/arudriver_pga.toml arudriver_pga
 	$(PYTHON) layout/wire_loads.py

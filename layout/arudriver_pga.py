@@ -21,6 +21,7 @@ STRAP = 3.0          # TopMetal2 supply straps and rails, as in the amplifier
 VIA_PITCH = (0.48, 0.41)   # Via2 to Via4 in arrays of more than three rows and columns, across and up
 TOP_VIA_PITCH = 0.84       # TopVia1
 TOP_VIA_MARGIN = 0.42      # TopMetal1 beyond its TopVia1
+PAD = 0.5                  # square pad of 0.25 um2, over the 0.144 um2 of M3.d to M5.d
 
 # String ends: the Metal2 landing of each string end is carried on below it, toward the decoder's first
 # Metal2 track, and away from the other end, so that each level of the stack above gets about a thousand vias.
@@ -111,7 +112,7 @@ class Placed:
         return found[0].bbox().to_dtype(layout.dbu)
 
 
-amplifier, network = Drawn("arudriver"), Drawn("aru_gain")
+amplifier, network, control = Drawn("arudriver"), Drawn("aru_gain"), Drawn("aru_ctrl")
 
 # FLOORPLAN
 # The amplifier stays where it was drawn. aru_gain stands above it, mirrored so that its string ends (p string to
@@ -123,6 +124,12 @@ shift = (ends["voutp"] + ends["voutm"]) / 2
 xgain = network.place(pya.DTrans(pya.DTrans.M90, shift, xamp.box.top + GAP - network.box.bottom))
 if not xgain.label("voutp")[1] < 0 < xgain.label("voutm")[1]:
     raise ValueError("the string ends do not face their own output columns")
+# aru_ctrl stands right of aru_gain and above the output plates of voutm, mirrored so that its outputs face
+# aru_gain's gain pins and the amplifier's pd and lp, and its core-level inputs face out.
+CONTROL_GAP = 8.0
+CONTROL_FOOT = 72.0
+xctrl = control.place(pya.DTrans(pya.DTrans.M90, xgain.box.right + CONTROL_GAP + control.box.right,
+                                 CONTROL_FOOT - control.box.bottom))
 
 
 # WIRES
@@ -162,6 +169,12 @@ def stack(net, x, y, bottom, upper, columns=1, rows=1, top_columns=1, top_rows=1
         if count:
             cuts[name] = count
     return boxes, cuts
+
+
+def pads(net, x, y, metals):
+    """Square pads under a lone via stack, for the minimum metal area of the levels that no wire leaves."""
+    for metal in metals:
+        shape(metal, net, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
 
 def land(net, metal, x, y):
@@ -298,11 +311,72 @@ for net, index in (("vdd", 0), ("vss", 0)):
     shape(TOP_METAL2, net, strap - STRAP / 2, rail_y - STRAP / 2, strap + STRAP / 2, tap_y + 1.0)
 
 
+# CONTROL
+# Each shifter output runs on Metal3 to a Metal4 column in the channel between aru_gain and aru_ctrl. g0 and g1 go on
+# to aru_gain's riser taps. pd and lp go down into the gap under aru_gain, west along it below the summing-node runs,
+# and down the amplifier's own pd and lp columns to their tops.
+CHANNEL = {"g1": 24.0, "g0": 25.0, "lp": 26.0, "pd": 27.0}
+GAIN_TAPS = {"g1": 0, "g0": 1}
+GAP_LEVELS = {"pd": xamp.box.top + 0.6, "lp": xamp.box.top + 1.4}
+for net in ("g1", "g0", "lp", "pd"):
+    column = CHANNEL[net]
+    source_x, source_y = xctrl.tap(net, 0)
+    stack(net, source_x, source_y, "Metal2", "Metal3")
+    land(net, METAL2, source_x, source_y)
+    wire(METAL3, net, source_x, source_y, column, source_y)
+    stack(net, column, source_y, "Metal3", "Metal4")
+    if net in GAIN_TAPS:
+        tap_x, tap_y = xgain.tap(net, GAIN_TAPS[net])
+        wire(METAL4, net, column, source_y, column, tap_y)
+        stack(net, column, tap_y, "Metal3", "Metal4")
+        wire(METAL3, net, column, tap_y, tap_x, tap_y)
+        stack(net, tap_x, tap_y, "Metal2", "Metal3")
+        land(net, METAL2, tap_x, tap_y)
+    else:
+        level = GAP_LEVELS[net]
+        _, pin_x, pin_y = xamp.label(net)
+        pin_top = xamp.piece(METAL4, pin_x, pin_y).top
+        wire(METAL4, net, column, source_y, column, level)
+        stack(net, column, level, "Metal3", "Metal4")
+        wire(METAL3, net, column, level, pin_x, level)
+        stack(net, pin_x, level, "Metal3", "Metal4")
+        wire(METAL4, net, pin_x, level, pin_x, pin_top - WIRE / 2)
+        land(net, METAL4, pin_x, pin_y)
+
+# CONTROL SUPPLIES
+# vdd comes down on TopMetal2, over the output plates, to the amplifier's upper rail. vss reaches the lower rail on a
+# TopMetal1 column east of the output plates and west of the amplifier's capacitors.
+CONTROL_VDD_TAP, CONTROL_VSS_TAP = 0, 0
+VSS_COLUMN = 80.0
+tap_x, tap_y = xctrl.tap("vdd", CONTROL_VDD_TAP)
+stack("vdd", tap_x, tap_y, "Metal2", "TopMetal2")
+pads("vdd", tap_x, tap_y, (METAL3, METAL4, METAL5))
+land("vdd", METAL2, tap_x, tap_y)
+_, rail_x, rail_y = xamp.label("vdd")
+land("vdd", TOP_METAL2, tap_x, rail_y)
+shape(TOP_METAL2, "vdd", tap_x - STRAP / 2, rail_y, tap_x + STRAP / 2, tap_y + 1.0)
+tap_x, tap_y = xctrl.tap("vss", CONTROL_VSS_TAP)
+stack("vss", tap_x, tap_y, "Metal2", "TopMetal1")
+pads("vss", tap_x, tap_y, (METAL3, METAL4, METAL5))
+land("vss", METAL2, tap_x, tap_y)
+_, rail_x, rail_y = xamp.label("vss")
+foot_x = rail_x + 45.0
+shape(TOP_METAL1, "vss", tap_x - STRAP / 2, tap_y - STRAP / 2, VSS_COLUMN + STRAP / 2, tap_y + STRAP / 2)
+shape(TOP_METAL1, "vss", VSS_COLUMN - STRAP / 2, rail_y - STRAP / 2, VSS_COLUMN + STRAP / 2, tap_y + STRAP / 2)
+shape(TOP_METAL1, "vss", foot_x - STRAP / 2, rail_y - STRAP / 2, VSS_COLUMN + STRAP / 2, rail_y + STRAP / 2)
+stack("vss", foot_x, rail_y, "TopMetal1", "TopMetal2", top_columns=2, top_rows=2)
+land("vss", TOP_METAL2, foot_x, rail_y)
+
+
 # PORT LABELS
-# ainp and ainm stay on aru_gain's own pin pads, so that no top-level wire adds to Rin.
-for net in ("ainp", "ainm", "g0", "g1"):
+# ainp and ainm stay on aru_gain's own pin pads, so that no top-level wire adds to Rin. The control pins are
+# aru_ctrl's core-level inputs.
+for net in ("ainp", "ainm"):
     label(METAL1, net, *xgain.label(net)[1:])
-for net in ("vref", "pd", "lp", "vdd", "vss"):
+for net in ("pd", "lp", "g0", "g1"):
+    label(METAL1, net, *xctrl.label(f"{net}c")[1:])
+label(METAL1, "vddd", *xctrl.label("vddd")[1:])
+for net in ("vref", "vdd", "vss"):
     metal, x, y = xamp.label(net)
     label(metal, net, x, y)
 
@@ -322,7 +396,7 @@ for metal, space in SPACE.items():
 # Every piece of a drawn cell's metal that a top-level shape touches, or comes closer to than the layer's space,
 # must be one that the shape's net lands on.
 for metal, space in SPACE.items():
-    drawn = xamp.region(metal) + xgain.region(metal)
+    drawn = xamp.region(metal) + xgain.region(metal) + xctrl.region(metal)
     for net in {net for each, net, _ in runs if each == metal}:
         mine = pya.Region([box.to_itype(layout.dbu) for each, owner, box in runs if each == metal and owner == net])
         for polygon in drawn.interacting(mine.sized(um(space) - 1)).each():

@@ -72,6 +72,7 @@ BLOCKS = {
     "block_fold_cmfb": ["fold_gm_us", "cm_gm_us", "fold_top_ua", "fold_bottom_ua", "cn_v"],
     "block_classab": ["output_quiescent_ua", "vsg_output_v", "vgs_output_v"],
     "startup": ["time_us"],
+    "block_ctrl": ["follow_errors", "delay_ns", "static_vddd_up_na", "static_vddd0_na"],
 }
 
 

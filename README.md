@@ -86,6 +86,9 @@ arudriver_pga is arudriver with its feedback network on chip, as a microcontroll
                      |  tap gates (one on), 700 fF from voutp
  ainm --[ string m: 90 rppd units, taps at 45 30 18 10 ]-- voutp
  g1 g0 --> decoder (sg13_hv static CMOS) --> one tap gate per side on
+
+ pd lp g0 g1 (core level) --> aru_ctrl: sg13_lv inverter and sg13_hv latch per input --> pd lp (arudriver), g0 g1 (aru_gain)
+ vddd ---------------------> aru_ctrl: detector holds pd = 1, lp = 0, gain 1 while vddd is low
 ```
 
 | Port | Direction | Function |
@@ -94,8 +97,9 @@ arudriver_pga is arudriver with its feedback network on chip, as a microcontroll
 | voutp, voutm | out | differential output into the converter's sampling network |
 | vref | in | output common-mode reference, 1.5 V |
 | vdd, vss | supply | 3.0 to 3.6 V |
-| pd, lp | in | power-down and low-power mode, as on arudriver |
-| g0, g1 | in | gain select, static levels from 0 V to VDD |
+| pd, lp | in | power-down and low-power mode, as on arudriver, at the core level (0 V or vddd) |
+| g0, g1 | in | gain select, at the core level |
+| vddd | supply | core supply of the control pins, 1.08 to 1.32 V |
 
 | g1 g0 | Gain | Tap (units from the input) | Rin | Rf |
 |---|---|---|---|---|

@@ -4,13 +4,14 @@ aru_ctrl level shifters and core supply detector, both supply orders
 
 * VDD FIRST
 * VDD ramps with vddd at 0 V and rests for 100 us, then vddd ramps and each input toggles once each way.
+* At 140 us every input falls, the code whose core-level inverters leak most.
 * The inputs are 0/1 patterns scaled by vddd, so that they fall with the core supply.
 VDDA vdda 0 pwl(0 0 10u {vdd})
 VDDDA vddda 0 pwl(0 0 110u 0 120u {vddd})
 VPDA pd_pattern_a 0 pwl(0 0 126u 0 126.005u 1 130u 1 130.005u 0)
-VLPA lp_pattern_a 0 pwl(0 1 127u 1 127.005u 0 131u 0 131.005u 1)
-VG0A g0_pattern_a 0 pwl(0 1 128u 1 128.005u 0 132u 0 132.005u 1)
-VG1A g1_pattern_a 0 pwl(0 1 129u 1 129.005u 0 133u 0 133.005u 1)
+VLPA lp_pattern_a 0 pwl(0 1 127u 1 127.005u 0 131u 0 131.005u 1 140u 1 140.005u 0)
+VG0A g0_pattern_a 0 pwl(0 1 128u 1 128.005u 0 132u 0 132.005u 1 140u 1 140.005u 0)
+VG1A g1_pattern_a 0 pwl(0 1 129u 1 129.005u 0 133u 0 133.005u 1 140u 1 140.005u 0)
 BPDA pdc_source_a 0 v = v(pd_pattern_a) * v(vddda)
 BLPA lpc_source_a 0 v = v(lp_pattern_a) * v(vddda)
 BG0A g0c_source_a 0 v = v(g0_pattern_a) * v(vddda)
@@ -97,15 +98,16 @@ let order_errors = (pd_up_a gt high) + (lp_up_a lt high) + (g0_up_a lt high) + (
 let order_errors = order_errors + (pd_up_b gt high) + (lp_up_b lt high) + (g0_up_b lt high) + (g1_up_b lt high)
 
 * OUTPUTS AFTER EACH EDGE
-* Edges at 126 to 133 us, each output read 0.5 us after every edge.
-compose expect_pd values 1 1 1 1 0 0 0 0
-compose expect_lp values 1 0 0 0 0 1 1 1
-compose expect_g0 values 1 1 0 0 0 0 1 1
-compose expect_g1 values 1 1 1 0 0 0 0 1
+* Each output read 0.5 us after every edge.
+compose reads values 126.5u 127.5u 128.5u 129.5u 130.5u 131.5u 132.5u 133.5u 140.5u
+compose expect_pd values 1 1 1 1 0 0 0 0 0
+compose expect_lp values 1 0 0 0 0 1 1 1 0
+compose expect_g0 values 1 1 0 0 0 0 1 1 0
+compose expect_g1 values 1 1 1 0 0 0 0 1 0
 let follow_errors = 0
 let edge = 0
-while edge lt 8
-  let when = 126.5e-6 + edge * 1e-6
+while edge lt 9
+  let when = reads[$&edge]
   meas tran pd_now find v(pd_a) at=$&when
   meas tran lp_now find v(lp_a) at=$&when
   meas tran g0_now find v(g0_a) at=$&when
@@ -128,16 +130,25 @@ compose delays values $&pd_rise $&pd_fall $&lp_rise $&lp_fall $&g0_rise $&g0_fal
 let delay_ns = vecmax(delays) * 1e9
 
 * STATIC CURRENT, VDDD UP
-meas tran idd_on avg i(vdda) from=140u to=150u
-meas tran iddd_on avg i(vddda) from=140u to=150u
-let static_vddd_up = (abs(idd_on) + abs(iddd_on)) * 1e9
-let idd_on_na = abs(idd_on) * 1e9
-let iddd_on_na = abs(iddd_on) * 1e9
-let idd_off_na = abs(idd_off) * 1e9
+* Worse of the code pd = 0, lp = g0 = g1 = 1 and the code with every input low.
+meas tran idd_code avg i(vdda) from=135u to=140u
+meas tran iddd_code avg i(vddda) from=135u to=140u
+meas tran idd_low avg i(vdda) from=145u to=150u
+meas tran iddd_low avg i(vddda) from=145u to=150u
+let idd_code_na = abs(idd_code) * 1e9
+let iddd_code_na = abs(iddd_code) * 1e9
+let idd_low_na = abs(idd_low) * 1e9
+let iddd_low_na = abs(iddd_low) * 1e9
+let static_code = idd_code_na + iddd_code_na
+let static_low = idd_low_na + iddd_low_na
+compose static_codes values $&static_code $&static_low
+let static_vddd_up = vecmax(static_codes)
 
 echo "static_vddd_up_na = $&static_vddd_up"
-echo "static_vdd_na = $&idd_on_na"
-echo "static_vddd_na = $&iddd_on_na"
+echo "static_vdd_code_na = $&idd_code_na"
+echo "static_vddd_code_na = $&iddd_code_na"
+echo "static_vdd_low_na = $&idd_low_na"
+echo "static_vddd_low_na = $&iddd_low_na"
 echo "static_vddd0_na = $&static_vddd0"
 echo "safe_errors = $&safe_errors"
 echo "order_errors = $&order_errors"

@@ -1,15 +1,16 @@
 .subckt aru_ctrl pdc lpc g0c g1c pd lp g0 g1 vddd vdd vss
 
 * CORE-LEVEL INVERTERS
-* Long lv channels, for leakage rather than speed.
-XPDIN pdcb pdc vss vss sg13_lv_nmos w=0.5u l=0.5u
-XPDIP pdcb pdc vddd vddd sg13_lv_pmos w=1u l=0.5u
-XLPIN lpcb lpc vss vss sg13_lv_nmos w=0.5u l=0.5u
-XLPIP lpcb lpc vddd vddd sg13_lv_pmos w=1u l=0.5u
-XG0IN g0cb g0c vss vss sg13_lv_nmos w=0.5u l=0.5u
-XG0IP g0cb g0c vddd vddd sg13_lv_pmos w=1u l=0.5u
-XG1IN g1cb g1c vss vss sg13_lv_nmos w=0.5u l=0.5u
-XG1IP g1cb g1c vddd vddd sg13_lv_pmos w=1u l=0.5u
+* The lv NMOS leaks least at the shortest channel (its halo) and the lv PMOS at a long one, about 0.5 and
+* 0.1 nA off at ff and 85 C.
+XPDIN pdcb pdc vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPDIP pdcb pdc vddd vddd sg13_lv_pmos w=0.3u l=1u
+XLPIN lpcb lpc vss vss sg13_lv_nmos w=0.3u l=0.13u
+XLPIP lpcb lpc vddd vddd sg13_lv_pmos w=0.3u l=1u
+XG0IN g0cb g0c vss vss sg13_lv_nmos w=0.3u l=0.13u
+XG0IP g0cb g0c vddd vddd sg13_lv_pmos w=0.3u l=1u
+XG1IN g1cb g1c vss vss sg13_lv_nmos w=0.3u l=0.13u
+XG1IP g1cb g1c vddd vddd sg13_lv_pmos w=0.3u l=1u
 
 * SHIFTER PD
 * The pull-downs see 1.08 V of gate drive against a latch PMOS with the full supply on its gate,
@@ -52,8 +53,9 @@ XG1OP g1 g1l vdd vdd sg13_hv_pmos w=2u l=0.5u
 * CORE SUPPLY DETECTOR
 * sense is held high only by the leakage of XDP, whose gate is on its source. The stacked NMOS must leak
 * less than XDP with vddd at 0 V, and a VDD ramp lifts sense through XDC before either leakage matters.
-XDN1 sense vddd dn vss sg13_hv_nmos w=0.3u l=2u   ; stacked for low leakage
-XDN2 dn vddd vss vss sg13_hv_nmos w=0.3u l=2u
+XDN1 sense vddd dn1 vss sg13_hv_nmos w=0.5u l=2u   ; stacked for low leakage
+XDN2 dn1 vddd dn2 vss sg13_hv_nmos w=0.5u l=2u
+XDN3 dn2 vddd vss vss sg13_hv_nmos w=0.5u l=2u
 XDP sense vdd vdd vdd sg13_hv_pmos w=2u l=0.5u   ; off, its leakage is the pull-up
 XDC vdd sense cap_cmim w=6u l=6u
 

@@ -34,6 +34,8 @@ XB pdc_b lpc_b g0c_b g1c_b pd_b lp_b g0_b g1_b vdddb vddb 0 aru_ctrl
 
 * VDDD ABSENT
 * The operating point alone settles the leakage contest at sense, which a transient of this length cannot.
+* At -40 C both leakages lie far below the simulator's own conductances, and the extracted cell reaches its
+* operating point only through ngspice's transient fallback, which repeats the VDD-first case.
 VDDC vddc 0 {vdd}
 VDDDC vdddc 0 0
 RPDC vdddc pdc_c 1k

@@ -34,7 +34,9 @@ RING_GAP = 1.2       # device Activ to tie ring Activ
 RING = 1.0           # ring bar width, 1 um for NBL.a
 RISER_PITCH = 1.0
 WELL_MARGIN = 0.62   # NW.e1 and NW.c1 inside ThickGateOx
-MODELS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}
+MODELS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
+THIN_PCELLS = ("pmos", "nmos")
+OXIDE_GAP = 0.34     # ThickGateOx to thin-oxide Activ and gates, for TGO.b and TGO.d
 SCALE = {"u": 1.0, "n": 1e-3, "": 1e6}
 
 
@@ -123,7 +125,8 @@ def place_from(cell, units, x, y, up=True):
                                           pya.Trans(pya.Trans.R0 if up else pya.Trans.M0, um(x), um(y))))
         one.x = x
         one.edge = y + one.device.width if up else y - one.device.width
-        one.strip_xs = sorted(x + shape.bbox().center().x / 1000 for shape in one.pcell.each_shape(cell.layout.layer(*METAL1)))
+        # The thin-oxide pmos PCell draws each strip twice.
+        one.strip_xs = sorted({x + shape.bbox().center().x / 1000 for shape in one.pcell.each_shape(cell.layout.layer(*METAL1))})
         one.gates = sorted((x + shape.bbox().left / 1000, x + shape.bbox().right / 1000)
                            for shape in one.pcell.each_shape(cell.layout.layer(*POLY)))
         x += one.width + UNIT_GAP
@@ -249,9 +252,10 @@ class Cell:
 
     # RISERS, PINS AND OXIDE
 
-    def finish(self, path, right=lambda net: False):
+    def finish(self, path, right=lambda net: False, thin=()):
         """Joins the tracks of each net by a Metal1 riser outside the rings, labels the ports and writes the GDS.
-        right(net) puts a net's riser or pin on the right-hand side."""
+        right(net) puts a net's riser or pin on the right-hand side. thin lists boxes, such as the outer boxes of
+        the rings around thin-oxide devices, that the ThickGateOx must keep clear of."""
         left_edge = min(outer[0] for outer, _ in self.rings) - 1.2
         right_edge = max(outer[2] for outer, _ in self.rings) + 1.2
         nets = list(dict.fromkeys(track.net for track in self.tracks))
@@ -284,11 +288,28 @@ class Cell:
         for track in self.tracks:
             self.box(METAL2, min(track.xs) - 0.15, track.y - TRACK / 2, max(track.xs) + 0.15, track.y + TRACK / 2)
 
-        activ = pya.Region(self.top.begin_shapes_rec(self.layout.layer(*ACTIV)))
-        oxide = activ.bbox().enlarged(um(1.0), um(1.0))
-        self.top.shapes(self.layout.layer(*THICK_OXIDE)).insert(oxide)
+        self.top.shapes(self.layout.layer(*THICK_OXIDE)).insert(thick_oxide(self, thin))
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
+
+
+def thick_oxide(cell, thin=()):
+    """The ThickGateOx box: every Activ outside the thin boxes and the thin-oxide devices, enlarged by 1 um. Raises
+    where it would come within OXIDE_GAP of a thin box or of a thin-oxide device's Activ or GatPoly."""
+    clear = pya.Region()
+    for x0, y0, x1, y1 in thin:
+        clear.insert(pya.Box(um(x0), um(y0), um(x1), um(y1)))
+    for layer in (ACTIV, POLY):
+        shapes = cell.top.begin_shapes_rec(cell.layout.layer(*layer))
+        while not shapes.at_end():
+            if shapes.cell().basic_name() in THIN_PCELLS:
+                clear.insert(shapes.shape().polygon.transformed(shapes.trans()))
+            shapes.next()
+    activ = pya.Region(cell.top.begin_shapes_rec(cell.layout.layer(*ACTIV)))
+    oxide = (activ - clear).bbox().enlarged(um(1.0), um(1.0))
+    if not (clear.sized(um(OXIDE_GAP)) & pya.Region(oxide)).is_empty():
+        raise ValueError(f"ThickGateOx {oxide.to_dtype(0.001)} comes within {OXIDE_GAP} um of a thin-oxide part")
+    return oxide
 
 
 def snapshot(gds, png, width=800):

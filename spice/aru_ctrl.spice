@@ -53,11 +53,13 @@ XG1OP g1 g1l vdd vdd sg13_hv_pmos w=2u l=0.5u
 * CORE SUPPLY DETECTOR
 * sense is held high only by the leakage of XDP, whose gate is on its source. The stacked NMOS must leak
 * less than XDP with vddd at 0 V, and a VDD ramp lifts sense through XDC before either leakage matters.
+* XDC is 20 times the wiring on sense, so that the ramp lifts it to within about 5 % of VDD. Lower, the
+* Schmitt inverter conducts until XDP has charged sense the rest of the way.
 XDN1 sense vddd dn1 vss sg13_hv_nmos w=0.5u l=2u   ; stacked for low leakage
 XDN2 dn1 vddd dn2 vss sg13_hv_nmos w=0.5u l=2u
 XDN3 dn2 vddd vss vss sg13_hv_nmos w=0.5u l=2u
 XDP sense vdd vdd vdd sg13_hv_pmos w=2u l=0.5u   ; off, its leakage is the pull-up
-XDC vdd sense cap_cmim w=6u l=6u
+XDC vdd sense cap_cmim w=20u l=20u
 
 * SCHMITT INVERTER
 XSP1 sp sense vdd vdd sg13_hv_pmos w=1u l=0.5u

@@ -99,6 +99,12 @@ meas tran g1_up_b find v(g1_b) at=40u
 let order_errors = (pd_up_a gt high) + (lp_up_a lt high) + (g0_up_a lt high) + (g1_up_a lt high)
 let order_errors = order_errors + (pd_up_b gt high) + (lp_up_b lt high) + (g0_up_b lt high) + (g1_up_b lt high)
 
+* SUPPLY CURRENT WHILE THE SECOND SUPPLY RAMPS
+meas tran surge_vdd_first min i(vdda) from=110u to=125u
+meas tran surge_vddd_first min i(vddb) from=20u to=40u
+let surge_vdd_first_ua = -surge_vdd_first * 1e6
+let surge_vddd_first_ua = -surge_vddd_first * 1e6
+
 * OUTPUTS AFTER EACH EDGE
 * Each output read 0.5 us after every edge.
 compose reads values 126.5u 127.5u 128.5u 129.5u 130.5u 131.5u 132.5u 133.5u 140.5u
@@ -156,5 +162,7 @@ echo "safe_errors = $&safe_errors"
 echo "order_errors = $&order_errors"
 echo "follow_errors = $&follow_errors"
 echo "delay_ns = $&delay_ns"
+echo "surge_vdd_first_ua = $&surge_vdd_first_ua"
+echo "surge_vddd_first_ua = $&surge_vddd_first_ua"
 .endc
 .end

@@ -19,19 +19,25 @@ def units(*names):
     return [unit(device[name], device[name].fingers) for name in names]
 
 
+def shifter(model):
+    """Every device of the four shifters with the given model, channel by channel."""
+    return units(*(name for channel in CHANNELS for name in device
+                   if name.startswith(f"X{channel}") and device[name].model == model))
+
+
 # LATCH AND OUTPUT PMOS, DETECTOR PULL-UP AND SCHMITT PMOS
-latch = units(*(f"X{channel}{side}" for channel in CHANNELS for side in ("PL", "PH", "OP")))
+latch = shifter("sg13_hv_pmos")
 detector = units("XDP", "XSP1", "XSP2", "XSP3", "XFP")
 outer = ctrl.group(0, latch, detector, "ntap", "vdd",
-                   upper_gates=[f"{channel.lower()}{side}" for channel in CHANNELS for side in "hl"],
+                   upper_gates=[f"{channel.lower()}{side}" for channel in CHANNELS for side in "hl"] + ["force", "ready"],
                    lower_gates=["sense", "vdd", "ready"])
 
 # PULL-DOWNS, FORCE AND OUTPUT NMOS, DETECTOR STACK AND SCHMITT NMOS
-pull_downs = units(*(f"X{channel}{side}" for channel in CHANNELS for side in ("NL", "NH", "F", "ON")))
+pull_downs = shifter("sg13_hv_nmos")
 detector = units("XDN1", "XDN2", "XDN3", "XSN1", "XSN2", "XSN3", "XFN")
 outer = ctrl.group(outer[1] - WELL_MARGIN - GROUP_GAP, pull_downs, detector, "ptap", "vss",
                    upper_gates=[f"{channel.lower()}{suffix}" for channel in CHANNELS for suffix in ("c", "cb", "l")]
-                   + ["force"],
+                   + ["force", "ready"],
                    lower_gates=["sense", "vddd", "ready"])
 
 # CORE-LEVEL INVERTERS

@@ -13,7 +13,7 @@ XOUTM vdd vss gp_m gn_m cp_m cn_m voutm vbp vbn pd aru_classab
 XCMFB vdd vss voutp voutm vref cmc_out vbp vbn vcn pd aru_cmfb
 
 * TOP-LEVEL WIRE LOADS
-* Written by layout/wire_loads.py from the flat extraction of the top cell, less that of its leaf cells.
+* Written by layout/wire_loads.py from the flat extraction of arudriver, less those of the cells placed in it.
 Cw_cmc_in cmc_in vss 2.6f
 Cw_cmc_out cmc_out vss 2.6f
 Cw_cn_m cn_m vss 11.2f

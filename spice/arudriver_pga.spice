@@ -13,15 +13,20 @@ XGAIN ainp ainm endp endm vinp vinm vdd vss g0_hv g1_hv aru_gain
 * Written by layout/wire_loads.py from the flat extraction of arudriver_pga, less those of the cells placed in it.
 Cw_ainm ainm vss 0.0f
 Cw_ainp ainp vss 0.0f
-Cw_endm endm vss 38.2f
-Cw_endp endp vss 43.9f
-Cw_g0 g0 vss 1.2f
-Cw_g1 g1 vss 0.7f
-Cw_lp lp vss 2.0f
-Cw_pd pd vss 5.0f
+Cw_endm endm vss 41.3f
+Cw_endp endp vss 44.2f
+Cw_g0 g0 vss 0.0f
+Cw_g0_hv g0_hv vss 14.0f
+Cw_g1 g1 vss 0.0f
+Cw_g1_hv g1_hv vss 11.8f
+Cw_lp lp vss 0.0f
+Cw_lp_hv lp_hv vss 30.9f
+Cw_pd pd vss 0.1f
+Cw_pd_hv pd_hv vss 30.1f
+Cw_vddd vddd vss 0.7f
 Cw_vinm vinm vss 33.6f
-Cw_vinp vinp vss 33.4f
-Cw_voutm voutm vss 38.2f
-Cw_voutp voutp vss 43.9f
+Cw_vinp vinp vss 34.6f
+Cw_voutm voutm vss 41.3f
+Cw_voutp voutp vss 44.2f
 Cw_vref vref vss 0.0f
 .ends

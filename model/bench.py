@@ -29,13 +29,17 @@ INPUT_DECK = ROOT / "bench" / "input.sp"
 BIAS_DECK = ROOT / "bench" / "bias_modes.sp"
 WAKEUP_DECK = ROOT / "bench" / "wakeup.sp"
 MODE_DECK = ROOT / "bench" / "mode.sp"
+ACQUIRE_DECK = ROOT / "bench" / "pga_acquire.sp"
 MODEL_SOURCE = ROOT / "model" / "arudriver.va"
+MACRO_MODEL = ROOT / "model" / "arudriver_pga_model.spice"
 
 TOP_INCLUDE = ".include spice/arudriver.spice"
 OPERATING_POINT_INCLUDE = ".include bench/operating_point.inc"
 DUT_LINE = "XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver"
 LP_LINE = ".param lp = 0"
 MODEL_NAME = "arudriver_fit"
+PGA_INCLUDE = ".include spice/arudriver_pga.spice"
+PGA_DUT_LINE = "XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga"
 
 FREQ = 10e3
 PERIODS = 4
@@ -82,6 +86,24 @@ OUTPUT_CM_TOLERANCE = 0.010
 VDIFF_TOLERANCE = 0.02
 POWERED_DOWN = 2e-6
 DOWN_CURRENT = 1e-6
+
+# Acquisition of the macro on the pga_acquire deck, both cases in each run
+ACQUIRE_GAINS = (1, 8)
+ACQUIRE_CASES = ("tracking", "channel")
+ACQUIRE_MEASURES = ("track_final", "track_last", "channel_final", "channel_last")
+
+# Level of the control pins. The transistor macro takes them at VDD, and its model at the core supply.
+TRANSISTOR_CONTROL = "vdd"
+MODEL_CONTROL = "vddd"
+CONTROL_LINES = ("ELP lpsrc 0 vdd 0 {lp}", "EG0 g0src 0 vdd 0 {g0level}", "EG1 g1src 0 vdd 0 {g1level}")
+
+# The network's elements as the kit gives them at the corner: one string unit and the tap gates at the
+# summing node's 1.5 V, and one phase-lead cap, as drawn in aru_gain. The drawing's own wire capacitance
+# is read from aru_gain's extraction in the netlist.
+NETWORK_FREQ = 1e6
+GAIN_CELL = "aru_gain"
+STRING_UNITS = 180
+SUMMING_NODES = ("vinp", "vinm")
 
 # Fit records of each mode go in a folder of their own, since their files share names.
 MODE_FOLDERS = {False: "normal", True: "lp"}
@@ -519,13 +541,190 @@ def mode_times(path):
     return times
 
 
+# MACRO
+
+def acquire_name(gain, lp):
+    return f"{'lp_' if lp else ''}acquire_g{gain}"
+
+
+def acquire_text(gain, lp, record, control):
+    """The pga_acquire deck at one gain and mode, with its control pins driven at the level of control."""
+    text = ACQUIRE_DECK.read_text()
+    text = substitute(text, ".param gain = 1", f".param gain = {gain}", ACQUIRE_DECK)
+    text = substitute(text, LP_LINE, f".param lp = {int(lp)}", ACQUIRE_DECK)
+    for line in CONTROL_LINES:
+        text = substitute(text, line, line.replace(" vdd 0 ", f" {control} 0 "), ACQUIRE_DECK)
+    text = substitute(text, "VREF vref 0 1.5\n", "VREF vref 0 1.5\nVDDD vddd 0 {vddd}\n", ACQUIRE_DECK)
+    return substitute(text, "wrdata acquire.txt", f"wrdata {record}", ACQUIRE_DECK)
+
+
+def transistor_acquire(gain, lp, header, netlist):
+    name = f"transistor_{acquire_name(gain, lp)}"
+    text = acquire_text(gain, lp, f"{name}.txt", TRANSISTOR_CONTROL)
+    text = substitute(text, TOP_INCLUDE, transistor_includes(header, netlist), ACQUIRE_DECK)
+    text = substitute(text, PGA_INCLUDE, f".include {ROOT}/spice/arudriver_pga.spice", ACQUIRE_DECK)
+    return name, text, [f"{name}.txt"]
+
+
+def model_acquire(gain, lp, header, osdi, parameters, network):
+    name = f"model_{acquire_name(gain, lp)}"
+    text = acquire_text(gain, lp, f"{name}.txt", MODEL_CONTROL)
+    card = fit.model_card(MODEL_NAME, parameters)
+    text = substitute(text, TOP_INCLUDE, f".include {header}\n{card}\n.include {MACRO_MODEL}", ACQUIRE_DECK)
+    text = substitute(text, PGA_INCLUDE, "", ACQUIRE_DECK)
+    values = " ".join(f"{key}={value:.6g}" for key, value in network.items())
+    text = substitute(text, PGA_DUT_LINE,
+                      f"XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 vddd arudriver_pga_model {values}", ACQUIRE_DECK)
+    text = substitute(text, ".control\n", f".control\npre_osdi {osdi}\n", ACQUIRE_DECK)
+    return name, text, [f"{name}.txt"]
+
+
+def network_deck(header):
+    return f"""arudriver_pga network elements at the corner
+
+.include {header}
+
+* ONE STRING UNIT
+VUA ua 0 1.51
+VUB ub 0 1.49
+XRU ua ub 0 rppd w=7u l=26u
+VUC uc 0 dc 1.5 ac 1
+XRC uc uc 0 rppd w=7u l=26u
+
+* PHASE-LEAD CAP
+VLD ld 0 dc 1.5 ac 1
+XCL ld 0 cap_cmim w=10.8u l=43.2u
+
+* TAP GATES, SELECTED
+VDD vdd 0 {{vdd}}
+VTA ta 0 1.505
+VTB tb 0 1.5
+XTN ta vdd tb 0 sg13_hv_nmos w=2u l=0.6u
+XTP ta 0 tb vdd sg13_hv_pmos w=4u l=0.5u
+
+* THE FOUR GATE PAIRS AT ONE SUMMING NODE, ONE SELECTED
+* Their taps are held, so the AC current is that of the gates' own capacitance at the summing node.
+VGS gs 0 dc 1.5 ac 1
+VGT gt 0 1.5
+XGN1 gt vdd gs 0 sg13_hv_nmos w=2u l=0.6u
+XGP1 gt 0 gs vdd sg13_hv_pmos w=4u l=0.5u
+XGN2 gt 0 gs 0 sg13_hv_nmos w=2u l=0.6u
+XGP2 gt vdd gs vdd sg13_hv_pmos w=4u l=0.5u
+XGN3 gt 0 gs 0 sg13_hv_nmos w=2u l=0.6u
+XGP3 gt vdd gs vdd sg13_hv_pmos w=4u l=0.5u
+XGN4 gt 0 gs 0 sg13_hv_nmos w=2u l=0.6u
+XGP4 gt vdd gs vdd sg13_hv_pmos w=4u l=0.5u
+
+.control
+set num_threads=1
+op
+let unit_ohm = 0.02 / abs(i(vua))
+let tap_ohm = 0.005 / abs(i(vta))
+echo "unit_ohm = $&unit_ohm"
+echo "tap_ohm = $&tap_ohm"
+ac lin 1 {NETWORK_FREQ:g} {NETWORK_FREQ:g}
+let unit_ff = abs(imag(i(vuc))) / (2 * pi * {NETWORK_FREQ:g}) * 1e15
+let lead_ff = abs(imag(i(vld))) / (2 * pi * {NETWORK_FREQ:g}) * 1e15
+let gates_ff = abs(imag(i(vgs))) / (2 * pi * {NETWORK_FREQ:g}) * 1e15
+echo "unit_ff = $&unit_ff"
+echo "lead_ff = $&lead_ff"
+echo "gates_ff = $&gates_ff"
+.endc
+.end
+"""
+
+
+def cell_lines(netlist, cell):
+    lines, inside = [], False
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside:
+            lines.append(words)
+    raise BenchError(f"{netlist}: no subcircuit {cell}")
+
+
+def wire_capacitance(netlist):
+    """Wire capacitance of aru_gain's extraction: on each string node, and on each summing node. Every
+    capacitor that touches a node counts whole, whatever lies at its other end."""
+    lines = cell_lines(netlist, GAIN_CELL)
+    strings = {node for words in lines if "rppd" in words for node in words[1:3]} - {"vss"}
+    missing = [node for node in SUMMING_NODES if node not in {word for words in lines for word in words[1:-1]}]
+    if len(strings) != STRING_UNITS + 2 or missing:
+        raise BenchError(f"{netlist}: {GAIN_CELL} has {len(strings)} string nodes, expected {STRING_UNITS + 2}"
+                         + (f", and no {', '.join(missing)}" if missing else ""))
+    string, summing = 0.0, 0.0
+    for words in lines:
+        if not words[0].upper().startswith("C"):
+            continue
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            raise BenchError(f"{netlist}: cannot read {' '.join(words)!r} in {GAIN_CELL}") from None
+        ends = set(words[1:3])
+        if ends & strings:
+            string += value
+        elif ends & set(SUMMING_NODES):
+            summing += value
+    return {"string": string / STRING_UNITS, "summing": summing / len(SUMMING_NODES)}
+
+
+def network_values(folder, netlist):
+    """The macro model's network parameters: the kit's devices from the network record, each string unit and
+    summing node with the wire capacitance of the extraction."""
+    wires = wire_capacitance(netlist)
+    return {"runit": printed(folder, "network", "unit_ohm"),
+            "cunit": printed(folder, "network", "unit_ff") * 1e-15 + wires["string"],
+            "clead": printed(folder, "network", "lead_ff") * 1e-15,
+            "rtap": printed(folder, "network", "tap_ohm"),
+            "csum": printed(folder, "network", "gates_ff") * 1e-15 + wires["summing"]}
+
+
+def acquire_times(folder, name):
+    """Tracking and channel-change times of one acquisition run. A measure that failed keeps an old value
+    in ngspice, so each must be seen with its own value in the log."""
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    for measure_name in ACQUIRE_MEASURES:
+        if not re.search(rf"^{measure_name}\s+=\s+[-+0-9.]", log, re.MULTILINE):
+            raise BenchError(f"{name}: measure {measure_name} failed, see {folder / f'{name}.log'}")
+    return {case: printed(folder, name, f"{case}_us") * 1e-6 for case in ACQUIRE_CASES}
+
+
+def compare_acquisition(folder):
+    """Acquisition of the macro on the transistors and on the macro model, each case at gains 1 and 8 in both
+    modes. Each case's error is also given as the worse of the two gains, and the worst of all as one figure."""
+    figures = {}
+    for lp in (False, True):
+        prefix = "lp_" if lp else ""
+        for case in ACQUIRE_CASES:
+            errors = []
+            for gain in ACQUIRE_GAINS:
+                label = acquire_name(gain, lp)
+                transistor = acquire_times(folder, f"transistor_{label}")[case]
+                model = acquire_times(folder, f"model_{label}")[case]
+                name = f"{prefix}{case}_g{gain}"
+                figures[f"transistor_{name}_us"] = transistor * 1e6
+                figures[f"model_{name}_us"] = model * 1e6
+                figures[f"{name}_error_pct"] = error_pct(model, transistor)
+                errors.append(figures[f"{name}_error_pct"])
+            figures[f"{prefix}macro_{case}_error_pct"] = max(errors)
+    figures["macro_acquire_error_pct"] = max(figures[f"{prefix}macro_{case}_error_pct"]
+                                             for prefix in ("", "lp_") for case in ACQUIRE_CASES)
+    return figures
+
+
 def transistor_runs(header, netlist):
-    """The transistors' transient records that the comparisons read. None needs the model, so they
-    run beside the fit's records."""
+    """The transistors' transient records that the comparisons read, and the network record of the macro
+    model. None needs the model, so they run beside the fit's records."""
     def transistor(text, source, lp=False):
         return transistor_text(text, header, netlist, source, lp)
 
-    return [
+    acquisitions = [transistor_acquire(gain, lp, header, netlist) for lp in (True, False) for gain in ACQUIRE_GAINS]
+    return acquisitions + [
+        ("network", network_deck(header), []),
         ("lp_settle", transistor(settle_text(SETTLE_STEP, "lp_settle.txt"), SETTLE_DECK, True), ["lp_settle.txt"]),
         ("transistor_lp_wakeup", transistor(wakeup_text("transistor_lp_wakeup"), WAKEUP_DECK, True),
          [f"transistor_lp_wakeup_{case}.txt" for case in WAKE_CASES]),
@@ -536,12 +735,14 @@ def transistor_runs(header, netlist):
     ]
 
 
-def model_runs(header, osdi, parameters):
-    """The model's transient records on the same decks."""
+def model_runs(header, osdi, parameters, network):
+    """The model's transient records on the same decks, and the macro model's acquisitions."""
     def model(text, source, lp=False):
         return model_text(text, header, osdi, parameters, source, lp)
 
-    return [
+    acquisitions = [model_acquire(gain, lp, header, osdi, parameters, network)
+                    for lp in (True, False) for gain in ACQUIRE_GAINS]
+    return acquisitions + [
         ("lp_model_settle", model(settle_text(SETTLE_STEP, "lp_model_settle.txt"), SETTLE_DECK, True),
          ["lp_model_settle.txt"]),
         ("model_mode", model(mode_text("model_mode.txt"), MODE_DECK), ["model_mode.txt"]),
@@ -656,10 +857,12 @@ def main():
         steps = [entry for entry in fitting if entry[0].endswith("/step")]
         run_all(folder, steps + transistor_runs(header, netlist) + [entry for entry in fitting if entry not in steps])
         parameters = fitted(folder, vdd)
+        network = network_values(folder, netlist)
         osdi = compile_model(folder)
-        run_all(folder, model_runs(header, osdi, parameters))
+        run_all(folder, model_runs(header, osdi, parameters, network))
         figures = compare(folder, header, netlist, osdi, parameters)
         figures.update(compare_modes(folder))
+        figures.update(compare_acquisition(folder))
     except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -671,6 +874,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in network.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -27,7 +27,7 @@ module arudriver(vinp, vinm, voutp, voutm, vref, vdd, vss, pd, lp);
     // FOLD AND FIRST STAGE
     parameter real gmc = 300e-6 from (0:inf);           // cascode source conductance, S
     parameter real cs = 1e-12 from (0:inf);             // cascode source capacitance, F
-    parameter real g1 = 3e-10;                          // first-stage conductance, S; slightly negative at ff_hot in lp
+    parameter real g1 = 3e-10;                          // first-stage conductance, S
     parameter real c1 = 0.2e-12 from (0:inf);           // first-stage capacitance, F
     parameter real rsnub = 20e3 from (0:inf);           // both gate snubbers of one side, Ohm
     parameter real csnub = 0.3e-12 from (0:inf);        // F

@@ -130,7 +130,8 @@ def fit_loop(records, fixed):
     if len(records) < 2:
         raise FitError("the loop fit needs records at two loads")
     # A loop whose phase starts near -180 deg has a negative DC gain: the first-stage conductance is
-    # negative, as the transistors' is at ff_hot in lp, and g1 takes that sign.
+    # negative, as the transistors' is at ff_hot in lp. Both records must agree on the sign, but g1 takes
+    # its magnitude (see below).
     prepared = []
     signs = []
     for cload, (freq, mag_db, phase_deg) in sorted(records.items()):
@@ -183,7 +184,10 @@ def fit_loop(records, fixed):
         p["g1"] = g1
         got = abs(loop_gain(freq_all[:1], cload, p))[0]
         g1 *= got / target
-    result["g1"] = signs[0] * g1
+    # A negative g1 gives the model a second DC solution with the outputs latched beyond the rails, and an
+    # operating point can land on it, as the macro model's did at ff_hot in lp. The sign shows only below
+    # the dominant pole, near 1 Hz at worst, so g1 is kept positive.
+    result["g1"] = g1
     result["gain_db"] = float(20 * math.log10(abs(loop_gain([1e-3], cload, p))[0]))
     result["measured_ugb"] = ugb
     result["measured_pm"] = pm

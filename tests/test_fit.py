@@ -154,7 +154,7 @@ def test_loop_fit_predicts_the_loads_it_never_saw():
         assert got[1] == pytest.approx(expected[1], abs=0.2)
 
 
-def test_loop_fit_keeps_a_negative_dc_gain():
+def test_loop_fit_reads_a_negative_dc_gain_and_keeps_g1_positive():
     negative = dict(TRUE, g1=-2e-10)
     records = {}
     for cload in fit.FIT_LOADS:
@@ -164,7 +164,7 @@ def test_loop_fit_keeps_a_negative_dc_gain():
         phase -= 360 * np.round((phase[0] + 180) / 360)     # as ngspice's cph starts it, near -180
         records[cload] = (freq, 20 * np.log10(np.abs(loop)), phase)
     result = fit.fit_loop(records, fixed())
-    assert result["g1"] == pytest.approx(-2e-10, rel=0.02)
+    assert result["g1"] == pytest.approx(2e-10, rel=0.02)
     assert fit.margins(freq, loop)[1] == pytest.approx(fit.margins(freq, fit.loop_gain(freq, 35e-12, TRUE))[1], abs=0.5)
 
 

@@ -91,7 +91,7 @@ blocks: gds
 	done
 
 # VERILOG-A MODEL
-# The model bench compiles its own copy at every corner; this one serves model/example.sp.
+# The model bench compiles its own copy at every corner; this one serves the examples.
 model: build/arudriver.osdi
 
 build/arudriver.osdi: model/arudriver.va
@@ -100,6 +100,7 @@ build/arudriver.osdi: model/arudriver.va
 
 example: model
 	ngspice -b model/example.sp
+	ngspice -b model/example_pga.sp
 
 # PEAK DEVICE VOLTAGES
 stress: gds

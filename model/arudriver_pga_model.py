@@ -54,6 +54,7 @@ Blph lph vss V = V(vdd, vss) * V(present, vss) * V(lpbit, vss)
 GATES = """
 * TAP GATES
 * A conductance of rtap while selected, the parallel gates' on-resistance at the summing node's 1.5 V.
+* An off gate passes 1 pS, so that a summing node never floats while the operating point is sought.
 """
 
 LEAD = """
@@ -91,7 +92,7 @@ def string_lines(side, pin, end):
 
 def gate_lines(side, amplifier_input):
     return [f"BT{side.upper()}{gain} {aru_gain.tap_node(side, units)} {amplifier_input} "
-            f"I = V({aru_gain.tap_node(side, units)}, {amplifier_input}) * V(en{gain}, vss) / {{rtap}}"
+            f"I = V({aru_gain.tap_node(side, units)}, {amplifier_input}) * (V(en{gain}, vss) / {{rtap}} + 1e-12)"
             for gain, units in aru_gain.TAPS.items()]
 
 

@@ -389,14 +389,15 @@ CM90 voutp vss {cunit / 2}
 
 * TAP GATES
 * A conductance of rtap while selected, the parallel gates' on-resistance at the summing node's 1.5 V.
-BTP1 p45 vinp I = V(p45, vinp) * V(en1, vss) / {rtap}
-BTP2 p30 vinp I = V(p30, vinp) * V(en2, vss) / {rtap}
-BTP4 p18 vinp I = V(p18, vinp) * V(en4, vss) / {rtap}
-BTP8 p10 vinp I = V(p10, vinp) * V(en8, vss) / {rtap}
-BTM1 m45 vinm I = V(m45, vinm) * V(en1, vss) / {rtap}
-BTM2 m30 vinm I = V(m30, vinm) * V(en2, vss) / {rtap}
-BTM4 m18 vinm I = V(m18, vinm) * V(en4, vss) / {rtap}
-BTM8 m10 vinm I = V(m10, vinm) * V(en8, vss) / {rtap}
+* An off gate passes 1 pS, so that a summing node never floats while the operating point is sought.
+BTP1 p45 vinp I = V(p45, vinp) * (V(en1, vss) / {rtap} + 1e-12)
+BTP2 p30 vinp I = V(p30, vinp) * (V(en2, vss) / {rtap} + 1e-12)
+BTP4 p18 vinp I = V(p18, vinp) * (V(en4, vss) / {rtap} + 1e-12)
+BTP8 p10 vinp I = V(p10, vinp) * (V(en8, vss) / {rtap} + 1e-12)
+BTM1 m45 vinm I = V(m45, vinm) * (V(en1, vss) / {rtap} + 1e-12)
+BTM2 m30 vinm I = V(m30, vinm) * (V(en2, vss) / {rtap} + 1e-12)
+BTM4 m18 vinm I = V(m18, vinm) * (V(en4, vss) / {rtap} + 1e-12)
+BTM8 m10 vinm I = V(m10, vinm) * (V(en8, vss) / {rtap} + 1e-12)
 
 * PHASE-LEAD CAPS
 Cleadp vinp voutm {clead}

@@ -747,6 +747,13 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 
 It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: wake-up within 8.9 % at tt and 15.3 % at worst (ss_cold, against 15 %, pending after three recorded attempts), wake-up in lp within 12.2 %, and the mode change within 8.7 % into lp and 9.0 % out of it, in the same ``.ci/run`` of commit b304e2a. It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
+model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fitted card inside the gain network as plain elements (each string's 90 units with the kit's rppd values at the corner and the drawing's wire capacitance, the tap gates as conductances, the phase-lead caps), with pd, lp, g0 and g1 read against vddd / 2 and the safe state (pd = 1, lp = 0, gain 1) held while vddd is below 0.6 V. The model bench runs the pga_acquire deck on it and on the transistors at gains 1 and 8 in both modes, with nothing fitted on those runs (``signoff sim signoff/arudriver.toml model --corner C`` at each corner, commit dacd26d).
+
+- The channel change agrees within 5.2 % in the normal mode and 7.5 % in lp at every corner.
+- Tracking does not agree. The model is 9.6 % slow at ff_hot and 45 to 769 % slow elsewhere in the normal mode, the worst at gain 8 at ss_cold (0.81 us against 0.09 us), and 27 to 48 % fast in lp. Rate tracking from the transistors' table above.
+
+model/example_pga.sp selects gain 8 from core-level pins and drives the same sampling network as model/example.sp.
+
 Views for integration
 ---------------------
 

@@ -293,10 +293,37 @@ The Miller caps, the snubbers and the sense network take their schematic values.
 | input-referred noise at 1 kHz, 100 kHz and 1 MHz | model_noise_*, within 1 dB |
 | CM phase margin, both read from the output CM following an AC vref (bench/cm_follow.sp) | model_cm_phase_margin, within 5 deg |
 | THD in the function bench, on the model | distortion (the specification's stretch row) |
+| tracking and channel change of the pga_acquire deck at gains 1 and 8 in both modes, on arudriver_pga and on its model below | macro_model_tracking, macro_model_channel_change and their lp_ twins, within 15 % |
 
-Every comparison row is met at every corner (Results above) except model_wakeup at ss_cold, which stands in signoff/pending with its figure after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst). The model wakes 15.3 % late there and 14.9 % at sf_hot, because it lacks the output stage's own start: until the fold's cascodes open both output devices conduct and pull the outputs together, and the transistors then slew out of that state faster than the model does. Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 16 to 31 dB optimistic at 1 and 10 kHz and within 4.1 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no supply-ramp start-up: use the transistor netlist for those.
+Every comparison row is met at every corner (Results above) except the macro model's tracking rows (The macro's model, below) and model_wakeup at ss_cold, which stands in signoff/pending with its figure after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst). The model wakes 15.3 % late there and 14.9 % at sf_hot, because it lacks the output stage's own start: until the fold's cascodes open both output devices conduct and pull the outputs together, and the transistors then slew out of that state faster than the model does. Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 16 to 31 dB optimistic at 1 and 10 kHz and within 4.1 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no supply-ramp start-up: use the transistor netlist for those.
 
-To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd lp NAME` with `.model NAME arudriver ...`. One card serves both modes, and pd and lp are read as levels against VDD / 2. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt card and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it. The model covers arudriver alone; the gain network of arudriver_pga is not in it.
+To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd lp NAME` with `.model NAME arudriver ...`. One card serves both modes, and pd and lp are read as levels against VDD / 2. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt card and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
+
+### The macro's model
+
+model/arudriver_pga_model.spice, written by model/arudriver_pga_model.py, is the model of arudriver_pga. It places the fitted card, which must be named arudriver_fit, inside the gain network of aru_gain as plain elements:
+
+- each string as its 90 units of runit, with cunit split over the two ends of each unit as the kit's rppd places it;
+- each tap gate as a conductance of 1 / rtap while its code is selected, and none otherwise;
+- the two phase-lead caps of clead and the macro's wire loads of spice/arudriver_pga.spice.
+
+Its ports are those of arudriver_pga with the core supply appended: `ainp ainm voutp voutm vref vdd vss pd lp g0 g1 vddd`. pd, lp, g0 and g1 are core-level pins read against vddd / 2. While vddd is below vddd_on (0.6 V) the model holds the safe state (pd = 1, lp = 0, gain 1) whatever the pins say. The subcircuit's defaults for runit, cunit, clead and rtap are those of tt. The model bench measures them at each corner on the kit's devices in a short run of its own (one rppd unit and the selected tap gates at 1.5 V, and one lead cap at 1 MHz) and prints them beside the card.
+
+The model bench runs the pga_acquire deck at gains 1 and 8 in both modes on arudriver_pga and on this model, and nothing is fitted on those runs. arudriver_pga still reads its control pins against VDD / 2, so the bench drives the transistor macro's pins at VDD and the model's at vddd; TRANSISTOR_CONTROL in model/bench.py sets the former.
+
+Each figure below is the model's error against the transistors, the worse of gains 1 and 8, from `signoff sim signoff/arudriver.toml model --corner C` at each corner on commit dacd26d.
+
+| Corner | Tracking | Channel change | Tracking, lp | Channel change, lp |
+|---|---|---|---|---|
+| tt | 70.6 % | 4.1 % | 31.2 % | 6.2 % |
+| ss_cold | 768.6 % | 3.0 % | 47.9 % | 5.5 % |
+| sf_hot | 45.3 % | 2.7 % | 28.5 % | 5.8 % |
+| ff_hot | 9.6 % | 5.2 % | 27.0 % | 7.5 % |
+| fs_cold | 267.3 % | 5.1 % | 31.1 % | 6.8 % |
+
+The channel change, which settles through the loop, is met at every corner (macro_model_channel_change and lp_macro_model_channel_change, within 15 %). Tracking is missed everywhere except at ff_hot in the normal mode. In tracking the output stages absorb the sampling capacitor's charge within about 20 ns, and the time is then set by the few millivolts that this leaves, which settle with the closed loop (about 0.3 us at gain 8). The model leaves a residue of another size, and at gain 1 of the other sign: 100 ns after the switch closes at gain 8 it is -5.8 mV against -2.5 mV at tt, and -7.5 mV against +0.2 mV at ss_cold, where the transistors are inside the band after 0.09 us and the model after 0.81 us. Two things were tried by hand at tt and are not in the model: a class-AB law for the output stage (a transconductance that grows with the gate swing) moved tracking at gain 8 by under 0.07 us and made lp worse, and a network without the drawing's wire and gate capacitance put the channel change 10 % short at gain 1. Rate tracking from the transistors (pga_acquire, make acquisition).
+
+To use it, load the card as `.model arudriver_fit arudriver ...`, `.include model/arudriver_pga_model.spice`, and instantiate `XDRV ainp ainm voutp voutm vref vdd vss pd lp g0 g1 vddd arudriver_pga_model` with the corner's `runit=... cunit=... clead=... rtap=...`. model/example_pga.sp selects gain 8 from core-level pins and drives the same sampling network as model/example.sp. `make example` runs both examples.
 
 ## Views for integration
 

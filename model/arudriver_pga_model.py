@@ -96,8 +96,13 @@ def gate_lines(side, amplifier_input):
             for gain, units in aru_gain.TAPS.items()]
 
 
+# The control nets' loads are left out, because the model's control is behavioural.
+SIGNAL_NODES = {"ainp", "ainm", "voutp", "voutm", "vinp", "vinm", "vref"}
+
+
 def wire_lines(text):
-    """The macro's Cw lines with the strings' ends on the outputs. A line that reads otherwise stops the script."""
+    """The macro's Cw lines on its signal nets, with the strings' ends on the outputs. A line that reads otherwise
+    stops the script."""
     lines = []
     for line in text.splitlines():
         if not line.startswith("Cw_"):
@@ -106,8 +111,9 @@ def wire_lines(text):
         if not match:
             raise ValueError(f"{PGA_NETLIST.name}: cannot read {line.strip()!r}")
         name, node, value = match.groups()
-        if float(value[:-1]) > 0:
-            lines.append(f"{name} {WIRE_NODES.get(node, node)} vss {value}")
+        node = WIRE_NODES.get(node, node)
+        if float(value[:-1]) > 0 and node in SIGNAL_NODES:
+            lines.append(f"{name} {node} vss {value}")
     if not lines:
         raise ValueError(f"{PGA_NETLIST.name}: no wire loads")
     return lines

@@ -409,14 +409,10 @@ Csump vinp vss {csum}
 Csumm vinm vss {csum}
 
 * WIRE LOADS
-Cw_endm voutm vss 38.2f
-Cw_endp voutp vss 43.9f
-Cw_g0 g0 vss 1.2f
-Cw_g1 g1 vss 0.7f
-Cw_lp lp vss 2.0f
-Cw_pd pd vss 5.0f
+Cw_endm voutm vss 41.3f
+Cw_endp voutp vss 44.2f
 Cw_vinm vinm vss 33.6f
-Cw_vinp vinp vss 33.4f
-Cw_voutm voutm vss 38.2f
-Cw_voutp voutp vss 43.9f
+Cw_vinp vinp vss 34.6f
+Cw_voutm voutm vss 41.3f
+Cw_voutp voutp vss 44.2f
 .ends

@@ -39,7 +39,7 @@ DUT_LINE = "XDUT vinp vinm voutp voutm vref vdd 0 pd lp arudriver"
 LP_LINE = ".param lp = 0"
 MODEL_NAME = "arudriver_fit"
 PGA_INCLUDE = ".include spice/arudriver_pga.spice"
-PGA_DUT_LINE = "XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 arudriver_pga"
+PGA_DUT_LINE = "XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 vddd arudriver_pga"
 
 FREQ = 10e3
 PERIODS = 4
@@ -92,10 +92,6 @@ ACQUIRE_GAINS = (1, 8)
 ACQUIRE_CASES = ("tracking", "channel")
 ACQUIRE_MEASURES = ("track_final", "track_last", "channel_final", "channel_last")
 
-# Level of the control pins. The transistor macro takes them at VDD, and its model at the core supply.
-TRANSISTOR_CONTROL = "vdd"
-MODEL_CONTROL = "vddd"
-CONTROL_LINES = ("ELP lpsrc 0 vdd 0 {lp}", "EG0 g0src 0 vdd 0 {g0level}", "EG1 g1src 0 vdd 0 {g1level}")
 
 # The network's elements as the kit gives them at the corner: one string unit and the tap gates at the
 # summing node's 1.5 V, and one phase-lead cap, as drawn in aru_gain. The drawing's own wire capacitance
@@ -547,20 +543,17 @@ def acquire_name(gain, lp):
     return f"{'lp_' if lp else ''}acquire_g{gain}"
 
 
-def acquire_text(gain, lp, record, control):
-    """The pga_acquire deck at one gain and mode, with its control pins driven at the level of control."""
+def acquire_text(gain, lp, record):
+    """The pga_acquire deck at one gain and mode, its control pins driven from the core supply as the deck drives them."""
     text = ACQUIRE_DECK.read_text()
     text = substitute(text, ".param gain = 1", f".param gain = {gain}", ACQUIRE_DECK)
     text = substitute(text, LP_LINE, f".param lp = {int(lp)}", ACQUIRE_DECK)
-    for line in CONTROL_LINES:
-        text = substitute(text, line, line.replace(" vdd 0 ", f" {control} 0 "), ACQUIRE_DECK)
-    text = substitute(text, "VREF vref 0 1.5\n", "VREF vref 0 1.5\nVDDD vddd 0 {vddd}\n", ACQUIRE_DECK)
     return substitute(text, "wrdata acquire.txt", f"wrdata {record}", ACQUIRE_DECK)
 
 
 def transistor_acquire(gain, lp, header, netlist):
     name = f"transistor_{acquire_name(gain, lp)}"
-    text = acquire_text(gain, lp, f"{name}.txt", TRANSISTOR_CONTROL)
+    text = acquire_text(gain, lp, f"{name}.txt")
     text = substitute(text, TOP_INCLUDE, transistor_includes(header, netlist), ACQUIRE_DECK)
     text = substitute(text, PGA_INCLUDE, f".include {ROOT}/spice/arudriver_pga.spice", ACQUIRE_DECK)
     return name, text, [f"{name}.txt"]
@@ -568,7 +561,7 @@ def transistor_acquire(gain, lp, header, netlist):
 
 def model_acquire(gain, lp, header, osdi, parameters, network):
     name = f"model_{acquire_name(gain, lp)}"
-    text = acquire_text(gain, lp, f"{name}.txt", MODEL_CONTROL)
+    text = acquire_text(gain, lp, f"{name}.txt")
     card = fit.model_card(MODEL_NAME, parameters)
     text = substitute(text, TOP_INCLUDE, f".include {header}\n{card}\n.include {MACRO_MODEL}", ACQUIRE_DECK)
     text = substitute(text, PGA_INCLUDE, "", ACQUIRE_DECK)

@@ -42,12 +42,12 @@ def test_wire_loads_refuse_a_line_they_cannot_read():
 
 # ACQUISITION DECKS
 
-def test_acquire_decks_differ_only_in_the_control_level_and_the_device(tmp_path):
+def test_acquire_decks_differ_only_in_the_device(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     name, transistor, outputs = bench.transistor_acquire(8, True, header, netlist)
     assert name == "transistor_lp_acquire_g8" and outputs == ["transistor_lp_acquire_g8.txt"]
     assert ".param gain = 8" in transistor and ".param lp = 1" in transistor
-    assert "EG0 g0src 0 vdd 0 {g0level}" in transistor
+    assert "EG0 g0src 0 vddd 0 {g0level}" in transistor and "VDDD vddd 0 {vddd}" in transistor
     assert f".include {header}" in transistor and bench.PGA_DUT_LINE in transistor
 
     parameters = {name: 1.0 for name in ("gm1", "slew_rate", "pair_shape", "cin", "cdiff", "gmc", "cs", "g1", "c1",

@@ -105,9 +105,9 @@ SUMMING_NODES = ("vinp", "vinm")
 MODE_FOLDERS = {False: "normal", True: "lp"}
 
 
-# Three runs at a time: the bench's own runs are independent, and signoff starts several benches at once.
+# Four runs at a time: the bench's own runs are independent, and signoff starts several benches at once.
 # The fault that this bench catches runs it alone, two corners at a time, where two runs each left cores idle.
-RUNS_AT_ONCE = 3
+RUNS_AT_ONCE = 4
 
 
 class BenchError(Exception):

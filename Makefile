@@ -146,16 +146,20 @@ rules: gds
 # TESTS AND THE WHOLE SIGN-OFF
 # Every configuration must end SIGNOFF PASS or SIGNOFF OPEN; the pending list is printed either way.
 # The models configuration takes most of the time, so the others run beside it, one after another, and
-# every log is printed once all have ended.
+# every log is printed once all have ended. The tests and the rule script run first in that second chain.
 test: setup gds
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory rules
-	@mkdir -p build/test; rm -f build/test/*.log; status=0; \
-	( for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	@mkdir -p build/test; rm -f build/test/*.log build/test/*.status; status=0; \
+	( $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status; \
+	  $(MAKE) --no-print-directory rules > build/test/rules.log 2>&1; echo $$? > build/test/rules.status; \
+	  for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
 		signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1; \
 	done ) & others=$$!; \
 	signoff run $(CONFIG) > build/test/$$(basename $(CONFIG) .toml).log 2>&1; \
 	wait $$others; \
+	for check in pytest rules; do \
+		cat build/test/$$check.log; \
+		if [ "$$(cat build/test/$$check.status 2>/dev/null)" != 0 ]; then echo "$$check failed"; status=1; fi; \
+	done; \
 	for config in $(CONFIGS); do \
 		log=build/test/$$(basename $$config .toml).log; \
 		cat $$log; \

@@ -4,7 +4,7 @@ arudriver_pga DC gain at every gain and two source common modes
 .include spice/arudriver_pga.spice
 
 * SUPPLY FROM REST AND REFERENCE
-* The run starts from rest with uic, so every sample comes up through its own start-up,
+* The run starts from rest with uic, so every sample comes up through its own wake-up,
 * which the first hold's lead also covers.
 VDD vdd 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 {vddd}
@@ -46,8 +46,10 @@ XDMN vdd ainm 0 diodevss_2kv
 CLP voutp 0 5p
 CLM voutm 0 5p
 
-* POWER-DOWN HELD LOW
-VPD pdsrc 0 0
+* POWER-DOWN RELEASED AFTER THE SUPPLY RAMP
+* The bias wakes at full supply. With it starting on the ramp near 0.8 V, two mismatch samples lost their step
+* (timestep too small at a pad diode) under the loose step control below; start-up on a ramp has rows of its own.
+VPD pdsrc 0 pwl(0 {vddd} 3u {vddd} 3.005u 0)
 RPD pdsrc pd 1k
 
 * LOW-POWER MODE
@@ -63,8 +65,7 @@ save ainp ainm voutp voutm
 
 * Only the held levels are read, and each is a DC solution, so the step control may be loose:
 * trtol = 30 halves the run, and the figures move by about 1e-5 of the gain.
-* rshunt puts 1 TOhm from every node to ground, as in the other macro decks: without it one mismatch
-* sample at ss_cold in lp lost its step during the supply ramp (timestep too small at a pad diode).
+* rshunt puts 1 TOhm from every node to ground, as in the other macro decks.
 option trtol=30 rshunt=1e12
 let stop = lead + 16 * hold
 tran 1u $&stop 0 1u uic

@@ -632,6 +632,33 @@ arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two
 
 Rin and Rf are those of the 975 Ohm unit at tt. rppd moves by plus or minus 10 % at the res corners, alike in every unit, so the gain does not. A source resistance Rs on each pin adds a gain error of about Rs / Rin, which a user adds to the figures below, because the gain rows read the pins. The largest resistance that the layout adds outside the units is 0.38 Ohm, on each of the macro's TopMetal1 output plates, printed by layout/arudriver_pga.py. The string's own pin and output links are 0.25 to 0.28 Ohm and the links between rows 0.13 Ohm (layout/aru_gain.py).
 
+The control pins are core-level inputs from the microcontroller's registers at vddd, the core supply of its 1.2 V devices. aru_ctrl shifts each to VDD (an sg13_lv inverter at vddd into an sg13_hv cross-coupled latch and output gate), and a detector holds the macro in its safe state while vddd is absent or low, with leakage as its only static current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Pin
+     - Level
+     - Function
+   * - vddd
+     - 1.08 to 1.32 V
+     - core supply of the control pins, its current a leakage (at most 2.7 nA at ff_hot)
+   * - pd
+     - 0 V or vddd
+     - power-down when high
+   * - lp
+     - 0 V or vddd
+     - low-power mode when high
+   * - g1, g0
+     - 0 V or vddd
+     - gain code, as in the table above
+   * - any, while vddd is low or absent
+     -
+     - safe state: pd = 1, lp = 0, gain 1
+
+Either supply may come up first. With VDD first and vddd at 0 V the macro draws FIGURE_OFF_DS from VDD, within its power-down current, and it settles in the commanded state FIGURE_PUP_DS after vddd has risen. With vddd first it settles as VDD rises. The control pins add their shifters' delay, 14 to 26 ns, to the wake-up and mode-change times. vddd should not be removed while VDD is up unless pd is set first: the detector then notices the loss only once its node has been recharged by leakage, tens of milliseconds at 85 C and longer when cold, and until then the shifters hold their last state. As vddd rises with VDD up, the control cell draws a spike of up to 191 uA for about a microsecond.
+
 The rows below are our own and hold on the extracted leaf cells with the macro's wire loads at every corner, except the DC gain rows (tt, ss_cold and sf_hot, where the loop gain is least) and acquisition (tt and the slow corners). The overshoot rows hold on the flat extraction of the macro. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's pad diodes diodevdd_2kv and diodevss_2kv at each pin, so the pins stayed between 0.25 and 1.75 V in every run. The figures are from the ``.ci/run`` of 2026-12-25 (21:36 UTC) on a clean clone of commit b304e2a.
 
 .. list-table::
@@ -747,10 +774,12 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 
 It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: wake-up within 8.9 % at tt and 15.3 % at worst (ss_cold, against 15 %, pending after three recorded attempts), wake-up in lp within 12.2 %, and the mode change within 8.7 % into lp and 9.0 % out of it, in the same ``.ci/run`` of commit b304e2a. It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
-model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fitted card inside the gain network as plain elements (each string's 90 units with the kit's rppd values at the corner and the drawing's wire capacitance, the tap gates as conductances, the phase-lead caps), with pd, lp, g0 and g1 read against vddd / 2 and the safe state (pd = 1, lp = 0, gain 1) held while vddd is below 0.6 V. The model bench runs the pga_acquire deck on it and on the transistors at gains 1 and 8 in both modes, with nothing fitted on those runs (``signoff sim signoff/arudriver.toml model --corner C`` at each corner, commit dacd26d).
+model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fitted card inside the gain network as plain elements (each string's 90 units with the kit's rppd values at the corner and the drawing's wire capacitance, the tap gates as conductances, the phase-lead caps), with pd, lp, g0 and g1 read against vddd / 2 and the safe state (pd = 1, lp = 0, gain 1) held while vddd is below 0.6 V. The model bench runs the pga_acquire deck on it and on the transistors at gains 1 and 8 in both modes, with nothing fitted on those runs. The table gives the worst corner of each case with the sample rate that each time allows (one over the acquisition time, as above), FIGURE_MODELRUN.
 
-- The channel change agrees within 5.2 % in the normal mode and 7.5 % in lp at every corner.
-- Tracking does not agree. The model is 9.6 % slow at ff_hot and 45 to 769 % slow elsewhere in the normal mode, the worst at gain 8 at ss_cold (0.81 us against 0.09 us), and 27 to 48 % fast in lp. Rate tracking from the transistors' table above.
+FIGURE_MODELTABLE
+
+- The channel change agrees within FIGURE_CHAGREE at every corner, so a converter simulation that changes channel may rate its sample rate from the model.
+- Tracking does not agree, FIGURE_TRAGREE, and stands in signoff/pending. Rate tracking from the transistors' figures.
 
 model/example_pga.sp selects gain 8 from core-level pins and drives the same sampling network as model/example.sp.
 

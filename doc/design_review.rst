@@ -342,8 +342,22 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - serious
      - A 700 fF cap_cmim from each string's output end to its summing node gives the loop a direct path at high frequency. It bridges Rf only, so the DC gain is still the strings'.
      - Own rows pga_phase_margin and pga_gain_margin at every gain, corner and temperature, and overshoot_gain1 and overshoot_gain8 on the flat macro: phase margin 73.6 deg worst (ff_hot, gain 1, 85 C), gain margin 17.9 dB worst, overshoot at gain 1 2.98 % worst (ff_hot) on the flat macro. Without the caps the flat macro overshot by 11.7 % (doc/attempts/overshoot_gain1-1.rst).
-   * - B2
-     - In lp at 3.0 V the DC gain error reached 0.105 % in one of 30 samples at sf_hot, gain 8, source CM 1.5 V.
+     - In lp at 3.0 V the DC gain error reached 0.105 % in one of 30 samples at sf_hot, gain 8, source CM 1.5 V. The fold's NMOS sinks sat at the edge of triode (cn near 0.15 V).
      - moderate
-     - None kept yet. The cause is the fold's NMOS sinks at the edge of triode in lp at 3.0 V (cn near 0.15 V). A 6 um MN4 brought the row to 0.065 % but raised the output CM error of the mismatch samples from 7.23 to 9.06 mV, so it was not kept (doc/attempts/lp_pga_gain_error-1.rst).
-     - lp_pga_gain_error, 30 samples at tt, ss_cold and sf_hot: 0.106 % in sample 28 at sf_hot, pending with its figure.
+     - MN4 in aru_bias gains 2 um in series (MN4L) while lp is high, shorted by MN4S while lp is low, so vcn rises in lp alone and the normal mode keeps its headroom at ff_hot. A 6 um MN4 in both modes had met the row but moved output_common_mode_samples (doc/attempts/lp_pga_gain_error-1.rst and -2.rst).
+     - lp_pga_gain_error, 30 samples at ss_cold and sf_hot: FIGURE_LPGAIN. The share that lp adds to a sample fell from 0.052 % to 0.010 % at most.
+   * - Q3
+     - No single VDD-domain device gated by vddd can hold the macro in power-down: a PMOS gated by vddd conducts tens of uA while vddd is up, an NMOS is off at vddd = 0 V and holds nothing, and a cross-coupled shifter keeps its random start state.
+     - serious
+     - aru_ctrl: a detector (a three-high NMOS stack gated by vddd against an off PMOS whose leakage is the only static current, a 600 fF cap_cmim to VDD that lifts the node with a VDD ramp, and a Schmitt inverter at VDD) drives a force line that sets every shifter to pd = 1, lp = 0, gain 1 and gates the outputs. The shifters take sg13_lv inverters at vddd and sg13_hv latches sized for slow NMOS against fast PMOS.
+     - signoff/aru_ctrl.toml at every corner: static current FIGURE_STATIC with vddd up and at 0 V (10 nA), the safe state, both supply orders and every output following its input from 1.08 V, also at sf with -40 C, 3.6 V and vddd at 1.08 V. On the macro, pga_vddd_off_supply FIGURE_OFF against 1000 nA, pga_vddd_off_peak FIGURE_PEAK against 107 uA, and pga_power_up in both orders FIGURE_PUP. make crossings adds the shifters' hardest case.
+   * - B3
+     - With VDD up, a vddd that falls is noticed only once the off PMOS's leakage has recharged the detector's node: about 60 ms at 85 C, seconds at 27 C and practically never when cold (hand operating points of the extracted cell, 20 pA at ff_hot, 0.1 pA at tt). While vddd ramps up with VDD first, the control cell draws a spike of 94 to 191 uA for about a microsecond as the force line releases (aru_ctrl block bench).
+     - moderate
+     - None. Bounding the first needs a standing bias of a few nA, against the leakage-only detector of Q3. The datasheet asks for pd to be set before vddd is removed. The spike is recorded and not held by a row: pga_vddd_off_peak covers VDD's ramp and the 100 us with vddd at 0 V, not vddd's ramp.
+     - The block bench of signoff/aru_ctrl.toml prints the spike (surge figures); no row holds either.
+   * - B4
+     - The macro model's tracking time differs from the transistors' by far more than 15 %, while its channel change agrees.
+     - moderate
+     - None yet. After the sampling cap's charge the model leaves a residue a few millivolts apart from the transistors', and tracking is the last exit from a 0.98 mV band on a tail that the loop settles in about 0.3 us, so the residue moves it by tenths of a microsecond.
+     - macro_model_tracking and lp_macro_model_tracking, pending with their figures: FIGURE_TRACK. The channel change rows are met (FIGURE_CHANNEL).

@@ -56,6 +56,21 @@ Overshoot of the drawn macro at gain 1
    The cause is the strings' own capacitance, about 2.6 pF a string in aru_gain's extraction against the 1.7 pF of the budget, which delays the feedback through Rf. The phase margin at gain 1 was 59.9 deg at tt (``signoff sim signoff/arudriver.toml pga_ac --corner tt --at gain=1``), and 5 % needs roughly 65 deg. No change to the macro's wiring reaches it.
    aru_gain now carries a phase-lead cap on each side, a cap_cmim of about 700 fF (10.8 by 43.2 um) from the string's output end to the summing node on the same side. At high frequency it feeds the output straight to the summing node, past the delay of the string. It only bridges Rf, so the DC gain is still the strings' ratio. The pair stands beside the tap gates. With it the flat macro overshoots at gain 1 by 2.98 % at ff_hot, 2.81 % at fs_cold, 1.70 % at tt, 0.95 % at sf_hot and 0.87 % at ss_cold, and at gain 8 not at all (``signoff run signoff/arudriver_pga.toml``). The phase margin at gain 1 rose to 76.4 deg at tt and 73.6 deg at its worst, ff_hot at 85 C (``signoff sim signoff/arudriver.toml pga_ac --corner ff_hot,fs_cold,sf_hot --at gain=1``, and the same bench at tt and ss_cold).
 
+Core-level inverters that leaked more when longer
+   With lv NMOS of 0.5 by 0.5 um in aru_ctrl's core-level inverters, the cell drew 8.6 nA from vddd at ff_hot with one input low and about 29 nA with all low, against 10 nA (block bench of signoff/aru_ctrl.toml). The halo implants make a longer lv NMOS leak more, about 4 nA at that length whatever the width.
+   The lv NMOS are now 0.3 by 0.13 um (0.53 nA off) and the lv PMOS 0.3 by 1 um (0.08 nA). The worst static current is 2.67 nA at ff_hot (``signoff run -j 2 signoff/aru_ctrl.toml``).
+
+Detector node left halfway up
+   On the extracted cell aru_ctrl drew 0.6 to 12 uA with vddd at 0 V. The 54 fF cap lifted the detector's node only to 0.7 of VDD against 33 fF of wiring, 10 fF of it to the Schmitt inverter's output, so the Schmitt inverter conducted.
+   The cap is now 600 fF, and the node's track runs beside vdd, away from that output.
+
+Supply spike as vddd rose
+   With VDD up first, aru_ctrl drew 330 uA while vddd ramped. Above about 0.7 V of vddd the input pull-downs override the force line, the latch nodes sit between the rails, and the output inverters and the force driver conduct.
+   The force line now also gates the outputs and switches off the latch PMOS that it fights, and the Schmitt inverter, the force driver and the output gates have long channels. The spike is 94 to 191 uA for about a microsecond (block bench, every corner), and no row holds it.
+
+Shifter slowed by longer latch devices
+   Latch PMOS of 4 um, tried against the spike, put the delay at 43 ns at sf_hot, because the latch nodes carry 23 to 63 fF of wiring. They are back at 2 um, 25.6 ns.
+
 Benches and measurements
 ------------------------
 
@@ -143,6 +158,15 @@ Gain margin of a loop whose phase never reaches -180 degrees
 Acquisition record refused by its own sweep
    The first ``make acquisition`` stopped with "signoff sim ... exited with 1", because signoff sim judges each acquisition row at every gain and mode that the sweep asks for, and the gain-1 rows then miss at gain 8. The sweep now accepts exit 1 from signoff sim and relies on every run folder holding both figures, which it checks.
 
+Comparison runs without the control cell
+   The model bench stopped at its first acquisition run with 'unknown subckt' for aru_ctrl, once the macro had its control cell: a command bench simulates only the cells that its cell list names. aru_ctrl is now in that list.
+
+Operators in a control block
+   In aru_ctrl's block bench, ``<`` and ``>`` inside ``let`` and ``while`` lines of the .control block were read as shell redirections. The bench uses ``lt`` and ``gt``.
+
+A vector gone after the next analysis
+   The macro model's network run printed no unit resistance, because a vector made after ``op`` no longer exists once ``ac`` has run. The run echoes the operating-point figures before the ``ac``.
+
 Model
 -----
 
@@ -196,6 +220,19 @@ Node voltage in a product in the compiled model
 Slow lp switch in the model
    The model's lp wake-up and mode change came out 15 % and 10 % slow at tt, with the supply current falling over 1.5 us where the transistors' falls in 0.3 us (model alone on the wakeup and mode decks, tt card). The switch followed the gate node through a logistic 0.05 wide, and the gate charges from the bias that the switch lowers, so it took a microsecond to cross.
    The switch is now 0.005 wide, as abrupt as the fit assumes. The lp wake-up came to 7.9 % and the edge into lp to 4.4 % (``signoff sim signoff/arudriver.toml model --corner tt``).
+
+Macro model latched at ff_hot in lp
+   The macro model's channel change at ff_hot in lp ran to the end of its window, 13.8 us (model bench, ff_hot). The fit gave the first stage a conductance of -1.27e-8 S in lp, and a negative conductance gives the card a second DC solution with the outputs near -0.5 V, which the deck's operating point found.
+   The fit now keeps g1's magnitude, whose sign matters only below about 1 Hz, in place of the sign that a loop phase starting near -180 deg gave it (Loop fit at ff_hot in lp, above). The rows at ff_hot in lp stayed met.
+
+Macro network without the drawing's capacitance
+   With only the kit's 19 fF a unit on the strings and nothing at the summing nodes, the macro model's channel change at gain 1 was 10 % short at tt (0.771 against 0.855 us). The extraction adds about 7 fF a unit, 36 fF at each summing node, and the gates 16 fF. The model bench now adds them from aru_gain's extraction and a run of the gates.
+
+Summing node left floating by the tap gates
+   With each off tap gate an open circuit, the macro model's example warned of a singular matrix at a summing node during the operating-point search. Each off gate now passes 1 pS.
+
+Macro model's tracking
+   The macro model's tracking time misses the transistors' by far more than 15 % at most corners while its channel change agrees within 7.5 % (model bench, each corner). At gain 8 and tt, 100 ns after the switch closes, the model leaves -5.8 mV where the transistors leave -2.5 mV, and -7.5 mV against +0.2 mV at ss_cold. A class-AB law for the output stage, tried by hand at tt, moved tracking at gain 8 from 0.60 to 0.54 us and made lp worse, and neither the cascode-source capacitance nor the network's capacitances moved it enough. No fix is in the sources, and the two tracking rows stand in signoff/pending.
 
 Layout
 ------
@@ -259,3 +296,12 @@ Output plates of the macro wider than 30 um
 A leaf's layout fault stopped at the macro
    With arudriver_pga drawn, the fault pair_well_on_vdd of aru_fold's configuration was no longer caught: its build, ``make gds``, stopped in layout/arudriver_pga.py with "voutp on layer 50 meets a drawn cell's metal", and signoff counts a failed build as no catch (``make test`` of 2026-12-25, 20:13 UTC). The faulty fold moved one of arudriver's Metal4 detours into the place of the macro's output pad, and the macro script refuses any top wire on another net's metal.
    A leaf cell's own configuration needs only its own drawing, so ``make cells`` now draws the leaf cells alone and that fault's build uses it. The macro's check stays as it is.
+
+Thin-oxide strips counted twice
+   aru_ctrl's first drawing failed LVS with pdcb shorted to vddd. The kit's lv pmos PCell draws every Metal1 strip twice, and layout/cell.py paired strips with nets one to one. It now reads each strip position once, and keeps ThickGateOx clear of the thin-oxide devices.
+
+Control cell on the output plates
+   Placed right of aru_gain just above the amplifier, aru_ctrl's sense cap put its TopMetal1 on the voutm output plate, which covers x up to 72 um and y up to 68.9 um (layout/arudriver_pga.py stopped at its check of top-level shapes against the cells). aru_ctrl now stands above the plates.
+
+Lone via stacks under the minimum area
+   The stacks that take aru_ctrl's vdd and vss up to TopMetal2 and TopMetal1 left Metal3 and Metal4 pads under 0.144 um2 (M3.d and M4.d of ``signoff run signoff/arudriver_pga.toml``). Each now has 0.5 um square pads on Metal3 to Metal5.

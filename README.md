@@ -2,7 +2,7 @@
 
 arudriver is a fully differential class-AB folded-cascode amplifier on IHP SG13G2. It drives the 10-bit SAR converter of a low-power microcontroller from a 3.0 to 3.6 V supply over -40 to 85 C, built from sg13_hv MOS only. A PMOS input pair folds into an NMOS cascode, and each side ends in a translinear class-AB output stage with cap_cmim Miller compensation into the cascode sources. Common-mode feedback senses the outputs on rhigh resistors bypassed by cap_cmim and drives 7 of the 10 uA of each fold sink through an rppd-degenerated error pair. A constant-gm beta multiplier of about 2 uA on rppd biases everything, so the differential phase margin is held by ratios rather than by current. A low-power mode, lp, switches more rppd into the beta multiplier and cuts every current to about 0.31.
 
-Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin and the low-power mode are in place, the mode with rows of our own at every corner. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. For a chip integrator there are a LEF abstract and an xschem symbol, and PSRR and CMRR are recorded over mismatch in both modes. The model reads pd and lp, so one card holds both modes and wakes and changes mode in time. Beyond the specification, arudriver_pga places the amplifier with its gain network aru_gain on chip (gains 1, 2, 4 and 8 from two pins) and is judged on the converter's switched sampling capacitor; both new cells are drawn. The datasheet is doc/datasheet.rst. signoff/pending holds three rows: operating_point, whose reason starts with 'tool:' (the section below the results says what it is), and two rows of our own that are still missed, lp_pga_gain_error (one mismatch sample of 30 at sf_hot in lp) and model_wakeup (the model's wake-up at ss_cold), each with its figures and recorded attempts.
+Everything in the specification is built. The four leaf cells and the top cell are drawn, each by a short KLayout script from the kit's PCells, and pass DRC and LVS in configurations of their own. The models configuration simulates every bench on the leaf cells' extractions with the top-level wire loads taken from the flat extraction of the top cell, and the top cell's own configuration simulates that flat extraction. The power-down pin and the low-power mode are in place, the mode with rows of our own at every corner. The Verilog-A model, model/arudriver.va, keeps the circuit's structure, so the user's load sets its poles. It is fitted at each corner by the model bench from transistor runs of the same corner and compared with them at loads, frequencies and steps that the fit does not use. The amplifier is rated for loads up to 20 pF per side. For a chip integrator there are a LEF abstract and an xschem symbol, and PSRR and CMRR are recorded over mismatch in both modes. The model reads pd and lp, so one card holds both modes and wakes and changes mode in time. Beyond the specification, arudriver_pga places the amplifier with its gain network aru_gain on chip (gains 1, 2, 4 and 8 from two pins) and is judged on the converter's switched sampling capacitor. Its control pins take core-level logic from a vddd pin through the level shifters of aru_ctrl, which hold the macro in power-down while vddd is absent, and a model of the whole macro places the amplifier's model inside the gain network. All three new cells are drawn. The datasheet is doc/datasheet.rst. signoff/pending holds four rows: operating_point, whose reason starts with 'tool:' (the section below the results says what it is), model_wakeup (the model's wake-up at ss_cold, after three recorded attempts), and the macro model's two tracking rows, which have no recorded attempt yet, each with its figures.
 
 ## Block diagram
 
@@ -110,15 +110,27 @@ arudriver_pga is arudriver with its feedback network on chip, as a microcontroll
 
 Rin is what the source sees on each pin, so a source resistance Rs adds a gain error of Rs / Rin. The pin and output links of the strings are wide Metal1 with 98 Via1 each, 0.25 to 0.28 Ohm, and the macro's own output wires are TopMetal1 plates of about 0.38 Ohm (printed by the layout scripts and held under 0.5 Ohm by tests/test_aru_gain.py and tests/test_arudriver_pga.py), because neither LVS nor the capacitance-only extraction sees them.
 
-Both cells are drawn. aru_gain (310.1 by 268.3 um, layout/aru_gain.py) stacks the two strings in six rows of 15 p and 15 m units, interleaved unit by unit with a dummy at each row end, and each string turns at a row end into the row below in the same column, so every link inside a row is the same piece of its unit. The tap gates stand beside the strings, the phase-lead caps under them and the decoder below. The script reads the unit size and every tap node from spice/aru_gain.spice, which spice/aru_gain.py types out unit by unit. arudriver_pga (462.4 by 558.0 um, layout/arudriver_pga.py) places aru_gain mirrored above the amplifier with its string ends between the amplifier's output columns. The macro's top-level wire loads in spice/arudriver_pga.spice come from its flat extraction less those of arudriver and aru_gain (`make wire-loads`). `make gds` writes the macro's LEF abstract to build/lef/arudriver_pga.lef.
+Both cells are drawn. aru_gain (310.1 by 268.3 um, layout/aru_gain.py) stacks the two strings in six rows of 15 p and 15 m units, interleaved unit by unit with a dummy at each row end, and each string turns at a row end into the row below in the same column, so every link inside a row is the same piece of its unit. The tap gates stand beside the strings, the phase-lead caps under them and the decoder below. The script reads the unit size and every tap node from spice/aru_gain.spice, which spice/aru_gain.py types out unit by unit. arudriver_pga (462.4 by 558.0 um, layout/arudriver_pga.py) places aru_gain mirrored above the amplifier with its string ends between the amplifier's output columns. The macro's top-level wire loads in spice/arudriver_pga.spice come from its flat extraction less those of arudriver, aru_gain and aru_ctrl (`make wire-loads`). `make gds` writes the macro's LEF abstract to build/lef/arudriver_pga.lef.
+
+### Control from the core supply
+
+pd, lp, g0 and g1 of the macro are core-level pins, driven from registers at vddd (1.08 to 1.32 V). Each passes a vddd-level inverter of sg13_lv devices into a cross-coupled sg13_hv shifter at VDD level and an output gate, all in aru_ctrl (layout/aru_ctrl.py, 84 by 120 um, placed right of aru_gain and above the output plates). While vddd is absent or low the macro is held in its safe state, pd = 1, lp = 0 and gain 1. A detector does it with leakage as its only static current: a stack of NMOS gated by vddd pulls a node down against an off PMOS, a 600 fF cap_cmim to VDD lifts that node with a VDD ramp, and a Schmitt inverter at VDD drives a force line that sets every shifter and gates every output. The supplies may come up in either order. With VDD first the macro draws the power-down current until vddd rises. The safe state is taken when VDD ramps with vddd low, but a vddd that falls while VDD stays up is noticed only once the off PMOS's leakage has recharged the node (tens of milliseconds at 85 C and longer when cold), so vddd should not be removed while VDD is up unless pd is set first.
+
+| Pin (core level) | Low | High |
+|---|---|---|
+| pd | running | power-down |
+| lp | normal mode | low-power mode |
+| g1 g0 | gain code, as in the table above | |
+| vddd low or absent | safe state: pd = 1, lp = 0, gain 1, whatever the pins say | |
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/arudriver.toml | models | aru_gain is a leaf cell with its layout; the macro's rows below run on the leaf extractions with the macro's wire loads |
 | signoff/aru_gain.toml | analog | aru_gain alone: drc, lvs, and each tap's divider ratio within 0.02 % of k/90 with its gate on and the others off (tap_ratio) |
+| signoff/aru_ctrl.toml | analog | aru_ctrl alone: drc, lvs, static current with vddd up and at 0 V (10 nA or less each), the safe state at vddd = 0, both supply orders, every output following its input from 1.08 V inputs, the delay, and the follow row again at sf with -40 C, 3.6 V and vddd at 1.08 V |
 | signoff/arudriver_pga.toml | analog | the flat macro: drc, lvs, lef, and the overshoot of a 200 mV output step at gains 1 and 8 (overshoot_gain1, overshoot_gain8) |
 
-The two configurations without a locked limits file of their own include the project's five corners from signoff/common/corners.toml.
+The three configurations without a locked limits file of their own include the project's five corners from signoff/common/corners.toml, with the core supply vddd at each.
 
 The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. The figures are from the `.ci/run` of 2026-12-25 (21:36 UTC) on a clean clone of commit b304e2a, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run.
 
@@ -221,7 +233,7 @@ The runs of the two amplifier configurations print transient-fallback notes (the
 
 ### Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds` (`make cells` for pair_well_on_vdd, whose configuration reads aru_fold alone), and each must fail the row named. In the `.ci/run` of commit b304e2a every one was caught:
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds` (`make cells` for pair_well_on_vdd and detector_polarity, whose configurations read one leaf cell alone), and each must fail the row named. In the `.ci/run` of commit b304e2a every one was caught:
 
 | Fault | The slip | Caught by |
 |---|---|---|
@@ -230,6 +242,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | lp_switch_on_inverter | the lp switch's gate on the lp inverter's output | lp_supply_ratio, 3.12 to 3.24 over the corners |
 | pair_well_on_vdd (signoff/aru_fold.toml) | the input pair's n-well tied to vdd instead of the tail | LVS of aru_fold |
 | gain4_tap_off_by_one (signoff/aru_gain.toml) | the gain-4 tap drawn 19 units from the input instead of 18, on both strings, in the netlist and the drawing alike | tap_ratio, 5.56 % at every corner |
+| detector_polarity (signoff/aru_ctrl.toml) | the force driver of aru_ctrl gated by the detector's node instead of the Schmitt inverter's output, so that the macro never leaves power-down while vddd is up | follow, FIGURE_FOLLOW |
 
 ### Sweeps and records
 
@@ -313,7 +326,7 @@ model/arudriver_pga_model.spice, written by model/arudriver_pga_model.py, is the
 
 Its ports are those of arudriver_pga with the core supply appended: `ainp ainm voutp voutm vref vdd vss pd lp g0 g1 vddd`. pd, lp, g0 and g1 are core-level pins read against vddd / 2. While vddd is below vddd_on (0.6 V) the model holds the safe state (pd = 1, lp = 0, gain 1) whatever the pins say. The subcircuit's defaults for runit, cunit, clead and rtap are those of tt. The model bench measures them at each corner on the kit's devices in a short run of its own (one rppd unit and the selected tap gates at 1.5 V, and one lead cap at 1 MHz) and prints them beside the card.
 
-The model bench runs the pga_acquire deck at gains 1 and 8 in both modes on arudriver_pga and on this model, and nothing is fitted on those runs. arudriver_pga still reads its control pins against VDD / 2, so the bench drives the transistor macro's pins at VDD and the model's at vddd; TRANSISTOR_CONTROL in model/bench.py sets the former.
+The model bench runs the pga_acquire deck at gains 1 and 8 in both modes on arudriver_pga and on this model, both driven from core-level pins as the deck drives them, and nothing is fitted on those runs.
 
 Each figure below is the model's error against the transistors, the worse of gains 1 and 8, from `signoff sim signoff/arudriver.toml model --corner C` at each corner on commit dacd26d.
 
@@ -333,7 +346,9 @@ To use it, load the card as `.model arudriver_fit arudriver ...`, `.include mode
 
 `make gds` writes the LEF abstract build/lef/arudriver.lef from the top cell's GDS (layout/lef.py), which is built and not committed. Its size is 331.04 by 284.72 um, each of the nine ports is a pin on the metal where the top cell labels it (vdd and vss on TopMetal2, the others on Metal4), and every other drawn metal is an obstruction, so the gaps over the amplifier on Metal5 and TopMetal1 stay open to a router. signoff's lef check judges it in `signoff run signoff/arudriver_top.toml`.
 
-The macro's abstract, build/lef/arudriver_pga.lef, is written the same way from its GDS (462.4 by 558.0 um, eleven pins) and judged by the lef check of `signoff run signoff/arudriver_pga.toml`. Its pins are where the macro's cells bring the nets: ainp, ainm, g0 and g1 on aru_gain's own pads and risers, pd, lp and vref on the amplifier's Metal4 inside the outline, voutp and voutm on the TopMetal1 output plates, and vdd and vss on TopMetal2. None of them is moved to the outline, so the integrator's router reaches them from above.
+The macro's abstract, build/lef/arudriver_pga.lef, is written the same way from its GDS (462.4 by 558.0 um, twelve pins) and judged by the lef check of `signoff run signoff/arudriver_pga.toml`. Its pins are where the macro's cells bring the nets: ainp and ainm on aru_gain's own pads, pd, lp, g0, g1 and vddd on aru_ctrl's Metal1 risers, vref on the amplifier's Metal4 inside the outline, voutp and voutm on the TopMetal1 output plates, and vdd and vss on TopMetal2. None of them is moved to the outline, so the integrator's router reaches them from above.
+
+xschem/arudriver_pga.sym places the macro the same way, with ainp, ainm, vref, pd, lp, g0 and g1 on the left, voutp and voutm on the right, vdd and vddd on top and vss below. Its netlist includes the five leaf cells and spice/arudriver.spice and carries the text of spice/arudriver_pga.spice. xschem/arudriver_pga_gain_eight.sch selects gain 8 from a 1.2 V core supply through 1 kOhm and drives 2 Vpp at 10 kHz into 5 pF per side, and tests/test_symbol.py requires a gain of 8 within 1 % from it as it does -1 from the amplifier's.
 
 xschem/arudriver.sym places arudriver in an xschem schematic as an X instance of the subcircuit arudriver, with vinp, vinm, vref, pd and lp on the left, voutp and voutm on the right, vdd on top and vss below. To use it, start xschem with the kit's xschemrc and add the repository's xschem folder to the library path through XSCHEM_USER_LIBRARY_PATH, which that xschemrc reads. The netlist then carries the .include lines of the four leaf cells and the text of spice/arudriver.spice, read from the repository at netlist time, so it simulates without edits once the kit's models are loaded. The text is written in place of an .include line because xschem orders the instance's pins by the .subckt line that it finds there. ngspice loads the models through the kit's libs.tech/ngspice/.spiceinit, which must be in the folder where ngspice runs (xschem's simulations/ folder) with PDK=ihp-sg13g2 set. xschem/arudriver_gain_minus_one.sch is the function bench's gain -1 network at tt on the hand-written netlists (not the extractions), and it prints the gain from the source's differential voltage to the differential output over the third period. tests/test_symbol.py netlists it in batch mode, runs it in ngspice and requires a gain of -1 within 1 %. Run with `pytest -s`, it printed gain = -0.99997 and output_amplitude = 0.999977 (V) and took about 6 s.
 

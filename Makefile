@@ -61,6 +61,7 @@ plots: gds
 	$(PYTHON) layout/cell.py build/gds/aru_bias.gds doc/aru_bias.png
 	$(PYTHON) layout/cell.py build/gds/aru_cmfb.gds doc/aru_cmfb.png
 	$(PYTHON) layout/cell.py build/gds/aru_gain.gds doc/aru_gain.png
+	$(PYTHON) layout/cell.py build/gds/aru_ctrl.gds doc/aru_ctrl.png
 	$(PYTHON) layout/cell.py build/gds/arudriver.gds doc/arudriver.png
 	$(PYTHON) layout/cell.py build/gds/arudriver_pga.gds doc/arudriver_pga.png
 

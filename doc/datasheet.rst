@@ -593,7 +593,7 @@ Both figures stay flat at low frequency and then fall (the rejection plot below,
 Macro with the gain network
 ---------------------------
 
-arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two strings of 90 rppd units of 7 by 26 um, with taps for the gains 1, 2, 4 and 8, a transmission gate of sg13_hv devices from each tap to the amplifier input, a static decoder and a 700 fF phase-lead capacitor from each string's output end to its summing node. g1 and g0 select the gain as static levels from 0 V to VDD. The gain is positive from ainp - ainm to voutp - voutm. Each pin must stay within 0 V and VDD at full scale, so the source CM must be at least 0.5/G V, and below 0 V the off gates' junctions and a pad's clamp would conduct. The macro is 462.4 by 558.0 um.
+arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two strings of 90 rppd units of 7 by 26 um, with taps for the gains 1, 2, 4 and 8, a transmission gate of sg13_hv devices from each tap to the amplifier input, a static decoder and a 700 fF phase-lead capacitor from each string's output end to its summing node. g1 and g0 select the gain as core-level inputs (0 V or vddd, below), and aru_ctrl shifts them, pd and lp to VDD. The gain is positive from ainp - ainm to voutp - voutm. Each pin must stay within 0 V and VDD at full scale, so the source CM must be at least 0.5/G V, and below 0 V the off gates' junctions and a pad's clamp would conduct. The macro is 462.4 by 558.0 um.
 
 .. list-table::
    :header-rows: 1
@@ -657,9 +657,9 @@ The control pins are core-level inputs from the microcontroller's registers at v
      -
      - safe state: pd = 1, lp = 0, gain 1
 
-Either supply may come up first. With VDD first and vddd at 0 V the macro draws FIGURE_OFF_DS from VDD, within its power-down current, and it settles in the commanded state FIGURE_PUP_DS after vddd has risen. With vddd first it settles as VDD rises. The control pins add their shifters' delay, 14 to 26 ns, to the wake-up and mode-change times. vddd should not be removed while VDD is up unless pd is set first: the detector then notices the loss only once its node has been recharged by leakage, tens of milliseconds at 85 C and longer when cold, and until then the shifters hold their last state. As vddd rises with VDD up, the control cell draws a spike of up to 191 uA for about a microsecond.
+Either supply may come up first. With VDD first and vddd at 0 V the macro draws 3.0 nA from VDD at tt and 6.0 nA at ff_hot, within its power-down current, and it settles in the commanded state within 1.25 us (sf_hot) of vddd's ramp. With vddd first it settles as VDD rises. The control pins add their shifters' delay, 14 to 26 ns, to the wake-up and mode-change times. vddd should not be removed while VDD is up unless pd is set first: the detector then notices the loss only once its node has been recharged by leakage, tens of milliseconds at 85 C and longer when cold, and until then the shifters hold their last state. As vddd rises with VDD up, the control cell draws a spike of up to 191 uA for about a microsecond.
 
-The rows below are our own and hold on the extracted leaf cells with the macro's wire loads at every corner, except the DC gain rows (tt, ss_cold and sf_hot, where the loop gain is least) and acquisition (tt and the slow corners). The overshoot rows hold on the flat extraction of the macro. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's pad diodes diodevdd_2kv and diodevss_2kv at each pin, so the pins stayed between 0.25 and 1.75 V in every run. The figures are from the ``.ci/run`` of 2026-12-25 (21:36 UTC) on a clean clone of commit b304e2a.
+The rows below are our own and hold on the extracted leaf cells with the macro's wire loads at every corner, except the DC gain rows (ss_cold and sf_hot, where the loop gain is least) and acquisition (tt and the slow corners). The overshoot rows hold on the flat extraction of the macro. Every bench drives the control pins from vddd through 1 kOhm. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's pad diodes diodevdd_2kv and diodevss_2kv at each pin, so the pins stayed between 0.25 and 1.75 V in every run. The figures are from the ``.ci/run`` of 2026-12-26 (02:37 UTC) on a clean clone of commit 1502293.
 
 .. list-table::
    :header-rows: 1
@@ -672,13 +672,13 @@ The rows below are our own and hold on the extracted leaf cells with the macro's
      - Where
    * - DC gain error, every gain, source CM 0.5 and 1.5 V, 30 mismatch samples
      - 0.1 %
-     - 0.075 %
-     - 0.076 %
-     - sf_hot
+     - not run (ss_cold and sf_hot)
+     - 0.064 %
+     - sf_hot, gain 8
    * - DC gain error at lp = 1, the same
      - 0.1 %
-     - 0.088 %
-     - 0.106 % in 1 of 30 samples, missed
+     - not run
+     - 0.070 %
      - sf_hot, gain 8
    * - Gain error at 10 kHz, 2 Vpp, nominal string, normal mode
      - 0.1 %
@@ -687,8 +687,8 @@ The rows below are our own and hold on the extracted leaf cells with the macro's
      - sf_hot, gain 8
    * - THD at 10 kHz, 2 Vpp, gains 1 and 8
      - -70 dB
-     - -121.8 dB (gain 8)
-     - -113.8 dB
+     - -121.2 dB (gain 8)
+     - -113.6 dB
      - ss_cold, gain 8
    * - Differential output noise, 1 Hz to 100 MHz
      - 0.5 mV rms
@@ -702,9 +702,29 @@ The rows below are our own and hold on the extracted leaf cells with the macro's
      - ff_hot, gain 1, 85 C
    * - Gain margin, the same
      - 10 dB
-     - 23.3 dB
+     - 23.2 dB
      - 17.9 dB
      - sf_hot, gain 1, -40 C
+   * - Wake-up from the core-level pd pin, gain 1, to 0.05 %
+     - 10 us
+     - 0.80 us, 2.59 us in lp
+     - 0.99 us, 2.94 us in lp
+     - sf_hot, ss_cold in lp
+   * - Mode change from the core-level lp pin, each way
+     - 10 us
+     - 3.05 us
+     - 3.64 us
+     - ss_cold
+   * - Settling after power-up in either supply order, gain 8 commanded
+     - 20 us
+     - 0.92 us
+     - 1.25 us
+     - sf_hot, VDD first
+   * - Supply current with vddd at 0 V
+     - 1000 nA
+     - 3.0 nA
+     - 6.0 nA
+     - ff_hot
    * - Overshoot of a 200 mV output step, flat macro, gain 1
      - 5 %
      - 1.70 %
@@ -714,11 +734,11 @@ The rows below are our own and hold on the extracted leaf cells with the macro's
      - 5 %
      - 0
      - 0.000005 %
-     - ss_cold
+     - sf_hot
 
-The DC gain error is the strings' mismatch plus one over the loop gain. In lp at 3.0 V the fold's NMOS sinks sit at the edge of triode (cn near 0.15 V at sf_hot), so the loop gain at gain 8 falls once the output carries signal at 1.5 V source CM, and one sample of 30 reads 0.106 %. That row stands in signoff/pending. At 10 kHz in lp the loop's share at gain 8 grows to 0.14 % at tt and 0.23 % at sf_hot (schematic runs of the design review of the plan for the macro, Q1), which is why only the normal mode has a 10 kHz row.
+The DC gain error is the strings' mismatch plus one over the loop gain. In lp at 3.0 V the fold's NMOS sinks would sit at the edge of triode (cn near 0.15 V at sf_hot), so the bias lengthens its vcn diode by a third in lp alone, and lp adds at most about 0.01 % to a sample's error. At 10 kHz in lp the loop's share at gain 8 grows to 0.14 % at tt and 0.23 % at sf_hot (schematic runs of the design review of the plan for the macro, Q1), which is why only the normal mode has a 10 kHz row.
 
-Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices (about 300 Ohm), with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code, so the output stages' local loop recovers the charge. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes, as when a multiplexer ahead of the macro selects another channel, so the loop settles through its own bandwidth. The table gives the worst of the five corners (``make acquisition``, doc/acquisition.csv, on the content of commit b304e2a), always ss_cold or sf_hot. The sample rate is the one that the acquisition alone allows, one over the time, for a single channel tracked and for a channel change at every sample. The converter's conversion time adds to each period.
+Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices (about 300 Ohm), with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code, so the output stages' local loop recovers the charge. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes, as when a multiplexer ahead of the macro selects another channel, so the loop settles through its own bandwidth. The table gives the worst of the five corners (``make acquisition``, doc/acquisition.csv, 2026-12-26 03:08 to 03:14 UTC on the content of commit 1502293), always ss_cold or sf_hot. The sample rate is the one that the acquisition alone allows, one over the time, for a single channel tracked and for a channel change at every sample. The converter's conversion time adds to each period.
 
 .. list-table::
    :header-rows: 1
@@ -734,31 +754,31 @@ Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per si
    * - 1
      - 0.25 us
      - 1.21 us
-     - 0.76 us
-     - 3.98 us
+     - 0.74 us
+     - 3.94 us
      - 3.9 and 0.82 MS/s
-     - 1.3 and 0.25 MS/s
+     - 1.4 and 0.25 MS/s
    * - 2
      - 0.31 us
      - 1.30 us
-     - 1.06 us
-     - 4.61 us
+     - 1.02 us
+     - 4.57 us
      - 3.2 and 0.77 MS/s
-     - 0.94 and 0.22 MS/s
+     - 0.98 and 0.22 MS/s
    * - 4
      - 0.39 us
      - 1.89 us
-     - 1.54 us
-     - 5.97 us
+     - 1.44 us
+     - 5.91 us
      - 2.6 and 0.53 MS/s
-     - 0.65 and 0.17 MS/s
+     - 0.70 and 0.17 MS/s
    * - 8
-     - 0.57 us
+     - 0.56 us
      - 2.99 us
-     - 2.33 us
-     - 8.83 us
+     - 2.08 us
+     - 8.75 us
      - 1.8 and 0.33 MS/s
-     - 0.43 and 0.11 MS/s
+     - 0.48 and 0.11 MS/s
 
 The phase-lead capacitors make tracking at gain 8 faster than at gain 4 at the cold corners (0.09 us at ss_cold), because the summing node then follows the output through them. The acquisition plot below shows both cases at gains 1 and 8 at ss_cold.
 
@@ -772,14 +792,53 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 - The settle bench's 1 V step agrees within 4.4 %, and within 5.6 % in the low-power mode on the same card. Outside CI (``make model-check``, doc/model_check.txt), 30 of 35 further cases agree within 15 %, and the misses are the 1 V step at 50 pF per side (23.0 to 24.2 % slow at tt, ff_hot and sf_hot) and a switched sampling capacitor's kick-back (18.2 % at tt, 17.0 % at ss_cold).
 - Its THD is 16 to 31 dB more optimistic than the transistors' at 1 and 10 kHz, and within 4.1 dB at 100 kHz.
 
-It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: wake-up within 8.9 % at tt and 15.3 % at worst (ss_cold, against 15 %, pending after three recorded attempts), wake-up in lp within 12.2 %, and the mode change within 8.7 % into lp and 9.0 % out of it, in the same ``.ci/run`` of commit b304e2a. It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
+It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: wake-up within 9.3 % at tt and 15.10 % at worst (ss_cold, against 15 %, and 15.04 % at sf_hot, pending after three recorded attempts), wake-up in lp within 11.6 %, and the mode change within 8.3 % into lp and 10.6 % out of it, in the ``.ci/run`` of commit 1502293. It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
-model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fitted card inside the gain network as plain elements (each string's 90 units with the kit's rppd values at the corner and the drawing's wire capacitance, the tap gates as conductances, the phase-lead caps), with pd, lp, g0 and g1 read against vddd / 2 and the safe state (pd = 1, lp = 0, gain 1) held while vddd is below 0.6 V. The model bench runs the pga_acquire deck on it and on the transistors at gains 1 and 8 in both modes, with nothing fitted on those runs. The table gives the worst corner of each case with the sample rate that each time allows (one over the acquisition time, as above), FIGURE_MODELRUN.
+model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fitted card inside the gain network as plain elements (each string's 90 units with the kit's rppd values at the corner and the drawing's wire capacitance, the tap gates as conductances, the phase-lead caps), with pd, lp, g0 and g1 read against vddd / 2 and the safe state (pd = 1, lp = 0, gain 1) held while vddd is below 0.6 V. The model bench runs the pga_acquire deck on it and on the transistors at gains 1 and 8 in both modes, with nothing fitted on those runs. The table gives the worst corner of each case with the sample rate that each time allows (one over the acquisition time, as above), from the model bench in the ``.ci/run`` of commit 1502293.
 
-FIGURE_MODELTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
 
-- The channel change agrees within FIGURE_CHAGREE at every corner, so a converter simulation that changes channel may rate its sample rate from the model.
-- Tracking does not agree, FIGURE_TRAGREE, and stands in signoff/pending. Rate tracking from the transistors' figures.
+   * - Case
+     - Gain
+     - Transistors, worst corner
+     - Model at that corner
+   * - Tracking
+     - 1
+     - 0.254 us (ss_cold), 3.9 MS/s
+     - 0.256 us, 3.9 MS/s
+   * - Tracking
+     - 8
+     - 0.558 us (sf_hot), 1.8 MS/s
+     - 0.809 us, 1.2 MS/s
+   * - Channel change
+     - 1
+     - 1.213 us (ss_cold), 0.82 MS/s
+     - 1.250 us, 0.80 MS/s
+   * - Channel change
+     - 8
+     - 2.993 us (ss_cold), 0.33 MS/s
+     - 3.048 us, 0.33 MS/s
+   * - Tracking, lp
+     - 1
+     - 0.739 us (sf_hot), 1.4 MS/s
+     - 0.528 us, 1.9 MS/s
+   * - Tracking, lp
+     - 8
+     - 2.082 us (sf_hot), 0.48 MS/s
+     - 1.852 us, 0.54 MS/s
+   * - Channel change, lp
+     - 1
+     - 3.936 us (ss_cold), 0.25 MS/s
+     - 4.154 us, 0.24 MS/s
+   * - Channel change, lp
+     - 8
+     - 8.749 us (ss_cold), 0.11 MS/s
+     - 8.878 us, 0.11 MS/s
+
+- The channel change agrees within 5.3 % in the normal mode and 7.5 % in lp at every corner, so a converter simulation that changes channel may rate its sample rate from the model.
+- Tracking does not agree: 9.6 % at ff_hot and 45 to 769 % elsewhere in the normal mode, the worst at gain 8 at ss_cold, where the transistors' residue stays in the band from 0.093 us, and 27 to 48 % in lp. Its rows stand in signoff/pending. Rate tracking from the transistors' figures.
 
 model/example_pga.sp selects gain 8 from core-level pins and drives the same sampling network as model/example.sp.
 

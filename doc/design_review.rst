@@ -311,17 +311,17 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - The model had an lp pin that nothing read, and pd enabled it at once, where the transistors wake in 0.6 to 0.8 us (2.6 to 2.9 us in lp) and change mode in up to 3.7 us.
      - serious
      - One card holds both modes, fitted in one run of the model bench. A continuous-time bias state follows pd and lp with the time constants of the bias block's own record (bench/bias_modes.sp), and every current-dependent parameter moves with it between its normal and lp value.
-     - Own rows model_wakeup, lp_model_wakeup, model_mode_change_in and model_mode_change_out, each within 15 % at every corner: model_wakeup 8.9 % at tt and 15.3 % at ss_cold, missed there and pending after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst), lp_model_wakeup 12.2 % worst, model_mode_change_in 8.7 % and model_mode_change_out 9.0 % worst. Every earlier model row is still met.
+     - Own rows model_wakeup, lp_model_wakeup, model_mode_change_in and model_mode_change_out, each within 15 % at every corner: model_wakeup 9.3 % at tt and 15.10 % at ss_cold and 15.04 % at sf_hot, missed there and pending after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst), lp_model_wakeup 11.6 % worst, model_mode_change_in 8.3 % and model_mode_change_out 10.6 % worst, in the .ci/run of commit 1502293. Every earlier model row is still met.
    * - Q1
      - The gain budget took the loop gain at DC for a row judged at 10 kHz, and 78 um2 units left a gain sigma of 0.043 %.
      - serious
      - Units of 7 by 26 um (182 um2). The DC rows judge every mismatch sample in both modes, and the 10 kHz row holds the normal mode on the nominal string.
-     - Own rows pga_gain_error and lp_pga_gain_error (30 samples) and pga_function (each gain): 0.076 % worst in the normal mode and 0.023 % (tt) to 0.034 % (sf_hot) at 10 kHz. In lp one sample of 30 at sf_hot reads 0.106 %, row B2.
+     - Own rows pga_gain_error and lp_pga_gain_error (30 samples at ss_cold and sf_hot) and pga_function (each gain): 0.064 % worst in the normal mode and 0.070 % in lp, and 0.023 % (tt) to 0.034 % (sf_hot) at 10 kHz, in the .ci/run of commit 1502293.
    * - Q2
      - 1200 function transients for the gain rows would have taken about 31 minutes of CI.
      - serious
-     - One transient of held DC levels per sample covers the four gains at both source CMs (16 levels, 10 us holds, 24 us in lp), about 8 s of CPU a sample, at tt and the two 3.0 V corners.
-     - The CI time that .ci/run prints: 2156 s in the .ci/run of commit b304e2a, over the 30-minute aim, in a run that shared the machine with a two-job sweep for about 15 of its 36 minutes. The models configuration took 1445 s for its rows and 546 s for its faults. The held-level deck takes about 8 s of CPU a sample, 180 runs in all.
+     - One transient of held DC levels per sample covers the four gains at both source CMs (16 levels, 10 us holds, 24 us in lp), at the two 3.0 V corners, where the loop gain is least.
+     - The CI time that .ci/run prints: 1707 s in the .ci/run of commit 1502293 with nothing else running, under the 30-minute aim by 93 s. The models configuration took 1302 s for its rows and 345 s for its faults. The held-level deck takes about 17 s of CPU a sample with the control cell in the macro, 120 runs in all at the two 3.0 V corners.
    * - Q4
      - A link between units that the layout adds is seen by no check, and 10 Ohm is 0.1 % of Rin at gain 8.
      - serious
@@ -345,12 +345,12 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - In lp at 3.0 V the DC gain error reached 0.105 % in one of 30 samples at sf_hot, gain 8, source CM 1.5 V. The fold's NMOS sinks sat at the edge of triode (cn near 0.15 V).
      - moderate
      - MN4 in aru_bias gains 2 um in series (MN4L) while lp is high, shorted by MN4S while lp is low, so vcn rises in lp alone and the normal mode keeps its headroom at ff_hot. A 6 um MN4 in both modes had met the row but moved output_common_mode_samples (doc/attempts/lp_pga_gain_error-1.rst and -2.rst).
-     - lp_pga_gain_error, 30 samples at ss_cold and sf_hot: FIGURE_LPGAIN. The share that lp adds to a sample fell from 0.052 % to 0.010 % at most.
+     - lp_pga_gain_error, 30 samples at ss_cold and sf_hot: 0.070 % at worst (sf_hot, gain 8) in the .ci/run of commit 1502293, where the same sample reads 0.064 % in the normal mode. The share that lp adds to a sample fell from 0.052 % to 0.010 % at most.
    * - Q3
      - No single VDD-domain device gated by vddd can hold the macro in power-down: a PMOS gated by vddd conducts tens of uA while vddd is up, an NMOS is off at vddd = 0 V and holds nothing, and a cross-coupled shifter keeps its random start state.
      - serious
      - aru_ctrl: a detector (a three-high NMOS stack gated by vddd against an off PMOS whose leakage is the only static current, a 600 fF cap_cmim to VDD that lifts the node with a VDD ramp, and a Schmitt inverter at VDD) drives a force line that sets every shifter to pd = 1, lp = 0, gain 1 and gates the outputs. The shifters take sg13_lv inverters at vddd and sg13_hv latches sized for slow NMOS against fast PMOS.
-     - signoff/aru_ctrl.toml at every corner: static current FIGURE_STATIC with vddd up and at 0 V (10 nA), the safe state, both supply orders and every output following its input from 1.08 V, also at sf with -40 C, 3.6 V and vddd at 1.08 V. On the macro, pga_vddd_off_supply FIGURE_OFF against 1000 nA, pga_vddd_off_peak FIGURE_PEAK against 107 uA, and pga_power_up in both orders FIGURE_PUP. make crossings adds the shifters' hardest case.
+     - signoff/aru_ctrl.toml at every corner: static current 2.67 nA and 0.53 nA at worst with vddd up and at 0 V (10 nA), the safe state, both supply orders and every output following its input from 1.08 V, also at sf with -40 C, 3.6 V and vddd at 1.08 V. On the macro, pga_vddd_off_supply 6.0 nA at worst against 1000 nA, pga_vddd_off_peak 9.1 uA against 107 uA, and pga_power_up in both orders 1.25 us at worst against 20 us, in the .ci/run of commit 1502293. make crossings adds the shifters' hardest case.
    * - B3
      - With VDD up, a vddd that falls is noticed only once the off PMOS's leakage has recharged the detector's node: about 60 ms at 85 C, seconds at 27 C and practically never when cold (hand operating points of the extracted cell, 20 pA at ff_hot, 0.1 pA at tt). While vddd ramps up with VDD first, the control cell draws a spike of 94 to 191 uA for about a microsecond as the force line releases (aru_ctrl block bench).
      - moderate
@@ -360,4 +360,4 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - The macro model's tracking time differs from the transistors' by far more than 15 %, while its channel change agrees.
      - moderate
      - None yet. After the sampling cap's charge the model leaves a residue a few millivolts apart from the transistors', and tracking is the last exit from a 0.98 mV band on a tail that the loop settles in about 0.3 us, so the residue moves it by tenths of a microsecond.
-     - macro_model_tracking and lp_macro_model_tracking, pending with their figures: FIGURE_TRACK. The channel change rows are met (FIGURE_CHANNEL).
+     - macro_model_tracking and lp_macro_model_tracking, pending with their figures: 769 % at ss_cold and 47.8 % in lp at worst. The channel change rows are met, 5.3 % and 7.5 % at worst.

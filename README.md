@@ -110,7 +110,7 @@ arudriver_pga is arudriver with its feedback network on chip, as a microcontroll
 
 Rin is what the source sees on each pin, so a source resistance Rs adds a gain error of Rs / Rin. The pin and output links of the strings are wide Metal1 with 98 Via1 each, 0.25 to 0.28 Ohm, and the macro's own output wires are TopMetal1 plates of about 0.38 Ohm (printed by the layout scripts and held under 0.5 Ohm by tests/test_aru_gain.py and tests/test_arudriver_pga.py), because neither LVS nor the capacitance-only extraction sees them.
 
-Both cells are drawn. aru_gain (310.1 by 268.3 um, layout/aru_gain.py) stacks the two strings in six rows of 15 p and 15 m units, interleaved unit by unit with a dummy at each row end, and each string turns at a row end into the row below in the same column, so every link inside a row is the same piece of its unit. The tap gates stand beside the strings, the phase-lead caps under them and the decoder below. The script reads the unit size and every tap node from spice/aru_gain.spice, which spice/aru_gain.py types out unit by unit. arudriver_pga (462.4 by 558.0 um, layout/arudriver_pga.py) places aru_gain mirrored above the amplifier with its string ends between the amplifier's output columns. The macro's top-level wire loads in spice/arudriver_pga.spice come from its flat extraction less those of arudriver, aru_gain and aru_ctrl (`make wire-loads`). `make gds` writes the macro's LEF abstract to build/lef/arudriver_pga.lef.
+The cells are drawn. aru_gain (310.1 by 268.3 um, layout/aru_gain.py) stacks the two strings in six rows of 15 p and 15 m units, interleaved unit by unit with a dummy at each row end, and each string turns at a row end into the row below in the same column, so every link inside a row is the same piece of its unit. The tap gates stand beside the strings, the phase-lead caps under them and the decoder below. The script reads the unit size and every tap node from spice/aru_gain.spice, which spice/aru_gain.py types out unit by unit. arudriver_pga (462.4 by 558.0 um, layout/arudriver_pga.py) places aru_gain mirrored above the amplifier with its string ends between the amplifier's output columns. The macro's top-level wire loads in spice/arudriver_pga.spice come from its flat extraction less those of arudriver, aru_gain and aru_ctrl (`make wire-loads`). `make gds` writes the macro's LEF abstract to build/lef/arudriver_pga.lef.
 
 ### Control from the core supply
 
@@ -132,30 +132,40 @@ pd, lp, g0 and g1 of the macro are core-level pins, driven from registers at vdd
 
 The three configurations without a locked limits file of their own include the project's five corners from signoff/common/corners.toml, with the core supply vddd at each.
 
-The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. The figures are from the `.ci/run` of 2026-12-25 (21:36 UTC) on a clean clone of commit b304e2a, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run.
+The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. Every macro bench drives pd, lp, g0 and g1 from vddd through 1 kOhm with 5 ns edges. The figures are from the `.ci/run` of 2026-12-26 (02:37 UTC) on a clean clone of commit 1502293, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| pga_gain_error: DC gain error, every gain, source CM 0.5 and 1.5 V, each of 30 samples (tt, ss_cold, sf_hot) | at most 0.1 % | 0.075 % | 0.076 % | sf_hot |
-| lp_pga_gain_error: the same at lp = 1 | at most 0.1 % | 0.088 % | 0.106 %, missed in 1 of 30 samples (pending) | sf_hot, gain 8 |
+| pga_gain_error: DC gain error, every gain, source CM 0.5 and 1.5 V, each of 30 samples (ss_cold, sf_hot) | at most 0.1 % | not run | 0.064 % | sf_hot, gain 8 |
+| lp_pga_gain_error: the same at lp = 1 | at most 0.1 % | not run | 0.070 % | sf_hot, gain 8 |
 | pga_function: gain error at 10 kHz, 2 Vpp, nominal string, each gain | at most 0.1 % | 0.023 % | 0.034 % | sf_hot, gain 8 |
-| pga_distortion: THD at 10 kHz, 2 Vpp, gains 1 and 8 | at most -70 dB | -121.8 dB | -113.8 dB | ss_cold, gain 8 |
+| pga_distortion: THD at 10 kHz, 2 Vpp, gains 1 and 8 | at most -70 dB | -121.2 dB | -113.6 dB | ss_cold, gain 8 |
 | pga_output_noise: differential output noise, 1 Hz to 100 MHz, each gain | at most 0.5 mV rms | 0.348 mV | 0.398 mV | ff_hot, gain 8 |
 | pga_phase_margin: each gain at -40, 27 and 85 C, 5 pF per side | at least 55 deg | 76.3 deg | 73.6 deg | ff_hot, gain 1, 85 C |
-| pga_gain_margin: the same | at least 10 dB | 23.3 dB | 17.9 dB | sf_hot, gain 1, -40 C |
+| pga_gain_margin: the same | at least 10 dB | 23.2 dB | 17.9 dB | sf_hot, gain 1, -40 C |
 | acquisition_tracking_g1 (tt, ss_cold, sf_hot) | at most 0.5 us | 0.21 us | 0.25 us | ss_cold |
-| acquisition_tracking_g8 | at most 1.2 us | 0.36 us | 0.57 us | sf_hot |
-| acquisition_channel_g1 | at most 1.5 us | 0.86 us | 1.21 us | ss_cold |
+| acquisition_tracking_g8 | at most 1.2 us | 0.35 us | 0.56 us | sf_hot |
+| acquisition_channel_g1 | at most 1.5 us | 0.85 us | 1.21 us | ss_cold |
 | acquisition_channel_g8 | at most 3.6 us | 2.35 us | 2.99 us | ss_cold |
-| lp_acquisition_tracking_g1 | at most 1.5 us | 0.61 us | 0.76 us | sf_hot |
-| lp_acquisition_tracking_g8 | at most 4.5 us | 1.78 us | 2.33 us | sf_hot |
-| lp_acquisition_channel_g1 | at most 5 us | 2.69 us | 3.98 us | ss_cold |
-| lp_acquisition_channel_g8 | at most 11 us | 6.88 us | 8.83 us | ss_cold |
-| tap_ratio (signoff/aru_gain.toml): each tap's divider ratio against k/90 | at most 0.02 % | 0.00017 % | 0.00050 % | ff_hot |
+| lp_acquisition_tracking_g1 | at most 1.5 us | 0.60 us | 0.74 us | sf_hot |
+| lp_acquisition_tracking_g8 | at most 4.5 us | 1.60 us | 2.08 us | sf_hot |
+| lp_acquisition_channel_g1 | at most 5 us | 2.66 us | 3.94 us | ss_cold |
+| lp_acquisition_channel_g8 | at most 11 us | 6.81 us | 8.75 us | ss_cold |
+| pga_wakeup: pd released from its core-level pin at gain 1 to the output settled to 0.05 %, outputs held at 0 V until then | at most 10 us | 0.80 us | 0.99 us | sf_hot |
+| lp_pga_wakeup: the same at lp = 1 | at most 10 us | 2.59 us | 2.94 us | ss_cold |
+| pga_mode_change: lp toggled each way from its core-level pin, 1 V differential held at gain 1 | at most 10 us | 3.05 us | 3.64 us | ss_cold |
+| pga_power_up: VDD first with vddd at 0 V for 100 us, and vddd first, gain 8 commanded; settled after the later ramp in the commanded state | at most 20 us | 0.92 us | 1.25 us | sf_hot, VDD first |
+| pga_vddd_off_supply: supply current with VDD up and vddd at 0 V | at most 1000 nA | 3.0 nA | 6.0 nA | ff_hot |
+| pga_vddd_off_peak: largest supply current from VDD's ramp until vddd rises | at most 107 uA | 7.2 uA | 9.1 uA | fs_cold |
+| tap_ratio (signoff/aru_gain.toml): each tap's divider ratio against k/90 | at most 0.02 % | 0.00021 % | 0.00021 % | ss_cold |
+| static_vddd_up (signoff/aru_ctrl.toml): aru_ctrl's static current from VDD and vddd, vddd up | at most 10 nA | 0.13 nA | 2.67 nA | ff_hot |
+| static_vddd_zero: the same with vddd at 0 V | at most 10 nA | 0.027 nA | 0.53 nA | fs_cold |
+| safe_state, supply_order, follow and follow_hardest (sf, -40 C, 3.6 V, vddd 1.08 V): outputs away from the expected code | none | 0 | 0 | every case |
+| delay: core-level input at vddd/2 to output at VDD/2, 10 fF load | at most 50 ns | 19.1 ns | 25.6 ns | sf_hot |
 | overshoot_gain1 (signoff/arudriver_pga.toml, flat macro): 200 mV output step | at most 5 % | 1.70 % | 2.98 % | ff_hot |
-| overshoot_gain8 (the same) | at most 5 % | 0 % | 0.000005 % | ss_cold |
+| overshoot_gain8 (the same) | at most 5 % | 0 % | 0.000005 % | sf_hot |
 
-The model's own rows on the modes are in the Model section. `make acquisition` (doc/acquisition.csv, 2026-12-25 21:48 to 22:03 UTC on the content of commit b304e2a) records both cases at every gain, corner and mode, gains 2 and 4 included. At the worst corner a channel change takes 1.21, 1.30, 1.89 and 2.99 us in the normal mode at gains 1, 2, 4 and 8 and 3.98, 4.61, 5.97 and 8.83 us in lp, all at ss_cold, and the datasheet turns them into sample rates.
+The model's own rows on the modes are in the Model section. `make acquisition` (doc/acquisition.csv, 2026-12-26 03:08 to 03:14 UTC on the content of commit 1502293) records both cases at every gain, corner and mode, gains 2 and 4 included. At the worst corner a channel change takes 1.21, 1.30, 1.89 and 2.99 us in the normal mode at gains 1, 2, 4 and 8 and 3.94, 4.57, 5.91 and 8.75 us in lp, all at ss_cold, and the datasheet turns them into sample rates.
 
 ## Results
 
@@ -218,22 +228,23 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 
 `signoff run --release` applies the release bars, under which nothing may be open, and compares the locked files with ../shared/lock where that exists. It was last run on commit 8d09562, with the low-power mode, and ended SIGNOFF PASS on all six configurations then (2026-12-25, 13:15 to 13:32 UTC). It was not run on the macro, because two rows of our own are open (signoff/pending). In the `.ci/run` of commit b304e2a:
 
-| Configuration | `signoff run` (`.ci/run`, commit b304e2a) | `signoff run --release` (commit 8d09562) |
+| Configuration | `signoff run` (`.ci/run`, commit 1502293) | `signoff run --release` (commit 8d09562) |
 |---|---|---|
 | signoff/aru_bias.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_classab.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_cmfb.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_fold.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_gain.toml | SIGNOFF PASS | not run |
+| signoff/aru_ctrl.toml | SIGNOFF PASS | not run |
 | signoff/arudriver_top.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/arudriver_pga.toml | SIGNOFF PASS | not run |
-| signoff/arudriver.toml | SIGNOFF OPEN (lp_pga_gain_error and model_wakeup pending) | SIGNOFF PASS |
+| signoff/arudriver.toml | SIGNOFF OPEN (model_wakeup, macro_model_tracking and lp_macro_model_tracking pending) | SIGNOFF PASS |
 
-The runs of the two amplifier configurations print transient-fallback notes (the Operating point section below). signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
+The runs of the two amplifier configurations and of aru_ctrl's print transient-fallback notes (the Operating point section below). signoff reports them as notes, not as failures, and the operating_point row of signoff/pending keeps them open on the project's side.
 
 ### Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds` (`make cells` for pair_well_on_vdd and detector_polarity, whose configurations read one leaf cell alone), and each must fail the row named. In the `.ci/run` of commit b304e2a every one was caught:
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds` (`make cells` for pair_well_on_vdd and detector_polarity, whose configurations read one leaf cell alone), and each must fail the row named. In the `.ci/run` of commit 1502293 every one was caught:
 
 | Fault | The slip | Caught by |
 |---|---|---|
@@ -242,19 +253,19 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | lp_switch_on_inverter | the lp switch's gate on the lp inverter's output | lp_supply_ratio, 3.12 to 3.24 over the corners |
 | pair_well_on_vdd (signoff/aru_fold.toml) | the input pair's n-well tied to vdd instead of the tail | LVS of aru_fold |
 | gain4_tap_off_by_one (signoff/aru_gain.toml) | the gain-4 tap drawn 19 units from the input instead of 18, on both strings, in the netlist and the drawing alike | tap_ratio, 5.56 % at every corner |
-| detector_polarity (signoff/aru_ctrl.toml) | the force driver of aru_ctrl gated by the detector's node instead of the Schmitt inverter's output, so that the macro never leaves power-down while vddd is up | follow, FIGURE_FOLLOW |
+| detector_polarity (signoff/aru_ctrl.toml) | the force driver of aru_ctrl gated by the detector's node instead of the Schmitt inverter's output, so that the macro never leaves power-down while vddd is up | follow: no output edge was found at any corner, since the outputs never left the safe state |
 
 ### Sweeps and records
 
-The same blocks were also run once at the crossings of the specification's ranges (ss at 3.0 V and -40 C, ff at 3.0 V and 85 C, ss transistors with bcs passives, ff transistors with wcs passives), on the extracted cells, together with the startup bench, in the normal mode. All 16 cases met their rows (`make crossings`, doc/crossings.txt, 2026-12-25 13:35 to 13:41 UTC, commit 8d09562).
+The same blocks were also run once at the crossings of the specification's ranges (ss at 3.0 V and -40 C, ff at 3.0 V and 85 C, ss transistors with bcs passives, ff transistors with wcs passives), on the extracted cells, together with the startup bench, in the normal mode, with vddd at 1.08 V. The control cell's block bench runs there too, and a fifth crossing holds the level shifters' hardest flip, sf at -40 C with 3.6 V and vddd at 1.08 V, for every block. All 25 cases met their rows (`make crossings`, doc/crossings.txt, 2026-12-26 03:08 to 03:12 UTC, on the content of commit 1502293); at the shifters' crossing aru_ctrl drew 0.56 nA with vddd up, and every output followed its input.
 
 The long sweeps outside CI run on the extracted cells and are recorded under doc/ with the command that made them:
 
 - `make margins` (doc/margins.csv): phase and gain margin in 5 C steps from -40 to 85 C at each of the five corners, 130 runs of the ac bench in the normal mode (12:15 to 12:17 UTC, commit 68f0526). The worst phase margin is 83.7 deg and the worst gain margin 14.5 dB, both at ff_hot and 85 C.
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt in the normal mode (12:17 to 12:22 UTC, commit 68f0526). The offset sigma is 1.26 mV and the worst output CM error 8.29 mV.
 - `make rejection` (doc/rejection.csv, and doc/rejection_tt.csv for the plot): PSRR and CMRR at 10 kHz in the gain -1 network, 30 mismatch samples at each of the five corners in both modes, 600 runs on the extracted cells (12:09 to 12:15 UTC, commit 68f0526). The least PSRR is 82.5 dB (lp = 0, ff_hot) and 73.8 dB (lp = 1, ss_cold), the least CMRR 96.1 dB and 83.0 dB (both ss_cold). 14 runs at fs_cold reached their operating point through the transient fallback. The specification sets no limit on either, since it gives no supply ripple or common-mode disturbance at the converter.
-- `make crossings` (doc/crossings.txt): the crossings above, 16 cases (13:35 to 13:41 UTC, commit 8d09562).
-- `make acquisition` (doc/acquisition.csv): acquisition of arudriver_pga in both cases at gains 1, 2, 4 and 8, every corner and both modes, 80 runs on the extracted cells (21:48 to 22:03 UTC on the content of commit b304e2a). Every run reached its operating point without the transient fallback. The figures are in the section on the macro and in the datasheet.
+- `make crossings` (doc/crossings.txt): the crossings above, 25 cases (2026-12-26 03:08 to 03:12 UTC, on the content of commit 1502293).
+- `make acquisition` (doc/acquisition.csv): acquisition of arudriver_pga in both cases at gains 1, 2, 4 and 8, every corner and both modes, 80 runs on the extracted cells (2026-12-26 03:08 to 03:14 UTC on the content of commit 1502293). Every run reached its operating point without the transient fallback. The figures are in the section on the macro and in the datasheet.
 - `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm, in the normal mode (13:35 to 13:44 UTC, commit 8d09562). 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23.0 to 24.2 %, the model slower) and the sampling capacitor at tt and ss_cold (18.2 and 17.0 %).
 - `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor, in the normal mode (13:44 to 14:27 UTC, commit 8d09562). On the transistors the worst is -140.3, -118.8 and -72.5 dB, all at ss_cold. The model agrees within 4.1 dB at 100 kHz and is 16 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
 
@@ -312,7 +323,7 @@ The Miller caps, the snubbers and the sense network take their schematic values.
 | THD in the function bench, on the model | distortion (the specification's stretch row) |
 | tracking and channel change of the pga_acquire deck at gains 1 and 8 in both modes, on arudriver_pga and on its model below | macro_model_tracking, macro_model_channel_change and their lp_ twins, within 15 % |
 
-Every comparison row is met at every corner (Results above) except the macro model's tracking rows (The macro's model, below) and model_wakeup at ss_cold, which stands in signoff/pending with its figure after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst). The model wakes 15.3 % late there and 14.9 % at sf_hot, because it lacks the output stage's own start: until the fold's cascodes open both output devices conduct and pull the outputs together, and the transistors then slew out of that state faster than the model does. Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 16 to 31 dB optimistic at 1 and 10 kHz and within 4.1 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no supply-ramp start-up: use the transistor netlist for those.
+Every comparison row is met at every corner (Results above) except the macro model's tracking rows (The macro's model, below) and model_wakeup at ss_cold and sf_hot, which stands in signoff/pending with its figure after three recorded attempts (doc/attempts/model_wakeup-1.rst to -3.rst). The model wakes 15.10 % late there and 15.04 % at sf_hot in the `.ci/run` of commit 1502293, because it lacks the output stage's own start: until the fold's cascodes open both output devices conduct and pull the outputs together, and the transistors then slew out of that state faster than the model does. Outside CI, `make model-check` compares settling on further steps, loads and a switched sampling capacitor, and `make thd` records the distortion of both. The model's THD is 16 to 31 dB optimistic at 1 and 10 kHz and within 4.1 dB at 100 kHz. It settles a 1 V step at 50 pF per side about 23 % slower than the transistors at three corners, and it settles the kick-back of a sampling capacitor switched through 200 Ohm up to 18 % differently. It has no mismatch, no supply rejection and no supply-ramp start-up: use the transistor netlist for those.
 
 To use the model in a deck of your own, compile it once with `make model` (build/arudriver.osdi), load it with `pre_osdi build/arudriver.osdi` in the .control block, and instantiate it as `NDRV vinp vinm voutp voutm vref vdd vss pd lp NAME` with `.model NAME arudriver ...`. One card serves both modes, and pd and lp are read as levels against VDD / 2. Put the converter's own load on the outputs: the model's outputs are driven by currents, so that load sets the output pole. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt card and prints the track error and the kick-back (`make example`). For another corner, paste the parameter lines that the model bench prints for it.
 
@@ -328,15 +339,15 @@ Its ports are those of arudriver_pga with the core supply appended: `ainp ainm v
 
 The model bench runs the pga_acquire deck at gains 1 and 8 in both modes on arudriver_pga and on this model, both driven from core-level pins as the deck drives them, and nothing is fitted on those runs.
 
-Each figure below is the model's error against the transistors, the worse of gains 1 and 8, from `signoff sim signoff/arudriver.toml model --corner C` at each corner on commit dacd26d.
+Each figure below is the model's error against the transistors, the worse of gains 1 and 8, from the model bench in the `.ci/run` of commit 1502293.
 
 | Corner | Tracking | Channel change | Tracking, lp | Channel change, lp |
 |---|---|---|---|---|
-| tt | 70.6 % | 4.1 % | 31.2 % | 6.2 % |
-| ss_cold | 768.6 % | 3.0 % | 47.9 % | 5.5 % |
-| sf_hot | 45.3 % | 2.7 % | 28.5 % | 5.8 % |
-| ff_hot | 9.6 % | 5.2 % | 27.0 % | 7.5 % |
-| fs_cold | 267.3 % | 5.1 % | 31.1 % | 6.8 % |
+| tt | 70.2 % | 4.1 % | 31.2 % | 6.2 % |
+| ss_cold | 768.9 % | 3.0 % | 47.8 % | 5.5 % |
+| sf_hot | 45.0 % | 2.7 % | 28.5 % | 5.8 % |
+| ff_hot | 9.6 % | 5.3 % | 27.2 % | 7.5 % |
+| fs_cold | 266.7 % | 5.1 % | 31.0 % | 6.8 % |
 
 The channel change, which settles through the loop, is met at every corner (macro_model_channel_change and lp_macro_model_channel_change, within 15 %). Tracking is missed everywhere except at ff_hot in the normal mode. In tracking the output stages absorb the sampling capacitor's charge within about 20 ns, and the time is then set by the few millivolts that this leaves, which settle with the closed loop (about 0.3 us at gain 8). The model leaves a residue of another size, and at gain 1 of the other sign: 100 ns after the switch closes at gain 8 it is -5.8 mV against -2.5 mV at tt, and -7.5 mV against +0.2 mV at ss_cold, where the transistors are inside the band after 0.09 us and the model after 0.81 us. Two things were tried by hand at tt and are not in the model: a class-AB law for the output stage (a transconductance that grows with the gate swing) moved tracking at gain 8 by under 0.07 us and made lp worse, and a network without the drawing's wire and gate capacitance put the channel change 10 % short at gain 1. Rate tracking from the transistors (pga_acquire, make acquisition).
 
@@ -378,7 +389,7 @@ make function      # the function bench (gain -1, 10 kHz, 2 Vpp) at tt
 make test          # cells drawn, pytest, own layout rules, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test fails. It prints its time last. On a clean clone of commit b304e2a with an empty HOME it passed in 2156 s (2026-12-25, 21:36 to 22:12 UTC), over the 30-minute aim, while a two-job `make acquisition` shared the machine for about 15 minutes of it. The models configuration takes most of it: 1445 s for its rows and 546 s for its faults.
+`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test or the rule script fails. It prints its time last. On a clean clone of commit 1502293 with an empty HOME and nothing else running it passed in 1707 s (2026-12-26, 02:37 to 03:05 UTC), under the 30-minute aim by 93 s. The models configuration takes most of it: 164 s to extract its cells, 1302 s for its rows and 345 s for its faults, of which the snubber fault's five model-bench runs are the longest. The landing runs of earlier commits took about 7 % longer than our own runs of them, which this margin would not cover.
 
 | Target | What it does |
 |---|---|
@@ -408,10 +419,10 @@ make test          # cells drawn, pytest, own layout rules, signoff run on every
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file, the top arudriver.spice and the macro arudriver_pga.spice; aru_gain.spice is typed out by aru_gain.py beside it |
-| xschem/ | the symbol of arudriver and its gain -1 schematic |
+| xschem/ | the symbols of arudriver and arudriver_pga, with a gain -1 schematic for the first and a gain 8 schematic for the second |
 | layout/ | one KLayout script a drawn cell, the top cell (arudriver.py), the macro (arudriver_pga.py), the pieces they share (cell.py), our own rule check (rules.py), the top cell's LVS netlist (lvs_netlist.py) and the wire-load extraction (wire_loads.py) |
 | build/lef/ | the LEF abstracts of the top cell (arudriver.lef) and of the macro (arudriver_pga.lef), written by `make gds` from their GDS and port labels with layout/lef.py |
-| model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py), the records of make thd and make model-check (records.py) and the user deck example.sp |
+| model/ | the Verilog-A model (arudriver.va), its fit from transistor records (fit.py), the model bench (bench.py), the records of make thd and make model-check (records.py) and the user deck example.sp; the macro's model (arudriver_pga_model.spice, written by arudriver_pga_model.py) and its example (example_pga.sp) |
 | bench/ | ngspice decks, one per row, and the decks that only the model bench runs (cm_follow.sp, input.sp), the output noise deck, the PSRR and CMRR decks that no row judges (psrr.sp, cmrr.sp), the measurement code for settling, start-up, wake-up, gain error and THD, the stress run, and the long sweeps with the configurations of the crossings and the records |
 | sizing/ | gm/ID table generator and its tables (generated, committed with the generator) |
 | signoff/ | the configurations (the whole amplifier, and one a drawn cell or top), the copies of the locked limits, the corners of the configurations that have no locked file (common/corners.toml) and the pending list |

@@ -321,7 +321,7 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
      - 1200 function transients for the gain rows would have taken about 31 minutes of CI.
      - serious
      - One transient of held DC levels per sample covers the four gains at both source CMs (16 levels, 10 us holds, 24 us in lp), at the two 3.0 V corners, where the loop gain is least.
-     - The CI time that .ci/run prints: 1707 s in the .ci/run of commit 1502293 with nothing else running, under the 30-minute aim by 93 s. The models configuration took 1302 s for its rows and 345 s for its faults. The held-level deck takes about 17 s of CPU a sample with the control cell in the macro, 120 runs in all at the two 3.0 V corners.
+     - The CI time that .ci/run prints: 1707 s in the .ci/run of commit 1502293 with nothing else running, and 1800 s in a second run on commit 747bddc with the same code, at the 30-minute aim. The models configuration took 1302 s for its rows and 345 s for its faults. The held-level deck takes about 17 s of CPU a sample with the control cell in the macro, 120 runs in all at the two 3.0 V corners.
    * - Q4
      - A link between units that the layout adds is seen by no check, and 10 Ohm is 0.1 % of Rin at gain 8.
      - serious

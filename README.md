@@ -389,7 +389,7 @@ make function      # the function bench (gain -1, 10 kHz, 2 Vpp) at tt
 make test          # cells drawn, pytest, own layout rules, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test or the rule script fails. It prints its time last. On a clean clone of commit 1502293 with an empty HOME and nothing else running it passed in 1707 s (2026-12-26, 02:37 to 03:05 UTC), under the 30-minute aim by 93 s. The models configuration takes most of it: 164 s to extract its cells, 1302 s for its rows and 345 s for its faults, of which the snubber fault's five model-bench runs are the longest. The landing runs of earlier commits took about 7 % longer than our own runs of them, which this margin would not cover.
+`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test or the rule script fails. It prints its time last. On a clean clone of commit 1502293 with an empty HOME and nothing else running it passed in 1707 s (2026-12-26, 02:37 to 03:05 UTC), under the 30-minute aim by 93 s. The models configuration takes most of it: 164 s to extract its cells, 1302 s for its rows and 345 s for its faults, of which the snubber fault's five model-bench runs are the longest. A second run, on a clean clone of commit 747bddc (the same code with these documents), took 1800 s (03:16 to 03:47 UTC), so the time sits at the aim rather than under it, and the landing runs of earlier commits took about 7 % longer than our own runs of them.
 
 | Target | What it does |
 |---|---|

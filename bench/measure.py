@@ -189,7 +189,14 @@ def wakeup_time(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff,
     if down_current > current_max:
         raise MeasureError(f"supply current in power-down {down_current * 1e6:.4g} uA, at most {current_max * 1e6:.4g} uA")
 
-    # As in start-up, the end state is judged first, so that a dead or latched amplifier fails.
+    return settled_at(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff, vdiff_tol,
+                      expected_current, current_tol, band, step), down_current
+
+
+def settled_at(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff, vdiff_tol,
+               expected_current, current_tol, band, step):
+    """Time after start until vdiff stays in its band. As in start-up, the end state is judged first, so that a
+    dead or latched amplifier fails."""
     final_ocm, final_current, final_vdiff = end_state(time, ocm, vdiff, current, start, vref, ocm_tol,
                                                       expected_current, current_tol)
     if abs(final_vdiff - expected_vdiff) > vdiff_tol:
@@ -197,7 +204,7 @@ def wakeup_time(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff,
 
     after = time >= start
     exit_time = last_exit(time[after], vdiff[after], final_vdiff, band * step)
-    return (exit_time - start if exit_time is not None else 0.0), down_current
+    return exit_time - start if exit_time is not None else 0.0
 
 
 # POWER-UP IN EITHER SUPPLY ORDER
@@ -218,13 +225,9 @@ def power_up(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff, vd
         held_mean = float(current[window].mean())
         held_peak = float(current[before].max())
 
-    final_ocm, final_current, final_vdiff = end_state(time, ocm, vdiff, current, start, vref, ocm_tol,
-                                                      expected_current, current_tol)
-    if abs(final_vdiff - expected_vdiff) > vdiff_tol:
-        raise MeasureError(f"differential output ends at {final_vdiff:.4g} V, {expected_vdiff:.4g} +/- {vdiff_tol:.3g} V expected")
-    after = time >= start
-    exit_time = last_exit(time[after], vdiff[after], final_vdiff, band * step)
-    return (exit_time - start if exit_time is not None else 0.0), held_mean, held_peak
+    elapsed = settled_at(time, ocm, vdiff, current, start, vref, ocm_tol, expected_vdiff, vdiff_tol,
+                         expected_current, current_tol, band, step)
+    return elapsed, held_mean, held_peak
 
 
 # MODE CHANGE

@@ -643,7 +643,7 @@ The control pins are core-level inputs from the microcontroller's registers at v
      - Function
    * - vddd
      - 1.08 to 1.32 V
-     - core supply of the control pins, its current a leakage (at most 2.7 nA at ff_hot)
+     - core supply of the control pins; aru_ctrl's static current at most 2.7 nA (ff_hot, ``.ci/run`` of commit 1502293)
    * - pd
      - 0 V or vddd
      - power-down when high
@@ -657,7 +657,7 @@ The control pins are core-level inputs from the microcontroller's registers at v
      -
      - safe state: pd = 1, lp = 0, gain 1
 
-Either supply may come up first. With VDD first and vddd at 0 V the macro draws 3.0 nA from VDD at tt and 6.0 nA at ff_hot, within its power-down current, and it settles in the commanded state within 1.25 us (sf_hot) of vddd's ramp. With vddd first it settles as VDD rises. The control pins add their shifters' delay, 14 to 26 ns, to the wake-up and mode-change times. vddd should not be removed while VDD is up unless pd is set first: the detector then notices the loss only once its node has been recharged by leakage, tens of milliseconds at 85 C and longer when cold, and until then the shifters hold their last state. As vddd rises with VDD up, the control cell draws a spike of up to 191 uA for about a microsecond.
+Either supply may come up first. With VDD first and vddd at 0 V the macro draws 3.0 nA from VDD at tt and 6.0 nA at ff_hot, within its power-down current, and it settles in the commanded state within 1.25 us (sf_hot) of vddd's ramp. With vddd first it settles as VDD rises. The control pins add their shifters' delay, 14 to 26 ns over the corners in the same run, to the wake-up and mode-change times. vddd should not be removed while VDD is up unless pd is set first: the detector then notices the loss only once its node has been recharged by leakage, tens of milliseconds at 85 C and longer when cold (hand operating points of aru_ctrl's extraction, leakage 20 pA at ff_hot), and until then the shifters hold their last state. As vddd rises with VDD up, the control cell draws a spike of up to 191 uA for about a microsecond (block bench of ``signoff run signoff/aru_ctrl.toml`` at fs_cold, commit 384321d).
 
 The rows below are our own and hold on the extracted leaf cells with the macro's wire loads at every corner, except the DC gain rows (ss_cold and sf_hot, where the loop gain is least) and acquisition (tt and the slow corners). The overshoot rows hold on the flat extraction of the macro. Every bench drives the control pins from vddd through 1 kOhm. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's pad diodes diodevdd_2kv and diodevss_2kv at each pin, so the pins stayed between 0.25 and 1.75 V in every run. The figures are from the ``.ci/run`` of 2026-12-26 (02:37 UTC) on a clean clone of commit 1502293.
 

@@ -48,8 +48,8 @@ Gain error of arudriver_pga in lp at 3.0 V
    MN4 now gains 2 um in series only while lp is high (MN4L, shorted by MN4S while lp is low), so the normal mode keeps its vcn. The share that lp adds to each sample's gain error fell from 0.052 % at most to 0.010 % at sf_hot, and the row read 0.062 % at worst (ss_cold) on the configured netlists (Gain error of arudriver_pga in lp, attempt 2).
 
 A mismatch sample lost at a pad diode
-   Once the bias gained MN4L and MN4S, sample 2 of pga_gain at ss_cold in lp stopped 1.39 us into the supply ramp with 'timestep too small' at the pad diode on ainp (``signoff sim signoff/arudriver.toml pga_gain --corner ss_cold --samples 30 --at lp=1``). The same run ended with trtol = 7, with a 0.5 us step or with rshunt = 1e12, at the same figure within 0.0003 %, so it was the step control, not the circuit.
-   The deck now carries rshunt = 1e12, as the macro's other decks do, and all 180 runs of both modes at tt, ss_cold and sf_hot ended.
+   Once the bias gained MN4L and MN4S, sample 2 of pga_gain at ss_cold in lp stopped 1.39 us into the supply ramp with 'timestep too small' at the pad diode on ainp (``signoff sim signoff/arudriver.toml pga_gain --corner ss_cold --samples 30 --at lp=1``). The same run ended with trtol = 7, with a 0.5 us step or with rshunt = 1e12, at the same figure within 0.0003 %, so it was the step control, not the circuit. The deck then took rshunt = 1e12, and with aru_ctrl in the macro sample 4 at ss_cold stopped the same way 0.52 us into the ramp (.ci/run of commit 85e7cf4). In both the bias was starting on the ramp, near 0.8 V, under the loose step control (trtol = 30) that the held levels allow.
+   pd is now held high through the supply ramp and released at 3 us, so the bias wakes at full supply. All 60 runs at ss_cold in both modes ended (``signoff sim signoff/arudriver.toml pga_gain --corner ss_cold --samples 30 --at lp=0,1``), and so did all 120 of the .ci/run of commit 1502293. Start-up on a ramp is judged by the start-up and power-up rows.
 
 Overshoot of the drawn macro at gain 1
    The flat arudriver_pga overshot a 200 mV output step at gain 1 by 5.2 % (ss_cold) to 11.7 % (ff_hot), against 5 % (``signoff run signoff/arudriver_pga.toml``, row overshoot_gain1). At gain 8 it did not overshoot. At tt the schematic gave 1.8 %, the leaf extractions without the macro's wiring 7.6 % (``signoff sim signoff/arudriver.toml pga_step --corner tt --at gain=1``), and the same with aru_gain's schematic in place of its extraction 1.6 %. The top-level wiring adds 0.6 % (8.1 % flat at tt).
@@ -166,6 +166,13 @@ Operators in a control block
 
 A vector gone after the next analysis
    The macro model's network run printed no unit resistance, because a vector made after ``op`` no longer exists once ``ac`` has run. The run echoes the operating-point figures before the ``ac``.
+
+Settle deck from its operating point
+   To shorten the settle deck, it was first started from its operating point instead of from rest. At fs_cold and ss_cold in the normal mode the operating point came only from ngspice's transient fallback, and with rshunt = 1e12 fs_cold still fell back while the lp settling times moved by 1 % (``signoff sim signoff/arudriver.toml settle --at lp=0,1``). That would have undone the review fix that every transient bench starts from rest.
+   The deck still starts from rest, with a 2 us ramp and its edges 3 us and 10 us after it, and every settling time came out the same within 0.005 % with the edges later.
+
+Shunts in the tap-ratio bench
+   With rshunt = 1e12 in aru_gain's DC bench, every tap ratio moved from 0.00021 % to 0.0013 % at ss_cold, fs_cold and tt, the same at reltol 1e-4 and 1e-6 (``signoff sim signoff/aru_gain.toml block_gain``), because 1 TOhm from every string node draws a share of the string current. The bench leaves rshunt out and holds reltol at 1e-6.
 
 Model
 -----

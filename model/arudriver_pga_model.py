@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes model/arudriver_pga_model.spice: the amplifier's Verilog-A model inside the gain network as plain elements."""
 
-import argparse
 import importlib.util
 import re
 import sys
@@ -135,18 +134,8 @@ def netlist(pga_text):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=Path(__file__).with_suffix(".spice"))
-    parser.add_argument("--check", action="store_true", help="exit 1 if the file differs from what the script writes")
-    args = parser.parse_args()
-    text = netlist(PGA_NETLIST.read_text())
-    if args.check:
-        if not args.out.is_file() or args.out.read_text() != text:
-            print(f"{args.out} is not what model/arudriver_pga_model.py writes", file=sys.stderr)
-            return 1
-        return 0
-    args.out.write_text(text)
-    return 0
+    return aru_gain.write_or_check(netlist(PGA_NETLIST.read_text()), "model/arudriver_pga_model.py",
+                                   Path(__file__).with_suffix(".spice"))
 
 
 if __name__ == "__main__":

@@ -97,19 +97,23 @@ def netlist():
     return text + DECODER.format(nors=nors, inverters=inverters)
 
 
-def main():
+def write_or_check(text, script, default_out):
+    """The command line of a netlist generator: write text to --out, or with --check only compare it."""
     parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=Path(__file__).with_suffix(".spice"))
+    parser.add_argument("--out", type=Path, default=default_out)
     parser.add_argument("--check", action="store_true", help="exit 1 if the file differs from what the script writes")
     args = parser.parse_args()
-    text = netlist()
     if args.check:
         if not args.out.is_file() or args.out.read_text() != text:
-            print(f"{args.out} is not what spice/aru_gain.py writes", file=sys.stderr)
+            print(f"{args.out} is not what {script} writes", file=sys.stderr)
             return 1
         return 0
     args.out.write_text(text)
     return 0
+
+
+def main():
+    return write_or_check(netlist(), "spice/aru_gain.py", Path(__file__).with_suffix(".spice"))
 
 
 if __name__ == "__main__":

@@ -114,7 +114,7 @@ The cells are drawn. aru_gain (310.1 by 268.3 um, layout/aru_gain.py) stacks the
 
 ### Control from the core supply
 
-pd, lp, g0 and g1 of the macro are core-level pins, driven from registers at vddd (1.08 to 1.32 V). Each passes a vddd-level inverter of sg13_lv devices into a cross-coupled sg13_hv shifter at VDD level and an output gate, all in aru_ctrl (layout/aru_ctrl.py, 84 by 120 um, placed right of aru_gain and above the output plates). While vddd is absent or low the macro is held in its safe state, pd = 1, lp = 0 and gain 1. A detector does it with leakage as its only static current: a stack of NMOS gated by vddd pulls a node down against an off PMOS, a 600 fF cap_cmim to VDD lifts that node with a VDD ramp, and a Schmitt inverter at VDD drives a force line that sets every shifter and gates every output. The supplies may come up in either order. With VDD first the macro draws the power-down current until vddd rises. The safe state is taken when VDD ramps with vddd low, but a vddd that falls while VDD stays up is noticed only once the off PMOS's leakage has recharged the node (tens of milliseconds at 85 C and longer when cold), so vddd should not be removed while VDD is up unless pd is set first.
+pd, lp, g0 and g1 of the macro are core-level pins, driven from registers at vddd (1.08 to 1.32 V). Each passes a vddd-level inverter of sg13_lv devices into a cross-coupled sg13_hv shifter at VDD level and an output gate, all in aru_ctrl (layout/aru_ctrl.py, 84 by 120 um, placed right of aru_gain and above the output plates). While vddd is absent or low the macro is held in its safe state, pd = 1, lp = 0 and gain 1. A detector does it with leakage as its only static current: a stack of NMOS gated by vddd pulls a node down against an off PMOS, a 600 fF cap_cmim to VDD lifts that node with a VDD ramp, and a Schmitt inverter at VDD drives a force line that sets every shifter and gates every output. The supplies may come up in either order. With VDD first the macro draws the power-down current until vddd rises. The safe state is taken when VDD ramps with vddd low, but a vddd that falls while VDD stays up is noticed only once the off PMOS's leakage has recharged the node (tens of milliseconds at 85 C and longer when cold, from hand operating points of aru_ctrl's extraction), so vddd should not be removed while VDD is up unless pd is set first.
 
 | Pin (core level) | Low | High |
 |---|---|---|

@@ -56,7 +56,7 @@ Ports
      - 3.0 to 3.6 V.
    * - pd
      - in
-     - Power-down, active high, a static level from 0 V to VDD. In power-down every branch is off and the outputs float, whatever lp is.
+     - Power-down, active high, a level from 0 V to VDD that changes only to power down or wake. In power-down every branch is off and the outputs float, whatever lp is. Each fall takes MS1's gate in aru_bias beyond the kit's rating for a few tens of nanoseconds, and a few other gates beyond it by less (Operating conditions).
    * - lp
      - in
      - Low-power mode, active high, a static level from 0 V to VDD. Every current falls to about 0.31 of its normal value (Low-power mode below).
@@ -84,7 +84,7 @@ Operating conditions
      - up to 20 pF
      - 5 pF
 
-The kit rates the VGS of sg13_hv devices to 3.3 V at L of 0.6 um and more (NMOS) and 0.5 um and more (PMOS). Every device that can see the full supply across its gate has at least that length, and operation at 3.6 V is the kit's 3.3 V rating plus 10 %. The peak device voltages over start-up, settling and wake-up in both modes, and over the change between them, are listed in doc/stress.txt (``make stress``).
+The kit rates the VGS of sg13_hv devices to 3.3 V at L of 0.6 um and more (NMOS) and 0.5 um and more (PMOS). Every device that can see the full supply across its gate has at least that length, and operation at 3.6 V is the kit's 3.3 V rating plus 10 %. The peak device voltages over start-up, settling and wake-up in both modes, and over the change between them, are listed in doc/stress.txt (``make stress``, on the schematics). Some gates pass that bound as pd falls, and MS1 in aru_bias (1 by 1 um) passes it most. The fall kicks the start-up node su, MS1's gate, below ground, where its junctions clamp it near -0.6 V, while MS1's drain stays near VDD, so MS1 sees 4.187 V from gate to drain in doc/stress.txt (wake-up bench at fs_cold and lp = 1). The next in that record are MFP of each output stage at 3.92 V and MPS at 3.72 V, in the same wake-up. On the extracted cells, with pd falling in 5 ns through 1 kOhm as the wake-up bench drives it, MS1's peak is 4.33 V at fs_cold in both modes and 4.03 V at tt with lp = 0, and it stays more than 30 mV beyond VDD for 25 ns at fs_cold and 34 ns at tt (``signoff sim signoff/arudriver.toml wakeup --corner fs_cold,tt`` at lp = 0 and at fs_cold with lp = 1, each deck run again by hand with su and MS1's drain saved, 2026-12-26).
 
 Electrical characteristics
 --------------------------
@@ -150,7 +150,7 @@ No figure comes from the schematic alone. The corners are tt (3.3 V, 27 C), ss_c
      - ss_cold
      - extracted cells
      - A
-   * - Loop gain drop with each output at 0.35 V and at VDD - 0.35 V
+   * - Loop gain drop with each output at 0.35 V and at VDD - 0.35 V, read at 10 Hz
      - at most 6 dB
      - 2.2 dB
      - 3.0 dB
@@ -409,7 +409,7 @@ With lp high the beta multiplier's resistor grows from R1 to 3.17 R1 (RL, thirte
      - 1.38 us
      - 2.01 us (ss_cold)
      - at most 3 us
-   * - Loop gain drop at the swing ends
+   * - Loop gain drop at the swing ends, read at 10 Hz
      - 2.2 dB
      - 3.0 dB (ff_hot)
      - 2.0 dB
@@ -477,6 +477,8 @@ With lp high the beta multiplier's resistor grows from R1 to 3.17 R1 (RL, thirte
      - at most 1 %
 
 In lp the start-up and wake-up checks expect the low-power supply current (37 uA at tt in the gain -1 network, within 60 %), and the settle deck's edges come at 12 and 22 us instead of 5 and 10 us. The mode change raises lp at 25 us and drops it at 40 us while the gain -1 network holds -1 V at the output. The edge into lp takes the longer, since the bias moves only once the switch's gate has charged, and each edge must end with the supply current of the mode that it went to. The CMFB degeneration and the gate snubbers are not switched with lp, and the margins above are taken with them fixed. Distortion in lp is 30 to 35 dB higher than in the normal mode, because the loop gain at 10 kHz falls with the unity-gain frequency, but the gain error stays within 0.021 %.
+
+In lp at ff_hot, at each of -40, 27 and 85 C, and at fs_cold at 85 C, the DC conductance at the first-stage node is negative. The open loop is then bistable, and the loop gain's sign is reversed below a right-half-plane pole of 1.6 to 13 Hz, where its phase starts at -180 deg instead of 0 (the ac decks of ``signoff sim signoff/arudriver.toml ac --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at lp=0,1 --at cload=5p``, each run again by hand with its sweep from 1 mHz, 2026-12-26). The closed loop is stable with that pole in its open loop: the margins given are read at the crossing near 2 MHz, far above the pole, and every lp row on the transistors at ff_hot is met, the steps, wake-up and mode change included. The model keeps its first-stage conductance positive, because a negative one latched the macro model at ff_hot (Design failures, Macro model latched at ff_hot in lp).
 
 Loads, noise and large signal
 -----------------------------
@@ -593,7 +595,7 @@ Both figures stay flat at low frequency and then fall (the rejection plot below,
 Macro with the gain network
 ---------------------------
 
-arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two strings of 90 rppd units of 7 by 26 um, with taps for the gains 1, 2, 4 and 8, a transmission gate of sg13_hv devices from each tap to the amplifier input, a static decoder and a 700 fF phase-lead capacitor from each string's output end to its summing node. g1 and g0 select the gain as core-level inputs (0 V or vddd, below), and aru_ctrl shifts them, pd and lp to VDD. The gain is positive from ainp - ainm to voutp - voutm. Each pin must stay within 0 V and VDD at full scale, so the source CM must be at least 0.5/G V, and below 0 V the off gates' junctions and a pad's clamp would conduct. The macro is 462.4 by 558.0 um.
+arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two strings of 90 rppd units of 7 by 26 um, with taps for the gains 1, 2, 4 and 8, a transmission gate of sg13_hv devices from each tap to the amplifier input, a static decoder and a 700 fF phase-lead capacitor from each string's output end to its summing node. g1 and g0 select the gain as core-level inputs (0 V or vddd, below), and aru_ctrl shifts them, pd and lp to VDD. The gain is positive from ainp - ainm to voutp - voutm. Each pin must stay at or above 0 V at full scale, so the source CM S must be at least 0.5/G V, since below 0 V the off gates' junctions and a pad's clamp would conduct. The gain rows below cover source CMs of 0.5 and 1.5 V only. The string puts the amplifier's input CM at S + (1.5 - S) k/90 for a tap k units from the input, which at gain 8 lies within 0.2 V of S, so at gains 4 and 8 a source CM near VDD takes the amplifier's PMOS input pair out of its range and the gain fails. The macro is 462.4 by 558.0 um.
 
 .. list-table::
    :header-rows: 1

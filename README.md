@@ -37,7 +37,7 @@ Everything in the specification is built. The four leaf cells and the top cell a
 | voutp, voutm | out | differential output, 5 pF per side |
 | vref | in | output common-mode reference, 1.5 V |
 | vdd, vss | supply | 3.0 to 3.6 V |
-| pd | in | power-down, active high, a static level from 0 V to VDD; in power-down every branch is off and the outputs float, whatever lp is |
+| pd | in | power-down, active high, a level from 0 V to VDD that changes only to power down or wake; in power-down every branch is off and the outputs float, whatever lp is; each fall takes MS1's gate in aru_bias beyond the kit's rating for a few tens of nanoseconds, and a few other gates beyond it by less (datasheet, Operating conditions) |
 | lp | in | low-power mode, active high, a static level from 0 V to VDD; every current falls to about 0.31 of its normal value |
 
 pd and lp are static levels, so the IP has no logic: there is no RTL, no OpenROAD flow and no logic fault.
@@ -61,7 +61,7 @@ Both modes, from the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clo
 | Gain margin | 15.9 dB | 14.5 dB (ff_hot, 85 C) | 14.8 dB | 13.0 dB (ff_hot, 85 C) | lp_gain_margin, at least 10 dB |
 | CM loop phase margin | 76.2 deg | 74.0 deg (ff_hot, -40 C) | 75.8 deg | 73.7 deg (ff_hot, -40 C) | lp_common_mode_phase_margin, at least 55 deg |
 | 1 V step settled to 0.05 % | 0.41 us | 0.59 us (ss_cold) | 1.38 us | 2.01 us (ss_cold) | lp_settling, at most 3 us |
-| Loop gain drop at the swing ends | 2.2 dB | 3.0 dB (ff_hot) | 2.0 dB | 4.6 dB (ff_hot) | lp_output_swing, at most 6 dB |
+| Loop gain drop at the swing ends, read at 10 Hz | 2.2 dB | 3.0 dB (ff_hot) | 2.0 dB | 4.6 dB (ff_hot) | lp_output_swing, at most 6 dB |
 | Gain error, gain -1, 10 kHz, 2 Vpp | 0.0023 % | 0.0032 % (sf_hot) | 0.012 % | 0.021 % (sf_hot) | lp_function, at most 0.1 % |
 | Offset sigma, 30 mismatch samples | 1.19 mV | 1.21 mV (sf_hot) | 1.30 mV | 1.32 mV (sf_hot) | lp_offset, at most 3 mV |
 | Start-up, worst of four cases | 1.09 us | 1.78 us (ss_cold) | 2.78 us | 4.68 us (ss_cold) | lp_startup, at most 20 us |
@@ -73,6 +73,8 @@ Both modes, from the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clo
 | Transistors' THD, gain -1, 10 kHz, 2 Vpp | -126.9 dB | -118.9 dB (ss_cold) | -92.7 dB | -86.8 dB (ss_cold) | none |
 
 The lp switch's on-resistance row, lp_switch_resistance (at most 1 % of R1), reads 0.36 % at tt and 0.40 % at ss_cold. The mode change holds a 1 V differential output in the gain -1 network while lp rises at 25 us and falls at 40 us, each edge 5 ns through 1 kOhm, and each edge must end with the output back at -1 V, its CM within 10 mV of vref and the supply current at that of the mode it went to. The edge into lp takes the longer, since the bias moves only once lpg has charged. The lp offset row runs at tt and sf_hot only, to keep CI under 30 minutes: at all five corners it lay between 1.26 and 1.32 mV in `make test` of commit 56ee75d, which ran it there. The top configuration also holds the lp phase margin on the flat extraction, 86.6 deg at tt and 85.7 deg worst (ff_hot, 85 C).
+
+In lp at ff_hot, at each of -40, 27 and 85 C, and at fs_cold at 85 C, the DC conductance at the first-stage node is negative. The open loop is then bistable, and the loop gain's sign is reversed below a right-half-plane pole of 1.6 to 13 Hz, where its phase starts at -180 deg instead of 0 (the ac decks of `signoff sim signoff/arudriver.toml ac --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at lp=0,1 --at cload=5p`, each run again by hand with its sweep from 1 mHz, 2026-12-26). The closed loop is stable with that pole in its open loop: the margins given are read at the crossing near 2 MHz, far above the pole, and every lp row on the transistors at ff_hot is met, the steps, wake-up and mode change included. The model keeps its first-stage conductance positive, because a negative one latched the macro model at ff_hot (Design failures, Macro model latched at ff_hot in lp).
 
 ## The macro with its gain network
 
@@ -93,7 +95,7 @@ arudriver_pga is arudriver with its feedback network on chip, as a microcontroll
 
 | Port | Direction | Function |
 |---|---|---|
-| ainp, ainm | in | differential input, each pin within 0 V and VDD at full scale; the gain is positive from ainp - ainm to voutp - voutm |
+| ainp, ainm | in | differential input, each pin at or above 0 V at full scale, so the source CM is at least 0.5/G V; at gains 4 and 8 a source CM near VDD fails (below); the gain is positive from ainp - ainm to voutp - voutm |
 | voutp, voutm | out | differential output into the converter's sampling network |
 | vref | in | output common-mode reference, 1.5 V |
 | vdd, vss | supply | 3.0 to 3.6 V |
@@ -107,6 +109,8 @@ arudriver_pga is arudriver with its feedback network on chip, as a microcontroll
 | 01 | 2 | 30 | 29.3 kOhm | 58.5 kOhm |
 | 10 | 4 | 18 | 17.6 kOhm | 70.2 kOhm |
 | 11 | 8 | 10 | 9.8 kOhm | 78.0 kOhm |
+
+Each pin must stay at or above 0 V at full scale, so the source CM S must be at least 0.5/G V, since below 0 V the off gates' junctions and a pad's clamp would conduct. The gain rows cover source CMs of 0.5 and 1.5 V only. The string puts the amplifier's input CM at S + (1.5 - S) k/90 for a tap k units from the input, which at gain 8 lies within 0.2 V of S. At gains 4 and 8 a source CM near VDD therefore takes the amplifier's PMOS input pair out of its range, and the gain fails.
 
 Rin is what the source sees on each pin, so a source resistance Rs adds a gain error of Rs / Rin. The pin and output links of the strings are wide Metal1 with 98 Via1 each, 0.25 to 0.28 Ohm, and the macro's own output wires are TopMetal1 plates of about 0.38 Ohm (printed by the layout scripts and held under 0.5 Ohm by tests/test_aru_gain.py and tests/test_arudriver_pga.py), because neither LVS nor the capacitance-only extraction sees them.
 
@@ -178,7 +182,7 @@ From the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clone of commit
 | Differential phase margin | at least 55 deg | 85.0 deg | 83.7 deg | ff_hot, 85 C | extracted leaf cells |
 | Common-mode loop phase margin | at least 55 deg | 76.2 deg | 74.0 deg | ff_hot, -40 C | extracted leaf cells |
 | 1 V step in unity feedback, settled to 0.05 % | at most 1.5 us | 0.41 us | 0.59 us | ss_cold | extracted leaf cells |
-| Loop gain drop at the swing ends (0.35 V, VDD - 0.35 V) | at most 6 dB | 2.2 dB | 3.0 dB | ff_hot | extracted leaf cells |
+| Loop gain drop at the swing ends (0.35 V, VDD - 0.35 V), read at 10 Hz | at most 6 dB | 2.2 dB | 3.0 dB | ff_hot | extracted leaf cells |
 | Gain error, gain -1, 10 kHz, 2 Vpp (typical row) | at most 0.1 % | 0.0023 % | | tt only | extracted leaf cells |
 | Gain error, gain -1, 10 kHz, 2 Vpp (every corner) | at most 0.1 % | 0.0023 % | 0.0032 % | sf_hot | extracted leaf cells |
 | Output common mode against vref | at most 10 mV | 0.10 mV | 1.56 mV | fs_cold | extracted leaf cells |

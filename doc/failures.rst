@@ -174,6 +174,10 @@ Settle deck from its operating point
 Shunts in the tap-ratio bench
    With rshunt = 1e12 in aru_gain's DC bench, every tap ratio moved from 0.00021 % to 0.0013 % at ss_cold, fs_cold and tt, the same at reltol 1e-4 and 1e-6 (``signoff sim signoff/aru_gain.toml block_gain``), because 1 TOhm from every string node draws a share of the string current. The bench leaves rshunt out and holds reltol at 1e-6.
 
+Tracking read at a loose tolerance
+   The acquisition deck ran at reltol 1e-4, and its comment said that a 10 ns step gave the same times as 2 ns within 1 %. That held at 1e-4, but tracking is the last exit from the 0.98 mV band on a tail a few microvolts deep, which 1e-4 does not resolve. At tt and gain 8 tracking read 0.352 us at 1e-4, 0.390 us at 1e-5, 0.399 us at 1e-6, 0.401 us at 1e-7 and 0.402 us at 1e-8, and a step of 5 ns, or of 2 or 1 ns, in place of 10 ns moved it by under 0.1 % at 1e-5, 1e-6 and 1e-7. At ss_cold and gain 8 the error's dip after the sampling cap's charge passes the band's edge by under 20 uV, and tracking read 0.093, 0.064, 0.172 and 0.175 us at 1e-4, 1e-6, 1e-7 and 1e-8. These were hand runs of the deck in the folders of ``signoff sim signoff/arudriver.toml pga_acquire --at gain=1,8`` at tt, ss_cold and sf_hot, with the option line edited. The channel change moved by under 0.1 % throughout.
+   The deck now runs at reltol 1e-8. Going from there to 1e-9 with the step halved to 5 ns moved tracking by 0.37 % at ss_cold and gain 8 and by 0.03 % at most in the other eleven cases of those corners, gains and modes. The acquisition rows, ``make acquisition`` and the model bench's macro comparison all read the deck as it now is.
+
 Model
 -----
 
@@ -201,7 +205,7 @@ Pair curvature did not explain the distortion
    The transistors' THD at 10 kHz is 12 to 14 dB higher than the model's. The pair's DC transfer through the fold, fitted to the model's shaped tanh, came out close to a tanh (shape 1.09 near rest, 1.18 over the whole steering range), and the model's THD did not rise. The pair is not what sets the transistors' distortion, so the model's THD stays optimistic. It is recorded beside the transistors' (``make thd``, doc/thd.csv) and no row rests on it.
 
 Loop fit at ff_hot in lp
-   The model bench stopped at ff_hot with lp = 1, "loop phase already -125.2 deg at 1 Hz" (``signoff run signoff/arudriver.toml``, row lp_model_agreement). The transistors' loop gain there is 125 to 130 dB, against 101 dB at tt in lp, and its phase is -180 deg below 0.1 Hz, so the first-stage conductance is slightly negative and its pole lies near 0.3 Hz. Above 1 Hz the loop is an ordinary integrator, and every closed-loop row at ff_hot in lp is met. We have not traced which device makes the conductance negative.
+   The model bench stopped at ff_hot with lp = 1, "loop phase already -125.2 deg at 1 Hz" (``signoff run signoff/arudriver.toml``, row lp_model_agreement). The transistors' loop gain there was 125 to 130 dB, against 101 dB at tt in lp, and its phase was -180 deg below 0.1 Hz, so the first-stage conductance was slightly negative and its pole lay near 0.3 Hz. Every closed-loop row at ff_hot in lp was met. On the design as it now stands the pole lies at 3.2 to 13 Hz at ff_hot in lp, and at 1.6 Hz at fs_cold and 85 C (datasheet, Low-power mode). We have not traced which device makes the conductance negative.
    The fit's loop records now start at 1 mHz, a record whose phase starts near -180 deg gives g1 a negative sign, and the phase margin is read between -360 and 0 deg at the crossing. The model's g1 accepts either sign.
 
 Model bias at a hard limit
@@ -230,7 +234,7 @@ Slow lp switch in the model
 
 Macro model latched at ff_hot in lp
    The macro model's channel change at ff_hot in lp ran to the end of its window, 13.8 us (model bench, ff_hot). The fit gave the first stage a conductance of -1.27e-8 S in lp, and a negative conductance gives the card a second DC solution with the outputs near -0.5 V, which the deck's operating point found.
-   The fit now keeps g1's magnitude, whose sign matters only below about 1 Hz, in place of the sign that a loop phase starting near -180 deg gave it (Loop fit at ff_hot in lp, above). The rows at ff_hot in lp stayed met.
+   The fit now keeps g1's magnitude, whose sign matters only below that pole, in place of the sign that a loop phase starting near -180 deg gave it (Loop fit at ff_hot in lp, above). The rows at ff_hot in lp stayed met.
 
 Macro network without the drawing's capacitance
    With only the kit's 19 fF a unit on the strings and nothing at the summing nodes, the macro model's channel change at gain 1 was 10 % short at tt (0.771 against 0.855 us). The extraction adds about 7 fF a unit, 36 fF at each summing node, and the gates 16 fF. The model bench now adds them from aru_gain's extraction and a run of the gates.
@@ -239,7 +243,7 @@ Summing node left floating by the tap gates
    With each off tap gate an open circuit, the macro model's example warned of a singular matrix at a summing node during the operating-point search. Each off gate now passes 1 pS.
 
 Macro model's tracking
-   The macro model's tracking time misses the transistors' by far more than 15 % at most corners while its channel change agrees within 7.5 % (model bench, each corner). At gain 8 and tt, 100 ns after the switch closes, the model leaves -5.8 mV where the transistors leave -2.5 mV, and -7.5 mV against +0.2 mV at ss_cold. A class-AB law for the output stage, tried by hand at tt, moved tracking at gain 8 from 0.60 to 0.54 us and made lp worse, and neither the cascode-source capacitance nor the network's capacitances moved it enough. No fix is in the sources, and the two tracking rows stand in signoff/pending.
+   The macro model's tracking time misses the transistors' by far more than 15 % at most corners while its channel change agrees within 7.5 % (model bench, each corner). At gain 8 and tt, 100 ns after the switch closes, the model leaves -5.8 mV where the transistors leave -2.5 mV, and -7.5 mV against +0.2 mV at ss_cold. A class-AB law for the output stage, tried by hand at tt, moved tracking at gain 8 from 0.60 to 0.54 us and made lp worse, and neither the cascode-source capacitance nor the network's capacitances moved it enough. No fix is in the sources, and the two tracking rows stand in signoff/pending. These figures were read at the acquisition deck's former reltol of 1e-4 (Tracking read at a loose tolerance, above).
 
 Layout
 ------

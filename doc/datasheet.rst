@@ -740,7 +740,7 @@ The rows below are our own and hold on the extracted leaf cells with the macro's
 
 The DC gain error is the strings' mismatch plus one over the loop gain. In lp at 3.0 V the fold's NMOS sinks would sit at the edge of triode (cn near 0.15 V at sf_hot), so the bias lengthens its vcn diode by a third in lp alone, and lp adds at most about 0.01 % to a sample's error. At 10 kHz in lp the loop's share at gain 8 grows to 0.14 % at tt and 0.23 % at sf_hot (schematic runs of the design review of the plan for the macro, Q1), which is why only the normal mode has a 10 kHz row.
 
-Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices (about 300 Ohm), with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code, so the output stages' local loop recovers the charge. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes, as when a multiplexer ahead of the macro selects another channel, so the loop settles through its own bandwidth. The table gives the worst of the five corners (``make acquisition``, doc/acquisition.csv, 2026-12-26 03:08 to 03:14 UTC on the content of commit 1502293), always ss_cold or sf_hot. The sample rate is the one that the acquisition alone allows, one over the time, for a single channel tracked and for a channel change at every sample. The converter's conversion time adds to each period.
+Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices, an NMOS of 14 by 0.6 um beside a PMOS of 28 by 0.5 um, their gates driven through 1 kOhm with 5 ns edges, with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code, so the output stages' local loop recovers the charge. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes, as when a multiplexer ahead of the macro selects another channel, so the loop settles through its own bandwidth. The converter's DAC puts the code on the caps through switches of the same size that open 20 ns before the sampling switch closes. Tracking depends on the switch and its drive, so a converter with another switch must time it on its own network. The deck runs at reltol 1e-8, because tracking is the last exit from the band on a tail of a few microvolts, and at 1e-4 it read up to 13 % short, and about half at gain 8 at the cold corners. The table gives the worst of the five corners (``make acquisition``, doc/acquisition.csv, 2026-12-26 13:07 to 13:29 UTC on commit 1784546), always ss_cold or sf_hot. The sample rate is the one that the acquisition alone allows, one over the time, for a single channel tracked and for a channel change at every sample. The converter's conversion time adds to each period.
 
 .. list-table::
    :header-rows: 1
@@ -756,33 +756,33 @@ Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per si
    * - 1
      - 0.25 us
      - 1.21 us
-     - 0.74 us
+     - 0.75 us
      - 3.94 us
-     - 3.9 and 0.82 MS/s
-     - 1.4 and 0.25 MS/s
+     - 4.0 and 0.82 MS/s
+     - 1.3 and 0.25 MS/s
    * - 2
      - 0.31 us
      - 1.30 us
-     - 1.02 us
+     - 1.03 us
      - 4.57 us
      - 3.2 and 0.77 MS/s
-     - 0.98 and 0.22 MS/s
+     - 0.97 and 0.22 MS/s
    * - 4
      - 0.39 us
      - 1.89 us
-     - 1.44 us
+     - 1.47 us
      - 5.91 us
      - 2.6 and 0.53 MS/s
-     - 0.70 and 0.17 MS/s
+     - 0.68 and 0.17 MS/s
    * - 8
-     - 0.56 us
+     - 0.58 us
      - 2.99 us
-     - 2.08 us
+     - 2.17 us
      - 8.75 us
-     - 1.8 and 0.33 MS/s
-     - 0.48 and 0.11 MS/s
+     - 1.7 and 0.33 MS/s
+     - 0.46 and 0.11 MS/s
 
-The phase-lead capacitors make tracking at gain 8 faster than at gain 4 at the cold corners (0.09 us at ss_cold), because the summing node then follows the output through them. The acquisition plot below shows both cases at gains 1 and 8 at ss_cold.
+The phase-lead capacitors make tracking at gain 8 faster than at gain 4 at the cold corners (0.17 against 0.37 us at ss_cold), because the summing node then follows the output through them. The acquisition plot below shows both cases at gains 1 and 8 at ss_cold.
 
 Model
 -----
@@ -796,7 +796,7 @@ model/arudriver.va is a Verilog-A model of arudriver with the same ports, compil
 
 It reads pd and lp as the transistors do. A continuous-time bias state follows them with the delays and time constants of the bias block's own record (bench/bias_modes.sp), and every fitted parameter moves with it between its normal and lp value, so one card holds both modes, fitted in one run of the model bench. Its wake-up and mode change are compared with the transistors' on the wakeup and mode benches, on which nothing is fitted: wake-up within 9.3 % at tt and 15.10 % at worst (ss_cold, against 15 %, and 15.04 % at sf_hot, pending after three recorded attempts), wake-up in lp within 11.6 %, and the mode change within 8.3 % into lp and 10.6 % out of it, in the ``.ci/run`` of commit 1502293. It has no mismatch, no supply rejection and no supply-ramp start-up. model/example.sp drives a 5 pF load and a 5 pF SAR sampling capacitor per side with the tt fit. The README's Model section says how to compile and instantiate it.
 
-model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fitted card inside the gain network as plain elements (each string's 90 units with the kit's rppd values at the corner and the drawing's wire capacitance, the tap gates as conductances, the phase-lead caps), with pd, lp, g0 and g1 read against vddd / 2 and the safe state (pd = 1, lp = 0, gain 1) held while vddd is below 0.6 V. The model bench runs the pga_acquire deck on it and on the transistors at gains 1 and 8 in both modes, with nothing fitted on those runs. The table gives the worst corner of each case with the sample rate that each time allows (one over the acquisition time, as above), from the model bench in the ``.ci/run`` of commit 1502293.
+model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fitted card inside the gain network as plain elements (each string's 90 units with the kit's rppd values at the corner and the drawing's wire capacitance, the tap gates as conductances, the phase-lead caps), with pd, lp, g0 and g1 read against vddd / 2 and the safe state (pd = 1, lp = 0, gain 1) held while vddd is below 0.6 V. The model bench runs the pga_acquire deck on it and on the transistors at gains 1 and 8 in both modes, with nothing fitted on those runs. The table gives the worst corner of each case with the sample rate that each time allows (one over the acquisition time, as above), from the model bench in ``signoff sim signoff/arudriver.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 1`` on commit 1784546 (2026-12-26, 13:08 to 13:27 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -808,28 +808,28 @@ model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fit
      - Model at that corner
    * - Tracking
      - 1
-     - 0.254 us (ss_cold), 3.9 MS/s
-     - 0.256 us, 3.9 MS/s
+     - 0.253 us (ss_cold), 4.0 MS/s
+     - 0.257 us, 3.9 MS/s
    * - Tracking
      - 8
-     - 0.558 us (sf_hot), 1.8 MS/s
-     - 0.809 us, 1.2 MS/s
+     - 0.582 us (sf_hot), 1.7 MS/s
+     - 0.810 us, 1.2 MS/s
    * - Channel change
      - 1
      - 1.213 us (ss_cold), 0.82 MS/s
-     - 1.250 us, 0.80 MS/s
+     - 1.249 us, 0.80 MS/s
    * - Channel change
      - 8
      - 2.993 us (ss_cold), 0.33 MS/s
      - 3.048 us, 0.33 MS/s
    * - Tracking, lp
      - 1
-     - 0.739 us (sf_hot), 1.4 MS/s
-     - 0.528 us, 1.9 MS/s
+     - 0.747 us (sf_hot), 1.3 MS/s
+     - 0.530 us, 1.9 MS/s
    * - Tracking, lp
      - 8
-     - 2.082 us (sf_hot), 0.48 MS/s
-     - 1.852 us, 0.54 MS/s
+     - 2.169 us (sf_hot), 0.46 MS/s
+     - 1.838 us, 0.54 MS/s
    * - Channel change, lp
      - 1
      - 3.936 us (ss_cold), 0.25 MS/s
@@ -840,7 +840,7 @@ model/arudriver_pga_model.spice is the model of arudriver_pga. It places the fit
      - 8.878 us, 0.11 MS/s
 
 - The channel change agrees within 5.3 % in the normal mode and 7.5 % in lp at every corner, so a converter simulation that changes channel may rate its sample rate from the model.
-- Tracking does not agree: 9.6 % at ff_hot and 45 to 769 % elsewhere in the normal mode, the worst at gain 8 at ss_cold, where the transistors' residue stays in the band from 0.093 us, and 27 to 48 % in lp. Its rows stand in signoff/pending. Rate tracking from the transistors' figures.
+- Tracking does not agree: 11.2 % at ff_hot and 39 to 366 % elsewhere in the normal mode, the worst at gain 8 at ss_cold, where the transistors' residue stays in the band from 0.175 us and the model's from 0.814 us, and 29 to 41 % in lp. Its rows stand in signoff/pending. Rate tracking from the transistors' figures.
 
 model/example_pga.sp selects gain 8 from core-level pins and drives the same sampling network as model/example.sp.
 
@@ -854,7 +854,7 @@ xschem/arudriver.sym places the amplifier in an xschem schematic, and its netlis
 Plots
 -----
 
-The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``, run on 2026-12-25 from 12:37 to 12:55 UTC on commit 42d7473, whose circuits and benches are those of the commit that carries the plots) and from the committed records of ``make margins``, ``make offset300`` and ``make rejection``. Each plot names the run and the files that it read. The acquisition plot was drawn by ``doc/plots.py acquisition`` from the pga_acquire folders of ``signoff run signoff/arudriver.toml`` in the ``.ci/run`` of commit b304e2a; ``make datasheet-plots`` now runs pga_acquire too, but was not run again for this plot. The pictures of the new cells, doc/aru_gain.png and doc/arudriver_pga.png, are drawn by ``make plots``.
+The plots are drawn by doc/plots.py (``make datasheet-plots``) from one run of the ac, settle, wakeup, model and output_noise benches at every corner (``signoff sim signoff/arudriver.toml ac settle wakeup model output_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/datasheet``, run on 2026-12-25 from 12:37 to 12:55 UTC on commit 42d7473, whose circuits and benches are those of the commit that carries the plots) and from the committed records of ``make margins``, ``make offset300`` and ``make rejection``. Each plot names the run and the files that it read. The acquisition plot was drawn by ``doc/plots.py acquisition`` from the folders of ``signoff sim signoff/arudriver.toml pga_acquire --corner ss_cold -j 1 --out build/acq_plot`` on commit 1784546, with the deck at reltol 1e-8; ``make datasheet-plots`` runs pga_acquire too, but was not run again for this plot. The pictures of the new cells, doc/aru_gain.png and doc/arudriver_pga.png, are drawn by ``make plots``.
 
 .. image:: datasheet/loop_gain.png
 

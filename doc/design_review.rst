@@ -359,5 +359,10 @@ The model was rerun from a clean clone against the transistors' wake-up and mode
    * - B4
      - The macro model's tracking time differs from the transistors' by far more than 15 %, while its channel change agrees.
      - moderate
-     - None yet. After the sampling cap's charge the model leaves a residue a few millivolts apart from the transistors', and tracking is the last exit from a 0.98 mV band on a tail that the loop settles in about 0.3 us, so the residue moves it by tenths of a microsecond.
-     - macro_model_tracking and lp_macro_model_tracking, pending with their figures: 769 % at ss_cold and 47.8 % in lp at worst. The channel change rows are met, 5.3 % and 7.5 % at worst.
+     - None yet. After the sampling cap's charge the model leaves a residue a few millivolts apart from the transistors', and tracking is the last exit from a 0.98 mV band on a tail that the loop settles in 0.17 to 0.58 us at gain 8, so the residue moves it by tenths of a microsecond.
+     - macro_model_tracking and lp_macro_model_tracking, pending with their figures: 366 % at ss_cold and 41.4 % in lp at worst (model bench at every corner, commit 1784546). The channel change rows are met, 5.3 % and 7.5 % at worst.
+   * - B5
+     - At reltol 1e-4 the acquisition deck read tracking up to 13 % short, about half at gain 8 when cold.
+     - serious
+     - reltol 1e-8; 1e-9 with 5 ns steps moves tracking under 0.4 %.
+     - Acquisition rows; make acquisition, commit 1784546.

@@ -176,7 +176,7 @@ Shunts in the tap-ratio bench
 
 Tracking read at a loose tolerance
    The acquisition deck ran at reltol 1e-4, and its comment said that a 10 ns step gave the same times as 2 ns within 1 %. That held at 1e-4, but tracking is the last exit from the 0.98 mV band on a tail a few microvolts deep, which 1e-4 does not resolve. At tt and gain 8 tracking read 0.352 us at 1e-4, 0.390 us at 1e-5, 0.399 us at 1e-6, 0.401 us at 1e-7 and 0.402 us at 1e-8, and a step of 5 ns, or of 2 or 1 ns, in place of 10 ns moved it by under 0.1 % at 1e-5, 1e-6 and 1e-7. At ss_cold and gain 8 the error's dip after the sampling cap's charge passes the band's edge by under 20 uV, and tracking read 0.093, 0.064, 0.172 and 0.175 us at 1e-4, 1e-6, 1e-7 and 1e-8. These were hand runs of the deck in the folders of ``signoff sim signoff/arudriver.toml pga_acquire --at gain=1,8`` at tt, ss_cold and sf_hot, with the option line edited. The channel change moved by under 0.1 % throughout.
-   The deck now runs at reltol 1e-8. Going from there to 1e-9 with the step halved to 5 ns moved tracking by 0.37 % at ss_cold and gain 8 and by 0.03 % at most in the other eleven cases of those corners, gains and modes. The acquisition rows, ``make acquisition`` and the model bench's macro comparison all read the deck as it now is.
+   The deck now runs at reltol 1e-8. Going from there to 1e-9 with the step halved to 5 ns moved tracking by 0.37 % at ss_cold and gain 8 and by 0.03 % at most in the other eleven cases of those corners, gains and modes. Against ``make acquisition`` at 1e-4, the same record at 1e-8 (doc/acquisition.csv, commit 1784546) reads tracking up to 13 % longer, 47 and 54 % longer at gain 8 at ss_cold and fs_cold, and 2.3 % shorter at gain 1 at sf_hot, while the channel change moved by 0.53 % at most. The acquisition rows, ``make acquisition`` and the model bench's macro comparison all read the deck as it now is.
 
 Model
 -----

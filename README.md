@@ -136,7 +136,7 @@ pd, lp, g0 and g1 of the macro are core-level pins, driven from registers at vdd
 
 The three configurations without a locked limits file of their own include the project's five corners from signoff/common/corners.toml, with the core supply vddd at each.
 
-The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. Every macro bench drives pd, lp, g0 and g1 from vddd through 1 kOhm with 5 ns edges. The figures are from the `.ci/run` of 2026-12-26 (02:37 UTC) on a clean clone of commit 1502293, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run.
+The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices (an NMOS of 14 by 0.6 um beside a PMOS of 28 by 0.5 um, their gates driven through 1 kOhm with 5 ns edges) with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. Every macro bench drives pd, lp, g0 and g1 from vddd through 1 kOhm with 5 ns edges. The figures are from the `.ci/run` of 2026-12-26 (02:37 UTC) on a clean clone of commit 1502293, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run. The acquisition rows are from `make acquisition` (doc/acquisition.csv, 2026-12-26 13:07 to 13:29 UTC on commit 1784546), which runs the same deck on the same extractions at every corner, gain and mode, since the deck now runs at reltol 1e-8. At the 1e-4 of that `.ci/run` tracking read up to 13 % short, and about half at gain 8 at ss_cold and fs_cold (Design failures, Tracking read at a loose tolerance).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -148,11 +148,11 @@ The rows of the macro are our own, held at every corner unless the table names f
 | pga_phase_margin: each gain at -40, 27 and 85 C, 5 pF per side | at least 55 deg | 76.3 deg | 73.6 deg | ff_hot, gain 1, 85 C |
 | pga_gain_margin: the same | at least 10 dB | 23.2 dB | 17.9 dB | sf_hot, gain 1, -40 C |
 | acquisition_tracking_g1 (tt, ss_cold, sf_hot) | at most 0.5 us | 0.21 us | 0.25 us | ss_cold |
-| acquisition_tracking_g8 | at most 1.2 us | 0.35 us | 0.56 us | sf_hot |
-| acquisition_channel_g1 | at most 1.5 us | 0.85 us | 1.21 us | ss_cold |
+| acquisition_tracking_g8 | at most 1.2 us | 0.40 us | 0.58 us | sf_hot |
+| acquisition_channel_g1 | at most 1.5 us | 0.86 us | 1.21 us | ss_cold |
 | acquisition_channel_g8 | at most 3.6 us | 2.35 us | 2.99 us | ss_cold |
-| lp_acquisition_tracking_g1 | at most 1.5 us | 0.60 us | 0.74 us | sf_hot |
-| lp_acquisition_tracking_g8 | at most 4.5 us | 1.60 us | 2.08 us | sf_hot |
+| lp_acquisition_tracking_g1 | at most 1.5 us | 0.61 us | 0.75 us | sf_hot |
+| lp_acquisition_tracking_g8 | at most 4.5 us | 1.70 us | 2.17 us | sf_hot |
 | lp_acquisition_channel_g1 | at most 5 us | 2.66 us | 3.94 us | ss_cold |
 | lp_acquisition_channel_g8 | at most 11 us | 6.81 us | 8.75 us | ss_cold |
 | pga_wakeup: pd released from its core-level pin at gain 1 to the output settled to 0.05 %, outputs held at 0 V until then | at most 10 us | 0.80 us | 0.99 us | sf_hot |
@@ -169,7 +169,7 @@ The rows of the macro are our own, held at every corner unless the table names f
 | overshoot_gain1 (signoff/arudriver_pga.toml, flat macro): 200 mV output step | at most 5 % | 1.70 % | 2.98 % | ff_hot |
 | overshoot_gain8 (the same) | at most 5 % | 0 % | 0.000005 % | sf_hot |
 
-The model's own rows on the modes are in the Model section. `make acquisition` (doc/acquisition.csv, 2026-12-26 03:08 to 03:14 UTC on the content of commit 1502293) records both cases at every gain, corner and mode, gains 2 and 4 included. At the worst corner a channel change takes 1.21, 1.30, 1.89 and 2.99 us in the normal mode at gains 1, 2, 4 and 8 and 3.94, 4.57, 5.91 and 8.75 us in lp, all at ss_cold, and the datasheet turns them into sample rates.
+The model's own rows on the modes are in the Model section. The same record of `make acquisition` holds both cases at every gain, corner and mode, gains 2 and 4 included. At the worst corner a channel change takes 1.21, 1.30, 1.89 and 2.99 us in the normal mode at gains 1, 2, 4 and 8 and 3.94, 4.57, 5.91 and 8.75 us in lp, all at ss_cold, and the datasheet turns them into sample rates.
 
 ## Results
 
@@ -269,7 +269,7 @@ The long sweeps outside CI run on the extracted cells and are recorded under doc
 - `make offset300` (doc/offset300.csv): 300 mismatch samples of the offset bench at tt in the normal mode (12:17 to 12:22 UTC, commit 68f0526). The offset sigma is 1.26 mV and the worst output CM error 8.29 mV.
 - `make rejection` (doc/rejection.csv, and doc/rejection_tt.csv for the plot): PSRR and CMRR at 10 kHz in the gain -1 network, 30 mismatch samples at each of the five corners in both modes, 600 runs on the extracted cells (12:09 to 12:15 UTC, commit 68f0526). The least PSRR is 82.5 dB (lp = 0, ff_hot) and 73.8 dB (lp = 1, ss_cold), the least CMRR 96.1 dB and 83.0 dB (both ss_cold). 14 runs at fs_cold reached their operating point through the transient fallback. The specification sets no limit on either, since it gives no supply ripple or common-mode disturbance at the converter.
 - `make crossings` (doc/crossings.txt): the crossings above, 25 cases (2026-12-26 03:08 to 03:12 UTC, on the content of commit 1502293).
-- `make acquisition` (doc/acquisition.csv): acquisition of arudriver_pga in both cases at gains 1, 2, 4 and 8, every corner and both modes, 80 runs on the extracted cells (2026-12-26 03:08 to 03:14 UTC on the content of commit 1502293). Every run reached its operating point without the transient fallback. The figures are in the section on the macro and in the datasheet.
+- `make acquisition` (doc/acquisition.csv): acquisition of arudriver_pga in both cases at gains 1, 2, 4 and 8, every corner and both modes, 80 runs on the extracted cells (2026-12-26 13:07 to 13:29 UTC on commit 1784546). Every run reached its operating point without the transient fallback. The figures are in the section on the macro and in the datasheet.
 - `make model-check` (doc/model_check.txt): the model's settling against the transistors' at every corner on cases that the fit never uses, steps of 0.2, 0.5 and 1.6 V, 1 V steps with 2, 10 and 50 pF per side, and a 5 pF SAR sampling capacitor per side holding the opposite code switched onto the outputs through 200 Ohm, in the normal mode (13:35 to 13:44 UTC, commit 8d09562). 30 of the 35 cases agree within 15 %. The misses are the 1 V step at 50 pF at tt, ff_hot and sf_hot (23.0 to 24.2 %, the model slower) and the sampling capacitor at tt and ss_cold (18.2 and 17.0 %).
 - `make thd` (doc/thd.csv): THD at 1, 10 and 100 kHz on the transistors and on the model at every corner, with a 5 ns step and the source's own THD as each run's floor, in the normal mode (13:44 to 14:27 UTC, commit 8d09562). On the transistors the worst is -140.3, -118.8 and -72.5 dB, all at ss_cold. The model agrees within 4.1 dB at 100 kHz and is 16 to 31 dB optimistic at 1 and 10 kHz. All 30 runs finished.
 
@@ -277,7 +277,7 @@ The long sweeps outside CI run on the extracted cells and are recorded under doc
 
 ### Operating point
 
-A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `.ci/run` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF) and at sf_hot and 27 C (5 and 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and at fs_cold in both modes, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1, and in the top configuration ac at fs_cold and -40 C and at sf_hot and 27 C with lp = 1; in `make margins`, 11 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point. The macro's decks (pga_ac, pga_acquire, pga_noise, pga_step) carry `.option rshunt=1e12`, 1 TOhm from every node to ground. Without it their gmin stepping met a singular matrix at the strings' rppd nodes and fell back to a transient operating point; with it none fell back in the `.ci/run` of commit b304e2a, and the phase margin and acquisition times moved by under 0.01 %.
+A few runs of the open-loop AC benches still reach their operating point only through ngspice's transient fallback. In the `.ci/run` above these were ac at fs_cold (its own corner, the -40 C margin run and the -40 C run at 20 pF) and at sf_hot and 27 C (5 and 20 pF), noise at fs_cold, cmloop at sf_hot and 27 C and at ss_cold and -40 C with lp = 1, swing at tt and at fs_cold in both modes, the model bench's transistor loop-gain, CM-following, noise and input runs at fs_cold and its CM loop run at ss_cold with lp = 1, and in the top configuration ac at fs_cold and -40 C and at sf_hot and 27 C with lp = 1; in `make margins`, 11 of the 130 runs. The cause is the kit's rhigh model, and the pending row operating_point gives the evidence. Every transient bench starts from rest and solves no operating point. The macro's decks (pga_ac, pga_acquire, pga_noise, pga_step) carry `.option rshunt=1e12`, 1 TOhm from every node to ground. Without it their gmin stepping met a singular matrix at the strings' rppd nodes and fell back to a transient operating point; with it none fell back in the `.ci/run` of commit b304e2a, and the phase margin and the acquisition times, then read at reltol 1e-4, moved by under 0.01 %.
 
 Everything not met or not built is listed in signoff/pending, which the tests print. The design review table is doc/design_review.rst, the failures met while building are in doc/failures.rst, the recorded attempts are in doc/attempts/, and the peak device voltages are in doc/stress.txt.
 
@@ -343,17 +343,17 @@ Its ports are those of arudriver_pga with the core supply appended: `ainp ainm v
 
 The model bench runs the pga_acquire deck at gains 1 and 8 in both modes on arudriver_pga and on this model, both driven from core-level pins as the deck drives them, and nothing is fitted on those runs.
 
-Each figure below is the model's error against the transistors, the worse of gains 1 and 8, from the model bench in the `.ci/run` of commit 1502293.
+Each figure below is the model's error against the transistors, the worse of gains 1 and 8, from the model bench in `signoff sim signoff/arudriver.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 1` on commit 1784546 (2026-12-26, 13:08 to 13:27 UTC).
 
 | Corner | Tracking | Channel change | Tracking, lp | Channel change, lp |
 |---|---|---|---|---|
-| tt | 70.2 % | 4.1 % | 31.2 % | 6.2 % |
-| ss_cold | 768.9 % | 3.0 % | 47.8 % | 5.5 % |
-| sf_hot | 45.0 % | 2.7 % | 28.5 % | 5.8 % |
-| ff_hot | 9.6 % | 5.3 % | 27.2 % | 7.5 % |
-| fs_cold | 266.7 % | 5.1 % | 31.0 % | 6.8 % |
+| tt | 49.9 % | 4.1 % | 32.6 % | 6.3 % |
+| ss_cold | 366.3 % | 2.9 % | 41.4 % | 5.5 % |
+| sf_hot | 39.2 % | 2.7 % | 29.1 % | 5.8 % |
+| ff_hot | 11.2 % | 5.3 % | 31.2 % | 7.5 % |
+| fs_cold | 72.5 % | 5.1 % | 33.1 % | 6.8 % |
 
-The channel change, which settles through the loop, is met at every corner (macro_model_channel_change and lp_macro_model_channel_change, within 15 %). Tracking is missed everywhere except at ff_hot in the normal mode. In tracking the output stages absorb the sampling capacitor's charge within about 20 ns, and the time is then set by the few millivolts that this leaves, which settle with the closed loop (about 0.3 us at gain 8). The model leaves a residue of another size, and at gain 1 of the other sign: 100 ns after the switch closes at gain 8 it is -5.8 mV against -2.5 mV at tt, and -7.5 mV against +0.2 mV at ss_cold, where the transistors are inside the band after 0.09 us and the model after 0.81 us. Two things were tried by hand at tt and are not in the model: a class-AB law for the output stage (a transconductance that grows with the gate swing) moved tracking at gain 8 by under 0.07 us and made lp worse, and a network without the drawing's wire and gate capacitance put the channel change 10 % short at gain 1. Rate tracking from the transistors (pga_acquire, make acquisition).
+The channel change, which settles through the loop, is met at every corner (macro_model_channel_change and lp_macro_model_channel_change, within 15 %). Tracking is missed everywhere except at ff_hot in the normal mode. In tracking the output stages absorb the sampling capacitor's charge within about 20 ns, and the time is then set by the few millivolts that this leaves, which settle with the closed loop (0.17 to 0.58 us at gain 8 over the corners). The model leaves a residue of another size, and at gain 1 of the other sign: 100 ns after the switch closes at gain 8 it is -5.8 mV against -2.4 mV at tt, and -7.6 mV against -0.7 mV at ss_cold, where the transistors' error passes the band's edge by under 20 uV and stays inside the band after 0.17 us, and the model's after 0.81 us. Two things were tried by hand at tt, with the deck at its former reltol of 1e-4, and are not in the model: a class-AB law for the output stage (a transconductance that grows with the gate swing) moved tracking at gain 8 by under 0.07 us and made lp worse, and a network without the drawing's wire and gate capacitance put the channel change 10 % short at gain 1. Rate tracking from the transistors (pga_acquire, make acquisition).
 
 To use it, load the card as `.model arudriver_fit arudriver ...`, `.include model/arudriver_pga_model.spice`, and instantiate `XDRV ainp ainm voutp voutm vref vdd vss pd lp g0 g1 vddd arudriver_pga_model` with the corner's `runit=... cunit=... clead=... rtap=...`. model/example_pga.sp selects gain 8 from core-level pins and drives the same sampling network as model/example.sp. `make example` runs both examples.
 

@@ -595,7 +595,7 @@ Both figures stay flat at low frequency and then fall (the rejection plot below,
 Macro with the gain network
 ---------------------------
 
-arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two strings of 90 rppd units of 7 by 26 um, with taps for the gains 1, 2, 4 and 8, a transmission gate of sg13_hv devices from each tap to the amplifier input, a static decoder and a 700 fF phase-lead capacitor from each string's output end to its summing node. g1 and g0 select the gain as core-level inputs (0 V or vddd, below), and aru_ctrl shifts them, pd and lp to VDD. The gain is positive from ainp - ainm to voutp - voutm. Each pin must stay at or above 0 V at full scale, so the source CM S must be at least 0.5/G V, since below 0 V the off gates' junctions and a pad's clamp would conduct. The gain rows below cover source CMs of 0.5 and 1.5 V only. The string puts the amplifier's input CM at S + (1.5 - S) k/90 for a tap k units from the input, which at gain 8 lies within 0.2 V of S, so at gains 4 and 8 a source CM near VDD takes the amplifier's PMOS input pair out of its range and the gain fails. The macro is 462.4 by 558.0 um.
+arudriver_pga is arudriver with its feedback network on chip. aru_gain holds two strings of 90 rppd units of 7 by 26 um, with taps for the gains 1, 2, 4 and 8, a transmission gate of sg13_hv devices from each tap to the amplifier input, a static decoder and a 700 fF phase-lead capacitor from each string's output end to its summing node. g1 and g0 select the gain as core-level inputs (0 V or vddd, below), and aru_ctrl shifts them, pd and lp to VDD. The gain is positive from ainp - ainm to voutp - voutm. Each pin must stay at or above 0 V at full scale, so the source CM S must be at least 0.5/G V, since below 0 V the off gates' junctions and a pad's clamp would conduct. The gain rows below cover source CMs of 0.5 and 1.5 V only. The string puts the amplifier's input CM at S + (vref - S) k/90 for a tap k units from the input, which at gain 8 lies less than 0.24 V below S for any S up to VDD, so at gains 4 and 8 a source CM near VDD takes the amplifier's PMOS input pair out of its range and the gain fails. The macro is 462.4 by 558.0 um.
 
 .. list-table::
    :header-rows: 1

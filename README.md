@@ -72,7 +72,7 @@ Both modes, from the `.ci/run` of 2026-12-25 (11:33 to 12:03 UTC) on a clean clo
 | Model settling against the transistors | 3.5 % | 4.4 % (ff_hot) | 4.8 % | 5.6 % (ff_hot) | lp_model_agreement, at most 15 % |
 | Transistors' THD, gain -1, 10 kHz, 2 Vpp | -126.9 dB | -118.9 dB (ss_cold) | -92.7 dB | -86.8 dB (ss_cold) | none |
 
-The lp switch's on-resistance row, lp_switch_resistance (at most 1 % of R1), reads 0.36 % at tt and 0.40 % at ss_cold. The mode change holds a 1 V differential output in the gain -1 network while lp rises at 25 us and falls at 40 us, each edge 5 ns through 1 kOhm, and each edge must end with the output back at -1 V, its CM within 10 mV of vref and the supply current at that of the mode it went to. The edge into lp takes the longer, since the bias moves only once lpg has charged. The lp offset row runs at tt and sf_hot only, to keep CI under 30 minutes: at all five corners it lay between 1.26 and 1.32 mV in `make test` of commit 56ee75d, which ran it there. The top configuration also holds the lp phase margin on the flat extraction, 86.6 deg at tt and 85.7 deg worst (ff_hot, 85 C).
+The lp switch's on-resistance row, lp_switch_resistance (at most 1 % of R1), reads 0.36 % at tt and 0.40 % at ss_cold. The mode change holds a 1 V differential output in the gain -1 network while lp rises at 25 us and falls at 40 us, each edge 5 ns through 1 kOhm, and each edge must end with the output back at -1 V, its CM within 10 mV of vref and the supply current at that of the mode it went to. The edge into lp takes the longer, since the bias moves only once lpg has charged. The lp offset row runs at tt and sf_hot only, to hold down CI time: at all five corners it lay between 1.26 and 1.32 mV in `make test` of commit 56ee75d, which ran it there. The top configuration also holds the lp phase margin on the flat extraction, 86.6 deg at tt and 85.7 deg worst (ff_hot, 85 C).
 
 In lp at ff_hot, at each of -40, 27 and 85 C, and at fs_cold at 85 C, the DC conductance at the first-stage node is negative. The open loop is then bistable, and the loop gain's sign is reversed below a right-half-plane pole of 1.6 to 13 Hz, where its phase starts at -180 deg instead of 0 (the ac decks of `signoff sim signoff/arudriver.toml ac --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at lp=0,1 --at cload=5p`, each run again by hand with its sweep from 1 mHz, 2026-12-26). The closed loop is stable with that pole in its open loop: the margins given are read at the crossing near 2 MHz, far above the pole, and every lp row on the transistors at ff_hot is met, the steps, wake-up and mode change included. The model keeps its first-stage conductance positive, because a negative one latched the macro model at ff_hot (Design failures, Macro model latched at ff_hot in lp).
 
@@ -110,7 +110,7 @@ arudriver_pga is arudriver with its feedback network on chip, as a microcontroll
 | 10 | 4 | 18 | 17.6 kOhm | 70.2 kOhm |
 | 11 | 8 | 10 | 9.8 kOhm | 78.0 kOhm |
 
-Each pin must stay at or above 0 V at full scale, so the source CM S must be at least 0.5/G V, since below 0 V the off gates' junctions and a pad's clamp would conduct. The gain rows cover source CMs of 0.5 and 1.5 V only. The string puts the amplifier's input CM at S + (1.5 - S) k/90 for a tap k units from the input, which at gain 8 lies within 0.2 V of S. At gains 4 and 8 a source CM near VDD therefore takes the amplifier's PMOS input pair out of its range, and the gain fails.
+Each pin must stay at or above 0 V at full scale, so the source CM S must be at least 0.5/G V, since below 0 V the off gates' junctions and a pad's clamp would conduct. The gain rows cover source CMs of 0.5 and 1.5 V only. The string puts the amplifier's input CM at S + (vref - S) k/90 for a tap k units from the input, which at gain 8 lies less than 0.24 V below S for any S up to VDD. At gains 4 and 8 a source CM near VDD therefore takes the amplifier's PMOS input pair out of its range, and the gain fails.
 
 Rin is what the source sees on each pin, so a source resistance Rs adds a gain error of Rs / Rin. The pin and output links of the strings are wide Metal1 with 98 Via1 each, 0.25 to 0.28 Ohm, and the macro's own output wires are TopMetal1 plates of about 0.38 Ohm (printed by the layout scripts and held under 0.5 Ohm by tests/test_aru_gain.py and tests/test_arudriver_pga.py), because neither LVS nor the capacitance-only extraction sees them.
 
@@ -232,7 +232,7 @@ The wire loads of spice/arudriver.spice are that extraction's capacitance on eac
 
 `signoff run --release` applies the release bars, under which nothing may be open, and compares the locked files with ../shared/lock where that exists. It was last run on commit 8d09562, with the low-power mode, and ended SIGNOFF PASS on all six configurations then (2026-12-25, 13:15 to 13:32 UTC). It was not run on the macro, because two rows of our own are open (signoff/pending). In the `.ci/run` of commit b304e2a:
 
-| Configuration | `signoff run` (`.ci/run`, commit 1502293) | `signoff run --release` (commit 8d09562) |
+| Configuration | `signoff run` (`.ci/run`, commit 66d5705) | `signoff run --release` (commit 8d09562) |
 |---|---|---|
 | signoff/aru_bias.toml | SIGNOFF PASS | SIGNOFF PASS |
 | signoff/aru_classab.toml | SIGNOFF PASS | SIGNOFF PASS |
@@ -248,7 +248,7 @@ The runs of the two amplifier configurations and of aru_ctrl's print transient-f
 
 ### Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds` (`make cells` for pair_well_on_vdd and detector_polarity, whose configurations read one leaf cell alone), and each must fail the row named. In the `.ci/run` of commit 1502293 every one was caught:
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which is then drawn again with `make gds` (`make cells` for pair_well_on_vdd and detector_polarity, whose configurations read one leaf cell alone), and each must fail the row named. In the `.ci/run` of commit 66d5705 every one was caught, with the same figures as in that of commit 1502293:
 
 | Fault | The slip | Caught by |
 |---|---|---|
@@ -393,7 +393,7 @@ make function      # the function bench (gain -1, 10 kHz, 2 Vpp) at tt
 make test          # cells drawn, pytest, own layout rules, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test or the rule script fails. It prints its time last. On a clean clone of commit 1502293 with an empty HOME and nothing else running it passed in 1707 s (2026-12-26, 02:37 to 03:05 UTC), under the 30-minute aim by 93 s. The models configuration takes most of it: 164 s to extract its cells, 1302 s for its rows and 345 s for its faults, of which the snubber fault's five model-bench runs are the longest. A second run, on a clean clone of commit 747bddc (the same code with these documents), took 1800 s (03:16 to 03:47 UTC), so the time sits at the aim rather than under it, and the landing runs of earlier commits took about 7 % longer than our own runs of them.
+`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test or the rule script fails. It prints its time last. On a clean clone of commit 66d5705 with an empty HOME and nothing else running it passed in 2406 s (2026-12-26, 13:37 to 14:17 UTC). That clone lay in a folder with no ../shared beside it, so signoff compared no lock there. That is 606 s over the 30-minute aim, which the `.ci/run` of commit 1502293 had met in 1707 s before the acquisition deck went from reltol 1e-4 to 1e-8. The models configuration takes most of it: about 210 s to extract its cells and 1550 s for its rows (1760 s together as signoff prints it) and 562 s for its faults, against 1302 s for the rows and 345 s for the faults before. The model bench's transistor runs of the acquisition deck, four at each corner and four more at each corner under the snubber fault, took 250 to 410 s each there beside the other benches, and the twelve runs of the acquisition rows 53 to 90 s each.
 
 | Target | What it does |
 |---|---|

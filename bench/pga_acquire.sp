@@ -84,10 +84,10 @@ XDUT ainp ainm voutp voutm vref vdd 0 pd lp g0 g1 vddd arudriver_pga
 
 * rshunt puts 1 TOhm from every node to ground. Without it gmin stepping met a singular matrix at the
 * strings' rppd nodes and fell back to a transient operating point for minutes.
-* reltol 1e-8 because tracking is the last exit from the 0.98 mV band on a tail of a few microvolts.
-* At 1e-4 it read 12 % short at tt and gain 8, and at ss_cold and gain 8 the error's dip lies within
-* 20 uV of the band's edge. From 1e-8 with 10 ns steps to 1e-9 with 5 ns, tracking moved by 0.4 % at
-* most (tt, ss_cold and sf_hot, gains 1 and 8, both modes).
+* reltol 1e-8 because tracking is the last exit from the 0.98 mV band on a tail of a few microvolts,
+* and at ss_cold and gain 8 the error's dip passes the band's edge by under 20 uV. From 1e-8 with
+* 10 ns steps to 1e-9 with 5 ns, tracking moved by 0.4 % at most (tt, ss_cold and sf_hot, gains 1
+* and 8, both modes).
 .option method=gear reltol=1e-8 rshunt=1e12
 .control
 set num_threads=1

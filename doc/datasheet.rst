@@ -740,7 +740,7 @@ The rows below are our own and hold on the extracted leaf cells with the macro's
 
 The DC gain error is the strings' mismatch plus one over the loop gain. In lp at 3.0 V the fold's NMOS sinks would sit at the edge of triode (cn near 0.15 V at sf_hot), so the bias lengthens its vcn diode by a third in lp alone, and lp adds at most about 0.01 % to a sample's error. At 10 kHz in lp the loop's share at gain 8 grows to 0.14 % at tt and 0.23 % at sf_hot (schematic runs of the design review of the plan for the macro, Q1), which is why only the normal mode has a 10 kHz row.
 
-Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices, an NMOS of 14 by 0.6 um beside a PMOS of 28 by 0.5 um, their gates driven through 1 kOhm with 5 ns edges, with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code, so the output stages' local loop recovers the charge. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes, as when a multiplexer ahead of the macro selects another channel, so the loop settles through its own bandwidth. The converter's DAC puts the code on the caps through switches of the same size that open 20 ns before the sampling switch closes. Tracking depends on the switch and its drive, so a converter with another switch must time it on its own network. The deck runs at reltol 1e-8, because tracking is the last exit from the band on a tail of a few microvolts, and at 1e-4 it read up to 13 % short, and about half at gain 8 at the cold corners. The table gives the worst of the five corners (``make acquisition``, doc/acquisition.csv, 2026-12-26 13:07 to 13:29 UTC on commit 1784546), always ss_cold or sf_hot. The sample rate is the one that the acquisition alone allows, one over the time, for a single channel tracked and for a channel change at every sample. The converter's conversion time adds to each period.
+Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices, an NMOS of 14 by 0.6 um beside a PMOS of 28 by 0.5 um, their gates driven through 1 kOhm with 5 ns edges, with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code, so the output stages' local loop recovers the charge. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes, as when a multiplexer ahead of the macro selects another channel, so the loop settles through its own bandwidth. The converter's DAC puts the code on the caps through switches of the same size that open 20 ns before the sampling switch closes. Tracking depends on the switch and its drive, so a converter with another switch must time it on its own network. The deck runs at reltol 1e-8, because tracking is the last exit from the band on a tail of a few microvolts. Tightening it tenfold and halving the step moved tracking by 0.37 % at most (tt, ss_cold and sf_hot, gains 1 and 8, both modes, hand runs of the deck). The table gives the worst of the five corners (``make acquisition``, doc/acquisition.csv, 2026-12-26 13:07 to 13:29 UTC on commit 1784546), always ss_cold or sf_hot. The sample rate is the one that the acquisition alone allows, one over the time, for a single channel tracked and for a channel change at every sample. The converter's conversion time adds to each period.
 
 .. list-table::
    :header-rows: 1

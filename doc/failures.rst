@@ -205,7 +205,7 @@ Pair curvature did not explain the distortion
    The transistors' THD at 10 kHz is 12 to 14 dB higher than the model's. The pair's DC transfer through the fold, fitted to the model's shaped tanh, came out close to a tanh (shape 1.09 near rest, 1.18 over the whole steering range), and the model's THD did not rise. The pair is not what sets the transistors' distortion, so the model's THD stays optimistic. It is recorded beside the transistors' (``make thd``, doc/thd.csv) and no row rests on it.
 
 Loop fit at ff_hot in lp
-   The model bench stopped at ff_hot with lp = 1, "loop phase already -125.2 deg at 1 Hz" (``signoff run signoff/arudriver.toml``, row lp_model_agreement). The transistors' loop gain there was 125 to 130 dB, against 101 dB at tt in lp, and its phase was -180 deg below 0.1 Hz, so the first-stage conductance was slightly negative and its pole lay near 0.3 Hz. Every closed-loop row at ff_hot in lp was met. On the design as it now stands the pole lies at 3.2 to 13 Hz at ff_hot in lp, and at 1.6 Hz at fs_cold and 85 C (datasheet, Low-power mode). We have not traced which device makes the conductance negative.
+   The model bench stopped at ff_hot with lp = 1, "loop phase already -125.2 deg at 1 Hz" (``signoff run signoff/arudriver.toml``, row lp_model_agreement). The transistors' loop gain there was 125 to 130 dB, against 101 dB at tt in lp, and its phase was -180 deg below 0.1 Hz, so the first-stage conductance was slightly negative and its pole lay near 0.3 Hz. Every closed-loop row at ff_hot in lp was met. On the design as it now stands the pole lies higher (datasheet, Low-power mode). We have not traced which device makes the conductance negative.
    The fit's loop records now start at 1 mHz, a record whose phase starts near -180 deg gives g1 a negative sign, and the phase margin is read between -360 and 0 deg at the crossing. The model's g1 accepts either sign.
 
 Model bias at a hard limit

@@ -136,7 +136,7 @@ pd, lp, g0 and g1 of the macro are core-level pins, driven from registers at vdd
 
 The three configurations without a locked limits file of their own include the project's five corners from signoff/common/corners.toml, with the core supply vddd at each.
 
-The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices (an NMOS of 14 by 0.6 um beside a PMOS of 28 by 0.5 um, their gates driven through 1 kOhm with 5 ns edges) with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. Every macro bench drives pd, lp, g0 and g1 from vddd through 1 kOhm with 5 ns edges. The figures are from the `.ci/run` of 2026-12-26 (02:37 UTC) on a clean clone of commit 1502293, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run. The acquisition rows are from `make acquisition` (doc/acquisition.csv, 2026-12-26 13:07 to 13:29 UTC on commit 1784546), which runs the same deck on the same extractions at every corner, gain and mode, since the deck now runs at reltol 1e-8. At the 1e-4 of that `.ci/run` tracking read up to 13 % short, and about half at gain 8 at ss_cold and fs_cold (Design failures, Tracking read at a loose tolerance).
+The rows of the macro are our own, held at every corner unless the table names fewer. Acquisition is timed on the converter's sampling network, a 5 pF cap_cmim per side through a CMOS switch of sg13_hv devices (an NMOS of 14 by 0.6 um beside a PMOS of 28 by 0.5 um, their gates driven through 1 kOhm with 5 ns edges) with the 5 pF routing load in place, from the switch closing until the sampled differential voltage stays within 0.98 mV (half an LSB of 2 V at 10 bits) of its final value. In tracking the input is already at full scale and the cap holds the opposite full-scale code. In a channel change the cap was left at vref and the input steps from minus to plus full scale as the switch closes. The DC gain rows read the pins, with a 50 Ohm source outside each pin and the kit's diodevdd_2kv and diodevss_2kv at each pin, so the source's share stays out of them. Every macro bench drives pd, lp, g0 and g1 from vddd through 1 kOhm with 5 ns edges. The figures are from the `.ci/run` of 2026-12-26 (02:37 UTC) on a clean clone of commit 1502293, `signoff run signoff/arudriver.toml` on the extracted leaf cells with the macro's wire loads, and for the last rows `signoff run` of the cell's or the macro's own configuration in the same run. The acquisition rows are from `make acquisition` (doc/acquisition.csv, 2026-12-26 13:07 to 13:29 UTC on commit 1784546), which runs the rows' deck, now at reltol 1e-8, on the same extractions at every corner, gain and mode.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -393,7 +393,7 @@ make function      # the function bench (gain -1, 10 kHz, 2 Vpp) at tt
 make test          # cells drawn, pytest, own layout rules, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test or the rule script fails. It prints its time last. On a clean clone of commit 66d5705 with an empty HOME and nothing else running it passed in 2406 s (2026-12-26, 13:37 to 14:17 UTC). That clone lay in a folder with no ../shared beside it, so signoff compared no lock there. That is 606 s over the 30-minute aim, which the `.ci/run` of commit 1502293 had met in 1707 s before the acquisition deck went from reltol 1e-4 to 1e-8. The models configuration takes most of it: about 210 s to extract its cells and 1550 s for its rows (1760 s together as signoff prints it) and 562 s for its faults, against 1302 s for the rows and 345 s for the faults before. The model bench's transistor runs of the acquisition deck, four at each corner and four more at each corner under the snubber fault, took 250 to 410 s each there beside the other benches, and the twelve runs of the acquisition rows 53 to 90 s each.
+`.ci/run` installs the system packages, runs `make function` on its clean checkout as a newcomer would, and then runs `make test`. It fails when a configuration ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a test or the rule script fails. It prints its time last. On a clean clone of commit 66d5705 with an empty HOME and nothing else running it passed in 2406 s (2026-12-26, 13:37 to 14:17 UTC), 606 s over the 30-minute aim, which the `.ci/run` of commit 1502293 had met in 1707 s before the acquisition deck went from reltol 1e-4 to 1e-8. That clone lay in a folder with no ../shared beside it, so signoff compared no lock there. The models configuration takes most of it: about 210 s to extract its cells and 1550 s for its rows (1760 s together as signoff prints it) and 562 s for its faults, against 1302 s for the rows and 345 s for the faults before. The model bench's transistor runs of the acquisition deck, four at each corner and four more at each corner under the snubber fault, took 250 to 410 s each there beside the other benches, and the twelve runs of the acquisition rows 53 to 90 s each.
 
 | Target | What it does |
 |---|---|
